@@ -1,0 +1,263 @@
+# =============================================================================
+# detector.py    Calibration sign over period error and latency
+# =============================================================================
+
+import concurrent.futures
+import sys
+
+import numpy as np
+
+import ngspice
+
+# -----------------------------------------------------------------------------
+# Cases
+# -----------------------------------------------------------------------------
+
+PERIOD    = 3.2e-9
+ERRORS    = (+0.01, -0.01, +0.02, -0.02, +0.10, -0.10, +0.30, -0.30, +0.45, -0.45)
+LATENCIES = (0.05e-9, 0.6e-9)
+SETTLE    = 1.5e-9
+RELEASE   = 50e-12
+EDGE      = 15e-12
+TAIL      = 0.2e-9
+DECISION  = 0.2e-9
+STEP      = 5e-12
+FINE_STEP = 5e-12
+PARALLEL  = 2
+
+
+def case_list():
+    return [(error, latency) for latency in LATENCIES for error in ERRORS]
+
+
+def expected_bit(error):
+    """cmp_q for a feedback period of (1 + error) T: 1 when the oscillator is fast."""
+    if not np.isfinite(error) or error == 0:
+        raise ValueError(f"period error {error!r} has no sign")
+    return 1 if error < 0 else 0
+
+
+def first_edge(error, latency, period=PERIOD, lead=150e-12):
+    """Deck time of the first counted reference edge, so the earlier divided clock starts `lead` in."""
+    return lead + max(0.0, -(error * period + latency))
+
+
+def window_end(error, latency, period=PERIOD):
+    """Time from the first counted reference edge until both divided clocks have fallen."""
+    if not -0.5 < error < 0.8 or latency < 0:
+        raise ValueError(f"case outside the detector's range: {error}, {latency}")
+    return max(period, period + 2 * error * period + latency)
+
+
+# -----------------------------------------------------------------------------
+# Decisions
+# -----------------------------------------------------------------------------
+
+def decide(q, vdd):
+    """Logic level of cmp_q: 1, 0, or None between 10 % and 90 % of the supply."""
+    if not np.isfinite(q) or vdd <= 0:
+        raise ValueError(f"cmp_q {q!r} at vdd {vdd!r} cannot be read")
+    if q > 0.9 * vdd:
+        return 1
+    if q < 0.1 * vdd:
+        return 0
+    return None
+
+
+def latched_bit(q, outn, outp, vdd):
+    """cmp_q, kept only when the StrongARM outputs show the same decision."""
+    bit = decide(q, vdd)
+    low_n, low_p = decide(outn, vdd), decide(outp, vdd)
+    if (low_n, low_p) == (0, 1):
+        regenerated = 1
+    elif (low_n, low_p) == (1, 0):
+        regenerated = 0
+    else:
+        regenerated = None
+    return bit if bit == regenerated else None
+
+
+def sign_errors(results):
+    """Comparisons whose bit differs from the sign of the period error; undecided counts."""
+    if not results:
+        raise ValueError("no comparisons")
+    count = 0
+    for result in results:
+        bit = result["bit"]
+        if bit not in (0, 1, None):
+            raise ValueError(f"bit {bit!r} is not a decision")
+        if bit != expected_bit(result["error"]):
+            count += 1
+    return count
+
+
+def worst_margin(differences):
+    """Least |vm - vr| over the comparisons."""
+    values = np.asarray(differences, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("margins must be finite and present")
+    return float(np.min(np.abs(values)))
+
+
+def gain_and_offset(results, latency):
+    """Slope of vm - vr in V per unit error, and the error where it crosses zero, from +-1 %."""
+    by_error = {result["error"]: result["difference"]
+                for result in results if result["latency"] == latency}
+    if +0.01 not in by_error or -0.01 not in by_error:
+        raise ValueError(f"the +-1 % cases at latency {latency} are missing")
+    slope = (by_error[+0.01] - by_error[-0.01]) / 0.02
+    if slope >= 0:
+        raise ValueError(f"vm - vr does not fall with the period error (slope {slope})")
+    return slope, -(by_error[+0.01] + by_error[-0.01]) / 2 / slope
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+DRIVER = """\
+.subckt driver in out vdd
+Np1 mid in vdd vdd pmos_lvt nfin=2 l=20n
+Nn1 mid in 0   0   nmos_lvt nfin=2 l=20n
+Np2 out mid vdd vdd pmos_lvt nfin=4 l=20n
+Nn2 out mid 0   0   nmos_lvt nfin=4 l=20n
+.ends driver
+"""
+
+
+def clock_time(error, latency):
+    """Deck time of the comparator clock: settling, lead-in, window and tail."""
+    return SETTLE + first_edge(error, latency) + window_end(error, latency) + TAIL
+
+
+def case_deck(corner, error, latency):
+    # The deck skips the operating point, which did not converge at -40 C. It
+    # starts from zero on every node but vmid and the integrators, and holds
+    # det_rst while the bias settles.
+    # The restart edge lies one period before the first counted reference
+    # edge, ahead of the release: with the flops held in reset it only sets
+    # the feedback timing.
+    # Breakpoints every 5 ps through the decision keep the comparator's
+    # regeneration resolved: without them, 5 ps steps stopped there with
+    # "timestep too small".
+    feedback = PERIOD * (1 + error)
+    first = SETTLE + first_edge(error, latency)
+    release = SETTLE + RELEASE
+    clock = clock_time(error, latency)
+    stop = clock + DECISION
+    count = int(round((DECISION + 5 * FINE_STEP) / FINE_STEP))
+    comb = " ".join(f"{clock - 5 * FINE_STEP + k * FINE_STEP:.6g} {k % 2}m" for k in range(count + 1))
+    return f"""* detector bench: error {error:+.2f}, latency {latency * 1e9:.2f} ns
+{ngspice.includes(corner)}
+{DRIVER}
+* Supply, vmid string, bias currents. The string is stiffer than the
+* reference's own (near 9 kohm) so that the integrators, kicked as the gates
+* settle from zero, are back at vmid within the hold; they are off the string
+* through the measurement.
+vsup   vdd  0 {{vdd}}
+rtop   vdd  vmid 2k
+rbot   vmid 0    2k
+iibm   vdd  ib_m 10u
+iibr   vdd  ib_r 10u
+
+* Reference and feedback, logic outputs
+vrefs  refs 0 pulse(0 {{vdd}} {first:.6g} {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})
+vfbs   fbs  0 pulse(0 {{vdd}} {first + error * PERIOD + latency:.6g} {EDGE:.3g} {EDGE:.3g} {feedback / 2 - EDGE:.6g} {feedback:.6g})
+vrsts  rsts 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + EDGE:.6g} 0)
+vens   ens  0 pwl(0 0 {release:.6g} 0 {release + EDGE:.6g} {{vdd}})
+vcks   cks  0 pwl(0 0 {clock:.6g} 0 {clock + EDGE:.6g} {{vdd}})
+xdref  refs ref     vdd driver
+xdfb   fbs  fb      vdd driver
+xdrst  rsts det_rst vdd driver
+xden   ens  det_en  vdd driver
+xdck   cks  cmp_clk vdd driver
+
+* Calibration mode, thresholds off, integrators released with the detector
+xfc vdd 0 ref fb det_rst det_en 0 0 0 det_rst cmp_clk vmid ib_m ib_r cmp_q freq_compare
+
+.ic v(vmid)={{vdd/2}} v(xfc.vm)={{vdd/2}} v(xfc.vr)={{vdd/2}}
+
+* Breakpoints through the decision
+vcomb  comb 0 pwl(0 0 {comb})
+rcomb  comb 0 1k
+
+.tran 1p {stop:.6g} 0 {STEP:.3g} uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata case.txt v(xfc.vm) v(xfc.vr) v(xfc.up_m) v(xfc.dn_m) v(xfc.up_r) v(xfc.dn_r) v(cmp_q) v(xfc.xcmp.on) v(xfc.xcmp.op)
+.endc
+.end
+""", clock, stop
+
+
+# -----------------------------------------------------------------------------
+# One case
+# -----------------------------------------------------------------------------
+
+PUMP_INPUTS = ("v(xfc.up_m)", "v(xfc.dn_m)", "v(xfc.up_r)", "v(xfc.dn_r)")
+
+
+def integrators_at(wave, clock, vdd):
+    """vm and vr at the last point before the clock; every pump input must be off by then."""
+    before = np.nonzero(wave["time"] < clock)[0]
+    if before.size == 0:
+        raise ValueError(f"no point before the clock at {clock:.4g} s")
+    index = before[-1]
+    for name in PUMP_INPUTS:
+        if wave[name][index] > vdd / 2:
+            raise ValueError(f"{name} is still on when the comparator is clocked")
+    return float(wave["v(xfc.vm)"][index]), float(wave["v(xfc.vr)"][index])
+
+
+def run_case(corner, index, error, latency):
+    folder = corner.folder / f"case{index:02d}"
+    deck, clock, stop = case_deck(corner, error, latency)
+    ngspice.run(deck, folder, "case")
+    wave = ngspice.table(folder / "case.txt", stop=stop)
+    vm, vr = integrators_at(wave, clock, corner.vdd)
+    bit = latched_bit(wave["v(cmp_q)"][-1], wave["v(xfc.xcmp.on)"][-1],
+                      wave["v(xfc.xcmp.op)"][-1], corner.vdd)
+    return {"error": error, "latency": latency, "vm": vm, "vr": vr,
+            "difference": vm - vr, "bit": bit}
+
+
+def main():
+    corner = ngspice.corner()
+    cases = case_list()
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        jobs = [pool.submit(run_case, corner, index, error, latency)
+                for index, (error, latency) in enumerate(cases)]
+        try:
+            results = [job.result() for job in jobs]
+        except BaseException:
+            for job in jobs:
+                job.cancel()
+            raise
+
+    for result in results:
+        print(f"# error {result['error']:+.2f} latency {result['latency'] * 1e9:.2f} ns: "
+              f"vm {result['vm']:.4f} vr {result['vr']:.4f} "
+              f"vm-vr {result['difference'] * 1e3:+.2f} mV bit {result['bit']} "
+              f"expected {expected_bit(result['error'])}", file=sys.stderr)
+
+    slope, offset_least = gain_and_offset(results, LATENCIES[0])
+    _, offset_greatest = gain_and_offset(results, LATENCIES[-1])
+    ngspice.report({
+        "sign_errors":                 sign_errors(results),
+        "cases":                       len(results),
+        "undecided":                   sum(result["bit"] is None for result in results),
+        "worst_margin_mv":             worst_margin([result["difference"] for result in results]) * 1e3,
+        "gain_mv_per_pct":             -slope * 1e3 / 100,
+        "offset_pct_least_latency":    offset_least * 100,
+        "offset_pct_greatest_latency": offset_greatest * 100,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as failure:
+        print(f"detector: {failure}", file=sys.stderr)
+        sys.exit(1)

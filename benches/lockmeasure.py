@@ -1,0 +1,89 @@
+# =============================================================================
+# lockmeasure.py    Phase error, settling, lock and spur from edges
+# =============================================================================
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _edges(name, values, least=2):
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size < least or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name}: need {least} or more finite edge times")
+    if np.any(np.diff(values) <= 0):
+        raise MeasureError(f"{name}: edge times must rise")
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Phase error
+# -----------------------------------------------------------------------------
+
+def phase_errors(reference, feedback, period):
+    """Feedback edge less its nearest reference edge; positive when feedback lags."""
+    reference = _edges("reference", reference)
+    feedback = _edges("feedback", feedback)
+    index = np.clip(np.searchsorted(reference, feedback), 1, reference.size - 1)
+    before, after = reference[index - 1], reference[index]
+    nearest = np.where(feedback - before < after - feedback, before, after)
+    errors = feedback - nearest
+    inside = np.abs(errors) < period / 2
+    # Edges beyond the reference record are dropped rather than paired far away
+    inside &= (feedback > reference[0] - period / 2) & (feedback < reference[-1] + period / 2)
+    return nearest[inside], errors[inside]
+
+
+def settling(times, errors, tolerance, hold):
+    """Time from which every error stays within tolerance of the final value.
+
+    The final value is the mean of the last `hold` errors. Returns (settle time,
+    final value, settled count), or None for the time when fewer than `hold`
+    errors after the settle point stay inside.
+    """
+    times = _edges("times", times, hold + 1)
+    errors = np.asarray(errors, float)
+    if errors.shape != times.shape or not np.all(np.isfinite(errors)):
+        raise MeasureError("errors must match times and be finite")
+    final = errors[-hold:].mean()
+    outside = np.nonzero(np.abs(errors - final) > tolerance)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    count = errors.size - first
+    if count < hold:
+        return None, final, count
+    return times[first], final, count
+
+
+def period_error_ppm(times, errors, period):
+    """Mean divided-period error over a settled run, from the slope of the phase error."""
+    times = _edges("times", times, 3)
+    slope = np.polyfit(times - times[0], np.asarray(errors, float), 1)[0]
+    return slope * 1e6 if period > 0 else float("nan")
+
+
+# -----------------------------------------------------------------------------
+# Reference spur
+# -----------------------------------------------------------------------------
+
+def spur_dbc(edges, ratio):
+    """Reference sideband of an oscillator, from its rising edges in lock.
+
+    The edges are taken over a whole number of reference periods, each holding
+    `ratio` oscillator periods. The timing pattern that repeats every reference
+    period is averaged, and its first harmonic is the phase modulation at the
+    reference frequency: sideband = 20 log10(beta / 2).
+    """
+    edges = _edges("oscillator", edges, 2 * ratio + 1)
+    cycles = (edges.size - 1) // ratio
+    if cycles < 2:
+        raise MeasureError("need two reference periods of oscillator edges")
+    edges = edges[: cycles * ratio + 1]
+    count = np.arange(edges.size)
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    deviation = edges - edges[0] - count * period
+    pattern = deviation[:-1].reshape(cycles, ratio).mean(axis=0)
+    harmonic = np.fft.rfft(pattern - pattern.mean())[1] * 2 / ratio
+    beta = 2 * np.pi * abs(harmonic) / period
+    return 20 * np.log10(max(beta / 2, 1e-12))

@@ -1,0 +1,27 @@
+* =============================================================================
+* freq_compare.sp    Relative-period compare: detector, pumps, comparator
+* =============================================================================
+* Leaves are netlisted from circuits/*.sch into build/.
+
+.subckt freq_compare vdd vss ref fb det_rst det_en mode thr0 thr1 int_rst
++ cmp_clk vmid ib_m ib_r cmp_q
+
+* Dual-edge detector
+xdet   vdd vss ref fb det_rst det_en up_m dn_m up_r dn_r detector
+
+* Main pump into vm, replica pump with the threshold legs into vr
+xmain  vdd vss up_m dn_m mode vss  vss  int_rst vmid ib_m vm mpump
+xrep   vdd vss up_r dn_r mode thr0 thr1 int_rst vmid ib_r vr mpump
+
+* Comparator
+xcmp   vdd vss vm vr cmp_clk cmp_q comparator
+
+* Wire load between blocks
+cwupm  up_m  0 { cw }
+cwdnm  dn_m  0 { cw }
+cwupr  up_r  0 { cw }
+cwdnr  dn_r  0 { cw }
+cwvm   vm    0 { cw }
+cwvr   vr    0 { cw }
+
+.ends freq_compare

@@ -1,0 +1,70 @@
+# =============================================================================
+# loopgain.py    Linear phase-domain loop of the Stravik PLL
+# =============================================================================
+
+import dataclasses
+
+import numpy as np
+from scipy import signal
+
+
+@dataclasses.dataclass(frozen=True)
+class Loop:
+    icp: float          # pump current, A
+    r: float            # filter series resistor, ohm
+    c1: float           # series capacitor, F
+    c2: float           # shunt capacitor, F
+    kvco: float         # oscillator gain from vctrl, Hz/V
+    n: int              # divide ratio
+    f_reg: float = np.inf   # regulator pole, Hz
+    f_ref: float = 312.5e6  # reference, Hz
+
+
+# -----------------------------------------------------------------------------
+# Open loop
+# -----------------------------------------------------------------------------
+#   L(s) = Icp/(2 pi) * Z(s) * 2 pi Kvco / s / N * 1/(1 + s/w_reg)
+#   Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),  Cs = C1 C2 / (C1 + C2)
+
+def open_loop(loop):
+    cs = loop.c1 * loop.c2 / (loop.c1 + loop.c2)
+    gain = loop.icp * loop.kvco / loop.n
+    numerator = gain * np.array([loop.r * loop.c1, 1.0])
+    denominator = np.array([(loop.c1 + loop.c2) * loop.r * cs, loop.c1 + loop.c2, 0.0, 0.0])
+    if np.isfinite(loop.f_reg):
+        denominator = np.polymul(denominator, [1 / (2 * np.pi * loop.f_reg), 1.0])
+    return numerator, denominator
+
+
+def response(loop, frequency):
+    """Open-loop gain at the given frequencies, with the reference sampling delay."""
+    omega = 2 * np.pi * np.asarray(frequency, float)
+    _, gain = signal.freqs(*open_loop(loop), omega)
+    return gain * np.exp(-1j * omega / (2 * loop.f_ref))
+
+
+def margins(loop):
+    """Crossover (Hz), phase margin (deg) and closed-loop -3 dB bandwidth (Hz)."""
+    frequency = np.logspace(4, 9.5, 40001)
+    gain = response(loop, frequency)
+    above = np.nonzero(np.abs(gain) >= 1)[0]
+    if above.size == 0 or above[-1] + 1 >= frequency.size:
+        raise ValueError("open-loop gain has no unity crossing in range")
+    cross = above[-1]
+    phase_margin = 180 + np.degrees(np.angle(gain[cross]))
+    closed = np.abs(gain / (1 + gain))
+    below = np.nonzero(closed < 1 / np.sqrt(2))[0]
+    return frequency[cross], phase_margin, frequency[below[0]]
+
+
+# -----------------------------------------------------------------------------
+# Phase step
+# -----------------------------------------------------------------------------
+#   E(s) = 1 / (1 + L(s)) for a step of reference phase
+
+def phase_step(loop, times, initial):
+    """Phase error after a step of `initial` seconds at t = 0."""
+    numerator, denominator = open_loop(loop)
+    error = signal.lti(denominator, np.polyadd(denominator, numerator))
+    _, values = signal.step(error, T=np.asarray(times, float))
+    return initial * values

@@ -1,0 +1,179 @@
+# =============================================================================
+# test_detector.py    Detector bench cases, decisions and readers
+# =============================================================================
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+import detector
+import ngspice
+
+CASES = Path(__file__).resolve().parent / "cases"
+T = detector.PERIOD
+
+
+def corner():
+    return ngspice.Corner(name="tt", process="tt", vdd=0.7, temp=25.0,
+                          params={"rscale": 1.0, "cscale": 1.0, "cw": 1.5e-16, "sigvt1": 0.034},
+                          header=Path("header.spice"), netlist=Path("cells.spice"),
+                          folder=Path("run"))
+
+
+# -----------------------------------------------------------------------------
+# Cases and timing
+# -----------------------------------------------------------------------------
+
+def test_case_list_covers_both_signs_at_both_latencies():
+    cases = detector.case_list()
+    assert len(cases) == 20
+    assert len(set(cases)) == 20
+    for latency in (0.05e-9, 0.6e-9):
+        errors = sorted(error for error, d in cases if d == latency)
+        assert errors == sorted([s * e for e in (0.01, 0.02, 0.10, 0.30, 0.45) for s in (1, -1)])
+
+
+def test_expected_bit_is_one_for_a_fast_oscillator():
+    assert detector.expected_bit(-0.01) == 1
+    assert detector.expected_bit(+0.01) == 0
+    for bad in (0.0, math.nan):
+        with pytest.raises(ValueError):
+            detector.expected_bit(bad)
+
+
+def test_window_end_known_values():
+    assert detector.window_end(+0.45, 0.6e-9) == pytest.approx(T + 0.9 * T + 0.6e-9)
+    assert detector.window_end(-0.45, 0.05e-9) == pytest.approx(T)
+    assert detector.window_end(+0.01, 0.05e-9) == pytest.approx(1.02 * T + 0.05e-9)
+    with pytest.raises(ValueError):
+        detector.window_end(-0.6, 0.1e-9)
+
+
+def test_first_edge_leads_the_earlier_divided_clock():
+    assert detector.first_edge(-0.45, 0.05e-9) == pytest.approx(150e-12 + 0.45 * T - 0.05e-9)
+    assert detector.first_edge(+0.10, 0.6e-9) == pytest.approx(150e-12)
+
+
+def test_case_deck_times_feedback_from_the_restart():
+    deck, clock, stop = detector.case_deck(corner(), -0.10, 0.6e-9)
+    first = detector.SETTLE + detector.first_edge(-0.10, 0.6e-9)
+    reference = re.search(r"^vrefs\s+refs 0 pulse\(0 \{vdd\} (\S+) \S+ \S+ (\S+) (\S+)\)", deck, re.M)
+    feedback = re.search(r"^vfbs\s+fbs\s+0 pulse\(0 \{vdd\} (\S+) \S+ \S+ (\S+) (\S+)\)", deck, re.M)
+    assert float(reference.group(1)) == pytest.approx(first)
+    assert float(reference.group(3)) == pytest.approx(T)
+    # first feedback edge one feedback period plus the latency after the restart edge
+    assert float(feedback.group(1)) == pytest.approx(first - T + 0.9 * T + 0.6e-9)
+    assert float(feedback.group(3)) == pytest.approx(0.9 * T)
+    assert clock == pytest.approx(first + T + detector.TAIL)
+    assert stop == pytest.approx(clock + detector.DECISION)
+    assert '.include "header.spice"' in deck and "freq_compare" in deck
+
+
+def test_case_deck_steps_finely_through_the_decision():
+    deck, clock, stop = detector.case_deck(corner(), +0.30, 0.05e-9)
+    comb = re.search(r"^vcomb\s+comb 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    times = [float(value) for value in comb[2::2]]
+    assert times[0] < clock and times[-1] >= stop - 1e-15
+    assert max(b - a for a, b in zip(times, times[1:])) == pytest.approx(detector.FINE_STEP)
+    assert re.search(r"^\.tran .* uic$", deck, re.M)
+
+
+# -----------------------------------------------------------------------------
+# Decisions
+# -----------------------------------------------------------------------------
+
+def test_decide_reads_levels_and_refuses_garbage():
+    assert detector.decide(0.69, 0.7) == 1
+    assert detector.decide(0.01, 0.7) == 0
+    assert detector.decide(0.35, 0.7) is None
+    with pytest.raises(ValueError):
+        detector.decide(math.nan, 0.7)
+
+
+def test_latched_bit_needs_the_strongarm_to_agree():
+    assert detector.latched_bit(0.69, 0.01, 0.69, 0.7) == 1
+    assert detector.latched_bit(0.01, 0.69, 0.01, 0.7) == 0
+    # latch left over from before the clock, outputs say otherwise
+    assert detector.latched_bit(0.69, 0.69, 0.01, 0.7) is None
+    # no regeneration
+    assert detector.latched_bit(0.69, 0.35, 0.35, 0.7) is None
+    with pytest.raises(ValueError):
+        detector.latched_bit(0.69, math.nan, 0.69, 0.7)
+
+
+def test_sign_errors_counts_swapped_and_undecided():
+    right = [{"error": -0.01, "bit": 1}, {"error": +0.02, "bit": 0}]
+    assert detector.sign_errors(right) == 0
+    swapped = [{"error": -0.01, "bit": 0}, {"error": +0.02, "bit": 0}]
+    assert detector.sign_errors(swapped) == 1
+    assert detector.sign_errors(swapped[::-1]) == 1
+    undecided = [{"error": -0.01, "bit": None}, {"error": +0.02, "bit": 1}]
+    assert detector.sign_errors(undecided) == 2
+
+
+def test_sign_errors_refuses_missing_or_garbled_results():
+    with pytest.raises(ValueError):
+        detector.sign_errors([])
+    with pytest.raises(ValueError):
+        detector.sign_errors([{"error": -0.01, "bit": 2}])
+    with pytest.raises(KeyError):
+        detector.sign_errors([{"error": -0.01}])
+
+
+def test_worst_margin_picks_the_least_magnitude_in_any_order():
+    values = [0.004, -0.0015, 0.002]
+    assert detector.worst_margin(values) == pytest.approx(0.0015)
+    assert detector.worst_margin(values[::-1]) == pytest.approx(0.0015)
+    for bad in ([], [0.001, math.nan]):
+        with pytest.raises(ValueError):
+            detector.worst_margin(bad)
+
+
+def test_gain_and_offset_known_line():
+    # vm - vr = -3.4 mV per % of (error - 0.5 %)
+    def line(error):
+        return -0.34 * (error - 0.005)
+    results = [{"error": e, "latency": 0.6e-9, "difference": line(e)} for e in (+0.01, -0.01)]
+    slope, offset = detector.gain_and_offset(results, 0.6e-9)
+    assert slope == pytest.approx(-0.34)
+    assert offset == pytest.approx(0.005)
+    flipped = [dict(r, difference=-r["difference"]) for r in results]
+    with pytest.raises(ValueError):
+        detector.gain_and_offset(flipped, 0.6e-9)
+    with pytest.raises(ValueError):
+        detector.gain_and_offset(results[:1], 0.6e-9)
+
+
+# -----------------------------------------------------------------------------
+# Waveform readers
+# -----------------------------------------------------------------------------
+
+def test_integrators_and_decision_from_a_written_table():
+    wave = ngspice.table(CASES / "detector_case.txt", stop=3.3e-9)
+    vm, vr = detector.integrators_at(wave, 3.05e-9, 0.7)
+    assert vm == pytest.approx(0.353)
+    assert vr == pytest.approx(0.3502)
+    bit = detector.latched_bit(wave["v(cmp_q)"][-1], wave["v(xfc.xcmp.on)"][-1],
+                               wave["v(xfc.xcmp.op)"][-1], 0.7)
+    assert bit == 1
+
+
+def test_integrators_refuse_a_pump_still_on_or_no_point_before_the_clock():
+    wave = ngspice.table(CASES / "detector_case_pump_on.txt")
+    with pytest.raises(ValueError):
+        detector.integrators_at(wave, 3.05e-9, 0.7)
+    wave = ngspice.table(CASES / "detector_case.txt")
+    with pytest.raises(ValueError):
+        detector.integrators_at(wave, -1e-12, 0.7)
+
+
+def test_garbled_short_or_partial_tables_fail():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.table(CASES / "detector_case_garbled.txt")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.table(CASES / "detector_case.txt", stop=3.5e-9)
+    wave = ngspice.table(CASES / "detector_case_short.txt")
+    with pytest.raises(KeyError):
+        detector.integrators_at(wave, 0.5e-9, 0.7)

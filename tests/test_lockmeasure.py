@@ -1,0 +1,110 @@
+# =============================================================================
+# test_lockmeasure.py    Phase error, settling, lock and spur measures
+# =============================================================================
+
+import numpy as np
+import pytest
+
+import lockmeasure as lm
+
+PERIOD = 3.2e-9
+
+
+def reference(count=200):
+    return np.arange(1, count + 1) * PERIOD
+
+
+# Phase error
+def test_phase_error_sign_and_size():
+    ref = reference()
+    _, lag = lm.phase_errors(ref, ref + 50e-12, PERIOD)
+    _, lead = lm.phase_errors(ref, ref - 50e-12, PERIOD)
+    assert np.allclose(lag, 50e-12) and np.allclose(lead, -50e-12)
+
+
+def test_phase_error_drops_unpaired_edges():
+    ref = reference(10)
+    fb = np.concatenate([[0.01e-9], ref + 20e-12, [ref[-1] + 2 * PERIOD]])
+    times, errors = lm.phase_errors(ref, fb, PERIOD)
+    assert errors.size == 10 and np.allclose(errors, 20e-12)
+
+
+@pytest.mark.parametrize("bad", [[1e-9], [2e-9, 1e-9, 3e-9], [1e-9, np.nan, 3e-9]])
+def test_phase_error_garbled_fails(bad):
+    with pytest.raises(lm.MeasureError):
+        lm.phase_errors(reference(), bad, PERIOD)
+
+
+# Settling
+def test_settling_of_known_decay():
+    times = reference()
+    errors = 50e-12 * np.exp(-times / 100e-9)
+    settle, final, count = lm.settling(times, errors, 1e-12, 10)
+    # 50 exp(-t/100 ns) meets the final value plus 1 ps near 382 ns
+    assert abs(final - errors[-10:].mean()) < 1e-18
+    assert abs(settle - 100e-9 * np.log(50e-12 / (1e-12 + final))) < PERIOD
+    assert count >= 10
+
+
+def test_settling_finds_late_excursion():
+    times = reference()
+    errors = np.zeros(times.size)
+    errors[150] = 3e-12
+    settle, _, _ = lm.settling(times, errors, 1e-12, 10)
+    assert settle == times[151]
+
+
+def test_settling_too_short_is_none():
+    times = reference(40)
+    errors = np.zeros(times.size)
+    errors[-5] = 5e-12
+    settle, _, count = lm.settling(times, errors, 1e-12, 10)
+    assert settle is None and count == 4
+
+
+def test_period_error_from_slope():
+    times = reference()
+    drift = 1e-5 * (times - times[0])
+    assert abs(lm.period_error_ppm(times, drift, PERIOD) - 10) < 1e-6
+    assert abs(lm.period_error_ppm(times, -drift, PERIOD) + 10) < 1e-6
+
+
+# Spur
+def sideband_edges(amplitude, ratio=24, cycles=20, harmonic=1):
+    period = PERIOD / ratio
+    count = np.arange(ratio * cycles + 1)
+    return 1e-9 + count * period + amplitude * np.sin(2 * np.pi * harmonic * count / ratio)
+
+
+def test_spur_known_modulation():
+    amplitude = 1.06e-12
+    beta = 2 * np.pi * amplitude / (PERIOD / 24)
+    expected = 20 * np.log10(beta / 2)
+    assert abs(lm.spur_dbc(sideband_edges(amplitude), 24) - expected) < 0.05
+    assert abs(lm.spur_dbc(sideband_edges(2 * amplitude), 24) - expected - 6.02) < 0.05
+
+
+def test_spur_ignores_second_harmonic():
+    assert lm.spur_dbc(sideband_edges(1e-12, harmonic=2), 24) < -150
+
+
+def test_spur_needs_two_periods():
+    with pytest.raises(lm.MeasureError):
+        lm.spur_dbc(sideband_edges(1e-12, cycles=1), 24)
+
+
+# Tuning point
+def test_interpolate_tuning_point():
+    import loop
+    vctrl, slope = loop.interpolate([0.25, 0.35, 0.45], [6.0, 7.2, 8.0], 7.5)
+    assert abs(slope - 8.0) < 1e-9
+    assert abs(vctrl - (0.35 + 0.3 / 8.0)) < 1e-9
+    vctrl, slope = loop.interpolate([0.25, 0.35, 0.45], [6.0, 7.2, 8.0], 6.6)
+    assert abs(slope - 12.0) < 1e-9 and abs(vctrl - 0.3) < 1e-9
+
+
+@pytest.mark.parametrize("freq", [[8.0, 7.2, 6.0], [6.0, 6.5, 7.0], [6.0, np.nan, 8.0]])
+def test_interpolate_rejects_bad_curves(freq):
+    import loop
+    with pytest.raises(lm.MeasureError):
+        loop.interpolate([0.25, 0.35, 0.45], freq, 7.5)

@@ -1,0 +1,252 @@
+# =============================================================================
+# test_pump.py    Measurements of the pump bench
+# =============================================================================
+
+import numpy as np
+import pytest
+
+import pump
+
+PS = 1e-12
+
+
+# -----------------------------------------------------------------------------
+# Up/dn mismatch
+# -----------------------------------------------------------------------------
+
+def test_mismatch_known_ratio():
+    vctrl = np.linspace(0.1, 0.6, 51)
+    down = np.full_like(vctrl, 40e-6)
+    both = np.where(vctrl < 0.3, 0.4e-6, -0.8e-6)
+    assert pump.mismatch_pct(vctrl, both, down, 0.15, 0.55) == pytest.approx(2.0)
+
+
+def test_mismatch_ignores_points_outside_window():
+    vctrl = np.linspace(0.1, 0.6, 51)
+    down = np.full_like(vctrl, 40e-6)
+    both = np.where(vctrl > 0.56, 20e-6, 0.2e-6)
+    assert pump.mismatch_pct(vctrl, both, down, 0.15, 0.55) == pytest.approx(0.5)
+
+
+def test_mismatch_worst_in_either_order():
+    vctrl = np.linspace(0.15, 0.55, 5)
+    down = np.full(5, 40e-6)
+    rising = np.array([0.1, 0.2, 0.3, 0.4, 0.8]) * 1e-6
+    assert pump.mismatch_pct(vctrl, rising, down, 0.15, 0.55) == pytest.approx(2.0)
+    assert pump.mismatch_pct(vctrl, rising[::-1], down, 0.15, 0.55) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("vctrl, both, down", [
+    (np.linspace(0.6, 0.7, 3), np.zeros(3), np.ones(3)),       # window empty
+    (np.linspace(0.1, 0.6, 3), np.zeros(2), np.ones(3)),       # lengths differ
+    (np.linspace(0.1, 0.6, 3), np.zeros(3), np.zeros(3)),      # no down current
+    (np.linspace(0.1, 0.6, 3), np.full(3, np.nan), np.ones(3)),
+])
+def test_mismatch_bad_input_fails(vctrl, both, down):
+    with pytest.raises(ValueError):
+        pump.mismatch_pct(vctrl, both, down, 0.15, 0.55)
+
+
+# -----------------------------------------------------------------------------
+# Pulses and charge
+# -----------------------------------------------------------------------------
+
+def square(width, period=3.2e-9, count=3, step=0.5 * PS, rise=1e-9):
+    t = np.arange(0, count * period, step)
+    phase = (t - rise) % period
+    return t, np.where((t >= rise) & (phase < width), 0.7, 0.0)
+
+
+def test_pulse_width_known():
+    t, v = square(40 * PS)
+    widths = pump.pulse_widths(t, v, 0.35)
+    assert widths.size == 3
+    assert widths == pytest.approx(40 * PS, abs=1 * PS)
+
+
+def test_pulse_width_inverted_signal_reads_the_low_time():
+    t, v = square(40 * PS)
+    widths = pump.pulse_widths(t, 0.7 - v, 0.35)
+    assert widths[0] == pytest.approx(3.2e-9 - 40 * PS, abs=1 * PS)
+
+
+def test_pulse_width_without_pulse_fails():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(ValueError):
+        pump.pulse_widths(t, np.zeros_like(t), 0.35)
+
+
+def test_charge_known():
+    t = np.linspace(0, 4e-9, 4001)
+    i = np.where((t > 1e-9) & (t < 2e-9), 40e-6, 0.0)
+    assert pump.charge(t, i, 0.5e-9, 3.5e-9) == pytest.approx(40e-15, rel=2e-3)
+    assert pump.charge(t, -i, 0.5e-9, 3.5e-9) == pytest.approx(-40e-15, rel=2e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 1e-9), (1e-9, 5e-9), (2e-9, 1e-9)])
+def test_charge_window_outside_record_fails(start, stop):
+    t = np.linspace(0, 4e-9, 401)
+    with pytest.raises(ValueError):
+        pump.charge(t, np.zeros_like(t), start, stop)
+
+
+# -----------------------------------------------------------------------------
+# Dead zone
+# -----------------------------------------------------------------------------
+
+ICP = 40e-6
+OFFSETS = np.array([1, 2, 5]) * PS
+
+
+def test_dead_zone_linear_pump_has_none_down_to_the_smallest_offset():
+    zero = 0.2e-15
+    early, late = zero + ICP * OFFSETS, zero - ICP * OFFSETS
+    assert pump.dead_zone(OFFSETS, early, late, zero, ICP) == pytest.approx(1 * PS)
+
+
+def test_dead_zone_flat_below_two_ps():
+    gain = np.where(OFFSETS < 2 * PS, 0.1, 1.0)
+    early, late = ICP * gain * OFFSETS, -ICP * gain * OFFSETS
+    assert pump.dead_zone(OFFSETS, early, late, 0.0, ICP) == pytest.approx(2 * PS)
+
+
+def test_dead_zone_one_sided_failure_counts():
+    early = ICP * OFFSETS
+    late = -ICP * OFFSETS * np.where(OFFSETS < 5 * PS, 0.2, 1.0)
+    assert pump.dead_zone(OFFSETS, early, late, 0.0, ICP) == pytest.approx(5 * PS)
+    assert pump.dead_zone(OFFSETS[::-1], early[::-1], late[::-1], 0.0, ICP) == pytest.approx(5 * PS)
+
+
+def test_dead_zone_swapped_sign_fails():
+    early, late = -ICP * OFFSETS, ICP * OFFSETS
+    with pytest.raises(ValueError):
+        pump.dead_zone(OFFSETS, early, late, 0.0, ICP)
+
+
+def test_dead_zone_bad_input_fails():
+    with pytest.raises(ValueError):
+        pump.dead_zone(OFFSETS, ICP * OFFSETS, -ICP * OFFSETS[:2], 0.0, ICP)
+    with pytest.raises(ValueError):
+        pump.dead_zone(OFFSETS, ICP * OFFSETS, -ICP * OFFSETS, 0.0, 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Settling and the DAC transfer
+# -----------------------------------------------------------------------------
+
+def test_settle_time_exponential():
+    tau = 2e-9
+    t = np.linspace(0, 60e-9, 60001)
+    v = np.where(t < 5e-9, 0.3, 0.2 + 0.1 * np.exp(-(t - 5e-9) / tau))
+    expected = tau * np.log(0.1 / 1e-3)
+    assert pump.settle_time(t, v, 5e-9, 60e-9, 1e-3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_rising_step_the_same():
+    tau = 4e-9
+    t = np.linspace(0, 60e-9, 60001)
+    v = np.where(t < 5e-9, 0.2, 0.3 - 0.1 * np.exp(-(t - 5e-9) / tau))
+    assert pump.settle_time(t, v, 5e-9, 60e-9, 1e-3) == pytest.approx(tau * np.log(100), rel=1e-3)
+
+
+def test_settle_time_unsettled_fails():
+    t = np.linspace(0, 60e-9, 6001)
+    v = 0.2 + 0.1 * np.exp(-t / 20e-9)
+    with pytest.raises(ValueError):
+        pump.settle_time(t, v, 0.0, 60e-9, 1e-3)
+
+
+def test_settle_time_window_outside_record_fails():
+    t = np.linspace(0, 60e-9, 601)
+    with pytest.raises(ValueError):
+        pump.settle_time(t, np.zeros_like(t), 10e-9, 80e-9, 1e-3)
+
+
+def test_dac_transfer_known():
+    codes = np.arange(32)
+    volts = 0.35 - 3.2e-3 * codes
+    result = pump.dac_transfer(codes[::-1], volts[::-1])
+    assert result["lsb"] == pytest.approx(3.2e-3)
+    assert result["span"] == pytest.approx(31 * 3.2e-3)
+    assert result["dnl"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dac_transfer_dnl_of_a_short_msb():
+    codes = np.arange(32)
+    volts = 0.35 - 3.2e-3 * (codes + np.where(codes >= 16, -0.5, 0.0))
+    assert pump.dac_transfer(codes, volts)["dnl"] == pytest.approx(0.5, rel=0.05)
+
+
+def test_dac_transfer_non_monotonic_fails():
+    codes = np.arange(32)
+    volts = 0.35 - 3.2e-3 * codes
+    volts[16] = volts[14]
+    with pytest.raises(ValueError):
+        pump.dac_transfer(codes, volts)
+
+
+def test_dac_transfer_missing_code_fails():
+    codes = np.arange(31)
+    with pytest.raises(ValueError):
+        pump.dac_transfer(codes, 0.35 - 3.2e-3 * codes)
+
+
+def test_value_at_outside_sweep_fails():
+    assert pump.value_at([0.1, 0.2], [1.0, 3.0], 0.15) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        pump.value_at([0.1, 0.2], [1.0, 3.0], 0.25)
+
+
+# -----------------------------------------------------------------------------
+# Ripple at the reference frequency
+# -----------------------------------------------------------------------------
+
+def test_fundamental_of_a_tone_on_a_ramp():
+    period = 3.2e-9
+    t = np.linspace(0, 3 * period, 3001)
+    v = 0.35 + 2e-3 * t / period + 0.5e-3 * np.sin(2 * np.pi * t / period + 0.3)
+    assert pump.fundamental(t, v, period, period) == pytest.approx(0.5e-3, rel=0.01)
+
+
+def test_fundamental_ignores_the_second_harmonic():
+    period = 3.2e-9
+    t = np.linspace(0, 2 * period, 4001)
+    v = 0.2e-3 * np.cos(2 * np.pi * t / period) + 1e-3 * np.cos(4 * np.pi * t / period)
+    assert pump.fundamental(t, v, 0.5 * period, period) == pytest.approx(0.2e-3, rel=0.02)
+
+
+def test_fundamental_window_outside_record_fails():
+    t = np.linspace(0, 3e-9, 301)
+    with pytest.raises(ValueError):
+        pump.fundamental(t, np.zeros_like(t), 1e-9, 3.2e-9)
+
+
+# -----------------------------------------------------------------------------
+# Restart
+# -----------------------------------------------------------------------------
+
+def pulse_train(starts, width=40 * PS, stop=10e-9):
+    t = np.arange(0, stop, 1 * PS)
+    v = np.zeros_like(t)
+    for start in starts:
+        v[(t >= start) & (t < start + width)] = 0.7
+    return t, v
+
+
+def test_stale_pulses_none_when_clean():
+    t, up = pulse_train([4.2e-9])
+    _, dn = pulse_train([4.4e-9])
+    assert pump.stale_pulses(t, up, dn, 0.35, 2.1e-9, 4.2e-9 - 1 * PS) == 0
+
+
+def test_stale_pulses_counts_both_outputs():
+    t, up = pulse_train([2.5e-9, 4.2e-9])
+    _, dn = pulse_train([3.0e-9, 4.4e-9])
+    assert pump.stale_pulses(t, up, dn, 0.35, 2.1e-9, 4.1e-9) == 2
+
+
+def test_stale_pulses_without_later_up_fails():
+    t, up = pulse_train([])
+    _, dn = pulse_train([4.4e-9])
+    with pytest.raises(ValueError):
+        pump.stale_pulses(t, up, dn, 0.35, 2.1e-9, 4.1e-9)
