@@ -25,11 +25,12 @@ S_COUNT     = 4
 T_REF       = 3.2e-9
 F_OUT       = N_DIV / T_REF
 PHASE_STEP  = 50e-12        # feedback lags the reference at the first pair
-T_RELEASE   = 3e-9          # divider reset released, ring and regulator settled
-T_PRE       = 12e-9         # open-loop run that finds the feedback edges
+T_RELEASE   = 18e-9         # divider reset released; reference start-up is 11 ns at ss_cold
+T_PRE       = 26e-9         # open-loop run that finds the feedback edges
+VREG_START  = 0.72          # regulator decap start voltage, share of vdd
 TUNE_SPAN   = 0.15          # vctrl span either side of vmid, share of vdd
 PRE_RUNS    = 2             # open-loop runs, each correcting vctrl by the frequency error
-T_LOOP      = 470e-9        # closed-loop run
+T_LOOP      = 380e-9        # closed-loop run, from the start; settling took 216 ns at tt
 SETTLE_PS   = 1.0
 HOLD_CYCLES = 10
 PPM_LIMIT   = 10.0
@@ -96,14 +97,24 @@ def deck(corner, band, vctrl, rc, ref_delay, pfd_release, stop, record):
                 "thr0": 0, "thr1": 0, "int_rst": 1, "cmp_clk": 0}
     sources = "\n".join(f"v{name} {name} 0 {level * vdd}" for name, level in levels.items())
     edge = REF_EDGE
+    vreg = VREG_START * vdd
     return f"""* loop deck, N = {N_DIV}, band {band}, rc {rc}
 {ngspice.includes(corner)}
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Reference with real edges through 50 ohm
+* Reference with real edges: source, 200 ohm and 10 fF, then an inverter
+* pair. The ideal source's edge on a gate, or through 50 ohm onto the PFD and
+* detector inputs, stopped trap integration at 5 ps steps (timestep too small).
 vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay:.6e} {edge} {edge} {T_REF / 2 - edge:.6e} {T_REF:.6e})
-rref refsrc ref 50
+rrefin refsrc refin 200
+crefin refin 0 10f
+nrefp1 refb refin vdd vdd pmos_lvt nfin=4 l=20n
+nrefn1 refb refin 0 0 nmos_lvt nfin=4 l=20n
+nrefp2 ref refb vdd vdd pmos_lvt nfin=8 l=20n
+nrefn2 ref refb 0 0 nmos_lvt nfin=8 l=20n
+cwrefb refb 0 {corner.params["cw"]:.3e}
+cwref ref 0 {corner.params["cw"]:.3e}
 
 * Control levels
 {sources}
@@ -115,14 +126,18 @@ xdut vdd vss ref clk_out b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 rc0 rc1 rc2
 + int_rst cmp_clk cmp_q pll_core
 cload clk_out 0 20f
 
-* Preset start: filter at the oscillator's own tuning point. One ring node is
-* held at 50 mV in the operating point so that the ring starts at once; source
-* stepping with a 1 Tohm shunt avoids the singular gmin steps this causes.
-.ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xlf.c1top)={vctrl:.6f} v(xdut.xring.n1)=0.05
+* Preset start from zero. The whole deck has no DC operating point at
+* ss_cold (dynamic divider and latch nodes), so every corner starts this way:
+* filter at the oscillator's own tuning point, the large capacitors near their
+* working voltage, the ring one stage out of step, the rest settling under
+* reset before the divider is released.
+.ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xlf.c1top)={vctrl:.6f}
+.ic v(xdut.vreg)={vreg:.4f} v(xdut.vmid)={vdd / 2:.4f} v(xdut.xfc.vm)={vdd / 2:.4f} v(xdut.xfc.vr)={vdd / 2:.4f}
+.ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={vreg:.4f} v(xdut.xring.n3)=0
 
-.option method=trap rshunt=1e12 gminsteps=0
+.option method=trap
 .save v(ref) v(xdut.fb) v(xdut.vctrl) v(clk_out) i(vdd)
-.tran {FIRST_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
+.tran {FIRST_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -156,14 +171,19 @@ def open_loop(corner, band, vctrl, rc, run):
     count = round((rises[1] - rises[0]) * (out.size - 1) / (out[-1] - out[0]))
     if count != N_DIV:
         raise ngspice.SimulationError(f"feedback period is {count} output periods, not {N_DIV}")
-    return (out.size - 1) / (out[-1] - out[0]), rises
+    ref = ngspice.crossings(wave["time"], wave["v(ref)"], half)
+    if ref.size < 2:
+        raise ngspice.SimulationError("open loop made no reference edges")
+    # Delay of the reference buffer, from the source edge to the ref crossing
+    buffer = (ref[-1] - T_REF / 2) % T_REF
+    return (out.size - 1) / (out[-1] - out[0]), rises, buffer
 
 
-def closed_loop(corner, band, vctrl, rc, fb_edges):
+def closed_loop(corner, band, vctrl, rc, fb_edges, buffer):
     # The reference crossing is placed PHASE_STEP ahead of the second feedback
     # crossing, and the PFD is released half a period before that edge.
     aligned = fb_edges[1] - PHASE_STEP
-    ref_delay = (aligned - REF_EDGE / 2) % T_REF
+    ref_delay = (aligned - buffer) % T_REF
     pfd_release = aligned - T_REF / 2
     record = "loop.txt"
     text = deck(corner, band, vctrl, rc, ref_delay, pfd_release, T_LOOP, record)
@@ -243,13 +263,13 @@ def main():
     band, vctrl, kvco_ghz = operating_point(corner)
     rc = trim_code(corner)
     for run in range(PRE_RUNS):
-        frequency, fb_edges = open_loop(corner, band, vctrl, rc, run)
+        frequency, fb_edges, buffer = open_loop(corner, band, vctrl, rc, run)
         print(f"open loop {run}: vctrl {vctrl:.4f} V gives {frequency / 1e9:.4f} GHz")
         if run + 1 < PRE_RUNS:
             vctrl += (F_OUT - frequency) / (kvco_ghz * 1e9)
-    wave, start, cpu = closed_loop(corner, band, vctrl, rc, fb_edges)
-    values, times, errors, model = figures(corner, wave, start, kvco_ghz * 1e9, rc)
-    plot(corner.folder / "lock.png", wave, times, errors, model, start)
+    wave, release, cpu = closed_loop(corner, band, vctrl, rc, fb_edges, buffer)
+    values, times, errors, model = figures(corner, wave, release, kvco_ghz * 1e9, rc)
+    plot(corner.folder / "lock.png", wave, times, errors, model, release)
     print(f"loop run: band {band}, vctrl {vctrl:.4f} V, rc {rc}, CPU {cpu / 60:.1f} min")
     ngspice.report({"band": band, "vctrl_start_v": vctrl, "kvco_ghz_per_v": kvco_ghz,
                     "cpu_min": cpu / 60, **{key: value for key, value in values.items() if np.isfinite(value)}})

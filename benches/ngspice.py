@@ -17,7 +17,7 @@ FAILURE = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
     r"no such (vector|command)|undefined parameter|unable to open|cannot open|"
     r"too (few|many) parameters|is not a valid .* line|unknown (subckt|model)|"
-    r"could not find|measure .* failed|doAnalyses: .*",
+    r"could not find|measure .* failed|doAnalyses: .*|ic on non-existent node",
     re.IGNORECASE | re.MULTILINE,
 )
 

@@ -164,10 +164,11 @@ def dac_transfer(codes, volts):
 
 # Operating points of the filter inverters against the large switch gates, of
 # the idle pump at ss_cold and of the DAC bias went singular on the first Newton
-# step, which the run check counts as a failure. A 1 Tohm shunt on every node
-# (under 1 pA here), a lower gmin and node sets for the filter inverters let
-# them start.
-SHUNT = ".option rshunt=1e12 gmin=1e-14"
+# step, which the run check counts as a failure, and the parked pump at ss_cold
+# lost its way in the sweep. A 1 Tohm shunt on every node (under 1 pA here), a
+# lower gmin, more Newton iterations and node sets for the filter inverters let
+# them converge.
+SHUNT = ".option rshunt=1e12 gmin=1e-14 itl1=1000 itl2=1000"
 
 def filter_nodeset(instance, code, cal_en, vdd):
     # inverter outputs of the filter, known from its inputs
@@ -408,55 +409,48 @@ def dac_startup(corner, folder):
     return {"startup_ns": settle_time(data["time"], data["v(xlf.c1top)"], 0.0, 200e-9, SETTLE_TOL) * 1e9}
 
 
-def leakage(corner, folder):
-    # vpre stands at vmid, where the DAC sits at code 0
+def leakage_deck(corner, body, states):
     vdd = corner.vdd
     up_step = (WINDOW[1] - vdd / 2) / LEAK_STEPS
     down_step = (WINDOW[0] - vdd / 2) / LEAK_STEPS
-    deck = f"""* idle and parked leakage into vctrl, {corner.name}
-{ngspice.includes(corner)}
-vdd vdd 0 {vdd}
-vss vss 0 0
-vp vpre 0 {vdd / 2}
-vcal cal_en 0 0
-{rc_sources('', 3, vdd)}iib vdd ib 10u
-vc vset 0 {vdd / 2}
-vmeter vset vctrl 0
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-vpark park 0 0
-xcp vdd vss up upb dn dnb rc0 rc1 rc2 park ib vctrl cp
-xlf vdd vss vctrl vpre cal_en rc0 rc1 rc2 lf
-{filter_nodeset("xlf", 3, False, vdd)}
-{SHUNT}
-.control
-set wr_singlescale
-set wr_vecnames
-dc vc {vdd / 2} {WINDOW[1]} {up_step}
-wrdata leak_idle_up.txt i(vmeter)
-dc vc {vdd / 2} {WINDOW[0]} {down_step}
-wrdata leak_idle_down.txt i(vmeter)
-alter vpark dc = {vdd}
-dc vc {vdd / 2} {WINDOW[1]} {up_step}
-wrdata leak_park_up.txt i(vmeter)
-dc vc {vdd / 2} {WINDOW[0]} {down_step}
-wrdata leak_park_down.txt i(vmeter)
-.endc
-.end
-"""
-    # each sweep starts at vmid: the idle pump at ss_cold found no operating
-    # point when a sweep started at 0.15 V
-    ngspice.run(deck, folder, "leak")
-    figures = {}
-    for state in ("idle", "park"):
-        worst = 0.0
-        for way in ("up", "down"):
-            current = ngspice.table(folder / f"leak_{state}_{way}.txt")["i(vmeter)"]
-            worst = max(worst, float(np.max(np.abs(current))))
-        figures[f"leak_{state}_na"] = worst * 1e9
-    return figures
+    sweeps = []
+    for state, change in states:
+        sweeps += [change,
+                   f"dc vc {vdd / 2} {WINDOW[1]} {up_step}", f"wrdata leak_{state}_up.txt i(vmeter)",
+                   f"dc vc {vdd / 2} {WINDOW[0]} {down_step}", f"wrdata leak_{state}_down.txt i(vmeter)"]
+    return (f"{ngspice.includes(corner)}\nvdd vdd 0 {vdd}\nvss vss 0 0\n{rc_sources('', 3, vdd)}"
+            f"vc vset 0 {vdd / 2}\nvmeter vset vctrl 0\n{body}\n{SHUNT}\n"
+            ".control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(s for s in sweeps if s)
+            + "\n.endc\n.end\n")
+
+
+def worst_leak(folder, state):
+    worst = 0.0
+    for way in ("up", "down"):
+        data = ngspice.table(folder / f"leak_{state}_{way}.txt")
+        worst = max(worst, float(np.max(np.abs(data["i(vmeter)"]))))
+    return worst
+
+
+def leakage(corner, folder):
+    # The pump and the filter are swept in separate decks, each from vmid
+    # outward: together, or from 0.15 V, the idle and parked pump at ss_cold and
+    # the open preset switches found no operating point. vpre stands 5 mV under
+    # vmid, near the DAC at code 0.
+    vdd = corner.vdd
+    pump_body = (f"iib vdd ib 10u\nvup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
+                 "vpark park 0 0\nxcp vdd vss up upb dn dnb rc0 rc1 rc2 park ib vctrl cp")
+    ngspice.run(f"* idle and parked pump leakage, {corner.name}\n"
+                + leakage_deck(corner, pump_body, (("idle", ""), ("park", f"alter vpark dc = {vdd}"))),
+                folder, "leak_pump")
+    idle = worst_leak(folder, "idle")
+    parked = worst_leak(folder, "park")
+    filter_body = (f"vp vpre 0 {vdd / 2 - 5e-3}\nvcal cal_en 0 0\n"
+                   f"xlf vdd vss vctrl vpre cal_en rc0 rc1 rc2 lf\n{filter_nodeset('xlf', 3, False, vdd)}")
+    ngspice.run(f"* open filter leakage, {corner.name}\n"
+                + leakage_deck(corner, filter_body, (("filter", ""),)), folder, "leak_filter")
+    return {"leak_idle_na": idle * 1e9, "leak_park_na": parked * 1e9,
+            "leak_filter_na": worst_leak(folder, "filter") * 1e9}
 
 
 def cp_power(corner, folder):

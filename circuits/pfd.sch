@@ -172,18 +172,18 @@ C {lab_pin.sym} 1480 1230 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1480 1200 0 0 {name=l80 lab=vss}
 T {2 fin: complement, one gate later} 1500 1240 0 0 0.2 0.2 {}
 T {reset: both set, delayed, or external rst} 0 1380 0 0 0.4 0.4 {}
-C {pfet.sym} 200 1500 0 0 {name=NR1 model=pmos_lvt nfin=1}
+C {pfet.sym} 200 1500 0 0 {name=NR1 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 220 1470 0 0 {name=l81 lab=both_p}
 C {lab_pin.sym} 180 1500 0 0 {name=l82 lab=set_up}
 C {lab_pin.sym} 220 1530 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 220 1500 0 0 {name=l84 lab=vdd}
-T {1 fin: NOR of both set nodes, slow rise sets the reset delay} 240 1540 0 0 0.2 0.2 {}
+T {2 fin: NOR of both set nodes} 240 1540 0 0 0.2 0.2 {}
 C {pfet.sym} 620 1500 0 0 {name=NR2 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 640 1470 0 0 {name=l85 lab=both}
 C {lab_pin.sym} 600 1500 0 0 {name=l86 lab=set_dn}
 C {lab_pin.sym} 640 1530 0 0 {name=l87 lab=both_p}
 C {lab_pin.sym} 640 1500 0 0 {name=l88 lab=vdd}
-T {1 fin: stacked NOR pull-up} 660 1540 0 0 0.2 0.2 {}
+T {1 fin: stacked NOR pull-up, its slow rise sets the reset delay} 660 1540 0 0 0.2 0.2 {}
 C {nfet.sym} 1040 1500 0 0 {name=NR3 model=nmos_lvt nfin=1}
 C {lab_pin.sym} 1060 1470 0 0 {name=l89 lab=both}
 C {lab_pin.sym} 1020 1500 0 0 {name=l90 lab=set_up}

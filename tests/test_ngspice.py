@@ -45,7 +45,8 @@ def test_corner_missing_file_fails(tmp_path):
 # Log checks
 @pytest.mark.parametrize("line", [
     "Error: unknown subckt: xring", "doAnalyses: TRAN:  Timestep too small",
-    "Warning: singular matrix:  check node n3", "simulation(s) aborted"])
+    "Warning: singular matrix:  check node n3", "simulation(s) aborted",
+    "Warning : IC on non-existent node xdut.xring.n9"])
 def test_check_rejects_failed_runs(line):
     with pytest.raises(ngspice.SimulationError):
         ngspice.check(f"Doing analysis at TEMP = 25\n{line}\n", "case")

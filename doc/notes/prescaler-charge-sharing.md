@@ -12,4 +12,4 @@ The dips come from the output stage. At the clock edge the output NMOS pair cond
 
 ## 3. Fix
 
-The clock PMOS of every input stage now sits next to the stage output (x1, x2, x3), so the data devices can only share charge among themselves while ck is high. The evaluate NMOS pair is 3 fin, so y falls quickly, and the output NMOS pair is 1 fin with the y device on the output side. After the change the prescaler divides by 4 and 5 at tt, at ss_cold up to 10 GHz and at ff_hot at 8 GHz. At ss_cold and 8 GHz pck stays above 0.53 V when high and below 0.12 V when low, on a 0.665 V supply, and q2 dips to 0.47 V at the clock edge. The pck buffer filters the remaining dip.
+The clock PMOS of every input stage now sits next to the stage output (x1, x2, x3), so the data devices can only share charge among themselves while ck is high. The evaluate NMOS pair is 3 fin, so y falls quickly, and the output NMOS pair is 1 fin with the y device on the output side. After the change the prescaler alone, with 3 fF on pck, divides by 4 and 5 at tt, at ss_cold up to 10 GHz and at ff_hot at 8 GHz. At ss_cold and 8 GHz pck stays above 0.53 V when high and below 0.12 V when low, on a 0.665 V supply, and q2 dips to 0.47 V at the clock edge. The pck buffer filters the remaining dip, and the whole divider counts correctly at 10 GHz at ss_cold and at slow, hot and low supply.
