@@ -34,7 +34,7 @@ T_LOOP      = 380e-9        # closed-loop run, from the start; settling took 216
 SETTLE_PS   = 1.0
 HOLD_CYCLES = 10
 PPM_LIMIT   = 10.0
-MAX_STEP    = 5e-12
+MAX_STEP    = 4e-12         # 5 ps stopped on the reference path at ff_hot (timestep too small)
 FIRST_STEP  = 0.1e-12       # a 5 ps first step failed to converge as the ring starts
 REF_EDGE    = 10e-12
 

@@ -50,7 +50,8 @@ The table below lists the findings of the first review.
        calibration pump current lowered so that I_m/C_int * d stays linear.
      - detector bench rows calibration_sign and calibration_cases, every
        corner
-     - see the detector bench figures in the README
+     - met at tt, ss_cold and ff_hot: 0 sign errors in 20 cases each
+       (``detector`` bench, schematic)
    * - DR-4
      - A sign-only search that ends at band 15 read fast there by
        construction, and band 0 was never measured.
@@ -65,7 +66,9 @@ The table below lists the findings of the first review.
      - degrades range and jitter
      - vreg = vb + 0.6 (vctrl - vmid) with vb from the reference.
      - osc rows at every corner
-     - built in ldo; see the osc figures in the README
+     - built in ldo with a gain of 0.37 from vctrl to vreg; Kvco at the
+       7.5 GHz point is 9.6 to 12.8 GHz/V over the corners and the osc rows
+       are met at all three (``osc`` bench, schematic)
    * - DR-6
      - Settling from one band step took 1.25 us at ss_cold with passives +20 %.
      - blocks settle
@@ -88,7 +91,9 @@ The table below lists the findings of the first review.
        50 ps phase error and uses the largest accurate step; its CPU time is
        measured at tt first.
      - loop bench, CPU minutes in its log and in the README
-     - see the loop bench figures in the README
+     - open: the tt run locks but its closed-loop part took 43.6 CPU
+       minutes in its first run, over the 30 minute budget; the two-run form
+       is pending
    * - DR-9
      - The jitter sum reached 3.3 to 3.9 ps with Kvco at 25 GHz/V.
      - degrades jitter
@@ -107,7 +112,7 @@ The table below lists the findings of the first review.
      - cosmetic
      - Recomputed at 12 GHz/V: -32 dBc is 1.31 mV of ripple.
      - spur row of the loop bench
-     - see the loop bench figures in the README
+     - the loop bench prints spur_dbc at every corner; see the README
 
 2. Cases from the second review
 ===============================

@@ -12,7 +12,14 @@ at 2.5 ps would take about 60 CPU minutes, twice the 30 minute budget.
 switches, and a looser `reltol` did not reduce the iterations per time point.
 KLU was slower than the default solver on this deck.
 
-**Fix.** The loop run uses a 5 ps maximum step (27 points per 7.5 GHz cycle),
-a 470 ns closed-loop window, and an open-loop pre-run that corrects the start
-control voltage, so that the loop starts within 50 ps and a small frequency
-error. The device count of every block in the loop is kept low.
+**Fix, first part.** The loop run uses the largest step that ran cleanly
+(5 ps, later 4 ps at ff_hot), and two open-loop pre-runs that correct the
+start control voltage, so that the loop starts within 50 ps and with a
+frequency error near 0.01 %. The first whole-loop run at tt (680 devices,
+5 ps, 470 ns closed loop) locked and took 43.6 CPU minutes for the closed-loop
+part alone, so the budget is still missed.
+
+**Still open.** The frequency-compare path idles through the run with 281 of
+the 680 devices. Fewer devices there and a shorter closed-loop window (it
+settled in 216 ns) are the next steps. Above 30 minutes the specification
+moves the loop rows to the two-run form, which is not built yet.

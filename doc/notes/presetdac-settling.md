@@ -10,4 +10,4 @@ At ss_cold C1 is 160 pF. Scaled from a DC run of a 10-fin gate, the 800-fin swit
 
 ## 3. Fix
 
-The preset switch was raised to 1200 fins and the OTA tail to 100 uA (140-fin pair). The full-span step then settled in 17.5 ns at ss_cold and 10.2 ns at tt. The buffer draws 0.50 mW at tt and about 1 mW at ff_hot, since it has no power-down input.
+The preset switch was raised to 1200 fins and the OTA tail to 100 uA (140-fin pair). The pump bench now reports 14.9 ns at ss_cold, 9.8 ns at tt and 7.8 ns at ff_hot for the full-span step. The buffer draws 0.50 mW at tt and about 1 mW at ff_hot, since it has no power-down input.
