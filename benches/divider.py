@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 
+import lockmeasure
 import ngspice
 
 RATES     = (7.5e9, 5.0e9)
@@ -22,22 +23,12 @@ CLK_LOAD  = 20e-15
 JOBS      = 2
 
 
-class MeasureError(ValueError):
-    pass
+MeasureError = lockmeasure.MeasureError
 
 
 # -----------------------------------------------------------------------------
 # Edge measurements
 # -----------------------------------------------------------------------------
-
-def _edges(name, values, least):
-    values = np.asarray(values, float)
-    if values.ndim != 1 or values.size < least or not np.all(np.isfinite(values)):
-        raise MeasureError(f"{name}: need {least} or more finite edge times")
-    if np.any(np.diff(values) <= 0):
-        raise MeasureError(f"{name}: edge times must rise")
-    return values
-
 
 def codes(n):
     """Program and swallow counts for a division ratio, N = 4P + S."""
@@ -48,8 +39,8 @@ def codes(n):
 
 def edges_per_period(clock, output):
     """Clock edges in each interval between consecutive output edges."""
-    clock = _edges("clock", clock, 2)
-    output = _edges("output", output, 2)
+    clock = lockmeasure.checked_edges("clock", clock, 2)
+    output = lockmeasure.checked_edges("output", output, 2)
     if output[0] < clock[0] or output[-1] > clock[-1]:
         raise MeasureError("output edges lie outside the clock record")
     below = np.searchsorted(clock, output, side="left")
@@ -58,8 +49,8 @@ def edges_per_period(clock, output):
 
 def launching(clock, events):
     """Index of the last clock edge before each event."""
-    clock = _edges("clock", clock, 1)
-    events = _edges("events", events, 1)
+    clock = lockmeasure.checked_edges("clock", clock, 1)
+    events = lockmeasure.checked_edges("events", events, 1)
     index = np.searchsorted(clock, events, side="left") - 1
     if np.any(index < 0):
         raise MeasureError("an event comes before every clock edge")
@@ -72,9 +63,9 @@ def latencies(clock, prescaled, output):
     Each output edge is traced back to the prescaler edge that clocked it
     and that edge to the oscillator edge that clocked the prescaler.
     """
-    clock = _edges("clock", clock, 1)
-    prescaled = _edges("prescaled", prescaled, 1)
-    output = _edges("output", output, 1)
+    clock = lockmeasure.checked_edges("clock", clock, 1)
+    prescaled = lockmeasure.checked_edges("prescaled", prescaled, 1)
+    output = lockmeasure.checked_edges("output", output, 1)
     launch = clock[launching(clock, prescaled[launching(prescaled, output)])]
     return output - launch
 
@@ -85,14 +76,14 @@ def restart(release, clock, prescaled, output):
     Returns its delay from the release and the number of its launching
     oscillator edge, counting the first edge after the release as 1.
     """
-    clock = _edges("clock", clock, 1)
-    output = _edges("output", output, 1)
+    clock = lockmeasure.checked_edges("clock", clock, 1)
+    output = lockmeasure.checked_edges("output", output, 1)
     if not math.isfinite(release):
         raise MeasureError("release time is not finite")
     after = output[output > release]
     if after.size == 0:
         raise MeasureError("no output edge after the release")
-    prescaled = _edges("prescaled", prescaled, 1)
+    prescaled = lockmeasure.checked_edges("prescaled", prescaled, 1)
     launch = launching(clock, prescaled[launching(prescaled, after[:1])])[0]
     first = np.searchsorted(clock, release, side="right")
     return after[0] - release, int(launch - first + 1)
@@ -100,8 +91,8 @@ def restart(release, clock, prescaled, output):
 
 def high_widths(rises, falls):
     """Width of each high pulse that starts at a rising edge and ends at the next falling edge."""
-    rises = _edges("rising", rises, 1)
-    falls = _edges("falling", falls, 1)
+    rises = lockmeasure.checked_edges("rising", rises, 1)
+    falls = lockmeasure.checked_edges("falling", falls, 1)
     after = np.searchsorted(falls, rises, side="right")
     closed = after < falls.size
     if not np.any(closed):

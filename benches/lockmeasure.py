@@ -9,7 +9,7 @@ class MeasureError(ValueError):
     pass
 
 
-def _edges(name, values, least=2):
+def checked_edges(name, values, least=2):
     values = np.asarray(values, float)
     if values.ndim != 1 or values.size < least or not np.all(np.isfinite(values)):
         raise MeasureError(f"{name}: need {least} or more finite edge times")
@@ -24,8 +24,8 @@ def _edges(name, values, least=2):
 
 def phase_errors(reference, feedback, period):
     """Feedback edge less its nearest reference edge; positive when feedback lags."""
-    reference = _edges("reference", reference)
-    feedback = _edges("feedback", feedback)
+    reference = checked_edges("reference", reference)
+    feedback = checked_edges("feedback", feedback)
     index = np.clip(np.searchsorted(reference, feedback), 1, reference.size - 1)
     before, after = reference[index - 1], reference[index]
     nearest = np.where(feedback - before < after - feedback, before, after)
@@ -43,7 +43,7 @@ def settling(times, errors, tolerance, hold):
     final value, settled count), or None for the time when fewer than `hold`
     errors after the settle point stay inside.
     """
-    times = _edges("times", times, hold + 1)
+    times = checked_edges("times", times, hold + 1)
     errors = np.asarray(errors, float)
     if errors.shape != times.shape or not np.all(np.isfinite(errors)):
         raise MeasureError("errors must match times and be finite")
@@ -58,7 +58,7 @@ def settling(times, errors, tolerance, hold):
 
 def period_error_ppm(times, errors, period):
     """Mean divided-period error over a settled run, from the slope of the phase error."""
-    times = _edges("times", times, 3)
+    times = checked_edges("times", times, 3)
     slope = np.polyfit(times - times[0], np.asarray(errors, float), 1)[0]
     return slope * 1e6 if period > 0 else float("nan")
 
@@ -75,7 +75,7 @@ def spur_dbc(edges, ratio):
     period is averaged, and its first harmonic is the phase modulation at the
     reference frequency: sideband = 20 log10(beta / 2).
     """
-    edges = _edges("oscillator", edges, 2 * ratio + 1)
+    edges = checked_edges("oscillator", edges, 2 * ratio + 1)
     cycles = (edges.size - 1) // ratio
     if cycles < 2:
         raise MeasureError("need two reference periods of oscillator edges")

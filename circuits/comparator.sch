@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {comparator.sch    StrongARM comparator and latch} -400 -250 0 0 0.4 0.4 {}
-T {cmp_clk low resets; its rising edge compares. cmp_q = 1 when vm > vr, which is an oscillator faster than the reference.} -400 -190 0 0 0.2 0.2 {}
+T {comparator.sch    StrongARM comparator and latch} -400 -340 0 0 0.4 0.4 {}
+T {cmp_clk low resets; its rising edge compares. cmp_q = 1 when vm > vr, which is an oscillator faster than the reference.} -400 -280 0 0 0.2 0.2 {}
+T {Only the output that falls in regeneration drives its writer; the writers never both conduct once the outputs have split.} -400 -250 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=vm}
@@ -94,92 +95,53 @@ C {lab_pin.sym} 1140 450 0 0 {name=l57 lab=clr}
 C {lab_pin.sym} 1100 480 0 0 {name=l58 lab=op}
 C {lab_pin.sym} 1140 510 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1140 480 0 0 {name=l60 lab=vss}
-C {pfet.sym} 1680 480 0 0 {name=N16 model=pmos_lvt nfin=1}
-C {lab_pin.sym} 1700 450 0 0 {name=l61 lab=q_x}
-C {lab_pin.sym} 1660 480 0 0 {name=l62 lab=clr}
-C {lab_pin.sym} 1700 510 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 1700 480 0 0 {name=l64 lab=vdd}
-T {1 fin: NOR SR latch holds the decision through reset} 1740 520 0 0 0.15 0.15 {}
-C {pfet.sym} 2240 480 0 0 {name=N17 model=pmos_lvt nfin=1}
-C {lab_pin.sym} 2260 450 0 0 {name=l65 lab=q}
-C {lab_pin.sym} 2220 480 0 0 {name=l66 lab=qb}
-C {lab_pin.sym} 2260 510 0 0 {name=l67 lab=q_x}
-C {lab_pin.sym} 2260 480 0 0 {name=l68 lab=vdd}
-C {nfet.sym} 2800 480 0 0 {name=N18 model=nmos_lvt nfin=1}
-C {lab_pin.sym} 2820 450 0 0 {name=l69 lab=q}
-C {lab_pin.sym} 2780 480 0 0 {name=l70 lab=clr}
-C {lab_pin.sym} 2820 510 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 2820 480 0 0 {name=l72 lab=vss}
+C {nfet.sym} 1680 480 0 0 {name=N16 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 1700 450 0 0 {name=l61 lab=qb}
+C {lab_pin.sym} 1660 480 0 0 {name=l62 lab=set}
+C {lab_pin.sym} 1700 510 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 1700 480 0 0 {name=l64 lab=vss}
+T {2 fin: writes the keeper pair over its 1 fin pmos} 1740 520 0 0 0.15 0.15 {}
+C {nfet.sym} 2240 480 0 0 {name=N17 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 2260 450 0 0 {name=l65 lab=cmp_q}
+C {lab_pin.sym} 2220 480 0 0 {name=l66 lab=clr}
+C {lab_pin.sym} 2260 510 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 2260 480 0 0 {name=l68 lab=vss}
+C {pfet.sym} 2800 480 0 0 {name=N18 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2820 450 0 0 {name=l69 lab=cmp_q}
+C {lab_pin.sym} 2780 480 0 0 {name=l70 lab=qb}
+C {lab_pin.sym} 2820 510 0 0 {name=l71 lab=vdd}
+C {lab_pin.sym} 2820 480 0 0 {name=l72 lab=vdd}
+T {1 fin keeper pair: holds the decision through reset} 2860 520 0 0 0.15 0.15 {}
 C {nfet.sym} 0 720 0 0 {name=N19 model=nmos_lvt nfin=1}
-C {lab_pin.sym} 20 690 0 0 {name=l73 lab=q}
+C {lab_pin.sym} 20 690 0 0 {name=l73 lab=cmp_q}
 C {lab_pin.sym} -20 720 0 0 {name=l74 lab=qb}
 C {lab_pin.sym} 20 750 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 20 720 0 0 {name=l76 lab=vss}
 C {pfet.sym} 560 720 0 0 {name=N20 model=pmos_lvt nfin=1}
-C {lab_pin.sym} 580 690 0 0 {name=l77 lab=qb_x}
-C {lab_pin.sym} 540 720 0 0 {name=l78 lab=set}
+C {lab_pin.sym} 580 690 0 0 {name=l77 lab=qb}
+C {lab_pin.sym} 540 720 0 0 {name=l78 lab=cmp_q}
 C {lab_pin.sym} 580 750 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 580 720 0 0 {name=l80 lab=vdd}
-C {pfet.sym} 1120 720 0 0 {name=N21 model=pmos_lvt nfin=1}
+C {nfet.sym} 1120 720 0 0 {name=N21 model=nmos_lvt nfin=1}
 C {lab_pin.sym} 1140 690 0 0 {name=l81 lab=qb}
-C {lab_pin.sym} 1100 720 0 0 {name=l82 lab=q}
-C {lab_pin.sym} 1140 750 0 0 {name=l83 lab=qb_x}
-C {lab_pin.sym} 1140 720 0 0 {name=l84 lab=vdd}
-C {nfet.sym} 1680 720 0 0 {name=N22 model=nmos_lvt nfin=1}
-C {lab_pin.sym} 1700 690 0 0 {name=l85 lab=qb}
-C {lab_pin.sym} 1660 720 0 0 {name=l86 lab=set}
-C {lab_pin.sym} 1700 750 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 1700 720 0 0 {name=l88 lab=vss}
-C {nfet.sym} 2240 720 0 0 {name=N23 model=nmos_lvt nfin=1}
-C {lab_pin.sym} 2260 690 0 0 {name=l89 lab=qb}
-C {lab_pin.sym} 2220 720 0 0 {name=l90 lab=q}
-C {lab_pin.sym} 2260 750 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 2260 720 0 0 {name=l92 lab=vss}
-C {pfet.sym} 2800 720 0 0 {name=N24 model=pmos_lvt nfin=1}
-C {lab_pin.sym} 2820 690 0 0 {name=l93 lab=q_n}
-C {lab_pin.sym} 2780 720 0 0 {name=l94 lab=q}
-C {lab_pin.sym} 2820 750 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 2820 720 0 0 {name=l96 lab=vdd}
-T {1 fin: equal loads on both latch nodes} 2860 760 0 0 0.15 0.15 {}
-C {nfet.sym} 0 960 0 0 {name=N25 model=nmos_lvt nfin=1}
-C {lab_pin.sym} 20 930 0 0 {name=l97 lab=q_n}
-C {lab_pin.sym} -20 960 0 0 {name=l98 lab=q}
-C {lab_pin.sym} 20 990 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 20 960 0 0 {name=l100 lab=vss}
-C {pfet.sym} 560 960 0 0 {name=N26 model=pmos_lvt nfin=2}
-C {lab_pin.sym} 580 930 0 0 {name=l101 lab=cmp_q}
-C {lab_pin.sym} 540 960 0 0 {name=l102 lab=qb}
-C {lab_pin.sym} 580 990 0 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 580 960 0 0 {name=l104 lab=vdd}
-T {2 fin: drives the logic input} 620 1000 0 0 0.15 0.15 {}
-C {nfet.sym} 1120 960 0 0 {name=N27 model=nmos_lvt nfin=2}
-C {lab_pin.sym} 1140 930 0 0 {name=l105 lab=cmp_q}
-C {lab_pin.sym} 1100 960 0 0 {name=l106 lab=qb}
-C {lab_pin.sym} 1140 990 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 1140 960 0 0 {name=l108 lab=vss}
-C {wire.sym} 0 1300 0 0 {name=CW1}
-C {lab_pin.sym} 0 1300 0 0 {name=l109 lab=tail}
-C {wire.sym} 120 1300 0 0 {name=CW2}
-C {lab_pin.sym} 120 1300 0 0 {name=l110 lab=dp}
-C {wire.sym} 240 1300 0 0 {name=CW3}
-C {lab_pin.sym} 240 1300 0 0 {name=l111 lab=dq}
-C {wire.sym} 360 1300 0 0 {name=CW4}
-C {lab_pin.sym} 360 1300 0 0 {name=l112 lab=on}
-C {wire.sym} 480 1300 0 0 {name=CW5}
-C {lab_pin.sym} 480 1300 0 0 {name=l113 lab=op}
-C {wire.sym} 600 1300 0 0 {name=CW6}
-C {lab_pin.sym} 600 1300 0 0 {name=l114 lab=set}
-C {wire.sym} 720 1300 0 0 {name=CW7}
-C {lab_pin.sym} 720 1300 0 0 {name=l115 lab=clr}
-C {wire.sym} 840 1300 0 0 {name=CW8}
-C {lab_pin.sym} 840 1300 0 0 {name=l116 lab=q_x}
-C {wire.sym} 960 1300 0 0 {name=CW9}
-C {lab_pin.sym} 960 1300 0 0 {name=l117 lab=q}
-C {wire.sym} 1080 1300 0 0 {name=CW10}
-C {lab_pin.sym} 1080 1300 0 0 {name=l118 lab=qb}
-C {wire.sym} 1200 1300 0 0 {name=CW11}
-C {lab_pin.sym} 1200 1300 0 0 {name=l119 lab=qb_x}
-C {wire.sym} 1320 1300 0 0 {name=CW12}
-C {lab_pin.sym} 1320 1300 0 0 {name=l120 lab=q_n}
-C {wire.sym} 0 1380 0 0 {name=CW13}
-C {lab_pin.sym} 0 1380 0 0 {name=l121 lab=cmp_q}
+C {lab_pin.sym} 1100 720 0 0 {name=l82 lab=cmp_q}
+C {lab_pin.sym} 1140 750 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 1140 720 0 0 {name=l84 lab=vss}
+C {wire.sym} 0 1060 0 0 {name=CW1}
+C {lab_pin.sym} 0 1060 0 0 {name=l85 lab=tail}
+C {wire.sym} 120 1060 0 0 {name=CW2}
+C {lab_pin.sym} 120 1060 0 0 {name=l86 lab=dp}
+C {wire.sym} 240 1060 0 0 {name=CW3}
+C {lab_pin.sym} 240 1060 0 0 {name=l87 lab=dq}
+C {wire.sym} 360 1060 0 0 {name=CW4}
+C {lab_pin.sym} 360 1060 0 0 {name=l88 lab=on}
+C {wire.sym} 480 1060 0 0 {name=CW5}
+C {lab_pin.sym} 480 1060 0 0 {name=l89 lab=op}
+C {wire.sym} 600 1060 0 0 {name=CW6}
+C {lab_pin.sym} 600 1060 0 0 {name=l90 lab=set}
+C {wire.sym} 720 1060 0 0 {name=CW7}
+C {lab_pin.sym} 720 1060 0 0 {name=l91 lab=clr}
+C {wire.sym} 840 1060 0 0 {name=CW8}
+C {lab_pin.sym} 840 1060 0 0 {name=l92 lab=qb}
+C {wire.sym} 960 1060 0 0 {name=CW9}
+C {lab_pin.sym} 960 1060 0 0 {name=l93 lab=cmp_q}

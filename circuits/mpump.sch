@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {mpump.sch    Measure pump and integrator} -400 -340 0 0 0.4 0.4 {}
-T {Every current source is a stack of three equal devices in series; one fin of such a stack is one unit of 10 uA / 6 (1.67 uA).} -400 -280 0 0 0.2 0.2 {}
+T {Every current source is a stack of two equal devices; one fin of such a stack is one unit of 10 uA / 6 (1.67 uA).} -400 -280 0 0 0.2 0.2 {}
 T {Calibration (mode = 0): 12 units, 20 uA, I/C = 0.105 V/ns at tt. Monitor (mode = 1): 114 units, 190 uA, I/C = 1.0 V/ns.} -400 -250 0 0 0.2 0.2 {}
 T {thr0 leg: 2 units = I_monitor / 57 (1.75 % of T when held for one T). thr1 leg: 1 unit = I_calibration / 12 (8.3 % of T, one band step).} -400 -220 0 0 0.2 0.2 {}
 T {Legs source into v while asserted; the replica pump uses them, the main pump ties them low.} -400 -190 0 0 0.2 0.2 {}
@@ -25,323 +25,219 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=nd_1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {6 fin x3 stack: 10 uA diode, unit 1.67 uA, stack for output resistance} 60 40 0 0 0.15 0.15 {}
+T {6 fin x2 diode: 10 uA, unit 1.67 uA a fin of a stack} 60 40 0 0 0.15 0.15 {}
 C {nfet.sym} 560 0 0 0 {name=N2 model=nmos_lvt nfin=6}
 C {lab_pin.sym} 580 -30 0 0 {name=l5 lab=nd_1}
 C {lab_pin.sym} 540 0 0 0 {name=l6 lab=ib}
-C {lab_pin.sym} 580 30 0 0 {name=l7 lab=nd_2}
+C {lab_pin.sym} 580 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 580 0 0 0 {name=l8 lab=vss}
 C {nfet.sym} 1120 0 0 0 {name=N3 model=nmos_lvt nfin=6}
-C {lab_pin.sym} 1140 -30 0 0 {name=l9 lab=nd_2}
+C {lab_pin.sym} 1140 -30 0 0 {name=l9 lab=pb}
 C {lab_pin.sym} 1100 0 0 0 {name=l10 lab=ib}
-C {lab_pin.sym} 1140 30 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 1140 30 0 0 {name=l11 lab=nm_1}
 C {lab_pin.sym} 1140 0 0 0 {name=l12 lab=vss}
+T {6 fin x2: 10 uA into the pmos diode} 1180 40 0 0 0.15 0.15 {}
 C {nfet.sym} 1680 0 0 0 {name=N4 model=nmos_lvt nfin=6}
-C {lab_pin.sym} 1700 -30 0 0 {name=l13 lab=pb}
+C {lab_pin.sym} 1700 -30 0 0 {name=l13 lab=nm_1}
 C {lab_pin.sym} 1660 0 0 0 {name=l14 lab=ib}
-C {lab_pin.sym} 1700 30 0 0 {name=l15 lab=nm_1}
+C {lab_pin.sym} 1700 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1700 0 0 0 {name=l16 lab=vss}
-T {6 fin x3: 10 uA into the pmos diode} 1740 40 0 0 0.15 0.15 {}
-C {nfet.sym} 2240 0 0 0 {name=N5 model=nmos_lvt nfin=6}
-C {lab_pin.sym} 2260 -30 0 0 {name=l17 lab=nm_1}
-C {lab_pin.sym} 2220 0 0 0 {name=l18 lab=ib}
-C {lab_pin.sym} 2260 30 0 0 {name=l19 lab=nm_2}
-C {lab_pin.sym} 2260 0 0 0 {name=l20 lab=vss}
-C {nfet.sym} 2800 0 0 0 {name=N6 model=nmos_lvt nfin=6}
-C {lab_pin.sym} 2820 -30 0 0 {name=l21 lab=nm_2}
-C {lab_pin.sym} 2780 0 0 0 {name=l22 lab=ib}
-C {lab_pin.sym} 2820 30 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 2820 0 0 0 {name=l24 lab=vss}
-C {pfet.sym} 0 240 0 0 {name=N7 model=pmos_lvt nfin=6}
-C {lab_pin.sym} 20 210 0 0 {name=l25 lab=pb}
-C {lab_pin.sym} -20 240 0 0 {name=l26 lab=pb}
-C {lab_pin.sym} 20 270 0 0 {name=l27 lab=pd_1}
+C {pfet.sym} 2240 0 0 0 {name=N5 model=pmos_lvt nfin=6}
+C {lab_pin.sym} 2260 -30 0 0 {name=l17 lab=pb}
+C {lab_pin.sym} 2220 0 0 0 {name=l18 lab=pb}
+C {lab_pin.sym} 2260 30 0 0 {name=l19 lab=pd_1}
+C {lab_pin.sym} 2260 0 0 0 {name=l20 lab=vdd}
+T {6 fin x2: pmos diode, same unit} 2300 40 0 0 0.15 0.15 {}
+C {pfet.sym} 2800 0 0 0 {name=N6 model=pmos_lvt nfin=6}
+C {lab_pin.sym} 2820 -30 0 0 {name=l21 lab=pd_1}
+C {lab_pin.sym} 2780 0 0 0 {name=l22 lab=pb}
+C {lab_pin.sym} 2820 30 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 2820 0 0 0 {name=l24 lab=vdd}
+C {pfet.sym} 0 240 0 0 {name=N7 model=pmos_lvt nfin=4}
+C {lab_pin.sym} 20 210 0 0 {name=l25 lab=upb}
+C {lab_pin.sym} -20 240 0 0 {name=l26 lab=up}
+C {lab_pin.sym} 20 270 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 240 0 0 {name=l28 lab=vdd}
-T {6 fin x3: pmos diode, same unit} 60 280 0 0 0.15 0.15 {}
-C {pfet.sym} 560 240 0 0 {name=N8 model=pmos_lvt nfin=6}
-C {lab_pin.sym} 580 210 0 0 {name=l29 lab=pd_1}
-C {lab_pin.sym} 540 240 0 0 {name=l30 lab=pb}
-C {lab_pin.sym} 580 270 0 0 {name=l31 lab=pd_2}
-C {lab_pin.sym} 580 240 0 0 {name=l32 lab=vdd}
-C {pfet.sym} 1120 240 0 0 {name=N9 model=pmos_lvt nfin=6}
-C {lab_pin.sym} 1140 210 0 0 {name=l33 lab=pd_2}
-C {lab_pin.sym} 1100 240 0 0 {name=l34 lab=pb}
+T {4 fin: drives 28 fins of up switches} 60 280 0 0 0.15 0.15 {}
+C {nfet.sym} 560 240 0 0 {name=N8 model=nmos_lvt nfin=4}
+C {lab_pin.sym} 580 210 0 0 {name=l29 lab=upb}
+C {lab_pin.sym} 540 240 0 0 {name=l30 lab=up}
+C {lab_pin.sym} 580 270 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 580 240 0 0 {name=l32 lab=vss}
+C {pfet.sym} 1120 240 0 0 {name=N9 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1140 210 0 0 {name=l33 lab=modeb}
+C {lab_pin.sym} 1100 240 0 0 {name=l34 lab=mode}
 C {lab_pin.sym} 1140 270 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1140 240 0 0 {name=l36 lab=vdd}
-C {pfet.sym} 1680 240 0 0 {name=N10 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 1700 210 0 0 {name=l37 lab=upb}
-C {lab_pin.sym} 1660 240 0 0 {name=l38 lab=up}
-C {lab_pin.sym} 1700 270 0 0 {name=l39 lab=vdd}
-C {lab_pin.sym} 1700 240 0 0 {name=l40 lab=vdd}
-T {4 fin: drives 28 fins of up switches} 1740 280 0 0 0.15 0.15 {}
-C {nfet.sym} 2240 240 0 0 {name=N11 model=nmos_lvt nfin=4}
-C {lab_pin.sym} 2260 210 0 0 {name=l41 lab=upb}
-C {lab_pin.sym} 2220 240 0 0 {name=l42 lab=up}
-C {lab_pin.sym} 2260 270 0 0 {name=l43 lab=vss}
+T {1 fin: static control} 1180 280 0 0 0.15 0.15 {}
+C {nfet.sym} 1680 240 0 0 {name=N10 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1700 210 0 0 {name=l37 lab=modeb}
+C {lab_pin.sym} 1660 240 0 0 {name=l38 lab=mode}
+C {lab_pin.sym} 1700 270 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 1700 240 0 0 {name=l40 lab=vss}
+C {nfet.sym} 2240 240 0 0 {name=N11 model=nmos_lvt nfin=12}
+C {lab_pin.sym} 2260 210 0 0 {name=l41 lab=xn}
+C {lab_pin.sym} 2220 240 0 0 {name=l42 lab=ib}
+C {lab_pin.sym} 2260 270 0 0 {name=l43 lab=xn_1}
 C {lab_pin.sym} 2260 240 0 0 {name=l44 lab=vss}
-C {pfet.sym} 2800 240 0 0 {name=N12 model=pmos_lvt nfin=1}
-C {lab_pin.sym} 2820 210 0 0 {name=l45 lab=modeb}
-C {lab_pin.sym} 2780 240 0 0 {name=l46 lab=mode}
-C {lab_pin.sym} 2820 270 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 2820 240 0 0 {name=l48 lab=vdd}
-T {1 fin: static control} 2860 280 0 0 0.15 0.15 {}
-C {nfet.sym} 0 480 0 0 {name=N13 model=nmos_lvt nfin=1}
-C {lab_pin.sym} 20 450 0 0 {name=l49 lab=modeb}
-C {lab_pin.sym} -20 480 0 0 {name=l50 lab=mode}
-C {lab_pin.sym} 20 510 0 0 {name=l51 lab=vss}
+T {12 fin x2: calibration sink, 20 uA} 2300 280 0 0 0.15 0.15 {}
+C {nfet.sym} 2800 240 0 0 {name=N12 model=nmos_lvt nfin=12}
+C {lab_pin.sym} 2820 210 0 0 {name=l45 lab=xn_1}
+C {lab_pin.sym} 2780 240 0 0 {name=l46 lab=ib}
+C {lab_pin.sym} 2820 270 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 2820 240 0 0 {name=l48 lab=vss}
+C {nfet.sym} 0 480 0 0 {name=N13 model=nmos_lvt nfin=4}
+C {lab_pin.sym} 20 450 0 0 {name=l49 lab=v}
+C {lab_pin.sym} -20 480 0 0 {name=l50 lab=dn}
+C {lab_pin.sym} 20 510 0 0 {name=l51 lab=xn}
 C {lab_pin.sym} 20 480 0 0 {name=l52 lab=vss}
-C {pfet.sym} 560 480 0 0 {name=N14 model=pmos_lvt nfin=1}
-C {lab_pin.sym} 580 450 0 0 {name=l53 lab=thr0b}
-C {lab_pin.sym} 540 480 0 0 {name=l54 lab=thr0}
-C {lab_pin.sym} 580 510 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 580 480 0 0 {name=l56 lab=vdd}
-C {nfet.sym} 1120 480 0 0 {name=N15 model=nmos_lvt nfin=1}
-C {lab_pin.sym} 1140 450 0 0 {name=l57 lab=thr0b}
-C {lab_pin.sym} 1100 480 0 0 {name=l58 lab=thr0}
+T {4 fin: calibration down switch, small to limit charge sharing with v} 60 520 0 0 0.15 0.15 {}
+C {nfet.sym} 560 480 0 0 {name=N14 model=nmos_lvt nfin=102}
+C {lab_pin.sym} 580 450 0 0 {name=l53 lab=xnm}
+C {lab_pin.sym} 540 480 0 0 {name=l54 lab=ib}
+C {lab_pin.sym} 580 510 0 0 {name=l55 lab=xnm_1}
+C {lab_pin.sym} 580 480 0 0 {name=l56 lab=vss}
+T {102 fin x2: monitor sink, adds 170 uA} 620 520 0 0 0.15 0.15 {}
+C {nfet.sym} 1120 480 0 0 {name=N15 model=nmos_lvt nfin=102}
+C {lab_pin.sym} 1140 450 0 0 {name=l57 lab=xnm_1}
+C {lab_pin.sym} 1100 480 0 0 {name=l58 lab=ib}
 C {lab_pin.sym} 1140 510 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1140 480 0 0 {name=l60 lab=vss}
-C {pfet.sym} 1680 480 0 0 {name=N16 model=pmos_lvt nfin=1}
-C {lab_pin.sym} 1700 450 0 0 {name=l61 lab=thr1b}
-C {lab_pin.sym} 1660 480 0 0 {name=l62 lab=thr1}
-C {lab_pin.sym} 1700 510 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 1700 480 0 0 {name=l64 lab=vdd}
-C {nfet.sym} 2240 480 0 0 {name=N17 model=nmos_lvt nfin=1}
-C {lab_pin.sym} 2260 450 0 0 {name=l65 lab=thr1b}
-C {lab_pin.sym} 2220 480 0 0 {name=l66 lab=thr1}
-C {lab_pin.sym} 2260 510 0 0 {name=l67 lab=vss}
+C {nfet.sym} 1680 480 0 0 {name=N16 model=nmos_lvt nfin=24}
+C {lab_pin.sym} 1700 450 0 0 {name=l61 lab=xnm2}
+C {lab_pin.sym} 1660 480 0 0 {name=l62 lab=dn}
+C {lab_pin.sym} 1700 510 0 0 {name=l63 lab=xnm}
+C {lab_pin.sym} 1700 480 0 0 {name=l64 lab=vss}
+T {24 fin: monitor down switch, 170 uA} 1740 520 0 0 0.15 0.15 {}
+C {nfet.sym} 2240 480 0 0 {name=N17 model=nmos_lvt nfin=24}
+C {lab_pin.sym} 2260 450 0 0 {name=l65 lab=v}
+C {lab_pin.sym} 2220 480 0 0 {name=l66 lab=mode}
+C {lab_pin.sym} 2260 510 0 0 {name=l67 lab=xnm2}
 C {lab_pin.sym} 2260 480 0 0 {name=l68 lab=vss}
-C {pfet.sym} 2800 480 0 0 {name=N18 model=pmos_lvt nfin=1}
-C {lab_pin.sym} 2820 450 0 0 {name=l69 lab=rstb}
-C {lab_pin.sym} 2780 480 0 0 {name=l70 lab=rst}
-C {lab_pin.sym} 2820 510 0 0 {name=l71 lab=vdd}
+T {24 fin: monitor bank select, static in either mode} 2300 520 0 0 0.15 0.15 {}
+C {pfet.sym} 2800 480 0 0 {name=N18 model=pmos_lvt nfin=12}
+C {lab_pin.sym} 2820 450 0 0 {name=l69 lab=xp}
+C {lab_pin.sym} 2780 480 0 0 {name=l70 lab=pb}
+C {lab_pin.sym} 2820 510 0 0 {name=l71 lab=xp_1}
 C {lab_pin.sym} 2820 480 0 0 {name=l72 lab=vdd}
-C {nfet.sym} 0 720 0 0 {name=N19 model=nmos_lvt nfin=1}
-C {lab_pin.sym} 20 690 0 0 {name=l73 lab=rstb}
-C {lab_pin.sym} -20 720 0 0 {name=l74 lab=rst}
-C {lab_pin.sym} 20 750 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 20 720 0 0 {name=l76 lab=vss}
-C {nfet.sym} 560 720 0 0 {name=N20 model=nmos_lvt nfin=12}
-C {lab_pin.sym} 580 690 0 0 {name=l77 lab=xn}
-C {lab_pin.sym} 540 720 0 0 {name=l78 lab=ib}
-C {lab_pin.sym} 580 750 0 0 {name=l79 lab=sc_1}
-C {lab_pin.sym} 580 720 0 0 {name=l80 lab=vss}
-T {12 fin x3: calibration sink, 20 uA} 620 760 0 0 0.15 0.15 {}
-C {nfet.sym} 1120 720 0 0 {name=N21 model=nmos_lvt nfin=12}
-C {lab_pin.sym} 1140 690 0 0 {name=l81 lab=sc_1}
-C {lab_pin.sym} 1100 720 0 0 {name=l82 lab=ib}
-C {lab_pin.sym} 1140 750 0 0 {name=l83 lab=sc_2}
-C {lab_pin.sym} 1140 720 0 0 {name=l84 lab=vss}
-C {nfet.sym} 1680 720 0 0 {name=N22 model=nmos_lvt nfin=12}
-C {lab_pin.sym} 1700 690 0 0 {name=l85 lab=sc_2}
-C {lab_pin.sym} 1660 720 0 0 {name=l86 lab=ib}
-C {lab_pin.sym} 1700 750 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 1700 720 0 0 {name=l88 lab=vss}
-C {nfet.sym} 2240 720 0 0 {name=N23 model=nmos_lvt nfin=4}
-C {lab_pin.sym} 2260 690 0 0 {name=l89 lab=v}
-C {lab_pin.sym} 2220 720 0 0 {name=l90 lab=dn}
-C {lab_pin.sym} 2260 750 0 0 {name=l91 lab=xn}
-C {lab_pin.sym} 2260 720 0 0 {name=l92 lab=vss}
-T {4 fin: calibration down switch, small to limit charge sharing with v} 2300 760 0 0 0.15 0.15 {}
-C {nfet.sym} 2800 720 0 0 {name=N24 model=nmos_lvt nfin=102}
-C {lab_pin.sym} 2820 690 0 0 {name=l93 lab=xnm}
-C {lab_pin.sym} 2780 720 0 0 {name=l94 lab=ib}
-C {lab_pin.sym} 2820 750 0 0 {name=l95 lab=sm_1}
-C {lab_pin.sym} 2820 720 0 0 {name=l96 lab=vss}
-T {102 fin x3: monitor sink, adds 170 uA} 2860 760 0 0 0.15 0.15 {}
-C {nfet.sym} 0 960 0 0 {name=N25 model=nmos_lvt nfin=102}
-C {lab_pin.sym} 20 930 0 0 {name=l97 lab=sm_1}
-C {lab_pin.sym} -20 960 0 0 {name=l98 lab=ib}
-C {lab_pin.sym} 20 990 0 0 {name=l99 lab=sm_2}
-C {lab_pin.sym} 20 960 0 0 {name=l100 lab=vss}
-C {nfet.sym} 560 960 0 0 {name=N26 model=nmos_lvt nfin=102}
-C {lab_pin.sym} 580 930 0 0 {name=l101 lab=sm_2}
-C {lab_pin.sym} 540 960 0 0 {name=l102 lab=ib}
-C {lab_pin.sym} 580 990 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 580 960 0 0 {name=l104 lab=vss}
-C {nfet.sym} 1120 960 0 0 {name=N27 model=nmos_lvt nfin=24}
-C {lab_pin.sym} 1140 930 0 0 {name=l105 lab=xnm2}
-C {lab_pin.sym} 1100 960 0 0 {name=l106 lab=dn}
-C {lab_pin.sym} 1140 990 0 0 {name=l107 lab=xnm}
+T {12 fin x2: calibration source, 20 uA} 2860 520 0 0 0.15 0.15 {}
+C {pfet.sym} 0 720 0 0 {name=N19 model=pmos_lvt nfin=12}
+C {lab_pin.sym} 20 690 0 0 {name=l73 lab=xp_1}
+C {lab_pin.sym} -20 720 0 0 {name=l74 lab=pb}
+C {lab_pin.sym} 20 750 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 20 720 0 0 {name=l76 lab=vdd}
+C {pfet.sym} 560 720 0 0 {name=N20 model=pmos_lvt nfin=4}
+C {lab_pin.sym} 580 690 0 0 {name=l77 lab=v}
+C {lab_pin.sym} 540 720 0 0 {name=l78 lab=upb}
+C {lab_pin.sym} 580 750 0 0 {name=l79 lab=xp}
+C {lab_pin.sym} 580 720 0 0 {name=l80 lab=vdd}
+T {4 fin: calibration up switch, matches the down switch} 620 760 0 0 0.15 0.15 {}
+C {pfet.sym} 1120 720 0 0 {name=N21 model=pmos_lvt nfin=102}
+C {lab_pin.sym} 1140 690 0 0 {name=l81 lab=xpm}
+C {lab_pin.sym} 1100 720 0 0 {name=l82 lab=pb}
+C {lab_pin.sym} 1140 750 0 0 {name=l83 lab=xpm_1}
+C {lab_pin.sym} 1140 720 0 0 {name=l84 lab=vdd}
+T {102 fin x2: monitor source, adds 170 uA} 1180 760 0 0 0.15 0.15 {}
+C {pfet.sym} 1680 720 0 0 {name=N22 model=pmos_lvt nfin=102}
+C {lab_pin.sym} 1700 690 0 0 {name=l85 lab=xpm_1}
+C {lab_pin.sym} 1660 720 0 0 {name=l86 lab=pb}
+C {lab_pin.sym} 1700 750 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 1700 720 0 0 {name=l88 lab=vdd}
+C {pfet.sym} 2240 720 0 0 {name=N23 model=pmos_lvt nfin=24}
+C {lab_pin.sym} 2260 690 0 0 {name=l89 lab=xpm2}
+C {lab_pin.sym} 2220 720 0 0 {name=l90 lab=upb}
+C {lab_pin.sym} 2260 750 0 0 {name=l91 lab=xpm}
+C {lab_pin.sym} 2260 720 0 0 {name=l92 lab=vdd}
+T {24 fin: monitor up switch} 2300 760 0 0 0.15 0.15 {}
+C {pfet.sym} 2800 720 0 0 {name=N24 model=pmos_lvt nfin=24}
+C {lab_pin.sym} 2820 690 0 0 {name=l93 lab=v}
+C {lab_pin.sym} 2780 720 0 0 {name=l94 lab=modeb}
+C {lab_pin.sym} 2820 750 0 0 {name=l95 lab=xpm2}
+C {lab_pin.sym} 2820 720 0 0 {name=l96 lab=vdd}
+T {24 fin: monitor bank select} 2860 760 0 0 0.15 0.15 {}
+C {pfet.sym} 0 960 0 0 {name=N25 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 20 930 0 0 {name=l97 lab=xt0}
+C {lab_pin.sym} -20 960 0 0 {name=l98 lab=pb}
+C {lab_pin.sym} 20 990 0 0 {name=l99 lab=xt0_1}
+C {lab_pin.sym} 20 960 0 0 {name=l100 lab=vdd}
+T {2 fin x2: I_monitor / 57} 60 1000 0 0 0.15 0.15 {}
+C {pfet.sym} 560 960 0 0 {name=N26 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 580 930 0 0 {name=l101 lab=xt0_1}
+C {lab_pin.sym} 540 960 0 0 {name=l102 lab=pb}
+C {lab_pin.sym} 580 990 0 0 {name=l103 lab=vdd}
+C {lab_pin.sym} 580 960 0 0 {name=l104 lab=vdd}
+C {nfet.sym} 1120 960 0 0 {name=N27 model=nmos_lvt nfin=4}
+C {lab_pin.sym} 1140 930 0 0 {name=l105 lab=v}
+C {lab_pin.sym} 1100 960 0 0 {name=l106 lab=thr0}
+C {lab_pin.sym} 1140 990 0 0 {name=l107 lab=xt0}
 C {lab_pin.sym} 1140 960 0 0 {name=l108 lab=vss}
-T {24 fin: monitor down switch, 170 uA} 1180 1000 0 0 0.15 0.15 {}
-C {nfet.sym} 1680 960 0 0 {name=N28 model=nmos_lvt nfin=24}
-C {lab_pin.sym} 1700 930 0 0 {name=l109 lab=v}
-C {lab_pin.sym} 1660 960 0 0 {name=l110 lab=mode}
-C {lab_pin.sym} 1700 990 0 0 {name=l111 lab=xnm2}
-C {lab_pin.sym} 1700 960 0 0 {name=l112 lab=vss}
-T {24 fin: monitor bank select, static in either mode} 1740 1000 0 0 0.15 0.15 {}
-C {pfet.sym} 2240 960 0 0 {name=N29 model=pmos_lvt nfin=12}
-C {lab_pin.sym} 2260 930 0 0 {name=l113 lab=xp}
+T {4 fin nmos switch: needs no inverter, v stays near vmid} 1180 1000 0 0 0.15 0.15 {}
+C {pfet.sym} 1680 960 0 0 {name=N28 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1700 930 0 0 {name=l109 lab=xt1}
+C {lab_pin.sym} 1660 960 0 0 {name=l110 lab=pb}
+C {lab_pin.sym} 1700 990 0 0 {name=l111 lab=xt1_1}
+C {lab_pin.sym} 1700 960 0 0 {name=l112 lab=vdd}
+T {1 fin x2: I_calibration / 12, one band step} 1740 1000 0 0 0.15 0.15 {}
+C {pfet.sym} 2240 960 0 0 {name=N29 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2260 930 0 0 {name=l113 lab=xt1_1}
 C {lab_pin.sym} 2220 960 0 0 {name=l114 lab=pb}
-C {lab_pin.sym} 2260 990 0 0 {name=l115 lab=uc_1}
+C {lab_pin.sym} 2260 990 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 2260 960 0 0 {name=l116 lab=vdd}
-T {12 fin x3: calibration source, 20 uA} 2300 1000 0 0 0.15 0.15 {}
-C {pfet.sym} 2800 960 0 0 {name=N30 model=pmos_lvt nfin=12}
-C {lab_pin.sym} 2820 930 0 0 {name=l117 lab=uc_1}
-C {lab_pin.sym} 2780 960 0 0 {name=l118 lab=pb}
-C {lab_pin.sym} 2820 990 0 0 {name=l119 lab=uc_2}
-C {lab_pin.sym} 2820 960 0 0 {name=l120 lab=vdd}
-C {pfet.sym} 0 1200 0 0 {name=N31 model=pmos_lvt nfin=12}
-C {lab_pin.sym} 20 1170 0 0 {name=l121 lab=uc_2}
-C {lab_pin.sym} -20 1200 0 0 {name=l122 lab=pb}
-C {lab_pin.sym} 20 1230 0 0 {name=l123 lab=vdd}
-C {lab_pin.sym} 20 1200 0 0 {name=l124 lab=vdd}
-C {pfet.sym} 560 1200 0 0 {name=N32 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 580 1170 0 0 {name=l125 lab=v}
-C {lab_pin.sym} 540 1200 0 0 {name=l126 lab=upb}
-C {lab_pin.sym} 580 1230 0 0 {name=l127 lab=xp}
-C {lab_pin.sym} 580 1200 0 0 {name=l128 lab=vdd}
-T {4 fin: calibration up switch, matches the down switch} 620 1240 0 0 0.15 0.15 {}
-C {pfet.sym} 1120 1200 0 0 {name=N33 model=pmos_lvt nfin=102}
-C {lab_pin.sym} 1140 1170 0 0 {name=l129 lab=xpm}
-C {lab_pin.sym} 1100 1200 0 0 {name=l130 lab=pb}
-C {lab_pin.sym} 1140 1230 0 0 {name=l131 lab=um_1}
-C {lab_pin.sym} 1140 1200 0 0 {name=l132 lab=vdd}
-T {102 fin x3: monitor source, adds 170 uA} 1180 1240 0 0 0.15 0.15 {}
-C {pfet.sym} 1680 1200 0 0 {name=N34 model=pmos_lvt nfin=102}
-C {lab_pin.sym} 1700 1170 0 0 {name=l133 lab=um_1}
-C {lab_pin.sym} 1660 1200 0 0 {name=l134 lab=pb}
-C {lab_pin.sym} 1700 1230 0 0 {name=l135 lab=um_2}
-C {lab_pin.sym} 1700 1200 0 0 {name=l136 lab=vdd}
-C {pfet.sym} 2240 1200 0 0 {name=N35 model=pmos_lvt nfin=102}
-C {lab_pin.sym} 2260 1170 0 0 {name=l137 lab=um_2}
-C {lab_pin.sym} 2220 1200 0 0 {name=l138 lab=pb}
-C {lab_pin.sym} 2260 1230 0 0 {name=l139 lab=vdd}
-C {lab_pin.sym} 2260 1200 0 0 {name=l140 lab=vdd}
-C {pfet.sym} 2800 1200 0 0 {name=N36 model=pmos_lvt nfin=24}
-C {lab_pin.sym} 2820 1170 0 0 {name=l141 lab=xpm2}
-C {lab_pin.sym} 2780 1200 0 0 {name=l142 lab=upb}
-C {lab_pin.sym} 2820 1230 0 0 {name=l143 lab=xpm}
-C {lab_pin.sym} 2820 1200 0 0 {name=l144 lab=vdd}
-T {24 fin: monitor up switch} 2860 1240 0 0 0.15 0.15 {}
-C {pfet.sym} 0 1440 0 0 {name=N37 model=pmos_lvt nfin=24}
-C {lab_pin.sym} 20 1410 0 0 {name=l145 lab=v}
-C {lab_pin.sym} -20 1440 0 0 {name=l146 lab=modeb}
-C {lab_pin.sym} 20 1470 0 0 {name=l147 lab=xpm2}
-C {lab_pin.sym} 20 1440 0 0 {name=l148 lab=vdd}
-T {24 fin: monitor bank select} 60 1480 0 0 0.15 0.15 {}
-C {pfet.sym} 560 1440 0 0 {name=N38 model=pmos_lvt nfin=2}
-C {lab_pin.sym} 580 1410 0 0 {name=l149 lab=xt0}
-C {lab_pin.sym} 540 1440 0 0 {name=l150 lab=pb}
-C {lab_pin.sym} 580 1470 0 0 {name=l151 lab=t0_1}
-C {lab_pin.sym} 580 1440 0 0 {name=l152 lab=vdd}
-T {2 fin x3: I_monitor / 57} 620 1480 0 0 0.15 0.15 {}
-C {pfet.sym} 1120 1440 0 0 {name=N39 model=pmos_lvt nfin=2}
-C {lab_pin.sym} 1140 1410 0 0 {name=l153 lab=t0_1}
-C {lab_pin.sym} 1100 1440 0 0 {name=l154 lab=pb}
-C {lab_pin.sym} 1140 1470 0 0 {name=l155 lab=t0_2}
-C {lab_pin.sym} 1140 1440 0 0 {name=l156 lab=vdd}
-C {pfet.sym} 1680 1440 0 0 {name=N40 model=pmos_lvt nfin=2}
-C {lab_pin.sym} 1700 1410 0 0 {name=l157 lab=t0_2}
-C {lab_pin.sym} 1660 1440 0 0 {name=l158 lab=pb}
-C {lab_pin.sym} 1700 1470 0 0 {name=l159 lab=vdd}
-C {lab_pin.sym} 1700 1440 0 0 {name=l160 lab=vdd}
-C {pfet.sym} 2240 1440 0 0 {name=N41 model=pmos_lvt nfin=2}
-C {lab_pin.sym} 2260 1410 0 0 {name=l161 lab=v}
-C {lab_pin.sym} 2220 1440 0 0 {name=l162 lab=thr0b}
-C {lab_pin.sym} 2260 1470 0 0 {name=l163 lab=xt0}
-C {lab_pin.sym} 2260 1440 0 0 {name=l164 lab=vdd}
-T {2 fin: leg switch} 2300 1480 0 0 0.15 0.15 {}
-C {pfet.sym} 2800 1440 0 0 {name=N42 model=pmos_lvt nfin=1}
-C {lab_pin.sym} 2820 1410 0 0 {name=l165 lab=xt1}
-C {lab_pin.sym} 2780 1440 0 0 {name=l166 lab=pb}
-C {lab_pin.sym} 2820 1470 0 0 {name=l167 lab=t1_1}
-C {lab_pin.sym} 2820 1440 0 0 {name=l168 lab=vdd}
-T {1 fin x3: I_calibration / 12, one band step} 2860 1480 0 0 0.15 0.15 {}
-C {pfet.sym} 0 1680 0 0 {name=N43 model=pmos_lvt nfin=1}
-C {lab_pin.sym} 20 1650 0 0 {name=l169 lab=t1_1}
-C {lab_pin.sym} -20 1680 0 0 {name=l170 lab=pb}
-C {lab_pin.sym} 20 1710 0 0 {name=l171 lab=t1_2}
-C {lab_pin.sym} 20 1680 0 0 {name=l172 lab=vdd}
-C {pfet.sym} 560 1680 0 0 {name=N44 model=pmos_lvt nfin=1}
-C {lab_pin.sym} 580 1650 0 0 {name=l173 lab=t1_2}
-C {lab_pin.sym} 540 1680 0 0 {name=l174 lab=pb}
-C {lab_pin.sym} 580 1710 0 0 {name=l175 lab=vdd}
-C {lab_pin.sym} 580 1680 0 0 {name=l176 lab=vdd}
-C {pfet.sym} 1120 1680 0 0 {name=N45 model=pmos_lvt nfin=1}
-C {lab_pin.sym} 1140 1650 0 0 {name=l177 lab=v}
-C {lab_pin.sym} 1100 1680 0 0 {name=l178 lab=thr1b}
-C {lab_pin.sym} 1140 1710 0 0 {name=l179 lab=xt1}
-C {lab_pin.sym} 1140 1680 0 0 {name=l180 lab=vdd}
-T {1 fin: leg switch} 1180 1720 0 0 0.15 0.15 {}
-C {cap.sym} 1680 1680 0 0 {name=C1 value=190f}
-C {lab_pin.sym} 1680 1650 0 0 {name=l181 lab=v}
-C {lab_pin.sym} 1680 1710 0 0 {name=l182 lab=vss}
-T {190 fF: I/C = 1 V/ns at 190 uA} 1740 1720 0 0 0.15 0.15 {}
-C {nfet.sym} 2240 1680 0 0 {name=N46 model=nmos_lvt nfin=4}
-C {lab_pin.sym} 2260 1650 0 0 {name=l183 lab=v}
-C {lab_pin.sym} 2220 1680 0 0 {name=l184 lab=rst}
-C {lab_pin.sym} 2260 1710 0 0 {name=l185 lab=vmid}
-C {lab_pin.sym} 2260 1680 0 0 {name=l186 lab=vss}
-T {4 fin pair: a few kohm, settles 190 fF well inside a reference period} 2300 1720 0 0 0.15 0.15 {}
-C {pfet.sym} 2800 1680 0 0 {name=N47 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 2820 1650 0 0 {name=l187 lab=v}
-C {lab_pin.sym} 2780 1680 0 0 {name=l188 lab=rstb}
-C {lab_pin.sym} 2820 1710 0 0 {name=l189 lab=vmid}
-C {lab_pin.sym} 2820 1680 0 0 {name=l190 lab=vdd}
-C {wire.sym} 0 2020 0 0 {name=CW1}
-C {lab_pin.sym} 0 2020 0 0 {name=l191 lab=nd_1}
-C {wire.sym} 120 2020 0 0 {name=CW2}
-C {lab_pin.sym} 120 2020 0 0 {name=l192 lab=nd_2}
-C {wire.sym} 240 2020 0 0 {name=CW3}
-C {lab_pin.sym} 240 2020 0 0 {name=l193 lab=pb}
-C {wire.sym} 360 2020 0 0 {name=CW4}
-C {lab_pin.sym} 360 2020 0 0 {name=l194 lab=nm_1}
-C {wire.sym} 480 2020 0 0 {name=CW5}
-C {lab_pin.sym} 480 2020 0 0 {name=l195 lab=nm_2}
-C {wire.sym} 600 2020 0 0 {name=CW6}
-C {lab_pin.sym} 600 2020 0 0 {name=l196 lab=pd_1}
-C {wire.sym} 720 2020 0 0 {name=CW7}
-C {lab_pin.sym} 720 2020 0 0 {name=l197 lab=pd_2}
-C {wire.sym} 840 2020 0 0 {name=CW8}
-C {lab_pin.sym} 840 2020 0 0 {name=l198 lab=upb}
-C {wire.sym} 960 2020 0 0 {name=CW9}
-C {lab_pin.sym} 960 2020 0 0 {name=l199 lab=modeb}
-C {wire.sym} 1080 2020 0 0 {name=CW10}
-C {lab_pin.sym} 1080 2020 0 0 {name=l200 lab=thr0b}
-C {wire.sym} 1200 2020 0 0 {name=CW11}
-C {lab_pin.sym} 1200 2020 0 0 {name=l201 lab=thr1b}
-C {wire.sym} 1320 2020 0 0 {name=CW12}
-C {lab_pin.sym} 1320 2020 0 0 {name=l202 lab=rstb}
-C {wire.sym} 0 2100 0 0 {name=CW13}
-C {lab_pin.sym} 0 2100 0 0 {name=l203 lab=xn}
-C {wire.sym} 120 2100 0 0 {name=CW14}
-C {lab_pin.sym} 120 2100 0 0 {name=l204 lab=sc_1}
-C {wire.sym} 240 2100 0 0 {name=CW15}
-C {lab_pin.sym} 240 2100 0 0 {name=l205 lab=sc_2}
-C {wire.sym} 360 2100 0 0 {name=CW16}
-C {lab_pin.sym} 360 2100 0 0 {name=l206 lab=v}
-C {wire.sym} 480 2100 0 0 {name=CW17}
-C {lab_pin.sym} 480 2100 0 0 {name=l207 lab=xnm}
-C {wire.sym} 600 2100 0 0 {name=CW18}
-C {lab_pin.sym} 600 2100 0 0 {name=l208 lab=sm_1}
-C {wire.sym} 720 2100 0 0 {name=CW19}
-C {lab_pin.sym} 720 2100 0 0 {name=l209 lab=sm_2}
-C {wire.sym} 840 2100 0 0 {name=CW20}
-C {lab_pin.sym} 840 2100 0 0 {name=l210 lab=xnm2}
-C {wire.sym} 960 2100 0 0 {name=CW21}
-C {lab_pin.sym} 960 2100 0 0 {name=l211 lab=xp}
-C {wire.sym} 1080 2100 0 0 {name=CW22}
-C {lab_pin.sym} 1080 2100 0 0 {name=l212 lab=uc_1}
-C {wire.sym} 1200 2100 0 0 {name=CW23}
-C {lab_pin.sym} 1200 2100 0 0 {name=l213 lab=uc_2}
-C {wire.sym} 1320 2100 0 0 {name=CW24}
-C {lab_pin.sym} 1320 2100 0 0 {name=l214 lab=xpm}
-C {wire.sym} 0 2180 0 0 {name=CW25}
-C {lab_pin.sym} 0 2180 0 0 {name=l215 lab=um_1}
-C {wire.sym} 120 2180 0 0 {name=CW26}
-C {lab_pin.sym} 120 2180 0 0 {name=l216 lab=um_2}
-C {wire.sym} 240 2180 0 0 {name=CW27}
-C {lab_pin.sym} 240 2180 0 0 {name=l217 lab=xpm2}
-C {wire.sym} 360 2180 0 0 {name=CW28}
-C {lab_pin.sym} 360 2180 0 0 {name=l218 lab=xt0}
-C {wire.sym} 480 2180 0 0 {name=CW29}
-C {lab_pin.sym} 480 2180 0 0 {name=l219 lab=t0_1}
-C {wire.sym} 600 2180 0 0 {name=CW30}
-C {lab_pin.sym} 600 2180 0 0 {name=l220 lab=t0_2}
-C {wire.sym} 720 2180 0 0 {name=CW31}
-C {lab_pin.sym} 720 2180 0 0 {name=l221 lab=xt1}
-C {wire.sym} 840 2180 0 0 {name=CW32}
-C {lab_pin.sym} 840 2180 0 0 {name=l222 lab=t1_1}
-C {wire.sym} 960 2180 0 0 {name=CW33}
-C {lab_pin.sym} 960 2180 0 0 {name=l223 lab=t1_2}
+C {nfet.sym} 2800 960 0 0 {name=N30 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 2820 930 0 0 {name=l117 lab=v}
+C {lab_pin.sym} 2780 960 0 0 {name=l118 lab=thr1}
+C {lab_pin.sym} 2820 990 0 0 {name=l119 lab=xt1}
+C {lab_pin.sym} 2820 960 0 0 {name=l120 lab=vss}
+T {2 fin nmos switch} 2860 1000 0 0 0.15 0.15 {}
+C {cap.sym} 0 1200 0 0 {name=C1 value=190f}
+C {lab_pin.sym} 0 1170 0 0 {name=l121 lab=v}
+C {lab_pin.sym} 0 1230 0 0 {name=l122 lab=vss}
+T {190 fF: I/C = 1 V/ns at 190 uA} 60 1240 0 0 0.15 0.15 {}
+C {nfet.sym} 560 1200 0 0 {name=N31 model=nmos_lvt nfin=8}
+C {lab_pin.sym} 580 1170 0 0 {name=l123 lab=v}
+C {lab_pin.sym} 540 1200 0 0 {name=l124 lab=rst}
+C {lab_pin.sym} 580 1230 0 0 {name=l125 lab=vmid}
+C {lab_pin.sym} 580 1200 0 0 {name=l126 lab=vss}
+T {8 fin nmos: vmid is mid-supply, where one nmos passes it} 620 1240 0 0 0.15 0.15 {}
+C {wire.sym} 0 1540 0 0 {name=CW1}
+C {lab_pin.sym} 0 1540 0 0 {name=l127 lab=nd_1}
+C {wire.sym} 120 1540 0 0 {name=CW2}
+C {lab_pin.sym} 120 1540 0 0 {name=l128 lab=pb}
+C {wire.sym} 240 1540 0 0 {name=CW3}
+C {lab_pin.sym} 240 1540 0 0 {name=l129 lab=nm_1}
+C {wire.sym} 360 1540 0 0 {name=CW4}
+C {lab_pin.sym} 360 1540 0 0 {name=l130 lab=pd_1}
+C {wire.sym} 480 1540 0 0 {name=CW5}
+C {lab_pin.sym} 480 1540 0 0 {name=l131 lab=upb}
+C {wire.sym} 600 1540 0 0 {name=CW6}
+C {lab_pin.sym} 600 1540 0 0 {name=l132 lab=modeb}
+C {wire.sym} 720 1540 0 0 {name=CW7}
+C {lab_pin.sym} 720 1540 0 0 {name=l133 lab=xn}
+C {wire.sym} 840 1540 0 0 {name=CW8}
+C {lab_pin.sym} 840 1540 0 0 {name=l134 lab=xn_1}
+C {wire.sym} 960 1540 0 0 {name=CW9}
+C {lab_pin.sym} 960 1540 0 0 {name=l135 lab=v}
+C {wire.sym} 1080 1540 0 0 {name=CW10}
+C {lab_pin.sym} 1080 1540 0 0 {name=l136 lab=xnm}
+C {wire.sym} 1200 1540 0 0 {name=CW11}
+C {lab_pin.sym} 1200 1540 0 0 {name=l137 lab=xnm_1}
+C {wire.sym} 1320 1540 0 0 {name=CW12}
+C {lab_pin.sym} 1320 1540 0 0 {name=l138 lab=xnm2}
+C {wire.sym} 0 1620 0 0 {name=CW13}
+C {lab_pin.sym} 0 1620 0 0 {name=l139 lab=xp}
+C {wire.sym} 120 1620 0 0 {name=CW14}
+C {lab_pin.sym} 120 1620 0 0 {name=l140 lab=xp_1}
+C {wire.sym} 240 1620 0 0 {name=CW15}
+C {lab_pin.sym} 240 1620 0 0 {name=l141 lab=xpm}
+C {wire.sym} 360 1620 0 0 {name=CW16}
+C {lab_pin.sym} 360 1620 0 0 {name=l142 lab=xpm_1}
+C {wire.sym} 480 1620 0 0 {name=CW17}
+C {lab_pin.sym} 480 1620 0 0 {name=l143 lab=xpm2}
+C {wire.sym} 600 1620 0 0 {name=CW18}
+C {lab_pin.sym} 600 1620 0 0 {name=l144 lab=xt0}
+C {wire.sym} 720 1620 0 0 {name=CW19}
+C {lab_pin.sym} 720 1620 0 0 {name=l145 lab=xt0_1}
+C {wire.sym} 840 1620 0 0 {name=CW20}
+C {lab_pin.sym} 840 1620 0 0 {name=l146 lab=xt1}
+C {wire.sym} 960 1620 0 0 {name=CW21}
+C {lab_pin.sym} 960 1620 0 0 {name=l147 lab=xt1_1}

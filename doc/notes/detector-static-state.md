@@ -10,4 +10,4 @@ LVT subthreshold leakage at 125 C. A divided clock holds its level for up to hal
 
 ## 3. Fix
 
-The divide-by-2 flops are static master-slave flops with transmission gates, and latch B and both PFD done latches are static cross-coupled gates. The TSPC flops named in the architecture are not used in the detector.
+Every state of the detector is held in a static latch. Each input clock drives a chain of four set-only latches (armed, first edge, clock low, second edge), each a 1-fin cross-coupled inverter pair that a 4-fin series stack sets and det_rst clears. The PFDs need no latches of their own because the latch outputs stay high until det_rst. The TSPC flops named in the architecture are not used in the detector.

@@ -10,4 +10,4 @@ Not fully isolated. Between the pulses of a pair the main integrator sits about 
 
 ## 3. Fix
 
-Partial. The calibration path now has its own 4-fin switches, and the monitor bank's mode switch sits next to the integrator, so in calibration mode no switched node of the monitor bank touches v. That moved the tt crossing at 0.6 ns from -0.54 % to -0.47 %, so charge sharing with the old shared switch node was a small part. With the final pump and testbench the crossing at 0.6 ns is at -0.48 % (tt), -0.38 % (ss_cold) and -0.72 % (ff_hot). No case reads the wrong sign; the least margin, at -1 % and 0.6 ns, is 1.69 mV (tt), 1.64 mV (ss_cold) and 1.21 mV (ff_hot). A cascoded source, or a dummy branch that keeps the switch nodes at the integrator voltage, is the next step if the calibration must resolve under 1 % at the greatest latency.
+Partial. The calibration path now has its own 4-fin switches, and the monitor bank's mode switch sits next to the integrator, so in calibration mode no switched node of the monitor bank touches v. That moved the tt crossing at 0.6 ns from -0.54 % to -0.47 %, so charge sharing with the old shared switch node was a small part. With that pump (stacks of three) and the first detector the crossing at 0.6 ns was at -0.48 % (tt), -0.38 % (ss_cold) and -0.72 % (ff_hot), with least margins of 1.69, 1.64 and 1.21 mV. The pump now uses stacks of two and the detector set-only latches. The crossing at 0.6 ns is at -0.49 % (tt), -0.32 % (ss_cold) and -0.72 % (ff_hot). No case reads the wrong sign, and the least margin, at -1 % and 0.6 ns, is 1.67 mV (tt), 1.80 mV (ss_cold) and 1.22 mV (ff_hot). Single devices in place of the stacks moved the ff_hot crossing to -0.91 % and cut its margin to 0.45 mV, so the sources' output conductance is part of the cause. A cascoded source, or a dummy branch that keeps the switch nodes at the integrator voltage, is the next step if the calibration must resolve under 1 % at the greatest latency.
