@@ -95,7 +95,8 @@ def deck(corner, band, vctrl, rc, ref_delay, pfd_release, stop, record):
     levels |= {f"f{i}": 0 for i in range(5)}
     levels |= {"cal_en": 0, "park": 0, "det_rst": 1, "det_en": 0, "mode": 0,
                 "thr0": 0, "thr1": 0, "int_rst": 1, "cmp_clk": 0}
-    sources = "\n".join(f"v{name} {name} 0 {level * vdd}" for name, level in levels.items())
+    sources = "\n".join(f"v{name} {name}_src 0 {level * vdd}\nr{name} {name}_src {name} 1k"
+                        for name, level in levels.items())
     edge = REF_EDGE
     vreg = VREG_START * vdd
     return f"""* loop deck, N = {N_DIV}, band {band}, rc {rc}
@@ -116,10 +117,13 @@ nrefn2 ref refb 0 0 nmos_lvt nfin=8 l=20n
 cwrefb refb 0 {corner.params["cw"]:.3e}
 cwref ref 0 {corner.params["cw"]:.3e}
 
-* Control levels
+* Control levels through 1 kohm. Ideal sources straight onto gates stopped
+* the run with "timestep too small" on their branch currents.
 {sources}
-vdiv_rst div_rst 0 pwl(0 {vdd} {T_RELEASE:.6e} {vdd} {T_RELEASE + edge:.6e} 0)
-vpfd_rst pfd_rst 0 pwl(0 {vdd} {pfd_release:.6e} {vdd} {pfd_release + edge:.6e} 0)
+vdiv_rst div_rst_src 0 pwl(0 {vdd} {T_RELEASE:.6e} {vdd} {T_RELEASE + edge:.6e} 0)
+rdiv_rst div_rst_src div_rst 1k
+vpfd_rst pfd_rst_src 0 pwl(0 {vdd} {pfd_release:.6e} {vdd} {pfd_release + edge:.6e} 0)
+rpfd_rst pfd_rst_src pfd_rst 1k
 
 xdut vdd vss ref clk_out b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 rc0 rc1 rc2
 + f0 f1 f2 f3 f4 cal_en park pfd_rst div_rst det_rst det_en mode thr0 thr1

@@ -19,7 +19,13 @@ frequency error near 0.01 %. The first whole-loop run at tt (680 devices,
 5 ps, 470 ns closed loop) locked and took 43.6 CPU minutes for the closed-loop
 part alone, so the budget is still missed.
 
-**Still open.** The frequency-compare path idles through the run with 281 of
-the 680 devices. Fewer devices there and a shorter closed-loop window (it
-settled in 216 ns) are the next steps. Above 30 minutes the specification
-moves the loop rows to the two-run form, which is not built yet.
+**Fix, second part.** The frequency-compare path idled through that run with
+281 of the 680 devices. It was redrawn with 179 (static set-only latches in
+the detector, two-device current sources in the pumps, a keeper latch in the
+comparator), which leaves 547 devices in the loop deck. The closed-loop
+window was cut to 380 ns from the start (it settled 216 ns after the PFD
+release).
+
+**Still open.** Above 30 minutes the specification moves the loop rows to the
+two-run form, which is not built yet. The CPU time of each corner's run is
+printed by the loop bench as `cpu_min`.

@@ -15,3 +15,11 @@ faulty device. The cause inside the path is not isolated yet.
 **Fix.** The reference is fed through 200 ohm and 10 fF and an inverter pair,
 which is also the realistic drive, and the maximum step is 4 ps, which ran the
 whole open-loop window at ff_hot. This costs about a quarter more CPU time.
+
+**Seen again.** With the reference buffered and a 4 ps step, the closed-loop
+run stopped at every corner about 10 ns after the PFD release, with the
+trouble on the branch current of the ideal sources that hold `int_rst` and
+`cmp_clk`. A larger `abstol` did not help.
+
+**Fix.** Every control level and reset of the bench now reaches its gates
+through 1 kohm. The same 40 ns window then ran to its end.
