@@ -38,6 +38,11 @@ MAX_STEP    = 4e-12         # 5 ps stopped on the reference path at ff_hot (time
 FIRST_STEP  = 0.1e-12       # a 5 ps first step failed to converge as the ring starts
 REF_EDGE    = 10e-12
 
+# Pump's up-leg gate bias (V) at each corner, from pump-and-reference runs at
+# vctrl near vmid. Its OTA slews there from zero in over 100 ns, and until it
+# does the pump sinks net charge on every comparison.
+PUMP_BIAS   = {"tt": 0.468, "ss_cold": 0.396, "ff_hot": 0.563}
+
 # Pump and filter as drawn, before the corner's passive scale
 ICP_UNIT    = 40e-6
 R_FILTER    = 1.2e3
@@ -99,6 +104,9 @@ def deck(corner, band, vctrl, rc, ref_delay, pfd_release, stop, record):
                         for name, level in levels.items())
     edge = REF_EDGE
     vreg = VREG_START * vdd
+    if corner.name not in PUMP_BIAS:
+        raise ngspice.SimulationError(f"no pump start bias for corner {corner.name}")
+    bias = PUMP_BIAS[corner.name]
     return f"""* loop deck, N = {N_DIV}, band {band}, rc {rc}
 {ngspice.includes(corner)}
 vdd vdd 0 {vdd}
@@ -138,6 +146,7 @@ cload clk_out 0 20f
 .ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xlf.c1top)={vctrl:.6f}
 .ic v(xdut.vreg)={vreg:.4f} v(xdut.vmid)={vdd / 2:.4f} v(xdut.xfc.vm)={vdd / 2:.4f} v(xdut.xfc.vr)={vdd / 2:.4f}
 .ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={vreg:.4f} v(xdut.xring.n3)=0
+.ic v(xdut.xcp.vrep)={vctrl:.6f} v(xdut.xcp.vbp)={bias:.4f} v(xdut.xcp.comp)={bias:.4f}
 
 .option method=trap
 .save v(ref) v(xdut.fb) v(xdut.vctrl) v(clk_out) i(vdd)
