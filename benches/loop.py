@@ -142,8 +142,9 @@ cload clk_out 0 20f
 * ss_cold (dynamic divider and latch nodes), so every corner starts this way:
 * filter at the oscillator's own tuning point, the large capacitors near their
 * working voltage, the ring one stage out of step, the rest settling under
-* reset before the divider is released.
-.ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xlf.c1top)={vctrl:.6f}
+* reset before the divider is released. vdd is named so that capacitors tied
+* to it start with the supply across them.
+.ic v(vdd)={vdd} v(xdut.vctrl)={vctrl:.6f} v(xdut.xlf.c1top)={vctrl:.6f}
 .ic v(xdut.vreg)={vreg:.4f} v(xdut.vmid)={vdd / 2:.4f} v(xdut.xfc.vm)={vdd / 2:.4f} v(xdut.xfc.vr)={vdd / 2:.4f}
 .ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={vreg:.4f} v(xdut.xring.n3)=0
 .ic v(xdut.xcp.vrep)={vctrl:.6f} v(xdut.xcp.vbp)={bias:.4f} v(xdut.xcp.comp)={bias:.4f}
