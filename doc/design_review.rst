@@ -91,9 +91,9 @@ The table below lists the findings of the first review.
        50 ps phase error and uses the largest accurate step; its CPU time is
        measured at tt first.
      - loop bench, CPU minutes in its log and in the README
-     - open: the tt run locks but its closed-loop part took 43.6 CPU
-       minutes in its first run, over the 30 minute budget; the two-run form
-       is pending
+     - open: the closed-loop part of the tt run costs more than the 30
+       CPU-minute budget (43.6 minutes in the first whole-loop run, the
+       latest figure in the README); the two-run form is pending
    * - DR-9
      - The jitter sum reached 3.3 to 3.9 ps with Kvco at 25 GHz/V.
      - degrades jitter

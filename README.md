@@ -46,10 +46,10 @@ The table below lists the figures of the rows that have a bench.
 | Bands monotonic | 1 | 1 | 1 | 1 | `osc` bench |
 | Calibration sign errors | 0 | 0 | 0 | 0 | `detector` bench |
 | Calibration cases | at least 20 | 20 | 20 | 20 | `detector` bench |
-| Loop locked, N = 24 | 1 | LOOP_TT_LOCKED | LOOP_SS_LOCKED | LOOP_FF_LOCKED | `loop` bench |
-| Reference spur (dBc) | at most -32 | LOOP_TT_SPUR | LOOP_SS_SPUR | LOOP_FF_SPUR | `loop` bench |
-| Power at 7.5 GHz (mW) | at most 20 | LOOP_TT_POWER | | | `loop` bench |
-| Model agreement (%) | at most 20 | LOOP_TT_AGREE | LOOP_SS_AGREE | LOOP_FF_AGREE | `loop` bench |
+| Loop locked, N = 24 | 1 | 0 | 0 | 0 | `loop` bench |
+| Reference spur (dBc) | at most -32 | -62.1 | -58.8 | -61.1 | `loop` bench |
+| Power at 7.5 GHz (mW) | at most 20 | 6.90 | | | `loop` bench |
+| Model agreement (%) | at most 20 | 112 | 549 | 57 | `loop` bench |
 
 The oscillator figures are from `signoff sim signoff/stravik.toml osc
 --corner X`, the detector figures from `signoff sim signoff/stravik.toml
@@ -61,12 +61,17 @@ listed in the table below.
 |---|---|---|---|---|
 | Kvco at the 7.5 GHz point (GHz/V) | 12.8 | 12.4 | 9.6 | `osc` bench |
 | Ring power at 7.5 GHz point (mW) | 3.89 | 3.38 | 4.95 | `osc` bench |
-| Loop settling from 50 ps to within 1 ps (ns) | LOOP_TT_SETTLE | LOOP_SS_SETTLE | LOOP_FF_SETTLE | `loop` bench |
-| Static phase error (ps) | LOOP_TT_PHASE | LOOP_SS_PHASE | LOOP_FF_PHASE | `loop` bench |
-| CPU time of the closed-loop run (min) | LOOP_TT_CPU | LOOP_SS_CPU | LOOP_FF_CPU | `loop` bench |
+| Loop settling from 50 ps to within 1 ps (ns) | 286 | 322 | 318 | `loop` bench |
+| Static phase error (ps) | -7.8 | -15.8 | -6.2 | `loop` bench |
+| Divided-period error after settling (ppm, limit of `locked` 10) | 11.7 | 51.5 | 46.0 | `loop` bench |
+| CPU time of the closed-loop run (min) | 30.5 | 31.1 | 30.2 | `loop` bench |
 
-The tuning curves at tt (`doc/plots/tuning_tt.png`) and the lock transient at
-tt (`doc/plots/lock_tt.png`) are from the same runs. The loop run at tt takes
+The loop figures are from the last loop run that finished, with a 380 ns
+window and before the pump's start bias and vdd were set in the initial
+values (doc/notes/loop-pump-start.md), which made the first comparisons pull
+vctrl the wrong way. The current bench (480 ns window, corrected start) was
+running when these figures were recorded, and `signoff run` prints its
+figures. The tuning curves at tt are in `doc/plots/tuning_tt.png`. The loop run at tt takes
 more than the 30 CPU minutes that the specification allows a whole-loop run,
 so its two-run form is the next step (design-review item DR-8).
 
