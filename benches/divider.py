@@ -1,5 +1,5 @@
 # =============================================================================
-# divider.py    Feedback divider and output buffer testbench
+# divider.py    Feedback divider speed, restart and power testbench
 # =============================================================================
 
 import concurrent.futures
@@ -11,17 +11,25 @@ import numpy as np
 
 import lockmeasure
 import ngspice
+import osc
 
-RATES     = (7.5e9, 5.0e9)
-MARGIN    = 8.0e9
-MARGIN_N  = (16, 20, 24)
-PERIODS   = 2
-RESET     = 1.0e-9
-STEP      = 1.0e-12
-FB_LOAD   = 2e-15
+REFERENCE = 312.5e6
+SPEED_N   = (24, 21, 20, 16)     # the mapping's corners, likeliest miss first
+LOCK_N    = (16, 20, 21, 24)
+GATE      = 1.10                 # first search point, as a share of the fastest state
+SEARCH    = 2                    # bisection steps beside the gate
+SPAN      = (0.5, 2.0)           # search bounds, as a share of the fastest state
+TOP_SHARE = 0.8                  # top of the control window as a share of vdd
+RESET     = 0.2e-9
+RESET_CKS = 3
+STEPS     = 50                   # time steps a clock period at most
+STEP_CAP  = 1e-12
+LOCK_CAP  = 3e-12                # largest step below 8 GHz
+EDGE      = 1 / 3                # ring node transition as a share of the period
+LOGIC_PIN = 1e-15                # logic input and route on fb
 CLK_LOAD  = 20e-15
+TAIL      = 0.15e-9              # room for the last output edge's latency
 JOBS      = 2
-
 
 MeasureError = lockmeasure.MeasureError
 
@@ -89,6 +97,43 @@ def restart(release, clock, prescaled, output):
     return after[0] - release, int(launch - first + 1)
 
 
+def counts_right(n, release, clock, prescaled, output, periods=1):
+    """True when the divider restarts on edge N + 1 or N + 2 and then counts N.
+
+    A missing output edge, a wrong count or a restart on any other edge is a
+    miss. Edge records that cannot be read raise MeasureError."""
+    clock = lockmeasure.checked_edges("clock", clock, 2)
+    output = np.asarray(output, float)
+    after = output[output > release]
+    if after.size < periods + 1:
+        return False
+    after = after[:periods + 1]
+    prescaled = np.asarray(prescaled, float)
+    if prescaled[prescaled < after[0]].size == 0:
+        return False
+    edge = restart(release, clock, prescaled, after)[1]
+    counts = edges_per_period(clock, after)
+    return edge in (n + 1, n + 2) and bool(np.all(counts == n))
+
+
+def highest_passing(passes, low, high, steps):
+    """Bisection in log frequency for the highest frequency that passes.
+
+    passes(f) is called at most steps times. Returns the highest frequency
+    seen to pass, or None when none did; low and high are taken as a pass
+    and a miss without a run."""
+    if not 0 < low < high or steps < 1:
+        raise MeasureError(f"search from {low:.4g} to {high:.4g} Hz in {steps} steps")
+    best = None
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if passes(middle):
+            low = best = middle
+        else:
+            high = middle
+    return best
+
+
 def high_widths(rises, falls):
     """Width of each high pulse that starts at a rising edge and ends at the next falling edge."""
     rises = lockmeasure.checked_edges("rising", rises, 1)
@@ -123,98 +168,111 @@ def analysis_seconds(log):
 # Figures
 # -----------------------------------------------------------------------------
 
-def summarize(results):
-    """Worst figures over the runs at the listed rates; the margin rate only counts periods."""
-    listed = [r for r in results if r["rate"] in RATES]
-    margin = [r for r in results if r["rate"] == MARGIN]
-    fast = [r for r in listed if r["rate"] == RATES[0]]
-    if not fast or len(listed) + len(margin) != len(results):
-        raise MeasureError("runs at the listed rates are missing or a rate is unknown")
-    latency = np.concatenate([r["latency"] for r in listed])
+def summarize(locked, speed, fastest):
+    """Figures from the runs at the lock frequencies and from the speed search."""
+    if {r["n"] for r in locked} != set(LOCK_N) or len(locked) != len(LOCK_N):
+        raise MeasureError("runs at the lock frequencies are missing or repeated")
+    if not fastest > 0:
+        raise MeasureError("the fastest visited frequency is not positive")
+    right = [r for r in locked if r["right"]]
+    top = [r for r in right if r["n"] == max(LOCK_N)]
+    if not top:
+        raise MeasureError(f"N = {max(LOCK_N)} miscounts at its lock frequency, so it has no power figure")
+    latency = np.concatenate([r["latency"] for r in right])
+    fmax = speed["fmax"] or 0.0
     return {
-        "wrong_periods": sum(r["wrong"] for r in listed),
-        "wrong_periods_8ghz": sum(r["wrong"] for r in margin),
-        "restart_edges_off": sum(r["restart_edges"] not in (r["n"] + 1, r["n"] + 2) for r in listed),
-        "restart_late": sum(r["restart_edges"] == r["n"] + 2 for r in listed),
-        "latency_min_ns": latency.min() * 1e9,
-        "latency_max_ns": latency.max() * 1e9,
-        "restart_min_ns": min(r["restart"] for r in listed) * 1e9,
-        "restart_max_ns": max(r["restart"] for r in listed) * 1e9,
-        "restart_excess_min_ns": min(r["excess"] for r in listed) * 1e9,
-        "restart_excess_max_ns": max(r["excess"] for r in listed) * 1e9,
-        "fb_high_min_ns": min(r["high"] for r in listed) * 1e9,
-        "power_7g5_mw": max(r["power"] for r in fast) * 1e3,
-        "cpu_s_per_ns": float(np.median([r["cpu"] for r in fast])),
+        "fmax_ghz": fmax / 1e9,
+        "fastest_visited_ghz": fastest / 1e9,
+        "margin_pct": 100.0 * (fmax / fastest - 1.0),
+        "search_top_ghz": speed["top"] / 1e9,
+        "wrong_at_lock": len(locked) - len(right),
+        "restart_late": sum(r["restart_edges"] == r["n"] + 2 for r in right),
+        "latency_min_ps": latency.min() * 1e12,
+        "latency_max_ps": latency.max() * 1e12,
+        "fb_high_min_ns": min(r["high"] for r in right) * 1e9,
+        "current_7g5_ua": top[0]["current"] * 1e6,
+        "power_7g5_uw": top[0]["power"] * 1e6,
+        "outbuf_power_7g5_mw": top[0]["outbuf"] * 1e3,
     }
 
 
 # -----------------------------------------------------------------------------
-# Decks
+# Deck
 # -----------------------------------------------------------------------------
 
-DRIVERS = """\
-* clock and reset through two inverters each, off the measured supply
-vsup vdd 0 {{vdd}}
-vdiv vddiv 0 {{vdd}}
-vck ckr 0 pulse(0 {{vdd}} 0 10p 10p {half:.6e} {period:.6e})
-Nd1 ck1 ckr vdd vdd pmos_lvt nfin=3 l=20n
-Nd2 ck1 ckr 0 0 nmos_lvt nfin=2 l=20n
-Nd3 ck ck1 vdd vdd pmos_lvt nfin=6 l=20n
-Nd4 ck ck1 0 0 nmos_lvt nfin=4 l=20n
-vrst rstr 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release_end:.6e} 0)
-Nd5 rst1 rstr vdd vdd pmos_lvt nfin=1 l=20n
-Nd6 rst1 rstr 0 0 nmos_lvt nfin=1 l=20n
-Nd7 rst rst1 vdd vdd pmos_lvt nfin=2 l=20n
-Nd8 rst rst1 0 0 nmos_lvt nfin=2 l=20n
-"""
-
-
-def divider_deck(corner, n, rate, phase):
+def divider_deck(corner, n, rate, phase, vreg, cap=None):
     program, swallow = codes(n)
     period = 1 / rate
-    release = RESET + phase * period
-    stop = release + (n + 2 + PERIODS * n) * period + 0.2e-9
+    reset = max(RESET, RESET_CKS * period)
+    release = reset + phase * period
+    stop = release + (2 * n + 3) * period + TAIL
+    edge = EDGE * period
     bits = [(program >> i) & 1 for i in range(3)] + [(swallow >> i) & 1 for i in range(3)]
     names = ["p0", "p1", "p2", "s0", "s1", "s2"]
     levels = "\n".join(f"v{name} {name} 0 {{{bit} * vdd}}" for name, bit in zip(names, bits))
-    deck = f"* divider N = {n} at {rate / 1e9:g} GHz, corner {corner.name}\n"
-    deck += ngspice.includes(corner)
-    deck += ".option method=trap\n"
-    deck += DRIVERS.format(half=period / 2 - 10e-12, period=period, release=release, release_end=release + 20e-12)
-    deck += levels + "\n"
-    deck += "xpre vddiv 0 ck mc rst pck prescaler\n"
-    deck += "xsw vddiv 0 pck p0 p1 p2 s0 s1 s2 rst mc fb swallow\n"
-    deck += f"cfb fb 0 {FB_LOAD:g}\n"
-    # Every node starts at zero: the slow cold corner finds no operating point
-    # for the floating TSPC nodes, and the held reset sets the state anyway.
-    deck += f".tran {STEP:g} {stop:.6e} uic\n"
-    deck += ".control\nset wr_singlescale\nset wr_vecnames\nrun\nrusage time\n"
-    deck += "wrdata wave.txt v(ck) v(pck) v(fb) v(rst) i(vdiv)\n.endc\n.end\n"
-    return deck, stop
+    step = min(STEP_CAP if cap is None else cap, period / STEPS)
+    return f"""* divider N = {n} at {rate / 1e9:.4g} GHz, corner {corner.name}
+{ngspice.includes(corner)}.option method=trap
 
+* Supplies
+vdiv vddiv 0 {{vdd}}
+vsup vdd   0 {{vdd}}
+vbuf vddob 0 {{vdd}}
+vreg vreg  0 {vreg:.6f}
 
-def outbuf_deck(corner, rate):
-    period = 1 / rate
-    stop = 3e-9
-    deck = f"* output buffer at {rate / 1e9:g} GHz, corner {corner.name}\n"
-    deck += ngspice.includes(corner)
-    deck += ".option method=trap\n"
-    deck += DRIVERS.format(half=period / 2 - 10e-12, period=period, release=0.1e-9, release_end=0.12e-9)
-    deck += "xob vddiv 0 ck clk_out outbuf\n"
-    deck += f"cout clk_out 0 {CLK_LOAD:g}\n"
-    deck += f".tran {STEP / 2:g} {stop:.6e} uic\n"
-    deck += ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-    deck += "wrdata wave.txt v(ck) v(clk_out) i(vdiv)\n.endc\n.end\n"
-    return deck, stop
+* Ring node swing into a copy of the ring's output stage, then the level restore
+vnode node 0 pulse({vreg:.6f} 0 0 {edge:.6e} {edge:.6e} {period / 2 - edge:.6e} {period:.6e})
+Nro1 osc node vreg vreg pmos_lvt nfin=16 l=20n
+Nro2 osc node 0    0    nmos_lvt nfin=16 l=20n
+xlr  vdd 0 vreg osc ck lvlrest
+xob  vddob 0 ck clk_out outbuf
+cout clk_out 0 {CLK_LOAD:g}
+
+* Restart from a logic flop through two inverters
+vrst rstr 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)
+Nr1 rst1 rstr vdd vdd pmos_lvt nfin=1 l=20n
+Nr2 rst1 rstr 0   0   nmos_lvt nfin=1 l=20n
+Nr3 rst  rst1 vdd vdd pmos_lvt nfin=2 l=20n
+Nr4 rst  rst1 0   0   nmos_lvt nfin=2 l=20n
+
+* Codes
+{levels}
+
+* Divider
+xpre vddiv 0 ck mc rst pck prescaler
+xsw  vddiv 0 pck p0 p1 p2 s0 s1 s2 rst mc fb swallow
+
+* fb loads: the PFD's input pair, the detector's input inverter, a logic pin
+Nl1 lp fb vdd vdd pmos_lvt nfin=2 l=20n
+Nl2 ln fb 0   0   nmos_lvt nfin=3 l=20n
+Nl3 li fb vdd vdd pmos_lvt nfin=2 l=20n
+Nl4 li fb 0   0   nmos_lvt nfin=2 l=20n
+cl1 lp vdd 0.1f
+cl2 ln 0   0.1f
+cl3 li 0   0.2f
+clg fb 0   {LOGIC_PIN:g}
+
+* Every node starts at zero: the slow cold corner finds no operating point
+* for the floating TSPC nodes, and the held reset sets the state anyway.
+.tran {step:.4e} {stop:.6e} uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+rusage time
+wrdata wave.txt v(ck) v(pck) v(fb) v(rst) i(vdiv) i(vbuf)
+.endc
+.end
+""", stop
 
 
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
 
-def run_divider(corner, n, rate, phase):
-    folder = corner.folder / f"div_{n}_{rate / 1e9:g}"
-    deck, stop = divider_deck(corner, n, rate, phase)
+def run_divider(corner, n, rate, phase, vreg, cap=STEP_CAP):
+    folder = corner.folder / f"div_{n}_{rate / 1e9:.4f}"
+    deck, stop = divider_deck(corner, n, rate, phase, vreg, cap)
     log = ngspice.run(deck, folder, "divider")
     wave = ngspice.table(folder / "wave.txt", stop=stop)
     time, supply = wave["time"], corner.vdd
@@ -226,79 +284,108 @@ def run_divider(corner, n, rate, phase):
     releases = ngspice.crossings(time, wave["v(rst)"], half, "fall")
     releases = releases[releases > RESET / 2]
     if releases.size != 1:
-        raise MeasureError(f"N = {n} at {rate / 1e9:g} GHz: rst falls {releases.size} times")
+        raise ngspice.SimulationError(f"N = {n} at {rate / 1e9:.4g} GHz: rst falls {releases.size} times")
     release = releases[0]
+    result = {"n": n, "rate": rate, "cpu": analysis_seconds(log),
+              "right": counts_right(n, release, clock, prescaled, output)}
+    if not result["right"]:
+        return result
     output = output[output > release]
     falls = ngspice.crossings(time, wave["v(fb)"], half, "fall")
-    if output.size < PERIODS + 1:
-        raise MeasureError(f"N = {n} at {rate / 1e9:g} GHz: {output.size} feedback edges after the release")
-    counts = edges_per_period(clock, output)
-    delay, counted = restart(release, clock, prescaled, output)
-    return {
-        "n": n, "rate": rate,
-        "wrong": int(np.count_nonzero(counts != n)),
+    start, end = output[0], output[-1]
+    power = average_power(time, wave["i(vdiv)"], supply, start, end)
+    result.update({
         "latency": latencies(clock, prescaled, output),
-        "restart": delay,
-        "excess": delay - n / rate,
-        "restart_edges": counted,
+        "restart_edges": restart(release, clock, prescaled, output)[1],
         "high": high_widths(output, falls[falls > release]).min(),
-        "power": average_power(time, wave["i(vdiv)"], supply, output[0], output[-1]),
-        "cpu": analysis_seconds(log) / (stop * 1e9),
-    }
+        "power": power,
+        "current": power / supply,
+        "outbuf": average_power(time, wave["i(vbuf)"], supply, start, end),
+    })
+    return result
 
 
-def run_outbuf(corner, rate):
-    folder = corner.folder / "outbuf"
-    deck, stop = outbuf_deck(corner, rate)
-    ngspice.run(deck, folder, "outbuf")
-    wave = ngspice.table(folder / "wave.txt", stop=stop)
-    time, out, supply = wave["time"], wave["v(clk_out)"], corner.vdd
-    low, high = ngspice.crossings(time, out, 0.2 * supply), ngspice.crossings(time, out, 0.8 * supply)
-    if low.size < 4 or high.size < 4:
-        raise MeasureError("clk_out does not swing from 20 % to 80 % of the supply")
-    high = high[high > low[1]]
-    rise = high[0] - low[low < high[0]][-1]
-    falls_high = ngspice.crossings(time, out, 0.8 * supply, "fall")
-    falls_low = ngspice.crossings(time, out, 0.2 * supply, "fall")
-    falls_low = falls_low[falls_low > falls_high[1]]
-    fall = falls_low[0] - falls_high[falls_high < falls_low[0]][-1]
-    clock = ngspice.crossings(time, wave["v(ck)"], supply / 2)
-    start, stop_window = clock[2], clock[2] + 10 / rate
+def fastest_state(corner):
+    """Frequency (Hz) and regulator voltage of band 0 at the top of the control window."""
+    grid, freq, power = osc.tuning(corner, bands=[0], grid=[TOP_SHARE * corner.vdd])
+    return freq[0, 0] * 1e9, power[(0, 0)][0]
+
+
+def golden(index):
+    return (index * (math.sqrt(5) - 1) / 2) % 1.0
+
+
+def survey(corner, log=None):
+    """Fastest ring state, runs at the lock frequencies and the speed search."""
+    log = log or (lambda text: None)
+    try:
+        fastest, vreg = fastest_state(corner)
+    except (ValueError, KeyError, IndexError) as error:
+        raise ngspice.SimulationError(f"fastest ring state: {error}") from None
+    log(f"fastest ring state {fastest / 1e9:.3f} GHz, vreg {vreg:.3f} V")
+    trials = iter(range(1000))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        def batch(jobs, cap=STEP_CAP):
+            futures = [pool.submit(run_divider, corner, n, rate, golden(next(trials)), vreg, cap)
+                       for n, rate in jobs]
+            return [future.result() for future in futures]
+
+        def passes(rate):
+            # Pairs in order, stopping after the first pair with a miss
+            for first in range(0, len(SPEED_N), JOBS):
+                results = batch([(n, rate) for n in SPEED_N[first:first + JOBS]])
+                for r in results:
+                    log(f"N = {r['n']:2d} at {rate / 1e9:7.3f} GHz: {'right' if r['right'] else 'miss'}")
+                    cpu.append(r["cpu"])
+                if not all(r["right"] for r in results):
+                    return False
+            return True
+
+        cpu = []
+        try:
+            locked = batch([(n, n * REFERENCE) for n in LOCK_N], LOCK_CAP)
+            for r in locked:
+                log(f"N = {r['n']:2d} at {r['rate'] / 1e9:7.3f} GHz (lock): {'right' if r['right'] else 'miss'}")
+            gate, top = GATE * fastest, SPAN[1] * fastest
+            if passes(gate):
+                fmax = highest_passing(passes, gate, top, SEARCH) or gate
+            else:
+                fmax = highest_passing(passes, SPAN[0] * fastest, gate, SEARCH)
+        except MeasureError as error:
+            raise ngspice.SimulationError(str(error)) from None
+    cpu += [r["cpu"] for r in locked]
+    log(f"analysis time {sum(cpu):.0f} s in {len(cpu)} divider runs")
+    return {"fastest": fastest, "locked": locked, "speed": {"fmax": fmax, "top": top}}
+
+
+def measure(corner):
+    """Divider figures at the corner for the model."""
+    found = survey(corner)
+    right = [r for r in found["locked"] if r["right"]]
+    if len(right) != len(found["locked"]):
+        raise ngspice.SimulationError("the divider miscounts at a lock frequency")
+    latency = np.concatenate([r["latency"] for r in right])
     return {
-        "rise": rise, "fall": fall,
-        "power": average_power(time, wave["i(vdiv)"], supply, start, stop_window),
+        "latency_min_s": float(latency.min()),
+        "latency_max_s": float(latency.max()),
+        "fmax_hz": float(found["speed"]["fmax"] or 0.0),
+        "fastest_visited_hz": float(found["fastest"]),
     }
-
-
-def cases():
-    golden = (math.sqrt(5) - 1) / 2
-    listed = [(n, rate) for rate in RATES for n in range(16, 25)] + [(n, MARGIN) for n in MARGIN_N]
-    return [(n, rate, (index * golden) % 1.0) for index, (n, rate) in enumerate(listed)]
 
 
 def main():
     corner = ngspice.corner()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        jobs = [pool.submit(run_divider, corner, n, rate, phase) for n, rate, phase in cases()]
-        buffer = pool.submit(run_outbuf, corner, RATES[0])
-        results = [job.result() for job in jobs]
-        buffer = buffer.result()
-
-    for r in results:
-        print(f"# N = {r['n']:2d} at {r['rate'] / 1e9:3.1f} GHz: wrong periods {r['wrong']}, "
-              f"latency {r['latency'].min() * 1e9:.4f} to {r['latency'].max() * 1e9:.4f} ns, "
-              f"restart {r['restart'] * 1e9:.4f} ns, launched by clock edge {r['restart_edges']}",
-              file=sys.stderr)
-    figures = summarize(results)
-    figures.update({
-        "outbuf_power_mw": buffer["power"] * 1e3,
-        "outbuf_rise_ps": buffer["rise"] * 1e12,
-        "outbuf_fall_ps": buffer["fall"] * 1e12,
-    })
+    found = survey(corner, log=lambda text: print("# " + text, file=sys.stderr))
+    figures = summarize(found["locked"], found["speed"], found["fastest"])
     ngspice.report(figures)
-    if figures["wrong_periods"] or figures["wrong_periods_8ghz"] or figures["restart_edges_off"]:
-        sys.exit("divider: a period or a restart count is wrong")
+    if figures["wrong_at_lock"]:
+        sys.exit("divider: a count is wrong at a lock frequency")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (ngspice.SimulationError, MeasureError) as error:
+        print(f"divider: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -2,10 +2,14 @@
 # test_divider.py    Divider testbench edge and power measurements
 # =============================================================================
 
+import math
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import divider
+import ngspice
 from divider import MeasureError
 
 
@@ -201,46 +205,243 @@ def test_analysis_time_from_the_log():
 
 
 # -----------------------------------------------------------------------------
+# Counting right from a restart
+# -----------------------------------------------------------------------------
+
+def restarted(n, rate=20e9, release_at=9.3, first=None, drop=None):
+    """Edges of a divider by n released between clock edges 9 and 10."""
+    period = 1 / rate
+    release = 0.05e-9 + release_at * period
+    clock, prescaled, output = chain(n, rate=rate, first=(10 + n) if first is None else first)
+    if drop is not None:
+        output = np.delete(output, drop)
+    return release, clock, prescaled, output
+
+
+@pytest.mark.parametrize("n", [16, 21, 24])
+def test_a_divider_by_n_counts_right(n):
+    assert divider.counts_right(n, *restarted(n))
+
+
+def test_a_restart_one_edge_late_counts_right():
+    assert divider.counts_right(20, *restarted(20, first=31))
+
+
+def test_a_restart_two_edges_late_is_a_miss():
+    assert not divider.counts_right(20, *restarted(20, first=32))
+
+
+def test_a_restart_one_edge_early_is_a_miss():
+    assert not divider.counts_right(20, *restarted(20, first=29))
+
+
+def test_a_divider_by_the_wrong_ratio_is_a_miss():
+    # A prescaler that swallows one pulse too few divides by n - 1
+    assert not divider.counts_right(24, *restarted(23, first=34))
+    assert not divider.counts_right(23, *restarted(24, first=34))
+
+
+def test_a_missing_second_edge_is_a_miss():
+    release, clock, prescaled, output = restarted(16)
+    after = output[output > release]
+    assert not divider.counts_right(16, release, clock, prescaled, after[:1])
+    assert not divider.counts_right(16, release, clock, prescaled, np.array([]))
+
+
+def test_a_dropped_period_is_a_miss():
+    release, clock, prescaled, output = restarted(16)
+    index = np.nonzero(output > release)[0][1]
+    assert not divider.counts_right(16, release, clock, prescaled, np.delete(output, index))
+
+
+def test_a_garbled_clock_record_fails():
+    release, clock, prescaled, output = restarted(16)
+    with pytest.raises(MeasureError):
+        divider.counts_right(16, release, clock[::-1], prescaled, output)
+
+
+# -----------------------------------------------------------------------------
+# Speed search
+# -----------------------------------------------------------------------------
+
+def test_search_closes_on_the_highest_pass():
+    tried = []
+
+    def passes(rate):
+        tried.append(rate)
+        return rate < 31e9
+
+    found = divider.highest_passing(passes, 10e9, 40e9, 12)
+    assert len(tried) == 12
+    assert 30.9e9 < found < 31e9
+
+
+def test_search_keeps_the_last_pass_not_the_last_try():
+    found = divider.highest_passing(lambda rate: rate < 21e9, 10e9, 40e9, 2)
+    # tries 20 GHz (pass), then 28.3 GHz (miss)
+    assert found == pytest.approx(20e9)
+
+
+def test_search_without_a_pass_gives_none():
+    assert divider.highest_passing(lambda rate: False, 10e9, 40e9, 3) is None
+
+
+@pytest.mark.parametrize("low, high, steps", [(40e9, 10e9, 2), (0, 10e9, 2), (10e9, 20e9, 0)])
+def test_search_with_a_bad_range_fails(low, high, steps):
+    with pytest.raises(MeasureError):
+        divider.highest_passing(lambda rate: True, low, high, steps)
+
+
+def fake_corner(tmp_path):
+    return ngspice.Corner("tt", "tt", 0.7, 25, {}, Path("h"), Path("n"), tmp_path)
+
+
+def fake_runs(monkeypatch, fastest, limit, slow_n=()):
+    """Stand-ins for the ring and divider runs: every N counts right below limit."""
+    monkeypatch.setattr(divider, "fastest_state", lambda corner: (fastest, 0.55))
+    runs = []
+
+    def run(corner, n, rate, phase, vreg, cap=divider.STEP_CAP):
+        runs.append((n, rate))
+        right = rate < limit and not (n in slow_n and rate > 0.6 * limit)
+        result = {"n": n, "rate": rate, "cpu": 1.0, "right": right}
+        if right:
+            result.update({"latency": np.array([50e-12 + n * 1e-12]), "restart_edges": n + 1,
+                           "high": 1e-9, "power": 10e-6 * rate / 7.5e9, "current": 10e-6 / 0.7,
+                           "outbuf": 0.4e-3})
+        return result
+
+    monkeypatch.setattr(divider, "run_divider", run)
+    return runs
+
+
+def test_survey_above_the_gate(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, 10e9, 16e9)
+    found = divider.survey(fake_corner(tmp_path))
+    # gate 11 GHz passes, then sqrt(11 * 20) = 14.8 GHz passes, then 17.2 GHz misses
+    assert found["speed"]["fmax"] == pytest.approx(math.sqrt(11e9 * 20e9))
+    assert found["fastest"] == 10e9
+    assert {n for n, rate in runs if rate == pytest.approx(11e9)} == set(divider.SPEED_N)
+
+
+def test_survey_below_the_gate(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, 10e9, 9e9)
+    found = divider.survey(fake_corner(tmp_path))
+    # gate 11 GHz misses, sqrt(5 * 11) = 7.4 GHz passes, then 9.0 GHz misses
+    assert found["speed"]["fmax"] == pytest.approx(math.sqrt(5e9 * 11e9))
+
+
+def test_survey_misses_when_one_n_misses(monkeypatch, tmp_path):
+    # Only N = 16, run last, fails at the gate
+    fake_runs(monkeypatch, 10e9, 16e9, slow_n=(16,))
+    found = divider.survey(fake_corner(tmp_path))
+    assert found["speed"]["fmax"] < 11e9
+
+
+def test_measure_gives_the_model_its_figures(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, 10e9, 16e9)
+    figures = divider.measure(fake_corner(tmp_path))
+    assert set(figures) == {"latency_min_s", "latency_max_s", "fmax_hz", "fastest_visited_hz"}
+    assert figures["latency_min_s"] == pytest.approx(66e-12)
+    assert figures["latency_max_s"] == pytest.approx(74e-12)
+    assert figures["fastest_visited_hz"] == 10e9
+
+
+def test_measure_fails_when_a_lock_frequency_miscounts(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, 10e9, 7e9)
+    with pytest.raises(ngspice.SimulationError):
+        divider.measure(fake_corner(tmp_path))
+
+
+def test_measure_fails_without_the_ring(monkeypatch, tmp_path):
+    def broken(corner, bands, grid):
+        raise ValueError("band 0: 2 rising edges")
+    monkeypatch.setattr(divider.osc, "tuning", broken)
+    with pytest.raises(ngspice.SimulationError):
+        divider.measure(fake_corner(tmp_path))
+
+
+def test_fastest_state_reads_band_0_at_the_top_of_the_window(monkeypatch, tmp_path):
+    asked = {}
+
+    def tuning(corner, bands, grid):
+        asked.update(bands=list(bands), grid=list(grid))
+        return np.array(grid), np.array([[11.0]]), {(0, 0): (0.55, 1e-3, 1e-4)}
+
+    monkeypatch.setattr(divider.osc, "tuning", tuning)
+    rate, vreg = divider.fastest_state(fake_corner(tmp_path))
+    assert asked == {"bands": [0], "grid": [pytest.approx(0.56)]}
+    assert rate == pytest.approx(11e9)
+    assert vreg == pytest.approx(0.55)
+
+
+# -----------------------------------------------------------------------------
 # Summary
 # -----------------------------------------------------------------------------
 
-def result(n, rate, latency, restart, power, wrong=0, edges=None):
-    return {"n": n, "rate": rate, "wrong": wrong, "latency": np.array(latency), "restart": restart,
-            "excess": restart - n / rate, "restart_edges": n + 1 if edges is None else edges,
-            "high": 0.6e-9, "power": power, "cpu": 2.0}
+def result(n, latency, power=10e-6, right=True, edges=None):
+    found = {"n": n, "rate": n * divider.REFERENCE, "right": right, "cpu": 1.0}
+    if right:
+        found.update({"latency": np.array(latency), "restart_edges": n + 1 if edges is None else edges,
+                      "high": 0.6e-9 + n * 1e-12, "power": power, "current": power / 0.7, "outbuf": 0.4e-3})
+    return found
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_summary_picks_the_worst_in_either_order(order):
-    runs = [result(16, 7.5e9, [60e-12, 61e-12], 2.3e-9, 10e-6),
-            result(24, 7.5e9, [58e-12, 70e-12], 3.4e-9, 14e-6),
-            result(24, 5.0e9, [55e-12], 5.1e-9, 30e-6)][::order]
-    figures = divider.summarize(runs)
-    assert figures["latency_min_ns"] == pytest.approx(0.055)
-    assert figures["latency_max_ns"] == pytest.approx(0.070)
-    assert figures["restart_max_ns"] == pytest.approx(5.1)
-    assert figures["power_7g5_mw"] == pytest.approx(0.014)
-    assert figures["restart_excess_max_ns"] == pytest.approx(0.3)
-    assert figures["restart_excess_min_ns"] == pytest.approx(2.3 - 16 / 7.5)
-    assert figures["restart_min_ns"] == pytest.approx(2.3)
-    assert figures["wrong_periods"] == 0
-
-
-def test_summary_counts_wrong_periods_and_restarts():
-    runs = [result(16, 7.5e9, [60e-12], 2.3e-9, 10e-6, wrong=2),
-            result(17, 7.5e9, [60e-12], 2.4e-9, 10e-6, edges=19),
-            result(18, 7.5e9, [60e-12], 2.5e-9, 10e-6, edges=21),
-            result(19, 7.5e9, [60e-12], 2.6e-9, 10e-6, edges=19),
-            result(20, 8.0e9, [60e-12], 2.6e-9, 10e-6, wrong=1)]
-    figures = divider.summarize(runs)
-    assert figures["wrong_periods"] == 2
-    assert figures["wrong_periods_8ghz"] == 1
+    runs = [result(16, [60e-12, 61e-12], power=7e-6),
+            result(20, [58e-12], edges=22),
+            result(21, [62e-12]),
+            result(24, [59e-12, 70e-12], power=14e-6)][::order]
+    figures = divider.summarize(runs, {"fmax": 24.2e9, "top": 40e9}, 22e9)
+    assert figures["latency_min_ps"] == pytest.approx(58)
+    assert figures["latency_max_ps"] == pytest.approx(70)
+    assert figures["power_7g5_uw"] == pytest.approx(14)
+    assert figures["current_7g5_ua"] == pytest.approx(20)
+    assert figures["fb_high_min_ns"] == pytest.approx(0.616)
+    assert figures["margin_pct"] == pytest.approx(10.0)
     assert figures["restart_late"] == 1
-    assert figures["restart_edges_off"] == 2
+    assert figures["wrong_at_lock"] == 0
 
 
-def test_summary_without_the_fast_runs_fails():
+def test_summary_margin_sign_follows_the_speed():
+    runs = [result(n, [60e-12]) for n in divider.LOCK_N]
+    slow = divider.summarize(runs, {"fmax": 11e9, "top": 40e9}, 22e9)
+    assert slow["margin_pct"] == pytest.approx(-50.0)
+    none = divider.summarize(runs, {"fmax": None, "top": 40e9}, 22e9)
+    assert none["margin_pct"] == pytest.approx(-100.0)
+
+
+def test_summary_counts_misses_at_lock():
+    runs = [result(16, [60e-12], right=False)] + [result(n, [60e-12]) for n in divider.LOCK_N[1:]]
+    assert divider.summarize(runs, {"fmax": 30e9, "top": 40e9}, 20e9)["wrong_at_lock"] == 1
+
+
+def test_summary_without_a_lock_run_fails():
+    runs = [result(n, [60e-12]) for n in divider.LOCK_N[:-1]]
     with pytest.raises(MeasureError):
-        divider.summarize([result(16, 5.0e9, [60e-12], 3.3e-9, 10e-6)])
+        divider.summarize(runs, {"fmax": 30e9, "top": 40e9}, 20e9)
     with pytest.raises(MeasureError):
-        divider.summarize([result(16, 7.5e9, [60e-12], 2.3e-9, 10e-6), result(16, 6.0e9, [60e-12], 2.3e-9, 10e-6)])
+        divider.summarize(runs + [result(24, [60e-12], right=False)], {"fmax": 30e9, "top": 40e9}, 20e9)
+    with pytest.raises(MeasureError):
+        divider.summarize([result(n, [60e-12]) for n in divider.LOCK_N], {"fmax": 30e9, "top": 40e9}, 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("n, program, swallow", [(16, 4, 0), (21, 5, 1), (24, 5, 4)])
+def test_deck_sets_the_codes(tmp_path, n, program, swallow):
+    deck, stop = divider.divider_deck(fake_corner(tmp_path), n, 20e9, 0.3, 0.55)
+    for bit in range(3):
+        assert f"vp{bit} p{bit} 0 {{{(program >> bit) & 1} * vdd}}" in deck
+        assert f"vs{bit} s{bit} 0 {{{(swallow >> bit) & 1} * vdd}}" in deck
+    assert stop > (2 * n + 2) / 20e9
+
+
+def test_deck_step_follows_the_clock(tmp_path):
+    fast, _ = divider.divider_deck(fake_corner(tmp_path), 24, 40e9, 0.3, 0.55)
+    slow, _ = divider.divider_deck(fake_corner(tmp_path), 24, 7.5e9, 0.3, 0.55, cap=3e-12)
+    assert ".tran 5.0000e-13 " in fast
+    assert ".tran 2.6667e-12 " in slow
