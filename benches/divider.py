@@ -18,7 +18,7 @@ SPEED_N   = (24, 21, 20, 16)     # the mapping's corners, likeliest miss first
 LOCK_N    = (16, 20, 21, 24)
 GATE      = 1.10                 # first search point, as a share of the fastest state
 SEARCH    = 2                    # bisection steps beside the gate
-SPAN      = (0.5, 2.0)           # search bounds, as a share of the fastest state
+SPAN      = (0.5, 3.0)           # search bounds, as a share of the fastest state
 TOP_SHARE = 0.8                  # top of the control window as a share of vdd
 RESET     = 0.2e-9
 RESET_CKS = 3
@@ -189,6 +189,8 @@ def summarize(locked, speed, fastest):
         "restart_late": sum(r["restart_edges"] == r["n"] + 2 for r in right),
         "latency_min_ps": latency.min() * 1e12,
         "latency_max_ps": latency.max() * 1e12,
+        "restart_excess_min_ps": min(r["excess"] for r in right) * 1e12,
+        "restart_excess_max_ps": max(r["excess"] for r in right) * 1e12,
         "fb_high_min_ns": min(r["high"] for r in right) * 1e9,
         "current_7g5_ua": top[0]["current"] * 1e6,
         "power_7g5_uw": top[0]["power"] * 1e6,
@@ -294,9 +296,11 @@ def run_divider(corner, n, rate, phase, vreg, cap=STEP_CAP):
     falls = ngspice.crossings(time, wave["v(fb)"], half, "fall")
     start, end = output[0], output[-1]
     power = average_power(time, wave["i(vdiv)"], supply, start, end)
+    delay, edges = restart(release, clock, prescaled, output)
     result.update({
         "latency": latencies(clock, prescaled, output),
-        "restart_edges": restart(release, clock, prescaled, output)[1],
+        "restart_edges": edges,
+        "excess": delay - n / rate,
         "high": high_widths(output, falls[falls > release]).min(),
         "power": power,
         "current": power / supply,

@@ -308,7 +308,7 @@ def fake_runs(monkeypatch, fastest, limit, slow_n=()):
         if right:
             result.update({"latency": np.array([50e-12 + n * 1e-12]), "restart_edges": n + 1,
                            "high": 1e-9, "power": 10e-6 * rate / 7.5e9, "current": 10e-6 / 0.7,
-                           "outbuf": 0.4e-3})
+                           "outbuf": 0.4e-3, "excess": 0.1e-9})
         return result
 
     monkeypatch.setattr(divider, "run_divider", run)
@@ -318,8 +318,9 @@ def fake_runs(monkeypatch, fastest, limit, slow_n=()):
 def test_survey_above_the_gate(monkeypatch, tmp_path):
     runs = fake_runs(monkeypatch, 10e9, 16e9)
     found = divider.survey(fake_corner(tmp_path))
-    # gate 11 GHz passes, then sqrt(11 * 20) = 14.8 GHz passes, then 17.2 GHz misses
-    assert found["speed"]["fmax"] == pytest.approx(math.sqrt(11e9 * 20e9))
+    # gate 11 GHz passes, sqrt(11 * 30) = 18.2 GHz misses, then 14.1 GHz passes
+    assert found["speed"]["fmax"] == pytest.approx(math.sqrt(11e9 * math.sqrt(11e9 * 30e9)))
+    assert found["speed"]["top"] == pytest.approx(30e9)
     assert found["fastest"] == 10e9
     assert {n for n, rate in runs if rate == pytest.approx(11e9)} == set(divider.SPEED_N)
 
@@ -383,7 +384,8 @@ def result(n, latency, power=10e-6, right=True, edges=None):
     found = {"n": n, "rate": n * divider.REFERENCE, "right": right, "cpu": 1.0}
     if right:
         found.update({"latency": np.array(latency), "restart_edges": n + 1 if edges is None else edges,
-                      "high": 0.6e-9 + n * 1e-12, "power": power, "current": power / 0.7, "outbuf": 0.4e-3})
+                      "high": 0.6e-9 + n * 1e-12, "power": power, "current": power / 0.7, "outbuf": 0.4e-3,
+                      "excess": latency[0] + n * 1e-12})
     return found
 
 
@@ -400,6 +402,8 @@ def test_summary_picks_the_worst_in_either_order(order):
     assert figures["current_7g5_ua"] == pytest.approx(20)
     assert figures["fb_high_min_ns"] == pytest.approx(0.616)
     assert figures["margin_pct"] == pytest.approx(10.0)
+    assert figures["restart_excess_min_ps"] == pytest.approx(76)
+    assert figures["restart_excess_max_ps"] == pytest.approx(83)
     assert figures["restart_late"] == 1
     assert figures["wrong_at_lock"] == 0
 
