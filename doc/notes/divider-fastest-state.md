@@ -27,3 +27,5 @@ Single runs outside the search, of the same deck with a longer reset and at a fi
 ## 4. Consequences
 
 The latency from the launching ck edge to fb is 49 to 65 ps over the corners. The restart delay beyond N periods, which the loop sees at closing, adds the wait from the release to the next ck edge, up to one oscillator period, or two when the release falls in the setup window of F2. At the lock frequencies it ran from 112 to 233 ps over the corners. The `divider_speed` row holds the margin to at least 10 % at every corner.
+
+With the wire load doubled (`--corner ff_hot --at cw=0.3e-15`) the fastest state stays at 21.05 GHz, because the ring's own capacitance dominates, while the divider slows. fmax falls to 29.76 GHz (margin 41.4 %, first miss at 38.25 GHz with N = 24 and 21), the latency rises to 60.0 to 60.5 ps and the divider current at 7.5 GHz to 30.1 uA.
