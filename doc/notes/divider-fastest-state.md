@@ -29,3 +29,10 @@ Single runs outside the search, of the same deck with a longer reset and at a fi
 The latency from the launching ck edge to fb is 49 to 65 ps over the corners. The restart delay beyond N periods, which the loop sees at closing, adds the wait from the release to the next ck edge, up to one oscillator period, or two when the release falls in the setup window of F2. At the lock frequencies it ran from 112 to 233 ps over the corners. The `divider_speed` row holds the margin to at least 10 % at every corner.
 
 With the wire load doubled (`--corner ff_hot --at cw=0.3e-15`) the fastest state stays at 21.05 GHz, because the ring's own capacitance dominates, while the divider slows. fmax falls to 29.76 GHz (margin 41.4 %, first miss at 38.25 GHz with N = 24 and 21), the latency rises to 60.0 to 60.5 ps and the divider current at 7.5 GHz to 30.1 uA.
+
+The divider testbench was also run once at two crossings of the specification's ranges, outside CI, with the commands in the table below (schematic). Both keep the margin above the row's 10 %.
+
+| Crossing | Command | Fastest state | fmax | Margin | Latency |
+|---|---|---|---|---|---|
+| slow, hot, 0.665 V, passives +20 % | `--corner ss_cold --at temp=125` | 9.68 GHz | 22.60 GHz | 133 % (no miss) | 74.9 to 75.5 ps |
+| fast, cold, 0.665 V, passives -20 % | `--corner ff_hot --at temp=-40 --at vdd=0.665` | 20.98 GHz | 48.97 GHz | 133 % (no miss) | 47.3 to 47.8 ps |
