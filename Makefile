@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 export HOME ?= /tmp
 
-.PHONY: all netlists test check osc detector loop pump divider signoff pending clean
+.PHONY: all netlists test check osc detector loop pump divider model plant signoff pending clean
 
 all: netlists
 
@@ -37,8 +37,17 @@ check: netlists
 	echo "----- signoff/pending -----"; cat signoff/pending; exit $$status
 
 # Benches at one corner
-osc detector loop pump divider: netlists
+osc detector loop pump divider model: netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Plant tables of the three corners from the model bench
+PLANT_CORNERS := tt ss_cold ff_hot
+
+plant: netlists
+	for corner in $(PLANT_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	  cp build/signoff/stravik.sim.model/spec/model/$$corner/plant.json model/plant_$$corner.json || exit 1; \
+	done
 
 # Sign-off
 signoff: netlists

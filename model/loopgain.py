@@ -16,15 +16,18 @@ class Loop:
     c2: float           # shunt capacitor, F
     kvco: float         # oscillator gain from vctrl, Hz/V
     n: int              # divide ratio
-    f_reg: float = np.inf   # regulator pole, Hz
+    f_reg: float = np.inf   # regulator pole, or natural frequency with a damping, Hz
+    reg_damping: float = None
     f_ref: float = 312.5e6  # reference, Hz
 
 
 # -----------------------------------------------------------------------------
 # Open loop
 # -----------------------------------------------------------------------------
-#   L(s) = Icp/(2 pi) * Z(s) * 2 pi Kvco / s / N * 1/(1 + s/w_reg)
+#   L(s) = Icp/(2 pi) * Z(s) * 2 pi Kvco / s / N * H(s)
 #   Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),  Cs = C1 C2 / (C1 + C2)
+#   H(s) = 1 / (1 + s/w_reg)                       one regulator pole
+#   H(s) = 1 / (1 + 2 zeta s/w_reg + (s/w_reg)^2)  with a damping zeta
 
 def open_loop(loop):
     cs = loop.c1 * loop.c2 / (loop.c1 + loop.c2)
@@ -32,7 +35,11 @@ def open_loop(loop):
     numerator = gain * np.array([loop.r * loop.c1, 1.0])
     denominator = np.array([(loop.c1 + loop.c2) * loop.r * cs, loop.c1 + loop.c2, 0.0, 0.0])
     if np.isfinite(loop.f_reg):
-        denominator = np.polymul(denominator, [1 / (2 * np.pi * loop.f_reg), 1.0])
+        tau = 1 / (2 * np.pi * loop.f_reg)
+        if loop.reg_damping is None:
+            denominator = np.polymul(denominator, [tau, 1.0])
+        else:
+            denominator = np.polymul(denominator, [tau ** 2, 2 * loop.reg_damping * tau, 1.0])
     return numerator, denominator
 
 

@@ -46,6 +46,7 @@ FIRST_CUT = {
     "detector_offset":     0.0,        # fraction of period at the divider latency
     "detector_offset_per_s": 0.0,      # change of that offset with latency
     "comparator_sigma_v":  3.7e-3,
+    "trim_step_v":         6 * 3.7e-3 / 64,   # 64 codes over +-3 sigma
     "measure_mismatch_sigma": 0.003,   # main against replica pump, fraction of period
     "copy_latency_sigma_s": 2e-12,     # divider restart path against its copy
     "latency_s":           0.2e-9,     # ck edge to fb edge
@@ -62,11 +63,6 @@ def rc_factor(code):
     return RC_BASE * RC_RATIO ** code
 
 
-def trim_step(sigma_v):
-    """Offset trim step (V): 64 codes over +-3 sigma."""
-    return 6 * sigma_v / 64
-
-
 def first_cut_tuning(vdd, corner):
     """Tuning table f[band][point] (Hz) of the plan: about 20 % a code at band 0,
     1.7 /V of fractional gain, a corner spread of the first loop."""
@@ -78,15 +74,16 @@ def first_cut_tuning(vdd, corner):
     return grid, freq
 
 
-def assemble(corner, measured=None, generator="model/parameters.py first cut"):
+def assemble(corner, measured=None, generator="model/parameters.py first cut", setting=None):
     """Plant parameters at a corner from measured values over the first cut.
 
     measured: dict of FIRST_CUT keys (and "tuning_v", "tuning_hz", "sign_map")
-    that block benches measured at this corner."""
+    that block benches measured at this corner. setting: vdd, rscale and
+    cscale of the run, where they differ from the corner's own."""
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner}")
     measured = dict(measured or {})
-    setting = CORNERS[corner]
+    setting = dict(CORNERS[corner], **(setting or {}))
     vdd = setting["vdd"]
     values = dict(FIRST_CUT)
     values["dac_step_down_v"] = (0.5 - 0.2) * vdd / 63

@@ -405,7 +405,7 @@ class Plant:
         mode = pins["mode"]
         gain = params["gain_mon_v_per_s"] if mode == 1 else params["gain_cal_v_per_s"]
         swing = params["integrator_swing_v"]
-        trim = (pins["trim"] - 32) * 6 * params["comparator_sigma_v"] / 64
+        trim = (pins["trim"] - 32) * params["trim_step_v"]
         offset = self.comparator_offset + trim
         released = self.integrator_release
         if released is None:
