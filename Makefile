@@ -45,8 +45,8 @@ PLANT_CORNERS := tt ss_cold ff_hot
 
 plant: netlists
 	for corner in $(PLANT_CORNERS); do \
-	  signoff sim $(CONFIG) model --corner $$corner || exit 1; \
-	  cp build/signoff/stravik.sim.model/spec/model/$$corner/plant.json model/plant_$$corner.json || exit 1; \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/signoff/model_$$corner || exit 1; \
+	  cp build/signoff/model_$$corner/spec/model/$$corner/plant.json model/plant_$$corner.json || exit 1; \
 	done
 
 # Sign-off

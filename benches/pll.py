@@ -28,6 +28,7 @@ N_RANGE     = range(16, 25)
 DAC_SETTLE  = 1e-3            # preset DAC settling band, V
 DIVIDER_N   = 24
 DIVIDER_HZ  = 7.5e9
+PUMP_BENCH_BIAS = 10e-6       # ideal bias of the pump bench's decks
 
 
 class FitError(ValueError):
@@ -74,23 +75,53 @@ def regulator(corner, grid, freq, measured, notes):
     return result
 
 
+def bias_current(corner):
+    """Pump bias current (A) from the current reference into a diode, after its start-up."""
+    vdd = corner.vdd
+    deck = f"""* pump bias from the current reference, {corner.name}
+{ngspice.includes(corner)}
+vsup vdd 0 pwl(0 0 1n {vdd})
+xiref vdd 0 ib_cp ib_ldo ib_pre ib_mpm ib_mpr vmid vb iref
+vmeter ib_cp cp_in 0
+nd_cp  cp_in  cp_in  0 0 nmos_lvt nfin=26 l=20n
+nd_ldo ib_ldo ib_ldo 0 0 nmos_lvt nfin=2 l=20n
+nd_pre ib_pre ib_pre 0 0 nmos_lvt nfin=2 l=20n
+nd_mpm ib_mpm ib_mpm 0 0 nmos_lvt nfin=2 l=20n
+nd_mpr ib_mpr ib_mpr 0 0 nmos_lvt nfin=2 l=20n
+.option method=trap rshunt=1e12
+.tran 10p 60n uic
+.control
+run
+meas tran ibias avg i(vmeter) from=50n to=60n
+.endc
+.end
+"""
+    text = ngspice.run(deck, corner.folder / "bias", "bias")
+    values = ngspice.measures(text)
+    if "ibias" not in values:
+        raise ngspice.SimulationError("the pump bias current was not measured")
+    return abs(values["ibias"])
+
+
 def pump(corner, measured, notes):
     function = block("pump")
     if function is not None:
         result = function(corner, 3)
         icp = pick(result, ("icp_a", "icp"), "pump.measure")
-        measured["icp_unit_a"] = icp / parameters.rc_factor(3) * corner.params["rscale"]
+        measured["icp_unit_a"] = icp / parameters.rc_factor(3)
         measured["pump_mismatch"] = pick(result, ("mismatch_pct", "mismatch_max_pct"), "pump.measure") / 100
         notes.append("pump: pump.measure at rc code 3")
         return
     import pump as bench
     result = bench.pump_dc(corner, corner.folder)
-    # This pump's factor is 0.64 + 0.12 code, 1.0 at code 3
-    measured["icp_unit_a"] = result["icp_code3_ua"] * 1e-6 * corner.params["rscale"]
+    # This pump's factor is 0.64 + 0.12 code, 1.0 at code 3. Its bench biases
+    # it with an ideal 10 uA, and the current reference gives the rest.
+    scale = bias_current(corner) / PUMP_BENCH_BIAS
+    measured["icp_unit_a"] = result["icp_code3_ua"] * 1e-6 * scale
     measured["pump_mismatch"] = result["mismatch_pct"] / 100
     resistor = bench.filter_resistance(corner, corner.folder)
     measured["r_ohm"] = resistor["r_code3_ohm"] / corner.params["rscale"]
-    notes.append("pump: pump.pump_dc and pump.filter_resistance at rc code 3")
+    notes.append(f"pump: pump.pump_dc and pump.filter_resistance at rc code 3, bias {scale:.3f} of the bench's")
 
 
 def capacitors(corner, measured, notes):
@@ -232,7 +263,7 @@ def loop_at(params, rc, band, vctrl, n, regulation=None):
     if regulation is not None:
         natural, damping = regulation["regulator_natural_hz"], regulation["regulator_damping"]
     return loopgain.Loop(
-        icp=params["icp_unit_a"] * k / params["rscale"],
+        icp=params["icp_unit_a"] * k,
         r=params["r_ohm"] * params["rscale"] / k,
         c1=params["c1_f"] * params["cscale"],
         c2=params["c2_f"] * params["cscale"],
@@ -346,7 +377,7 @@ def main(mode):
         value = params.get(key, "the plan's tuning")
         print(f"not measured: {key} = {value} (first-cut value)")
 
-    figures, rows = model_figures(params, regulation, int(os.environ.get("SIGNOFF_SEED", "1")), corner.folder, log)
+    figures, rows = model_figures(params, regulation, int(os.environ.get("SIGNOFF_SEED") or 1), corner.folder, log)
     plant_file = corner.folder / "plant.json"
     logic = [logic_settle(plant_file, n, corner.folder) for n in N_RANGE]
     if all(result is None for result in logic):

@@ -29,7 +29,7 @@ CORNERS = {
 # each of them as not measured.
 
 FIRST_CUT = {
-    "icp_unit_a":          40e-6,      # pump current at k = 1
+    "icp_unit_a":          40e-6,      # pump current at k = 1, tt bias
     "pump_mismatch":       0.02,       # (Iup - Idn) / Icp, top of the plan's window
     "pfd_reset_s":         40e-12,
     "r_ohm":               1.2e3,      # filter R at k = 1, before rscale
@@ -87,6 +87,7 @@ def assemble(corner, measured=None, generator="model/parameters.py first cut", s
     vdd = setting["vdd"]
     values = dict(FIRST_CUT)
     values["dac_step_down_v"] = (0.5 - 0.2) * vdd / 63
+    values["icp_unit_a"] = FIRST_CUT["icp_unit_a"] / setting["rscale"]
     values.update({key: value for key, value in measured.items() if key in FIRST_CUT})
     if "tuning_v" in measured:
         grid, freq = np.asarray(measured["tuning_v"]), np.asarray(measured["tuning_hz"])

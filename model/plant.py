@@ -31,7 +31,9 @@ one row a reference period, each row the pins held over that period:
     1. int_rst = 1, det_rst = 1, det_en = 0, div_rst = 1 for one period or more
        (div_rst only where the divider is restarted, as in calibration)
     2. int_rst = 0, det_rst = 0, det_en = 1, div_rst = 0: the restart period.
-       The divider and both divide-by-2 flops restart at its start.
+       The divider and both divide-by-2 flops restart at its start. In the
+       calibration mode the divider must restart here, or the comparison is
+       not valid; the monitor restarts only the flops.
     3. det_en = 1 held until both divided clocks have made their fall: m
        periods counting the restart period, m > 2 (1 + eps) + d / T, where
        eps is the largest period error expected and d the divider latency
@@ -163,6 +165,7 @@ class Plant:
         self.cmp_q = 0
         self.valid = 0
         self.detector_release = None
+        self.divider_restart = None
         self.integrator_release = None
         self.enable_history = []
 
@@ -251,6 +254,7 @@ class Plant:
             self.boundary = None
             self.pending.clear()
         elif before["div_rst"]:
+            self.divider_restart = start
             self.n = divide_ratio(pins["p"], pins["s"])
             self.boundary = math.ceil(self.phase) + self.n
 
@@ -289,7 +293,7 @@ class Plant:
 
     def loop_elements(self):
         params, k = self.params, self.rc_factor()
-        icp = params["icp_unit_a"] * k / params["rscale"]
+        icp = params["icp_unit_a"] * k
         r = params["r_ohm"] * params["rscale"] / k
         return icp, r, params["c1_f"] * params["cscale"], params["c2_f"] * params["cscale"]
 
@@ -454,8 +458,10 @@ class Plant:
         if complete and not pins["ofs_en"]:
             error = (fbs[1] - fbs[0]) / (refs[1] - refs[0]) - 1
             bit = self.mapped(error, bit)
-        valid = int(complete and released <= min(min(refs), min(fbs)) and pins["int_rst"] == 0)
-        return bit, valid
+        valid = complete and released <= min(min(refs), min(fbs)) and pins["int_rst"] == 0
+        if mode == 0 and not pins["ofs_en"]:
+            valid = valid and self.divider_restart == start
+        return bit, int(valid)
 
     @staticmethod
     def integrate(pulses, gain, swing):

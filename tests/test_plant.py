@@ -89,6 +89,17 @@ def test_offset_trim_path_sees_only_offset():
     assert driver.compare(ofs_en=1) == (1, 1)
 
 
+def test_calibration_without_divider_restart_is_invalid():
+    driver = Driver(flat_params(), error=0.02)
+    driver.step(div_rst=0)
+    for _ in range(3):
+        driver.step(int_rst=1, det_rst=1)
+    driver.step(int_rst=0, det_rst=0, det_en=1)
+    for _ in range(3):
+        driver.step()
+    assert driver.step(det_en=0, cmp_clk=1)["valid"] == 0
+
+
 def test_strobe_before_window_is_invalid():
     _, valid = Driver(flat_params(), error=0.02).compare(window=3, strobe_early=True)
     assert valid == 0
