@@ -271,17 +271,46 @@ def loop_at(params, rc, band, vctrl, n, regulation=None):
         n=n, f_reg=natural, reg_damping=damping, f_ref=params["f_ref"])
 
 
-def logic_settle(plant_file, n, folder):
-    """Settling from the logic's own bench, or None where it is not in the tree."""
+def logic_settle(params, sign, folder):
+    """Calibration and settling by the logic's own bench at every N, with the
+    residual forced to sign * 3 sigma; None where that bench is not in the tree."""
     runner = ROOT / "tb" / "run.py"
     if not runner.is_file():
         return None
-    out = Path(folder) / f"settle_n{n}.json"
-    done = subprocess.run([sys.executable, str(runner), "settle", "--plant", str(plant_file),
-                           "--n", str(n), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    tag = "plus" if sign > 0 else "minus"
+    table = Path(folder) / f"plant_{tag}.json"
+    parameters.save(dict(params, residual=sign * params["residual_3sigma"]), table)
+    out = Path(folder) / f"settle_{tag}.json"
+    command = [sys.executable, str(runner), "settle", "--plant", str(table),
+               "--n", ",".join(str(n) for n in N_RANGE), "--out", str(out),
+               "--dir", str(Path(folder) / f"logic_{tag}")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0 or not out.is_file():
-        raise ngspice.SimulationError(f"tb/run.py settle at N = {n} failed: {done.stderr.strip()[-400:]}")
-    return json.loads(out.read_text())
+        raise ngspice.SimulationError(f"tb/run.py settle failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    runs = json.loads(out.read_text()).get("runs", {})
+    missing = [n for n in N_RANGE if str(n) not in runs]
+    if missing:
+        raise ngspice.SimulationError(f"tb/run.py settle gave no result at N = {missing}")
+    return {n: runs[str(n)] for n in N_RANGE}
+
+
+def logic_figures(params, folder):
+    """Worst settling and the failed calibrations of the logic's own sequence."""
+    results = [logic_settle(params, sign, folder) for sign in (+1, -1)]
+    if any(result is None for result in results):
+        return None
+    settle, failures = 0.0, 0
+    for result in results:
+        for n, run in result.items():
+            vctrl = run.get("vctrl")
+            failed = bool(run.get("cal_fail")) or run.get("settle_ns") is None or vctrl is None \
+                or not 0.2 * params["vdd"] <= vctrl <= 0.8 * params["vdd"]
+            failures += failed
+            if run.get("settle_ns") is None:
+                settle = float("inf")
+            else:
+                settle = max(settle, float(run["settle_ns"]))
+    return {"settle_ns": settle, "cal_failures": failures}
 
 
 def cases(params, seed):
@@ -378,16 +407,16 @@ def main(mode):
         print(f"not measured: {key} = {value} (first-cut value)")
 
     figures, rows = model_figures(params, regulation, int(os.environ.get("SIGNOFF_SEED") or 1), corner.folder, log)
-    plant_file = corner.folder / "plant.json"
-    logic = [logic_settle(plant_file, n, corner.folder) for n in N_RANGE]
-    if all(result is None for result in logic):
-        print("settle_ns from the model's own Python sequence (model/sequence.py); "
+    logic = logic_figures(params, corner.folder)
+    if logic is None:
+        print("settle_ns and cal_failures from the model's own Python sequence (model/sequence.py); "
               "the logic's bench is not in this tree")
     else:
-        figures["settle_ns"] = max(pick(result, ("settle_ns",), "tb/run.py settle") for result in logic)
+        print("settle_ns and cal_failures from the logic's own sequence (tb/run.py settle)")
+        figures.update(logic)
     if not np.isfinite(figures["settle_ns"]):
-        print(f"settle_ns: the loop did not settle within {sequence.RUN_PERIODS} periods at N = "
-              f"{figures['settle_worst_n']}")
+        print("settle_ns: a run did not settle within its record; printed as the model's run "
+              f"length, {sequence.RUN_PERIODS} periods, which is a lower bound")
         figures["settle_ns"] = sequence.RUN_PERIODS * parameters.T_REF * 1e9
     figures["regulator_pole_mhz"] = regulation["regulator_pole_hz"] / 1e6
     figures["regulator_damping"] = regulation["regulator_damping"]
@@ -396,11 +425,17 @@ def main(mode):
 
     if mode == "loop":
         import loop
+        if not hasattr(loop, "run"):
+            raise ngspice.SimulationError("benches/loop.py has no run(corner, fitted, calibration)")
         calibration = calibration_for(rows, DIVIDER_N)
         fitted = dict(params, kvco=next(row["kvco"] for row in rows if row["n"] == DIVIDER_N and "kvco" in row))
         if hasattr(loop, "fit"):
             fitted |= loop.fit(corner, calibration)
-        ngspice.report(loop.run(corner, fitted, calibration))
+        results = loop.run(corner, fitted, calibration)
+        ngspice.report({key: value for key, value in results.items() if np.isfinite(value)})
+        missing = sorted(key for key, value in results.items() if not np.isfinite(value))
+        if missing:
+            print("not measured: " + " ".join(missing))
 
 
 if __name__ == "__main__":

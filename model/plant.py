@@ -121,7 +121,8 @@ class Plant:
 
     def __init__(self, params, n_div, seed=0, residual=None):
         """residual: forces the untrimmed comparison offset (fraction of period,
-        calibration mode); it adds to the trim's own quantization."""
+        calibration mode); it adds to the trim's own quantization. Without it,
+        a "residual" entry of params does the same."""
         if not 16 <= n_div <= 24:
             raise ValueError(f"N = {n_div} is outside 16 to 24")
         self.params = params
@@ -138,6 +139,8 @@ class Plant:
         self.copy_latency = params["latency_s"] + random.normal(0, params["copy_latency_sigma_s"])
         detector = params["detector_offset"] + params["detector_offset_per_s"] * params["latency_s"]
         trimmed = params["detector_offset"] + params["detector_offset_per_s"] * self.copy_latency
+        if residual is None:
+            residual = params.get("residual")
         if residual is None:
             self.untrimmed = detector - trimmed
         else:

@@ -137,3 +137,48 @@ def test_calibration_window():
     assert pll.calibration_failed(sequence.Result(vctrl=0.13, settle=5e-7), 0.7)
     assert pll.calibration_failed(sequence.Result(vctrl=0.35, settle=None), 0.7)
     assert pll.calibration_failed(sequence.Result(vctrl=0.35, settle=5e-7, cal_fail=True), 0.7)
+
+
+# -----------------------------------------------------------------------------
+# Settling from the logic's own bench
+# -----------------------------------------------------------------------------
+
+RUNNER = """\
+import json, sys
+args = sys.argv[1:]
+out = args[args.index("--out") + 1]
+table = json.load(open(args[args.index("--plant") + 1]))
+runs = {str(n): {"settle_ns": 900.0, "vctrl": 0.3, "cal_fail": False} for n in range(16, 25)}
+runs["20"]["settle_ns"] = 950.0 if table["residual"] > 0 else 980.0
+BROKEN
+json.dump({"runs": runs}, open(out, "w"))
+"""
+
+
+def fake_logic(tmp_path, monkeypatch, broken=""):
+    (tmp_path / "tb").mkdir()
+    (tmp_path / "tb" / "run.py").write_text(RUNNER.replace("BROKEN", broken))
+    monkeypatch.setattr(pll, "ROOT", tmp_path)
+    return {"vdd": 0.7, "residual_3sigma": 0.002}
+
+
+def test_logic_settle_takes_worst_sign(tmp_path, monkeypatch):
+    params = fake_logic(tmp_path, monkeypatch)
+    assert pll.logic_figures(params, tmp_path) == {"settle_ns": 980.0, "cal_failures": 0}
+
+
+def test_logic_settle_counts_failures(tmp_path, monkeypatch):
+    params = fake_logic(tmp_path, monkeypatch, 'runs["16"]["vctrl"] = 0.6; runs["24"]["settle_ns"] = None')
+    figures = pll.logic_figures(params, tmp_path)
+    assert figures["cal_failures"] == 4 and figures["settle_ns"] == float("inf")
+
+
+def test_logic_settle_missing_run_fails(tmp_path, monkeypatch):
+    params = fake_logic(tmp_path, monkeypatch, 'del runs["18"]')
+    with pytest.raises(ngspice.SimulationError):
+        pll.logic_figures(params, tmp_path)
+
+
+def test_logic_settle_absent_is_none(tmp_path, monkeypatch):
+    monkeypatch.setattr(pll, "ROOT", tmp_path)
+    assert pll.logic_figures({"vdd": 0.7, "residual_3sigma": 0.002}, tmp_path) is None
