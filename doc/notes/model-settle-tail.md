@@ -28,7 +28,8 @@ half the size 45 ns.
 None is in the circuits yet; the filter and the pump are not blocks of the
 model. In the model, C1 lowered by 1.3 (133 pF to 102 pF, zero at about a
 third of the crossover) brings the worst settling to 822 ns at tt, 883 ns at
-ss_cold and 746 ns at ff_hot, with the phase margin at least 58.2 degrees and
-the bandwidth 5.2 to 7.4 MHz. The faster acquisition of the architecture
+ss_cold and 746 ns at ff_hot, with the phase margin at least 59.2 degrees and
+the bandwidth 6.1 to 7.4 MHz over N = 16 to 24 (the regulator counted as its
+equivalent pole). The faster acquisition of the architecture
 (higher pump current and lower R for a counted interval after the closing) is
 the other lever.
