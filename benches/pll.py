@@ -29,6 +29,7 @@ DAC_SETTLE  = 1e-3            # preset DAC settling band, V
 DIVIDER_N   = 24
 DIVIDER_HZ  = 7.5e9
 PUMP_BENCH_BIAS = 10e-6       # ideal bias of the pump bench's decks
+NOMINAL_RC  = 8               # rc code of k = 1
 
 
 class FitError(ValueError):
@@ -106,11 +107,14 @@ meas tran ibias avg i(vmeter) from=50n to=60n
 def pump(corner, measured, notes):
     function = block("pump")
     if function is not None:
-        result = function(corner, 3)
-        icp = pick(result, ("icp_a", "icp"), "pump.measure")
-        measured["icp_unit_a"] = icp / parameters.rc_factor(3)
-        measured["pump_mismatch"] = pick(result, ("mismatch_pct", "mismatch_max_pct"), "pump.measure") / 100
-        notes.append("pump: pump.measure at rc code 3")
+        # The pump's own bench biases it from the current reference
+        code = measured.get("rc_code", NOMINAL_RC)
+        result = function(corner, code)
+        k = parameters.rc_factor(code)
+        measured["icp_unit_a"] = pick(result, ("up_current", "icp_a"), "pump.measure") / k
+        measured["pump_mismatch"] = pick(result, ("mismatch_pct",), "pump.measure") / 100
+        measured["r_ohm"] = pick(result, ("resistance", "r_ohm"), "pump.measure") * k / corner.params["rscale"]
+        notes.append(f"pump: pump.measure at rc code {code}")
         return
     import pump as bench
     result = bench.pump_dc(corner, corner.folder)
@@ -158,7 +162,8 @@ def preset(corner, measured, notes):
     if function is not None:
         result = function(corner)
         measured["dac_step_down_v"] = pick(result, ("step_down_v",), "preset.measure")
-        settle = pick(result, ("settle_ns", "settle_max_ns"), "preset.measure") * 1e-9
+        measured["dac_step_up_v"] = pick(result, ("step_up_v",), "preset.measure")
+        settle = pick(result, ("settle_ns",), "preset.measure") * 1e-9
         span = 63 * measured["dac_step_down_v"]
         measured["dac_tau_s"] = settle / math.log(span / DAC_SETTLE)
         notes.append("preset DAC: preset.measure")
@@ -241,10 +246,10 @@ def measure_blocks(corner):
     measured, notes = {}, []
     grid, freq = tuning(corner, measured, notes)
     regulation = regulator(corner, grid, freq, measured, notes)
+    rc_trim(corner, measured, notes)
     pump(corner, measured, notes)
     capacitors(corner, measured, notes)
     preset(corner, measured, notes)
-    rc_trim(corner, measured, notes)
     offset(corner, measured, notes)
     detector(corner, measured, notes)
     divider(corner, measured, notes)
@@ -340,7 +345,7 @@ def calibration_failed(result, vdd):
     return not 0.2 * vdd <= result.vctrl <= 0.8 * vdd
 
 
-def model_figures(params, regulation, seed, folder, log):
+def model_figures(params, regulation, seed, log):
     vdd = params["vdd"]
     results = cases(params, seed)
     rows, failures = [], 0
@@ -406,7 +411,7 @@ def main(mode):
         value = params.get(key, "the plan's tuning")
         print(f"not measured: {key} = {value} (first-cut value)")
 
-    figures, rows = model_figures(params, regulation, int(os.environ.get("SIGNOFF_SEED") or 1), corner.folder, log)
+    figures, rows = model_figures(params, regulation, int(os.environ.get("SIGNOFF_SEED") or 1), log)
     logic = logic_figures(params, corner.folder)
     if logic is None:
         print("settle_ns and cal_failures from the model's own Python sequence (model/sequence.py); "

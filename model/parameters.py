@@ -88,7 +88,8 @@ def assemble(corner, measured=None, generator="model/parameters.py first cut", s
     values = dict(FIRST_CUT)
     values["dac_step_down_v"] = (0.5 - 0.2) * vdd / 63
     values["icp_unit_a"] = FIRST_CUT["icp_unit_a"] / setting["rscale"]
-    values.update({key: value for key, value in measured.items() if key in FIRST_CUT})
+    values["dac_step_up_v"] = (0.8 - 0.5) * vdd / 63
+    values.update({key: value for key, value in measured.items() if key in FIRST_CUT or key == "dac_step_up_v"})
     if "tuning_v" in measured:
         grid, freq = np.asarray(measured["tuning_v"]), np.asarray(measured["tuning_hz"])
     else:
@@ -104,7 +105,6 @@ def assemble(corner, measured=None, generator="model/parameters.py first cut", s
         "rscale": setting["rscale"],
         "cscale": setting["cscale"],
         **values,
-        "dac_step_up_v": (0.8 - 0.5) * vdd / 63,
         "tuning_v": [float(v) for v in grid],
         "tuning_hz": [[float(f) for f in row] for row in freq],
         "sign_map": measured.get("sign_map", []),
@@ -125,10 +125,3 @@ def load(path):
     if missing:
         raise ValueError(f"{path}: plant parameters missing: {' '.join(missing)}")
     return params
-
-
-if __name__ == "__main__":
-    import sys
-    folder = Path(__file__).resolve().parent
-    for name in sys.argv[1:] or CORNERS:
-        save(assemble(name), folder / f"plant_{name}.json")

@@ -420,8 +420,14 @@ class Plant:
 
         if mode == 2:
             elapsed = strobe - released
+            # The ramp crosses vmid half a code above the code the transistor
+            # trim chose, or above the code of the passive scale when none did.
             k = self.rc_factor()
-            ideal = k / (params["rscale"] * params["cscale"] * math.sqrt(RC_RATIO))
+            if params.get("rc_code") is None:
+                nominal = params["rscale"] * params["cscale"]
+            else:
+                nominal = RC_BASE * RC_RATIO ** params["rc_code"]
+            ideal = k / (nominal * math.sqrt(RC_RATIO))
             ramp = min(self.vdd, self.vmid * ideal * elapsed / (params["rc_ramp_periods"] * self.period))
             valid = int(abs(elapsed / self.period - params["rc_ramp_periods"]) < 0.5)
             return int(ramp - self.vmid + offset > 0), valid

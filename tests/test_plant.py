@@ -120,6 +120,20 @@ def test_rc_ramp_splits_nominal_codes():
     assert results == [(0, 1), (1, 1)]
 
 
+def test_rc_ramp_follows_measured_code():
+    params = flat_params(rc_code=5)
+    bits = []
+    for code in (5, 6):
+        driver = Driver(params)
+        for _ in range(3):
+            driver.step(rc=code, mode=2)
+        driver.step(int_rst=0)
+        for _ in range(params["rc_ramp_periods"] - 1):
+            driver.step()
+        bits.append(driver.step(cmp_clk=1)["cmp_q"])
+    assert bits == [0, 1]
+
+
 def test_band_change_needs_its_wait():
     params = parameters.assemble("tt")
     driver = Driver(params)
