@@ -182,3 +182,33 @@ def test_logic_settle_missing_run_fails(tmp_path, monkeypatch):
 def test_logic_settle_absent_is_none(tmp_path, monkeypatch):
     monkeypatch.setattr(pll, "ROOT", tmp_path)
     assert pll.logic_figures({"vdd": 0.7, "residual_3sigma": 0.002}, tmp_path) is None
+
+
+# -----------------------------------------------------------------------------
+# Loop entry
+# -----------------------------------------------------------------------------
+
+def test_loop_entry_reports_loop_figures(tmp_path, monkeypatch, capsys):
+    import json
+    import types
+
+    import parameters
+    table = json.loads((Path(__file__).resolve().parent.parent / "model" / "plant_tt.json").read_text())
+    measured = {key: table[key] for key in parameters.FIRST_CUT if key not in table["not_measured"]}
+    measured |= {"tuning_v": table["tuning_v"], "tuning_hz": table["tuning_hz"]}
+    regulation = {"regulator_pole_hz": 170e6, "regulator_natural_hz": 132e6,
+                  "regulator_damping": 0.39, "regulator_gain": 0.33}
+    corner = types.SimpleNamespace(name="tt", vdd=0.7, folder=tmp_path,
+                                   params={"rscale": 1.0, "cscale": 1.0})
+    calls = []
+    loop = types.SimpleNamespace(run=lambda c, fitted, calibration: calls.append(calibration)
+                                 or {"locked": 1, "agree_pct": float("nan")})
+    monkeypatch.setattr(pll.ngspice, "corner", lambda: corner)
+    monkeypatch.setattr(pll, "measure_blocks", lambda c: (measured, [], regulation))
+    monkeypatch.setattr(pll, "N_RANGE", range(24, 25))
+    monkeypatch.setattr(pll, "ROOT", tmp_path)
+    monkeypatch.setitem(__import__("sys").modules, "loop", loop)
+    pll.main("loop")
+    out = capsys.readouterr().out
+    assert "locked = 1" in out and "not measured: agree_pct" in out
+    assert "bw_min_mhz = " in out and calls[0]["band"] == 2
