@@ -1,0 +1,165 @@
+// =============================================================================
+// compare_step.sv    One detector, ramp or closing restart step
+// =============================================================================
+
+module compare_step #(
+    parameter int MEASURE_CYCLES = 4,
+    parameter int RAMP_CYCLES    = 8
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+
+    input  logic       abort,
+    input  logic       start,
+    input  logic [1:0] kind,
+    input  logic [4:0] wait_cycles,
+    input  logic [1:0] thr_sel,
+    input  logic       thr_neg_in,
+    input  logic       hold_div,
+    input  logic       cmp_q,
+
+    output logic       busy,
+    output logic       done,
+    output logic       result,
+
+    output logic       div_rst,
+    output logic       det_rst,
+    output logic       det_en,
+    output logic       int_rst,
+    output logic       cmp_clk,
+    output logic [1:0] thr,
+    output logic       thr_neg
+);
+
+    // Kinds
+    localparam logic [1:0] KIND_DETECT  = 2'd0;   // divider and detector flops restarted
+    localparam logic [1:0] KIND_MONITOR = 2'd1;   // detector flops only
+    localparam logic [1:0] KIND_RAMP    = 2'd2;   // integrator ramp, no detector
+    localparam logic [1:0] KIND_CLOSE   = 2'd3;   // divider restart, then left running
+
+    // cmp_q comes from the comparator's own latch, strobed from the reference,
+    // so it is taken once, two edges after the strobe, where it has been
+    // stable for more than a period.
+    localparam int DECIDE_AFTER = 3;
+
+    logic [5:0] count;
+    logic [1:0] kind_q;
+    logic [4:0] wait_q;
+    logic [1:0] thr_sel_q;
+    logic       div_released;
+    logic       cmp_sample;
+
+    // Next step count and its decode
+    logic       busy_next;
+    logic [5:0] count_next;
+    logic [1:0] kind_next;
+    logic [4:0] wait_next;
+    logic [5:0] strobe_at;
+    logic [5:0] finish_at;
+    logic       detector_kind;
+    logic       released_next;
+
+    always_comb begin
+        if (busy) begin
+            kind_next  = kind_q;
+            wait_next  = wait_q;
+            count_next = count + 6'd1;
+        end else begin
+            kind_next  = kind;
+            wait_next  = wait_cycles;
+            count_next = 6'd1;
+        end
+
+        if (kind_next == KIND_RAMP)
+            strobe_at = 6'(wait_next) + 6'(RAMP_CYCLES);
+        else
+            strobe_at = 6'(wait_next) + 6'(MEASURE_CYCLES);
+
+        if (kind_next == KIND_CLOSE)
+            finish_at = 6'(wait_next);
+        else
+            finish_at = strobe_at + 6'(DECIDE_AFTER);
+
+        if (abort)
+            busy_next = 1'b0;
+        else
+            busy_next = busy ? (count_next != finish_at) : start;
+        detector_kind = (kind_next == KIND_DETECT) || (kind_next == KIND_MONITOR);
+
+        if (hold_div)
+            released_next = 1'b0;
+        else if (busy_next && (kind_next == KIND_DETECT || kind_next == KIND_RAMP))
+            released_next = 1'b0;
+        else if (busy && kind_q == KIND_CLOSE && count_next == finish_at)
+            released_next = 1'b1;
+        else
+            released_next = div_released;
+    end
+
+    // Step counter
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            busy      <= 1'b0;
+            count     <= '0;
+            kind_q    <= KIND_DETECT;
+            wait_q    <= '0;
+            thr_sel_q <= '0;
+            thr_neg   <= 1'b0;
+        end else begin
+            busy  <= busy_next;
+            count <= busy_next ? count_next : '0;
+            if (!busy && start) begin
+                kind_q    <= kind;
+                wait_q    <= wait_cycles;
+                thr_sel_q <= thr_sel;
+                thr_neg   <= thr_neg_in;
+            end
+        end
+    end
+
+    // Pins, registered from the next count
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            div_released <= 1'b0;
+            div_rst      <= 1'b1;
+            det_rst      <= 1'b1;
+            det_en       <= 1'b0;
+            int_rst      <= 1'b1;
+            cmp_clk      <= 1'b0;
+            thr          <= '0;
+            done         <= 1'b0;
+        end else begin
+            div_released <= released_next;
+
+            if (busy_next && kind_next == KIND_DETECT)
+                div_rst <= count_next < 6'(wait_next);
+            else
+                div_rst <= !released_next;
+
+            det_rst <= !(busy_next && detector_kind && count_next >= 6'(wait_next));
+            det_en  <= busy_next && detector_kind && count_next >= 6'(wait_next)
+                       && count_next <= strobe_at;
+            int_rst <= !(busy_next && kind_next != KIND_CLOSE && count_next >= 6'(wait_next));
+            cmp_clk <= busy_next && kind_next != KIND_CLOSE && count_next == strobe_at;
+
+            // Threshold legs on for exactly one reference period
+            if (busy_next && detector_kind && count_next == 6'(wait_next) + 6'd1)
+                thr <= busy ? thr_sel_q : thr_sel;
+            else
+                thr <= '0;
+
+            done <= busy_next && count_next + 6'd1 == finish_at;
+        end
+    end
+
+    // Comparator sample
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            cmp_sample <= 1'b0;
+        else
+            cmp_sample <= cmp_q;
+    end
+
+    assign result = cmp_sample;
+
+endmodule

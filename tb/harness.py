@@ -1,0 +1,289 @@
+# =============================================================================
+# harness.py    Reference, feedback and plant around pll_ctrl
+# =============================================================================
+
+import json
+import os
+import random
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, os.environ.get("PLANT_DIR", str(ROOT / "model")))
+
+from plant import Plant  # noqa: E402
+
+PERIOD     = 3.2e-9
+PERIOD_FS  = 3_200_000
+SETTLE_FS  = 200_000          # cmp_q and coincide change after the edge
+SAMPLE_FS  = 1_000            # pins sampled this far ahead of the edge
+COINCIDE   = 100e-12          # short PFD pulse
+FB_WIDTH   = 0.45             # fb high time, share of its period
+
+# Register addresses
+CTRL, NDIV, BAND, TRIM, MONPER, STATUS, ALARM = range(7)
+
+# CTRL and STATUS bits
+ENABLE, AUTO_CAL, MONITOR_EN, FORCE_BAND = 1, 2, 4, 8
+LOCKED, CAL_DONE, CAL_FAIL, ALARM_BIT, ALARM_FAST, REF_LOST, ERR = (1 << i for i in range(7))
+
+PINS = ("band", "rc", "trim", "fine", "dir", "cal_en", "park", "pfd_rst", "div_rst",
+        "det_rst", "det_en", "ofs_en", "mode", "thr", "thr_neg", "int_rst", "cmp_clk",
+        "p", "s")
+
+
+def fs(seconds):
+    return int(round(seconds * 1e15))
+
+
+def load_params(path=None):
+    path = path or os.environ["PLANT_FILE"]
+    with open(path) as handle:
+        return json.load(handle)
+
+
+def n_of(pins):
+    return 4 * pins["p"] + pins["s"]
+
+
+class Harness:
+    """Drives ref and fb around the RTL, steps the plant once a reference period."""
+
+    def __init__(self, dut, params, n_div, seed=0):
+        self.dut = dut
+        self.params = params
+        self.plant = Plant(params, n_div, seed)
+        self.rng = random.Random(seed)
+        self.cycle = 0
+        self.running = True
+        self.stopped = False
+        self.jitter_ps = None
+        self.out = None
+        self.pins = None
+        self.history = []
+        self.keep_history = False
+        self.errors = []
+        self.checks = []
+        self.last_fb = None
+        self.fb_pending = []
+
+    # -------------------------------------------------------------------------
+    # Checks
+    # -------------------------------------------------------------------------
+
+    def check(self, condition, message):
+        if not condition:
+            self.errors.append(f"cycle {self.cycle}: {message}")
+            self.dut._log.error("check failed at cycle %d: %s", self.cycle, message)
+        return bool(condition)
+
+    def finish(self):
+        for check in self.checks:
+            check.finish(self)
+        assert not self.errors, f"{len(self.errors)} failed checks: " + "; ".join(self.errors[:5])
+
+    # -------------------------------------------------------------------------
+    # Clocks
+    # -------------------------------------------------------------------------
+
+    async def reset(self):
+        dut = self.dut
+        dut.ref_clk.value = 0
+        dut.fb.value = 0
+        dut.cmp_q.value = 0
+        dut.coincide.value = 0
+        dut.reg_wr.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.rst_n.value = 0
+        await Timer(1, "ns")
+        cocotb.start_soon(self.reference())
+        for _ in range(4):
+            await RisingEdge(dut.ref_clk)
+        await FallingEdge(dut.ref_clk)
+        dut.rst_n.value = 1
+        for _ in range(3):
+            await RisingEdge(dut.ref_clk)
+
+    def sample(self):
+        pins = {}
+        for name in PINS:
+            value = getattr(self.dut, name).value
+            if not value.is_resolvable:
+                self.check(False, f"{name} is unknown ({value})")
+                pins[name] = 0
+            else:
+                pins[name] = int(value)
+        return pins
+
+    async def reference(self):
+        dut = self.dut
+        pins = self.sample()
+        while True:
+            if self.stopped:
+                await self.free_feedback()
+                pins = self.sample()
+                continue
+            dut.ref_clk.value = 1
+            self.cycle += 1
+            self.pins = pins
+            self.out = self.plant.step(pins)
+            self.schedule_feedback(pins, self.out)
+            for check in self.checks:
+                check.cycle(self, pins, self.out)
+            if self.keep_history:
+                self.history.append((self.cycle, pins, self.out))
+            await Timer(SETTLE_FS, "fs")
+            dut.cmp_q.value = int(self.out["cmp_q"])
+            phase = self.out["phase_error"]
+            dut.coincide.value = int(phase is not None and abs(phase) < COINCIDE)
+            await Timer(PERIOD_FS // 2 - SETTLE_FS, "fs")
+            dut.ref_clk.value = 0
+            await Timer(PERIOD_FS // 2 - SAMPLE_FS, "fs")
+            pins = self.sample()
+            await Timer(SAMPLE_FS, "fs")
+
+    # -------------------------------------------------------------------------
+    # Feedback edges
+    # -------------------------------------------------------------------------
+
+    def feedback_period(self, pins, out):
+        if not out["freq"]:
+            return None
+        return n_of(pins) / out["freq"]
+
+    def schedule_feedback(self, pins, out):
+        """Edges in this reference period: the plant's next edge, and any more
+        that the divided period puts before the next reference edge."""
+        if self.jitter_ps is not None and not pins["pfd_rst"]:
+            delay = PERIOD + self.rng.uniform(-self.jitter_ps, self.jitter_ps) * 1e-12
+            self.launch(delay, PERIOD / 2)
+            return
+        delay = out["fb_delay"]
+        if delay is None or delay >= PERIOD:
+            return
+        period = self.feedback_period(pins, out) or PERIOD
+        while delay < PERIOD:
+            self.launch(max(delay, 1e-15), period)
+            delay += period
+
+    def launch(self, delay, period):
+        cocotb.start_soon(self.pulse(fs(delay), fs(period * FB_WIDTH)))
+
+    async def pulse(self, delay, width):
+        await Timer(delay, "fs")
+        self.dut.fb.value = 1
+        await Timer(max(width, 1000), "fs")
+        self.dut.fb.value = 0
+
+    async def free_feedback(self):
+        # Without a reference the oscillator holds its last frequency
+        period = self.feedback_period(self.pins, self.out) or PERIOD
+        self.dut.fb.value = 1
+        await Timer(fs(period * FB_WIDTH), "fs")
+        self.dut.fb.value = 0
+        await Timer(fs(period * (1 - FB_WIDTH)), "fs")
+
+    # -------------------------------------------------------------------------
+    # Register port
+    # -------------------------------------------------------------------------
+
+    async def write(self, addr, data):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.reg_wr.value = 1
+        dut.reg_addr.value = addr
+        dut.reg_wdata.value = data
+        await FallingEdge(dut.ref_clk)
+        dut.reg_wr.value = 0
+
+    async def read(self, addr):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.reg_addr.value = addr
+        await RisingEdge(dut.ref_clk)
+        await FallingEdge(dut.ref_clk)
+        return int(dut.reg_rdata.value)
+
+    async def start(self, n_div, ctrl=ENABLE | AUTO_CAL | MONITOR_EN, monper=None):
+        await self.reset()
+        await self.write(NDIV, n_div)
+        if monper is not None:
+            await self.write(MONPER, monper)
+        await self.write(CTRL, ctrl)
+
+    # -------------------------------------------------------------------------
+    # Waits
+    # -------------------------------------------------------------------------
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.ref_clk)
+
+    async def until(self, condition, limit):
+        """Reference cycles until condition() holds, or None after limit."""
+        for count in range(limit):
+            if condition():
+                return count
+            await RisingEdge(self.dut.ref_clk)
+        return None
+
+    def value(self, name):
+        value = getattr(self.dut, name).value
+        return int(value) if value.is_resolvable else None
+
+    def hier(self, path):
+        handle = self.dut
+        for part in path.split("."):
+            handle = getattr(handle, part)
+        value = handle.value
+        return int(value) if value.is_resolvable else None
+
+
+# -----------------------------------------------------------------------------
+# Running checks on every reference period
+# -----------------------------------------------------------------------------
+
+class SequenceCheck:
+    """Calibration pins against the comparison timing, every period."""
+
+    def __init__(self, band_wait=3):
+        self.band_wait = band_wait
+        self.since_band = 99
+        self.since_fine = 99
+        self.previous = None
+        self.thr_run = 0
+        self.restarts = 0
+
+    def cycle(self, harness, pins, out):
+        previous = self.previous or pins
+        self.since_band = 0 if pins["band"] != previous["band"] else self.since_band + 1
+        self.since_fine = 0 if (pins["fine"], pins["dir"]) != (previous["fine"], previous["dir"]) \
+            else self.since_fine + 1
+
+        if pins["cal_en"]:
+            harness.check(pins["park"] and pins["pfd_rst"], "loop open without park and PFD reset")
+
+        # The detector restart sees a band held for at least the band wait
+        if previous["det_rst"] and not pins["det_rst"] and pins["mode"] == 0:
+            self.restarts += 1
+            if pins["cal_en"]:
+                harness.check(self.since_band >= self.band_wait,
+                              f"detector restarted {self.since_band} cycles after a band change")
+            harness.check(pins["div_rst"] == 0 or pins["ofs_en"],
+                          "divider not restarted with the detector in calibration")
+        if pins["cal_en"] and not pins["det_rst"]:
+            harness.check(pins["band"] == previous["band"], "band changed while measuring")
+
+        # Threshold legs on for exactly one period
+        self.thr_run = self.thr_run + 1 if pins["thr"] else 0
+        harness.check(self.thr_run <= 1, "threshold leg on for more than one period")
+        if pins["cmp_clk"]:
+            harness.check(not pins["int_rst"], "comparator strobed with the integrators in reset")
+        self.previous = pins
+
+    def finish(self, harness):
+        pass
