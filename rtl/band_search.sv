@@ -53,6 +53,15 @@ module band_search #(
     // The loop is released on the restart edge itself
     assign closed = state == CLOSE && step_done;
 
+    // The preset DAC settles from a step of 2**bit codes; each halving of the
+    // step takes about one reference period off the wait (ln 2 of a 4.6 ns
+    // time constant), down to the band wait.
+    function automatic logic [4:0] fine_wait(input logic [2:0] bit_number);
+        int cycles;
+        cycles = DAC_WAIT - (5 - int'(bit_number));
+        return (cycles < BAND_WAIT) ? 5'(BAND_WAIT) : 5'(cycles);
+    endfunction
+
     // Successive approximation decisions
     logic [3:0] band_kept;
     logic [5:0] fine_kept;
@@ -167,10 +176,11 @@ module band_search #(
                         if (bit_index != 0) begin
                             bit_index <= bit_index - 3'd1;
                             fine      <= fine_kept | (6'b000001 << (bit_index - 3'd1));
+                            step_wait <= fine_wait(bit_index - 3'd1);
                         end else begin
                             fine      <= fine_kept;
                             step_kind <= KIND_CLOSE;
-                            step_wait <= (fine_kept == fine) ? 5'(BAND_WAIT) : 5'(DAC_WAIT);
+                            step_wait <= 5'(BAND_WAIT);
                             state     <= CLOSE;
                         end
                     end
@@ -190,7 +200,7 @@ module band_search #(
                     fine       <= 6'b100000;
                     bit_index  <= 3'd5;
                     step_kind  <= KIND_DETECT;
-                    step_wait  <= 5'(DAC_WAIT);
+                    step_wait  <= fine_wait(3'd5);
                     step_thr   <= '0;
                     step_start <= 1'b1;
                     state      <= FINE;

@@ -37,10 +37,9 @@ module compare_step #(
     localparam logic [1:0] KIND_RAMP    = 2'd2;   // integrator ramp, no detector
     localparam logic [1:0] KIND_CLOSE   = 2'd3;   // divider restart, then left running
 
-    // cmp_q comes from the comparator's own latch, strobed from the reference,
-    // so it is taken once, two edges after the strobe, where it has been
-    // stable for more than a period.
-    localparam int DECIDE_AFTER = 3;
+    // cmp_q is held by the comparator's latch from the edge after the strobe,
+    // so one flop takes it there and the decision follows on the next edge.
+    localparam int DECIDE_AFTER = 2;
 
     logic [5:0] count;
     logic [1:0] kind_q;

@@ -18,7 +18,7 @@ from plant import Plant  # noqa: E402
 
 PERIOD     = 3.2e-9
 PERIOD_FS  = 3_200_000
-SETTLE_FS  = 200_000          # cmp_q and coincide change after the edge
+SETTLE_FS  = 200_000          # coincide changes this long after the edge
 SAMPLE_FS  = 1_000            # pins sampled this far ahead of the edge
 COINCIDE   = 100e-12          # short PFD pulse
 FB_WIDTH   = 0.45             # fb high time, share of its period
@@ -120,31 +120,33 @@ class Harness:
         return pins
 
     async def reference(self):
+        # The plant steps on the pins of the period that ends, SAMPLE_FS ahead
+        # of the edge. cmp_q is applied there, since the comparator latched it
+        # a period earlier; coincide describes the PFD pulse of this edge and
+        # is applied after it.
         dut = self.dut
-        pins = self.sample()
         while True:
+            pins = self.sample()
             if self.stopped:
                 await self.free_feedback()
-                pins = self.sample()
                 continue
-            dut.ref_clk.value = 1
             self.cycle += 1
             self.pins = pins
             self.out = self.plant.step(pins)
-            self.schedule_feedback(pins, self.out)
+            dut.cmp_q.value = int(self.out["cmp_q"])
             for check in self.checks:
                 check.cycle(self, pins, self.out)
             if self.keep_history:
                 self.history.append((self.cycle, pins, self.out))
+            await Timer(SAMPLE_FS, "fs")
+            dut.ref_clk.value = 1
+            self.schedule_feedback(pins, self.out)
             await Timer(SETTLE_FS, "fs")
-            dut.cmp_q.value = int(self.out["cmp_q"])
             phase = self.out["phase_error"]
             dut.coincide.value = int(phase is not None and abs(phase) < COINCIDE)
             await Timer(PERIOD_FS // 2 - SETTLE_FS, "fs")
             dut.ref_clk.value = 0
             await Timer(PERIOD_FS // 2 - SAMPLE_FS, "fs")
-            pins = self.sample()
-            await Timer(SAMPLE_FS, "fs")
 
     # -------------------------------------------------------------------------
     # Feedback edges
