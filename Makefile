@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 export HOME ?= /tmp
 
-.PHONY: all netlists test check osc detector loop pump divider signoff pending clean
+.PHONY: all netlists test check osc detector loop pump divider logic signoff pending clean
 
 all: netlists
 
@@ -39,6 +39,10 @@ check: netlists
 # Benches at one corner
 osc detector loop pump divider: netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Control logic around the model's plant, and its reset test; no corners
+logic:
+	signoff sim $(CONFIG) logic
 
 # Sign-off
 signoff: netlists

@@ -67,8 +67,7 @@ class Harness:
         self.keep_history = False
         self.errors = []
         self.checks = []
-        self.last_fb = None
-        self.fb_pending = []
+        self.open_out = None
 
     # -------------------------------------------------------------------------
     # Checks
@@ -133,6 +132,8 @@ class Harness:
             self.cycle += 1
             self.pins = pins
             self.out = self.plant.step(pins)
+            if pins["cal_en"]:
+                self.open_out = self.out
             dut.cmp_q.value = int(self.out["cmp_q"])
             for check in self.checks:
                 check.cycle(self, pins, self.out)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
 TB      = ROOT / "tb"
-MODEL   = ROOT / "model"
+MODEL   = Path(os.environ.get("PLANT_DIR", ROOT / "model"))
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SOURCES = ("compare_step", "band_search", "pll_seq", "lock_detect", "ref_watchdog",
            "monitor_sched", "pll_regs", "pll_ctrl")
@@ -36,7 +36,7 @@ def run_module(icarus, folder, module, name, env):
     if results.exists():
         results.unlink()
     environment = {"PYTHONPATH": os.pathsep.join([str(TB), os.environ.get("PYTHONPATH", "")]),
-                   "PLANT_DIR": os.environ.get("PLANT_DIR", str(MODEL))}
+                   "PLANT_DIR": str(MODEL)}
     environment.update(env)
     icarus.test(test_module=module, hdl_toplevel="pll_ctrl", test_dir=TB,
                 build_dir=folder / "sim_build", results_xml=results, extra_env=environment,

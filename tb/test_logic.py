@@ -16,6 +16,8 @@ CAL_LIMIT   = 2500            # reference cycles from enable to the loop release
 LOCK_LIMIT  = 6 * WINDOW      # release to locked
 FREQ_TOL    = 1e-3            # locked frequency error
 LOST_LIMIT  = 400             # a 1 % error moves the count by two within this
+BAND_MARGIN = 5e-3            # a band this close to the target may read either way
+RESIDUAL    = 1e-2            # frequency error at the release, preset applied
 
 
 # -----------------------------------------------------------------------------
@@ -39,6 +41,27 @@ def band_frequencies(params, n_div):
             out = plant.step(pins)
         frequencies.append(out["freq"])
     return frequencies
+
+
+_band_cache = {}
+
+
+def expected_bands(params, n_div):
+    """Bands the search may answer: the slowest band still fast at vmid, and a
+    neighbour where the target lies within the margin of a band's frequency."""
+    key = (id(params), n_div)
+    if key not in _band_cache:
+        _band_cache[key] = band_frequencies(params, n_div)
+    freq = _band_cache[key]
+    target = n_div * REFERENCE
+    fast = [band for band in range(16) if freq[band] > target]
+    best = max(fast) if fast else 0
+    bands = {best}
+    if best < 15 and freq[best + 1] > target * (1 - BAND_MARGIN):
+        bands.add(best + 1)
+    if best > 0 and freq[best] < target * (1 + BAND_MARGIN):
+        bands.add(best - 1)
+    return bands
 
 
 def scaled(params, scale):
@@ -124,6 +147,11 @@ async def lock(h, n_div, limit=LOCK_LIMIT):
     if not h.check(released is not None and h.value("pfd_rst") == 0,
                    f"loop not released at N = {n_div}"):
         return None
+    band = h.value("band")
+    bands = expected_bands(h.params, n_div)
+    h.check(band in bands, f"band {band} chosen at N = {n_div}, expected {sorted(bands)}")
+    residual = h.open_out["freq"] / (n_div * REFERENCE) - 1
+    h.check(abs(residual) < RESIDUAL, f"frequency error {residual:+.2%} at the release")
     locked = await h.until(lambda: h.value("locked") == 1, limit)
     if not h.check(locked is not None, f"not locked within {limit} cycles of the release"):
         return None
