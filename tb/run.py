@@ -18,14 +18,14 @@ SOURCES = ("compare_step", "band_search", "pll_seq", "lock_detect", "ref_watchdo
            "monitor_sched", "pll_regs", "pll_ctrl")
 
 
-def sources():
-    return [ROOT / "rtl" / f"{name}.sv" for name in SOURCES]
+def sources(rtl=ROOT / "rtl"):
+    return [Path(rtl) / f"{name}.sv" for name in SOURCES]
 
 
-def runner(folder):
+def runner(folder, rtl=ROOT / "rtl"):
     from cocotb_tools.runner import get_runner
     icarus = get_runner("icarus")
-    icarus.build(sources=sources(), hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build",
+    icarus.build(sources=sources(rtl), hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build",
                  timescale=("1ns", "1fs"), always=True, log_file=folder / "build.log")
     return icarus
 
@@ -38,7 +38,7 @@ def run_module(icarus, folder, module, name, env):
     environment = {"PYTHONPATH": os.pathsep.join([str(TB), os.environ.get("PYTHONPATH", "")]),
                    "PLANT_DIR": str(MODEL)}
     environment.update(env)
-    icarus.test(test_module=module, hdl_toplevel="pll_ctrl", test_dir=TB,
+    icarus.test(test_module=module, hdl_toplevel="pll_ctrl", test_dir=folder,
                 build_dir=folder / "sim_build", results_xml=results, extra_env=environment,
                 log_file=folder / f"{name}.log")
     return read_results(results)
@@ -82,19 +82,24 @@ def bench(folder):
         failures += failed
         for name in names:
             print(f"failed: {corner} {name}")
-    unknown_file = folder / "reset_unknowns.json"
-    if unknown_file.exists():
-        unknown_file.unlink()
-    run_module(icarus, folder, "test_reset", "reset", {"RESET_REPORT": str(unknown_file)})
-    if not unknown_file.exists():
-        raise RuntimeError("the reset test wrote no count")
-    unknowns = json.loads(unknown_file.read_text())
-    for name in unknowns["unknown"]:
+    unknown = reset_unknowns(icarus, folder)
+    for name in unknown:
         print(f"unknown after reset: {name}")
     print(f"cases = {cases}")
     print(f"failures = {failures}")
-    print(f"reset_unknowns = {len(unknowns['unknown'])}")
-    return failures, len(unknowns["unknown"])
+    print(f"reset_unknowns = {len(unknown)}")
+    return failures, len(unknown)
+
+
+def reset_unknowns(icarus, folder):
+    """Outputs still X or Z in or after reset, from the Icarus reset test."""
+    report = folder / "reset_unknowns.json"
+    if report.exists():
+        report.unlink()
+    run_module(icarus, folder, "test_reset", "reset", {"RESET_REPORT": str(report)})
+    if not report.exists():
+        raise RuntimeError("the reset test wrote no count")
+    return json.loads(report.read_text())["unknown"]
 
 
 def settle(plant, n_values, out, folder):
