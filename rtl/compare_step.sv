@@ -16,6 +16,8 @@ module compare_step #(
     input  logic [1:0] thr_sel,
     input  logic       thr_neg_in,
     input  logic       hold_div,
+    input  logic       ofs_en,
+    input  logic [7:0] fb_count,
     input  logic       cmp_q,
 
     output logic       busy,
@@ -47,6 +49,10 @@ module compare_step #(
     logic [1:0] thr_sel_q;
     logic       div_released;
     logic       cmp_sample;
+    logic [7:0] fb_start;
+    logic       fb_short;
+    logic       det_rst_rise, det_en_rise;
+    logic       det_rst_fall, det_en_fall;
 
     // Next step count and its decode
     logic       busy_next;
@@ -121,8 +127,8 @@ module compare_step #(
         if (!rst_n) begin
             div_released <= 1'b0;
             div_rst      <= 1'b1;
-            det_rst      <= 1'b1;
-            det_en       <= 1'b0;
+            det_rst_rise <= 1'b1;
+            det_en_rise  <= 1'b0;
             int_rst      <= 1'b1;
             cmp_clk      <= 1'b0;
             thr          <= '0;
@@ -135,9 +141,9 @@ module compare_step #(
             else
                 div_rst <= !released_next;
 
-            det_rst <= !(busy_next && detector_kind && count_next >= 6'(wait_next));
-            det_en  <= busy_next && detector_kind && count_next >= 6'(wait_next)
-                       && count_next <= strobe_at;
+            det_rst_rise <= !(busy_next && detector_kind && count_next >= 6'(wait_next));
+            det_en_rise  <= busy_next && detector_kind && count_next >= 6'(wait_next)
+                            && count_next <= strobe_at;
             int_rst <= !(busy_next && kind_next != KIND_CLOSE && count_next >= 6'(wait_next));
             cmp_clk <= busy_next && kind_next != KIND_CLOSE && count_next == strobe_at;
 
@@ -151,6 +157,24 @@ module compare_step #(
         end
     end
 
+    // A monitor step restarts at a phase coincidence, where a feedback edge
+    // lagging the reference edge would reach the flops first and pair with
+    // the wrong reference edge. Its detector release moves to the falling
+    // edge, half a period from both. The two copies are equal whenever the
+    // kind changes, so the selection does not glitch.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            det_rst_fall <= 1'b1;
+            det_en_fall  <= 1'b0;
+        end else begin
+            det_rst_fall <= det_rst_rise;
+            det_en_fall  <= det_en_rise;
+        end
+    end
+
+    assign det_rst = (kind_q == KIND_MONITOR) ? det_rst_fall : det_rst_rise;
+    assign det_en  = (kind_q == KIND_MONITOR) ? det_en_fall : det_en_rise;
+
     // Comparator sample
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -159,6 +183,17 @@ module compare_step #(
             cmp_sample <= cmp_q;
     end
 
-    assign result = cmp_sample;
+    // A divided clock with fewer than two edges in the window leaves the
+    // detector's pairs incomplete, and both missing read as fast. The divider
+    // ran slower than the window, so such a comparison reads slow.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            fb_start <= '0;
+        else if (busy_next && kind_next == KIND_DETECT && count_next == 6'(wait_next))
+            fb_start <= fb_count;
+    end
+
+    assign fb_short = kind_q == KIND_DETECT && !ofs_en && (fb_count - fb_start) < 8'd2;
+    assign result   = cmp_sample && !fb_short;
 
 endmodule

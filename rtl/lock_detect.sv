@@ -14,7 +14,8 @@ module lock_detect #(
     input  logic running,
 
     output logic locked,
-    output logic lost
+    output logic lost,
+    output logic [COUNT_BITS-1:0] fb_seen
 );
 
     localparam int WINDOW_BITS = $clog2(WINDOW_CYCLES);
@@ -50,7 +51,6 @@ module lock_detect #(
     end
 
     // Gray to binary
-    logic [COUNT_BITS-1:0] fb_seen;
 
     always_comb begin
         for (int i = 0; i < COUNT_BITS; i++)

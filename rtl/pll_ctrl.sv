@@ -146,6 +146,7 @@ module pll_ctrl #(
     logic       park_seq;
 
     logic       step_start, step_busy, step_done, step_result;
+    logic [7:0] fb_seen;
     logic [1:0] step_kind, step_thr;
     logic [4:0] step_wait;
     logic       step_thr_neg;
@@ -243,6 +244,8 @@ module pll_ctrl #(
         .thr_sel     (step_thr),
         .thr_neg_in  (step_thr_neg),
         .hold_div    (hold_div),
+        .ofs_en      (ofs_en),
+        .fb_count    (fb_seen),
         .cmp_q       (cmp_q),
         .busy        (step_busy),
         .done        (step_done),
@@ -271,7 +274,8 @@ module pll_ctrl #(
         .fb_rst_n (fb_rst_n),
         .running  (running && !ref_lost_seen),
         .locked   (locked_raw),
-        .lost     (lock_lost)
+        .lost     (lock_lost),
+        .fb_seen  (fb_seen)
     );
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin

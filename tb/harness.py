@@ -10,6 +10,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, os.environ.get("PLANT_DIR", str(ROOT / "model")))
@@ -18,7 +19,6 @@ from plant import Plant  # noqa: E402
 
 PERIOD     = 3.2e-9
 PERIOD_FS  = 3_200_000
-SETTLE_FS  = 200_000          # coincide changes this long after the edge
 SAMPLE_FS  = 1_000            # pins sampled this far ahead of the edge
 COINCIDE   = 100e-12          # short PFD pulse
 FB_WIDTH   = 0.45             # fb high time, share of its period
@@ -68,6 +68,8 @@ class Harness:
         self.errors = []
         self.checks = []
         self.open_out = None
+        self.legs = 0
+        self.last_edge = None
 
     # -------------------------------------------------------------------------
     # Checks
@@ -119,10 +121,11 @@ class Harness:
         return pins
 
     async def reference(self):
-        # The plant steps on the pins of the period that ends, SAMPLE_FS ahead
-        # of the edge. cmp_q is applied there, since the comparator latched it
-        # a period earlier; coincide describes the PFD pulse of this edge and
-        # is applied after it.
+        # The plant steps on the pins held over the period that ends,
+        # SAMPLE_FS ahead of the edge, and its cmp_q and phase error (of the
+        # previous edge's PFD pulse) are applied there, so that the logic
+        # samples them on this edge as it would the comparator's latch and the
+        # coincidence gate.
         dut = self.dut
         while True:
             pins = self.sample()
@@ -131,10 +134,16 @@ class Harness:
                 continue
             self.cycle += 1
             self.pins = pins
-            self.out = self.plant.step(pins)
+            if self.jitter_ps is not None and not pins["pfd_rst"]:
+                # The jittered feedback stands in for the plant from the release
+                self.out = dict(self.out, cmp_q=0, phase_error=None)
+            else:
+                self.out = self.plant.step(self.plant_pins(pins))
             if pins["cal_en"]:
                 self.open_out = self.out
             dut.cmp_q.value = int(self.out["cmp_q"])
+            phase = self.out["phase_error"]
+            dut.coincide.value = int(phase is not None and abs(phase) < COINCIDE)
             for check in self.checks:
                 check.cycle(self, pins, self.out)
             if self.keep_history:
@@ -142,12 +151,21 @@ class Harness:
             await Timer(SAMPLE_FS, "fs")
             dut.ref_clk.value = 1
             self.schedule_feedback(pins, self.out)
-            await Timer(SETTLE_FS, "fs")
-            phase = self.out["phase_error"]
-            dut.coincide.value = int(phase is not None and abs(phase) < COINCIDE)
-            await Timer(PERIOD_FS // 2 - SETTLE_FS, "fs")
+            await Timer(PERIOD_FS // 2, "fs")
             dut.ref_clk.value = 0
             await Timer(PERIOD_FS // 2 - SAMPLE_FS, "fs")
+
+    def plant_pins(self, pins):
+        """The logic turns a threshold leg on for exactly one period inside the
+        window, which is the threshold's whole charge. The plant takes the legs
+        as a level at the strobe, so the legs seen since the detector restart
+        are passed on to it there."""
+        if pins["det_rst"] or pins["int_rst"]:
+            self.legs = 0
+        self.legs |= pins["thr"]
+        if pins["cmp_clk"]:
+            return dict(pins, thr=self.legs)
+        return pins
 
     # -------------------------------------------------------------------------
     # Feedback edges
@@ -160,18 +178,33 @@ class Harness:
 
     def schedule_feedback(self, pins, out):
         """Edges in this reference period: the plant's next edge, and any more
-        that the divided period puts before the next reference edge."""
+        that the divided period puts before the next reference edge. The plant
+        predicts an edge not yet launched, so an edge predicted just past the
+        next reference edge may fire inside its step and never be reported,
+        and one predicted just before it may be reported again: both are
+        caught against the last edge driven."""
+        now = get_sim_time("fs") * 1e-15
         if self.jitter_ps is not None and not pins["pfd_rst"]:
             delay = PERIOD + self.rng.uniform(-self.jitter_ps, self.jitter_ps) * 1e-12
             self.launch(delay, PERIOD / 2)
             return
         delay = out["fb_delay"]
-        if delay is None or delay >= PERIOD:
+        if delay is None:
+            self.last_edge = None
             return
         period = self.feedback_period(pins, out) or PERIOD
-        while delay < PERIOD:
-            self.launch(max(delay, 1e-15), period)
-            delay += period
+        edge = now + delay
+        if self.last_edge is not None:
+            if edge - self.last_edge < period / 2:
+                edge += period
+            missed = int(round((edge - self.last_edge) / period)) - 1
+            for _ in range(max(missed, 0)):
+                self.launch(1e-15, period)
+                self.last_edge = now
+        while edge < now + PERIOD:
+            self.launch(max(edge - now, 1e-15), period)
+            self.last_edge = edge
+            edge += period
 
     def launch(self, delay, period):
         cocotb.start_soon(self.pulse(fs(delay), fs(period * FB_WIDTH)))
@@ -269,6 +302,14 @@ class SequenceCheck:
 
         if pins["cal_en"]:
             harness.check(pins["park"] and pins["pfd_rst"], "loop open without park and PFD reset")
+
+        # The plant's own test of the comparison sequence. A search step at a
+        # band far from the target may end before the feedback edges, and the
+        # logic reads it from the edge count instead.
+        searching = pins["mode"] == 0 and not pins["ofs_en"] and pins["fine"] == 0
+        if pins["cmp_clk"] and "valid" in out and not searching:
+            harness.check(out["valid"] == 1, f"comparison not valid for the plant (mode {pins['mode']}, "
+                          f"ofs_en {pins['ofs_en']})")
 
         # The detector restart sees a band held for at least the band wait
         if previous["det_rst"] and not pins["det_rst"] and pins["mode"] == 0:

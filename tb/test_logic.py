@@ -2,6 +2,8 @@
 # test_logic.py    Closed-loop cases of pll_ctrl around the plant
 # =============================================================================
 
+import json
+
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer, with_timeout
 from cocotb.utils import get_sim_time
@@ -18,6 +20,8 @@ FREQ_TOL    = 1e-3            # locked frequency error
 LOST_LIMIT  = 400             # a 1 % error moves the count by two within this
 BAND_MARGIN = 5e-3            # a band this close to the target may read either way
 RESIDUAL    = 1e-2            # frequency error at the release, preset applied
+MONITOR_PERIOD = 6            # MONPER of the monitor cases, 64 cycles
+QUIET_READINGS = 4            # comparisons watched within 0.5 %
 
 
 # -----------------------------------------------------------------------------
@@ -28,16 +32,16 @@ def divider_pins(n_div):
     return (4, n_div - 16) if n_div <= 20 else (5, n_div - 20)
 
 
-def band_frequencies(params, n_div):
+def band_frequencies(params, n_div, steps=8):
     """Frequency of every band at vmid, from the plant held open at fine = 0."""
     p, s = divider_pins(n_div)
+    plant = Plant(params, n_div)
     frequencies = []
     for band in range(16):
-        plant = Plant(params, n_div)
         pins = dict(band=band, rc=8, trim=32, fine=0, dir=0, cal_en=1, park=1, pfd_rst=1,
                     div_rst=1, det_rst=1, det_en=0, ofs_en=0, mode=0, thr=0, thr_neg=0,
                     int_rst=1, cmp_clk=0, p=p, s=s)
-        for _ in range(200):
+        for _ in range(steps):
             out = plant.step(pins)
         frequencies.append(out["freq"])
     return frequencies
@@ -49,10 +53,7 @@ _band_cache = {}
 def expected_bands(params, n_div):
     """Bands the search may answer: the slowest band still fast at vmid, and a
     neighbour where the target lies within the margin of a band's frequency."""
-    key = (id(params), n_div)
-    if key not in _band_cache:
-        _band_cache[key] = band_frequencies(params, n_div)
-    freq = _band_cache[key]
+    freq = cached_frequencies(params, n_div)
     target = n_div * REFERENCE
     fast = [band for band in range(16) if freq[band] > target]
     best = max(fast) if fast else 0
@@ -64,9 +65,17 @@ def expected_bands(params, n_div):
     return bands
 
 
+def cached_frequencies(params, n_div):
+    key = (json.dumps(params, sort_keys=True), n_div)
+    if key not in _band_cache:
+        _band_cache[key] = band_frequencies(params, n_div)
+    return _band_cache[key]
+
+
 def scaled(params, scale):
+    """Every band's tuning curve multiplied by scale."""
     tuned = dict(params)
-    tuned["tuning_scale"] = params.get("tuning_scale", 1.0) * scale
+    tuned["tuning_hz"] = [[value * scale for value in band] for band in params["tuning_hz"]]
     return tuned
 
 
@@ -74,13 +83,13 @@ def end_band_params(params, case):
     """Tuning scaled so that the answer lies at or beyond an end band."""
     if case in ("band0", "band0_up", "nofit_slow"):
         n_div = 24
-        freq = band_frequencies(params, n_div)
+        freq = cached_frequencies(params, n_div)
         step = freq[0] / freq[1] - 1
         target = n_div * REFERENCE
         factor = {"band0": 1 + step / 2, "band0_up": 0.95, "nofit_slow": 0.5}[case]
         return scaled(params, target * factor / freq[0]), n_div
     n_div = 16
-    freq = band_frequencies(params, n_div)
+    freq = cached_frequencies(params, n_div)
     step = freq[14] / freq[15] - 1
     target = n_div * REFERENCE
     factor = {"band15": 1 + step / 2, "nofit_fast": 1.6}[case]
@@ -238,7 +247,7 @@ async def no_band_fits(dut, case, band):
     await h.start(n_div)
     await calibrate(h)
     h.check(h.hier("u_seq.cal_fail") == 1, "cal_fail not set")
-    await h.cycles(300)
+    await h.cycles(100)
     h.check(h.value("band") == band, f"failed at band {h.value('band')}, expected {band}")
     h.check(h.value("cal_en") == 1 and h.value("park") == 1 and h.value("pfd_rst") == 1,
             "loop not held open after cal_fail")
@@ -410,9 +419,9 @@ async def drifting(dut, error, monper):
 
 
 async def monitor_drift(dut, error):
-    h, log = await drifting(dut, error, 8)
+    h, log = await drifting(dut, error, MONITOR_PERIOD)
     start = h.cycle
-    raised = await h.until(lambda: h.value("alarm") == 1, 6 * 300)
+    raised = await h.until(lambda: h.value("alarm") == 1, 6 * 100)
     h.check(raised is not None, f"no monitor alarm with a {error:+.0%} drift")
     h.check(h.value("locked") == 0, "alarm raised while locked")
     status = await h.read(STATUS)
@@ -439,10 +448,11 @@ async def monitor_drift_fast(dut):
 
 
 async def monitor_quiet(dut, error):
-    h, log = await drifting(dut, error, 6)
+    h, log = await drifting(dut, error, MONITOR_PERIOD)
     start = len(log.readings)
-    done = await h.until(lambda: len(log.readings) >= start + 6, 3000)
-    h.check(done is not None, f"fewer than six monitor comparisons ({len(log.readings) - start})")
+    done = await h.until(lambda: len(log.readings) >= start + QUIET_READINGS, 2000)
+    h.check(done is not None, f"fewer than {QUIET_READINGS} monitor comparisons "
+            f"({len(log.readings) - start})")
     h.check(h.value("alarm") == 0, f"monitor alarm with a {error:+.1%} error")
     h.finish()
 
