@@ -18,6 +18,7 @@ module band_search #(
     output logic       step_start,
     output logic [1:0] step_kind,
     output logic [4:0] step_wait,
+    output logic       step_short,
     output logic [1:0] step_thr,
     output logic       step_thr_neg,
     input  logic       step_done,
@@ -49,6 +50,9 @@ module band_search #(
     logic       forced;
 
     assign busy = state != IDLE;
+
+    // Fine steps are within one band step of the target
+    assign step_short = state == FINE;
 
     // The loop is released on the restart edge itself
     assign closed = state == CLOSE && step_done;

@@ -4,6 +4,7 @@
 
 module compare_step #(
     parameter int MEASURE_CYCLES = 4,
+    parameter int SHORT_CYCLES   = 3,
     parameter int RAMP_CYCLES    = 8
 ) (
     input  logic       clk,
@@ -13,6 +14,7 @@ module compare_step #(
     input  logic       start,
     input  logic [1:0] kind,
     input  logic [4:0] wait_cycles,
+    input  logic       short_window,
     input  logic [1:0] thr_sel,
     input  logic       thr_neg_in,
     input  logic       hold_div,
@@ -46,6 +48,7 @@ module compare_step #(
     logic [5:0] count;
     logic [1:0] kind_q;
     logic [4:0] wait_q;
+    logic       short_q;
     logic [1:0] thr_sel_q;
     logic       div_released;
     logic       cmp_sample;
@@ -59,6 +62,7 @@ module compare_step #(
     logic [5:0] count_next;
     logic [1:0] kind_next;
     logic [4:0] wait_next;
+    logic       short_next;
     logic [5:0] strobe_at;
     logic [5:0] finish_at;
     logic       detector_kind;
@@ -68,15 +72,20 @@ module compare_step #(
         if (busy) begin
             kind_next  = kind_q;
             wait_next  = wait_q;
+            short_next = short_q;
             count_next = count + 6'd1;
         end else begin
             kind_next  = kind;
             wait_next  = wait_cycles;
+            short_next = short_window;
             count_next = 6'd1;
         end
 
+        // The short window holds both divided clocks within one band step
         if (kind_next == KIND_RAMP)
             strobe_at = 6'(wait_next) + 6'(RAMP_CYCLES);
+        else if (short_next)
+            strobe_at = 6'(wait_next) + 6'(SHORT_CYCLES);
         else
             strobe_at = 6'(wait_next) + 6'(MEASURE_CYCLES);
 
@@ -108,6 +117,7 @@ module compare_step #(
             count     <= '0;
             kind_q    <= KIND_DETECT;
             wait_q    <= '0;
+            short_q   <= 1'b0;
             thr_sel_q <= '0;
             thr_neg   <= 1'b0;
         end else begin
@@ -116,6 +126,7 @@ module compare_step #(
             if (!busy && start) begin
                 kind_q    <= kind;
                 wait_q    <= wait_cycles;
+                short_q   <= short_window;
                 thr_sel_q <= thr_sel;
                 thr_neg   <= thr_neg_in;
             end

@@ -138,6 +138,7 @@ module pll_ctrl #(
     logic       seq_start, search_start, monitor_start;
     logic [1:0] seq_kind, search_kind;
     logic [4:0] seq_wait, search_wait, monitor_wait;
+    logic       search_short, step_short;
     logic [1:0] search_thr, monitor_thr;
     logic       search_thr_neg, monitor_thr_neg;
     logic       search_go, search_clear, search_closed, search_failed, search_busy;
@@ -196,6 +197,7 @@ module pll_ctrl #(
         .step_start   (search_start),
         .step_kind    (search_kind),
         .step_wait    (search_wait),
+        .step_short   (search_short),
         .step_thr     (search_thr),
         .step_thr_neg (search_thr_neg),
         .step_done    (step_done),
@@ -214,6 +216,7 @@ module pll_ctrl #(
                 step_start   = seq_start;
                 step_kind    = seq_kind;
                 step_wait    = seq_wait;
+                step_short   = 1'b0;
                 step_thr     = '0;
                 step_thr_neg = 1'b0;
             end
@@ -221,6 +224,7 @@ module pll_ctrl #(
                 step_start   = search_start;
                 step_kind    = search_kind;
                 step_wait    = search_wait;
+                step_short   = search_short;
                 step_thr     = search_thr;
                 step_thr_neg = search_thr_neg;
             end
@@ -228,6 +232,7 @@ module pll_ctrl #(
                 step_start   = monitor_start;
                 step_kind    = KIND_MONITOR;
                 step_wait    = monitor_wait;
+                step_short   = 1'b0;
                 step_thr     = monitor_thr;
                 step_thr_neg = monitor_thr_neg;
             end
@@ -241,6 +246,7 @@ module pll_ctrl #(
         .start       (step_start),
         .kind        (step_kind),
         .wait_cycles (step_wait),
+        .short_window (step_short),
         .thr_sel     (step_thr),
         .thr_neg_in  (step_thr_neg),
         .hold_div    (hold_div),
