@@ -8,8 +8,8 @@ import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer, with_timeout
 from cocotb.utils import get_sim_time
 
-from harness import (ALARM, ALARM_BIT, ALARM_FAST, AUTO_CAL, CAL_DONE, CAL_FAIL, CTRL, ENABLE,
-                     ERR, LOCKED, MONITOR_EN, MONPER, NDIV, PERIOD, PERIOD_FS, STATUS, TRIM,
+from harness import (ALARM, ALARM_BIT, ALARM_FAST, AUTO_CAL, BAND, CAL_DONE, CAL_FAIL, CTRL, ENABLE,
+                     ERR, FORCE_BAND, LOCKED, MONITOR_EN, MONPER, NDIV, PERIOD, PERIOD_FS, STATUS, TRIM,
                      Harness, Plant, SequenceCheck, load_params)
 
 REFERENCE   = 312.5e6
@@ -208,6 +208,21 @@ async def cold_start_n20(dut):
 @cocotb.test()
 async def cold_start_n24(dut):
     await cold_start(dut, 24)
+
+
+@cocotb.test()
+async def forced_band(dut):
+    n_div = 20
+    h = harness(dut, n_div)
+    band = min(expected_bands(h.params, n_div))
+    await h.reset()
+    await h.write(NDIV, n_div)
+    await h.write(BAND, band)
+    await h.write(CTRL, ENABLE | AUTO_CAL | MONITOR_EN | FORCE_BAND)
+    await lock(h, n_div)
+    h.check(h.value("band") == band, f"band {h.value('band')} with band {band} forced")
+    h.check(await h.read(BAND) == band | h.value("dir") << 4, "BAND does not read the selected band")
+    h.finish()
 
 
 # -----------------------------------------------------------------------------
