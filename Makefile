@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 export HOME ?= /tmp
 
-.PHONY: all netlists test check osc detector loop pump divider model plant signoff pending clean
+.PHONY: all netlists test check osc detector loop pump divider model plant signoff pending clean logic
 
 all: netlists
 
@@ -48,6 +48,10 @@ plant: netlists
 	  signoff sim $(CONFIG) model --corner $$corner --out build/signoff/model_$$corner || exit 1; \
 	  cp build/signoff/model_$$corner/spec/model/$$corner/plant.json model/plant_$$corner.json || exit 1; \
 	done
+
+# Control logic around the model's plant, and its reset test; no corners
+logic:
+	signoff sim $(CONFIG) logic
 
 # Sign-off
 signoff: netlists
