@@ -12,7 +12,8 @@ pins are the logic's outputs named as in the control interface, integers,
 as they were held over the period that ends at this edge (clocked out on the
 previous rising edge). `pfd_rst` and `park` take effect at the falling
 reference edge in the middle of that period, so that the PFD is released
-midway between reference edges. Every other pin acts at the start of the
+midway between reference edges, and so does the release of `det_rst` in
+the monitor mode. Every other pin acts at the start of the
 period. The outputs hold at this edge:
 
     cmp_q        comparator output (0 or 1)
@@ -262,8 +263,10 @@ class Plant:
             self.boundary = math.ceil(self.phase) + self.n
 
         # Detector and integrators
+        # The monitor releases the detector on the falling reference edge, so
+        # a feedback edge that lags the restart pairs with the right reference edge.
         if before["det_rst"] and not pins["det_rst"]:
-            self.detector_release = start
+            self.detector_release = start + (self.period / 2 if pins["mode"] == 1 else 0)
             self.enable_history = []
         if before["int_rst"] and not pins["int_rst"]:
             self.integrator_release = start
