@@ -4,6 +4,7 @@
 
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -40,7 +41,7 @@ def residual_pct(code, rscale, cscale):
     for name, value in (("rscale", rscale), ("cscale", cscale)):
         if not np.isfinite(value) or value <= 0:
             raise ValueError(f"{name} {value!r} is not a scale")
-    return (rscale * cscale / factor(code) - 1) * 100
+    return round((rscale * cscale / factor(code) - 1) * 100, 6)
 
 
 def margin_codes(ramp, vmid, rail=0.0):
@@ -104,6 +105,34 @@ cd2   d2   0 {cw}
 """
 
 
+# Comparator pins in the deck; offset trim bits sit at code 32, no correction
+COMPARATOR_PINS = {"vdd": "vdd", "vss": "0", "vm": "vm", "vr": "vr", "cmp_clk": "cmp_clk", "cmp_q": "cmp_q",
+                   "t0": "0", "t1": "0", "t2": "0", "t3": "0", "t4": "0", "t5": "vdd"}
+
+
+def subckt_ports(text, name):
+    """Port names of a subcircuit in a netlist, continuation lines included."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            ports = words[2:]
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            return [port.lower() for port in ports if "=" not in port]
+    raise ValueError(f"no .subckt {name} in the netlist")
+
+
+def comparator_line(text):
+    ports = subckt_ports(text, "comparator")
+    unknown = [port for port in ports if port not in COMPARATOR_PINS]
+    if unknown:
+        raise ValueError(f"comparator pins {unknown} have no connection in the RC-trim deck")
+    return "xcmp  " + " ".join(COMPARATOR_PINS[port] for port in ports) + " comparator"
+
+
 def edge_time(index):
     return FIRST_EDGE + index * PERIOD
 
@@ -113,11 +142,13 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def case_deck(corner, code):
+def case_deck(corner, code, comparator=None):
     # uic: the supply ramps up from zero and the reference starts by itself,
     # as at power-up; a supply that was up at t = 0 stopped some runs at the
     # first time step. int_rst is released on a reference edge and cmp_clk rises
     # RAMP_PERIODS edges later, both through the same kind of flop.
+    if comparator is None:
+        comparator = comparator_line(Path(corner.netlist).read_text())
     release = edge_time(RELEASE_EDGE)
     strobe = edge_time(RELEASE_EDGE + RAMP_PERIODS)
     stop = strobe + DECISION
@@ -150,7 +181,7 @@ xmain vdd 0 0 0 0 vdd     0 0 int_rst vmid ib_mpm {levels} vm mpump
 xrep  vdd 0 0 0 0 0       0 0 int_rst vmid ib_mpr 0 0 0 0 vr mpump
 
 * Comparator and the synchroniser input it drives
-xcmp  vdd 0 vm vr cmp_clk cmp_q comparator
+{comparator}
 xsync cmp_q sync vdd driver
 
 cwref ref     0 {{cw}}

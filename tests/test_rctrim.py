@@ -152,7 +152,7 @@ def test_levels_at_strobe_refuses_two_strobes_or_no_release():
 # -----------------------------------------------------------------------------
 
 def test_case_deck_sets_the_code_and_one_period_of_ramp():
-    deck, release, strobe, stop = rctrim.case_deck(corner(), 5)
+    deck, release, strobe, stop = rctrim.case_deck(corner(), 5, "xcmp vdd 0 vm vr cmp_clk cmp_q comparator")
     main = next(line for line in deck.splitlines() if line.startswith("xmain"))
     replica = next(line for line in deck.splitlines() if line.startswith("xrep"))
     assert main.split()[6] == "vdd" and main.split()[12:16] == ["vdd", "0", "vdd", "0"]
@@ -160,7 +160,7 @@ def test_case_deck_sets_the_code_and_one_period_of_ramp():
     assert strobe - release == pytest.approx(rctrim.RAMP_PERIODS * rctrim.PERIOD)
     assert stop > strobe
     with pytest.raises(ValueError):
-        rctrim.case_deck(corner(), 16)
+        rctrim.case_deck(corner(), 16, "xcmp vdd 0 vm vr cmp_clk cmp_q comparator")
 
 
 def fake_compare(crossing, calls):
@@ -197,3 +197,27 @@ def test_measure_passes_a_failed_run_on(monkeypatch):
     monkeypatch.setattr(rctrim, "compare", failing)
     with pytest.raises(ngspice.SimulationError):
         rctrim.measure(corner())
+
+
+# -----------------------------------------------------------------------------
+# Comparator pins
+# -----------------------------------------------------------------------------
+
+PLAIN = ".subckt comparator vdd vss vm vr cmp_clk cmp_q\n.ends\n"
+TRIMMED = ".subckt comparator vdd vss vm vr cmp_clk t0 t1 t2\n+ t3 t4 t5 cmp_q\n.ends\n"
+
+
+def test_comparator_line_without_trim():
+    assert rctrim.comparator_line(PLAIN) == "xcmp  vdd 0 vm vr cmp_clk cmp_q comparator"
+
+
+def test_comparator_line_puts_the_trim_at_no_correction():
+    line = rctrim.comparator_line("* other\n" + TRIMMED)
+    assert line == "xcmp  vdd 0 vm vr cmp_clk 0 0 0 0 0 vdd cmp_q comparator"
+
+
+def test_comparator_line_refuses_an_unknown_pin_or_no_comparator():
+    with pytest.raises(ValueError):
+        rctrim.comparator_line(PLAIN.replace("cmp_clk", "clk"))
+    with pytest.raises(ValueError):
+        rctrim.comparator_line(".subckt mpump vdd vss v\n.ends\n")
