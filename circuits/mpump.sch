@@ -324,7 +324,7 @@ C {lab_pin.sym} 580 2310 0 0 {name=l1053 lab=pr}
 C {lab_pin.sym} 540 2340 0 0 {name=l1054 lab=ib}
 C {lab_pin.sym} 580 2370 0 0 {name=l1055 lab=xa0}
 C {lab_pin.sym} 580 2340 0 0 {name=l1056 lab=vss}
-T {16 fin x2: fine base} 620 2380 0 0 0.15 0.15 {}
+T {16 fin x2: fine base, 16 units} 620 2380 0 0 0.15 0.15 {}
 C {nfet.sym} 1120 2340 0 0 {name=N46 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 1140 2310 0 0 {name=l1057 lab=xa0}
 C {lab_pin.sym} 1100 2340 0 0 {name=l1058 lab=ib}
@@ -335,7 +335,7 @@ C {lab_pin.sym} 1700 2310 0 0 {name=l1061 lab=xs0}
 C {lab_pin.sym} 1660 2340 0 0 {name=l1062 lab=ib}
 C {lab_pin.sym} 1700 2370 0 0 {name=l1063 lab=xa1}
 C {lab_pin.sym} 1700 2340 0 0 {name=l1064 lab=vss}
-T {1 fin x2: rc0, x1.0575 with the base} 1740 2380 0 0 0.15 0.15 {}
+T {1 fin x2: rc0, one unit more (x1.0625)} 1740 2380 0 0 0.15 0.15 {}
 C {nfet.sym} 2240 2340 0 0 {name=N48 model=nmos_lvt nfin=1}
 C {lab_pin.sym} 2260 2310 0 0 {name=l1065 lab=xa1}
 C {lab_pin.sym} 2220 2340 0 0 {name=l1066 lab=ib}
@@ -352,7 +352,7 @@ C {lab_pin.sym} 20 2550 0 0 {name=l1073 lab=xs1}
 C {lab_pin.sym} -20 2580 0 0 {name=l1074 lab=ib}
 C {lab_pin.sym} 20 2610 0 0 {name=l1075 lab=xa2}
 C {lab_pin.sym} 20 2580 0 0 {name=l1076 lab=vss}
-T {2 fin x2: rc1, x1.118} 60 2620 0 0 0.15 0.15 {}
+T {2 fin x2: rc1, two units more (x1.125)} 60 2620 0 0 0.15 0.15 {}
 C {nfet.sym} 560 2580 0 0 {name=N51 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 580 2550 0 0 {name=l1077 lab=xa2}
 C {lab_pin.sym} 540 2580 0 0 {name=l1078 lab=ib}
@@ -374,7 +374,7 @@ C {lab_pin.sym} 2260 2550 0 0 {name=l1089 lab=xd2}
 C {lab_pin.sym} 2220 2580 0 0 {name=l1090 lab=pr}
 C {lab_pin.sym} 2260 2610 0 0 {name=l1091 lab=xd1}
 C {lab_pin.sym} 2260 2580 0 0 {name=l1092 lab=vdd}
-T {63 fin x2: ramp diode} 2300 2620 0 0 0.15 0.15 {}
+T {63 fin x2: ramp diode, sets vmid half a code above code 8 at tt} 2300 2620 0 0 0.15 0.15 {}
 C {pfet.sym} 2800 2580 0 0 {name=N55 model=pmos_lvt nfin=63}
 C {lab_pin.sym} 2820 2550 0 0 {name=l1093 lab=pr}
 C {lab_pin.sym} 2780 2580 0 0 {name=l1094 lab=pr}
@@ -417,7 +417,7 @@ C {lab_pin.sym} 20 3030 0 0 {name=l1121 lab=xb3}
 C {lab_pin.sym} -20 3060 0 0 {name=l1122 lab=rc3g}
 C {lab_pin.sym} 20 3090 0 0 {name=l1123 lab=vdd}
 C {lab_pin.sym} 20 3060 0 0 {name=l1124 lab=vdd}
-T {16 fin: rc3, x1.5625} 60 3100 0 0 0.15 0.15 {}
+T {16 fin: rc3, x1.571} 60 3100 0 0 0.15 0.15 {}
 C {pfet.sym} 560 3060 0 0 {name=N63 model=pmos_lvt nfin=16}
 C {lab_pin.sym} 580 3030 0 0 {name=l1125 lab=xb3_1}
 C {lab_pin.sym} 540 3060 0 0 {name=l1126 lab=pr}
@@ -433,7 +433,7 @@ C {lab_pin.sym} 1700 3030 0 0 {name=l1133 lab=xb23}
 C {lab_pin.sym} 1660 3060 0 0 {name=l1134 lab=rc2g}
 C {lab_pin.sym} 1700 3090 0 0 {name=l1135 lab=vdd}
 C {lab_pin.sym} 1700 3060 0 0 {name=l1136 lab=vdd}
-T {4 fin: rc2 and rc3, the product term} 1740 3100 0 0 0.15 0.15 {}
+T {4 fin: rc2 and rc3, the product term (x1.964 with both)} 1740 3100 0 0 0.15 0.15 {}
 C {pfet.sym} 2240 3060 0 0 {name=N66 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 2260 3030 0 0 {name=l1137 lab=xb23_1}
 C {lab_pin.sym} 2220 3060 0 0 {name=l1138 lab=rc3g}
