@@ -449,13 +449,13 @@ C {lab_pin.sym} 20 3270 0 0 {name=l1145 lab=ro}
 C {lab_pin.sym} -20 3300 0 0 {name=l1146 lab=pr}
 C {lab_pin.sym} 20 3330 0 0 {name=l1147 lab=xb23_2}
 C {lab_pin.sym} 20 3300 0 0 {name=l1148 lab=vdd}
-C {nfet.sym} 560 3300 0 0 {name=N69 model=nmos_lvt nfin=4}
+C {nfet.sym} 560 3300 0 0 {name=N69 model=nmos_lvt nfin=16}
 C {lab_pin.sym} 580 3270 0 0 {name=l1149 lab=v}
 C {lab_pin.sym} 540 3300 0 0 {name=l1150 lab=mode1}
 C {lab_pin.sym} 580 3330 0 0 {name=l1151 lab=ro}
 C {lab_pin.sym} 580 3300 0 0 {name=l1152 lab=vss}
-T {4 fin transmission gate onto v} 620 3340 0 0 0.15 0.15 {}
-C {pfet.sym} 1120 3300 0 0 {name=N70 model=pmos_lvt nfin=4}
+T {16 fin transmission gate onto v, wide so that its drop leaves the legs their headroom} 620 3340 0 0 0.15 0.15 {}
+C {pfet.sym} 1120 3300 0 0 {name=N70 model=pmos_lvt nfin=16}
 C {lab_pin.sym} 1140 3270 0 0 {name=l1153 lab=v}
 C {lab_pin.sym} 1100 3300 0 0 {name=l1154 lab=mode1b}
 C {lab_pin.sym} 1140 3330 0 0 {name=l1155 lab=ro}
