@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 export HOME ?= /tmp
 
-.PHONY: all netlists test check osc detector rctrim loop pump divider signoff pending clean
+.PHONY: all netlists test check osc detector rctrim rctrim-crossings loop pump divider signoff pending clean
 
 all: netlists
 
@@ -39,6 +39,13 @@ check: netlists
 # Benches at one corner
 osc detector rctrim loop pump divider: netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# RC trim with the passives against the transistors, both runs whatever the first gives
+rctrim-crossings: netlists
+	status=0; \
+	signoff sim $(CONFIG) rctrim --corner ss_cold --at rscale=0.8 --at cscale=0.8 || status=$$?; \
+	signoff sim $(CONFIG) rctrim --corner ff_hot --at rscale=1.2 --at cscale=1.2 || status=$$?; \
+	exit $$status
 
 # Sign-off
 signoff: netlists
