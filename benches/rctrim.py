@@ -105,7 +105,7 @@ cd2   d2   0 {cw}
 """
 
 
-# Comparator pins in the deck; offset trim bits sit at code 32, no correction
+# Comparator pins in the deck, with the offset trim at code 32 (no correction)
 COMPARATOR_PINS = {"vdd": "vdd", "vss": "0", "vm": "vm", "vr": "vr", "cmp_clk": "cmp_clk", "cmp_q": "cmp_q",
                    "t0": "0", "t1": "0", "t2": "0", "t3": "0", "t4": "0", "t5": "vdd"}
 
@@ -169,12 +169,12 @@ vdclk dclk 0 pwl(0 0 {strobe - PERIOD / 2:.6g} 0 {strobe - PERIOD / 2 + EDGE:.6g
 xfrst ref drst int_rst vdd flop
 xfclk ref dclk cmp_clk vdd flop
 
-* Reference currents and vmid; the unused outputs into their consumers' diodes
+* Reference currents and vmid, the other outputs into their consumers' inputs
 xiref vdd 0 ib_cp ib_ldo ib_pre ib_mpm ib_mpr vmid vb iref
 ndcp  ib_cp  ib_cp  0 0 nmos_lvt nfin=2 l=20n
 ndldo ib_ldo ib_ldo 0 0 nmos_lvt nfin=2 l=20n
 ndpre ib_pre ib_pre 0 0 nmos_lvt nfin=2 l=20n
-ndvb  vb     0      0 0 nmos_lvt nfin=2 l=20n
+ngvb  0      vb     0 0 nmos_lvt nfin=2 l=20n
 
 * Main pump in ramp mode, replica holding vmid as in the frequency compare
 xmain vdd 0 0 0 0 vdd     0 0 int_rst vmid ib_mpm {levels} vm mpump
