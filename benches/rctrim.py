@@ -235,9 +235,12 @@ def compare(corner, code, folder):
     deck, _, _, stop = case_deck(corner, code)
     ngspice.run(deck, folder, "case")
     wave = ngspice.table(folder / "case.txt", stop=stop)
-    vm, vr, vmid, ramp_time = levels_at_strobe(wave, corner.vdd)
-    bit = detector.latched_bit(wave["v(cmp_q)"][-1], wave["v(xcmp.on)"][-1],
-                               wave["v(xcmp.op)"][-1], corner.vdd)
+    try:
+        vm, vr, vmid, ramp_time = levels_at_strobe(wave, corner.vdd)
+        bit = detector.latched_bit(wave["v(cmp_q)"][-1], wave["v(xcmp.on)"][-1],
+                                   wave["v(xcmp.op)"][-1], corner.vdd)
+    except (KeyError, ValueError) as failure:
+        raise ngspice.SimulationError(f"{folder}: {failure}") from None
     if bit is None:
         raise ngspice.SimulationError(f"{folder}: comparator undecided at code {code}")
     return {"code": code, "bit": bit, "vm": vm, "vr": vr, "vmid": vmid, "ramp_time": ramp_time}

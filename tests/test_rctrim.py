@@ -12,10 +12,10 @@ import ngspice
 import rctrim
 
 
-def corner(scale=1.0, folder=Path("run")):
+def corner(scale=1.0, folder=Path("run"), netlist=Path("cells.spice")):
     return ngspice.Corner(name="tt", process="tt", vdd=0.7, temp=25.0,
                           params={"rscale": scale, "cscale": scale, "cw": 1.5e-16, "sigvt1": 0.034},
-                          header=Path("header.spice"), netlist=Path("cells.spice"), folder=folder)
+                          header=Path("header.spice"), netlist=netlist, folder=folder)
 
 
 # -----------------------------------------------------------------------------
@@ -161,6 +161,35 @@ def test_case_deck_sets_the_code_and_one_period_of_ramp():
     assert stop > strobe
     with pytest.raises(ValueError):
         rctrim.case_deck(corner(), 16, "xcmp vdd 0 vm vr cmp_clk cmp_q comparator")
+
+
+def test_compare_turns_an_unreadable_run_into_a_simulation_error(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, name: "")
+    twice = wave(glitch=3e-9)
+    twice.update({"v(cmp_q)": np.zeros(6001), "v(xcmp.on)": np.zeros(6001), "v(xcmp.op)": np.zeros(6001)})
+    monkeypatch.setattr(ngspice, "table", lambda path, stop=None: twice)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(PLAIN)
+    with pytest.raises(ngspice.SimulationError):
+        rctrim.compare(corner(netlist=cells), 8, tmp_path)
+    del twice["v(xcmp.on)"]
+    with pytest.raises(ngspice.SimulationError):
+        rctrim.compare(corner(netlist=cells), 8, tmp_path)
+
+
+def test_compare_reads_a_clean_decision(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, name: "")
+    clean = wave()
+    clean.update({"v(cmp_q)": np.full(6001, 0.7), "v(xcmp.on)": np.zeros(6001), "v(xcmp.op)": np.full(6001, 0.7)})
+    monkeypatch.setattr(ngspice, "table", lambda path, stop=None: clean)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(PLAIN)
+    result = rctrim.compare(corner(netlist=cells), 8, tmp_path)
+    assert result["bit"] == 1
+    assert result["vm"] == pytest.approx(0.32, abs=1e-3)
+    clean["v(xcmp.on)"], clean["v(xcmp.op)"] = clean["v(xcmp.op)"], clean["v(xcmp.on)"]
+    with pytest.raises(ngspice.SimulationError):
+        rctrim.compare(corner(netlist=cells), 8, tmp_path)
 
 
 def fake_compare(crossing, calls):
