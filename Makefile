@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 export HOME ?= /tmp
 
-.PHONY: all netlists test check osc detector loop pump divider model plant signoff pending clean logic
+.PHONY: all netlists test check osc detector rctrim rctrim-crossings loop pump divider model plant logic signoff pending clean
 
 all: netlists
 
@@ -37,8 +37,15 @@ check: netlists
 	echo "----- signoff/pending -----"; cat signoff/pending; exit $$status
 
 # Benches at one corner
-osc detector loop pump divider model: netlists
+osc detector rctrim loop pump divider model: netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# RC trim with the passives against the transistors, both runs whatever the first gives
+rctrim-crossings: netlists
+	status=0; \
+	signoff sim $(CONFIG) rctrim --corner ss_cold --at rscale=0.8 --at cscale=0.8 || status=$$?; \
+	signoff sim $(CONFIG) rctrim --corner ff_hot --at rscale=1.2 --at cscale=1.2 || status=$$?; \
+	exit $$status
 
 # Plant tables of the three corners from the model bench
 PLANT_CORNERS := tt ss_cold ff_hot
