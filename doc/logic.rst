@@ -241,8 +241,8 @@ the modules named.
      - ``ofs_en`` high, ``mode`` 0. Six steps, MSB first from ``trim`` 32. A
        fast reading clears the trial bit.
    * - RC trim (``pll_seq``)
-     - 4 x 13
-     - ``mode`` 2, ramp of 8 periods from ``int_rst`` to the strobe. Four
+     - 4 x 6
+     - ``mode`` 2, ramp of one period from ``int_rst`` to the strobe. Four
        steps, MSB first from ``rc`` 8. A reading above vmid clears the bit.
    * - Band search (``band_search``)
      - 4 x 9

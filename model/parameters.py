@@ -52,7 +52,7 @@ FIRST_CUT = {
     "latency_s":           0.2e-9,     # ck edge to fb edge
     "theta_monitor":       1 / 57 * 1.0,
     "theta_band":          0.20,
-    "rc_ramp_periods":     8,
+    "rc_ramp_periods":     1,
     "residual_3sigma":     0.0012,     # fine-preset decision after the offset trim
 }
 

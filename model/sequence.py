@@ -56,6 +56,7 @@ class Sequencer:
         return out
 
     def idle(self, count, **changes):
+        out = None
         for _ in range(count):
             out = self.step(**changes)
         return out

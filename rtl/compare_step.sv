@@ -5,7 +5,7 @@
 module compare_step #(
     parameter int MEASURE_CYCLES = 4,
     parameter int SHORT_CYCLES   = 3,
-    parameter int RAMP_CYCLES    = 8
+    parameter int RAMP_CYCLES    = 1
 ) (
     input  logic       clk,
     input  logic       rst_n,
