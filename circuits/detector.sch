@@ -8,6 +8,7 @@ T {detector.sch    Dual-edge period detector} -400 -340 0 0 0.4 0.4 {}
 T {Each input has a chain of four set-only static latches: armed (clock low while enabled), first (next rising edge), low, second (next rising edge).} -400 -280 0 0 0.2 0.2 {}
 T {Latches are ratioed: a 4 fin stack sets a 1 fin keeper pair, and det_rst clears all four. The armed stack also takes det_rstb, so det_rst overrides det_en. Nothing floats, so no node droops at 125 C.} -400 -250 0 0 0.2 0.2 {}
 T {Rising pulses run from each first edge until both are seen, the falling ones likewise from the second edges, plus the reset tail.} -400 -220 0 0 0.2 0.2 {}
+T {With ofs_en the fb input is replaced by the reference through a copy of the divider's path from ck to fb (the prescaler's output flop stages, pck buffer and retiming flop), so the trim sees the same latency term.} -400 -160 0 0 0.2 0.2 {}
 T {Main pump: up = ref first or fb second, down = fb first or ref second, so its net charge is I (T - Tfb). Replica: the main down pulse on both switches.} -400 -190 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
@@ -15,10 +16,11 @@ C {ipin.sym} -400 80 0 0 {name=p3 lab=ref}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=fb}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=det_rst}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=det_en}
-C {opin.sym} -400 240 0 0 {name=p7 lab=up_m}
-C {opin.sym} -400 280 0 0 {name=p8 lab=dn_m}
-C {opin.sym} -400 320 0 0 {name=p9 lab=up_r}
-C {opin.sym} -400 360 0 0 {name=p10 lab=dn_r}
+C {ipin.sym} -400 240 0 0 {name=p11 lab=ofs_en}
+C {opin.sym} -400 280 0 0 {name=p7 lab=up_m}
+C {opin.sym} -400 320 0 0 {name=p8 lab=dn_m}
+C {opin.sym} -400 360 0 0 {name=p9 lab=up_r}
+C {opin.sym} -400 400 0 0 {name=p10 lab=dn_r}
 C {pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=det_rstb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=det_rst}
@@ -194,12 +196,12 @@ C {lab_pin.sym} 1140 1200 0 0 {name=l132 lab=vss}
 C {pfet.sym} 1680 1200 0 0 {name=N34 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1700 1170 0 0 {name=l133 lab=f_cb}
 C {lab_pin.sym} 1660 1200 0 0 {name=l134 lab=fb}
-C {lab_pin.sym} 1700 1230 0 0 {name=l135 lab=vdd}
+C {lab_pin.sym} 1700 1230 0 0 {name=l135 lab=f_y}
 C {lab_pin.sym} 1700 1200 0 0 {name=l136 lab=vdd}
 C {nfet.sym} 2240 1200 0 0 {name=N35 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 2260 1170 0 0 {name=l137 lab=f_cb}
 C {lab_pin.sym} 2220 1200 0 0 {name=l138 lab=fb}
-C {lab_pin.sym} 2260 1230 0 0 {name=l139 lab=vss}
+C {lab_pin.sym} 2260 1230 0 0 {name=l139 lab=f_x1}
 C {lab_pin.sym} 2260 1200 0 0 {name=l140 lab=vss}
 C {nfet.sym} 2800 1200 0 0 {name=N36 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 2820 1170 0 0 {name=l141 lab=f_arm_b}
@@ -613,3 +615,193 @@ C {wire.sym} 840 4420 0 0 {name=CW44}
 C {lab_pin.sym} 840 4420 0 0 {name=l434 lab=up_r}
 C {wire.sym} 960 4420 0 0 {name=CW45}
 C {lab_pin.sym} 960 4420 0 0 {name=l435 lab=dn_r}
+C {pfet.sym} 0 6840 0 0 {name=N97 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 20 6810 0 0 {name=l601 lab=f_cb}
+C {lab_pin.sym} -20 6840 0 0 {name=l602 lab=ofs_enb}
+C {lab_pin.sym} 20 6870 0 0 {name=l603 lab=f_y}
+C {lab_pin.sym} 20 6840 0 0 {name=l604 lab=vdd}
+T {2 fin select: fb or the copy, one inverter of load on fb as before} 60 6880 0 0 0.15 0.15 {}
+C {pfet.sym} 560 6840 0 0 {name=N98 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 580 6810 0 0 {name=l605 lab=f_y}
+C {lab_pin.sym} 540 6840 0 0 {name=l606 lab=refc}
+C {lab_pin.sym} 580 6870 0 0 {name=l607 lab=vdd}
+C {lab_pin.sym} 580 6840 0 0 {name=l608 lab=vdd}
+C {pfet.sym} 1120 6840 0 0 {name=N99 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 1140 6810 0 0 {name=l609 lab=f_y}
+C {lab_pin.sym} 1100 6840 0 0 {name=l610 lab=ofs_en}
+C {lab_pin.sym} 1140 6870 0 0 {name=l611 lab=vdd}
+C {lab_pin.sym} 1140 6840 0 0 {name=l612 lab=vdd}
+C {nfet.sym} 1680 6840 0 0 {name=N100 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 1700 6810 0 0 {name=l613 lab=f_x1}
+C {lab_pin.sym} 1660 6840 0 0 {name=l614 lab=ofs_enb}
+C {lab_pin.sym} 1700 6870 0 0 {name=l615 lab=vss}
+C {lab_pin.sym} 1700 6840 0 0 {name=l616 lab=vss}
+C {nfet.sym} 2240 6840 0 0 {name=N101 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 2260 6810 0 0 {name=l617 lab=f_cb}
+C {lab_pin.sym} 2220 6840 0 0 {name=l618 lab=refc}
+C {lab_pin.sym} 2260 6870 0 0 {name=l619 lab=f_x2}
+C {lab_pin.sym} 2260 6840 0 0 {name=l620 lab=vss}
+C {nfet.sym} 2800 6840 0 0 {name=N102 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 2820 6810 0 0 {name=l621 lab=f_x2}
+C {lab_pin.sym} 2780 6840 0 0 {name=l622 lab=ofs_en}
+C {lab_pin.sym} 2820 6870 0 0 {name=l623 lab=vss}
+C {lab_pin.sym} 2820 6840 0 0 {name=l624 lab=vss}
+C {pfet.sym} 0 7080 0 0 {name=N103 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 7050 0 0 {name=l625 lab=ofs_enb}
+C {lab_pin.sym} -20 7080 0 0 {name=l626 lab=ofs_en}
+C {lab_pin.sym} 20 7110 0 0 {name=l627 lab=vdd}
+C {lab_pin.sym} 20 7080 0 0 {name=l628 lab=vdd}
+T {1 fin: static control} 60 7120 0 0 0.15 0.15 {}
+C {nfet.sym} 560 7080 0 0 {name=N104 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 580 7050 0 0 {name=l629 lab=ofs_enb}
+C {lab_pin.sym} 540 7080 0 0 {name=l630 lab=ofs_en}
+C {lab_pin.sym} 580 7110 0 0 {name=l631 lab=vss}
+C {lab_pin.sym} 580 7080 0 0 {name=l632 lab=vss}
+C {pfet.sym} 1120 7080 0 0 {name=N105 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1140 7050 0 0 {name=l633 lab=cp_a}
+C {lab_pin.sym} 1100 7080 0 0 {name=l634 lab=cp_p}
+C {lab_pin.sym} 1140 7110 0 0 {name=l635 lab=vdd}
+C {lab_pin.sym} 1140 7080 0 0 {name=l636 lab=vdd}
+T {1 fin: copy of the prescaler's q2b inverter} 1180 7120 0 0 0.15 0.15 {}
+C {nfet.sym} 1680 7080 0 0 {name=N106 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1700 7050 0 0 {name=l637 lab=cp_a}
+C {lab_pin.sym} 1660 7080 0 0 {name=l638 lab=cp_p}
+C {lab_pin.sym} 1700 7110 0 0 {name=l639 lab=vss}
+C {lab_pin.sym} 1700 7080 0 0 {name=l640 lab=vss}
+C {pfet.sym} 2240 7080 0 0 {name=N107 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 2260 7050 0 0 {name=l641 lab=cp_b}
+C {lab_pin.sym} 2220 7080 0 0 {name=l642 lab=cp_a}
+C {lab_pin.sym} 2260 7110 0 0 {name=l643 lab=vdd}
+C {lab_pin.sym} 2260 7080 0 0 {name=l644 lab=vdd}
+T {2 fin: copy of the pck buffer} 2300 7120 0 0 0.15 0.15 {}
+C {nfet.sym} 2800 7080 0 0 {name=N108 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 2820 7050 0 0 {name=l645 lab=cp_b}
+C {lab_pin.sym} 2780 7080 0 0 {name=l646 lab=cp_a}
+C {lab_pin.sym} 2820 7110 0 0 {name=l647 lab=vss}
+C {lab_pin.sym} 2820 7080 0 0 {name=l648 lab=vss}
+C {nfet.sym} 0 7320 0 0 {name=N109 model=nmos_lvt nfin=8}
+C {lab_pin.sym} 20 7290 0 0 {name=l649 lab=vss}
+C {lab_pin.sym} -20 7320 0 0 {name=l650 lab=cp_b}
+C {lab_pin.sym} 20 7350 0 0 {name=l651 lab=vss}
+C {lab_pin.sym} 20 7320 0 0 {name=l652 lab=vss}
+T {8 + 8 fin gates: the load of the counters' clocked gates on pck} 60 7360 0 0 0.15 0.15 {}
+C {pfet.sym} 560 7320 0 0 {name=N110 model=pmos_lvt nfin=8}
+C {lab_pin.sym} 580 7290 0 0 {name=l653 lab=vdd}
+C {lab_pin.sym} 540 7320 0 0 {name=l654 lab=cp_b}
+C {lab_pin.sym} 580 7350 0 0 {name=l655 lab=vdd}
+C {lab_pin.sym} 580 7320 0 0 {name=l656 lab=vdd}
+C {nfet.sym} 1120 7320 0 0 {name=N111 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1140 7290 0 0 {name=l657 lab=cp_s}
+C {lab_pin.sym} 1100 7320 0 0 {name=l658 lab=vdd}
+C {lab_pin.sym} 1140 7350 0 0 {name=l659 lab=cp_b}
+C {lab_pin.sym} 1140 7320 0 0 {name=l660 lab=vss}
+T {1 fin pass gate: copy of the feedback flop's slave gate, held on} 1180 7360 0 0 0.15 0.15 {}
+C {pfet.sym} 1680 7320 0 0 {name=N112 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1700 7290 0 0 {name=l661 lab=cp_s}
+C {lab_pin.sym} 1660 7320 0 0 {name=l662 lab=vss}
+C {lab_pin.sym} 1700 7350 0 0 {name=l663 lab=cp_b}
+C {lab_pin.sym} 1700 7320 0 0 {name=l664 lab=vdd}
+C {pfet.sym} 2240 7320 0 0 {name=N113 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2260 7290 0 0 {name=l665 lab=cp_r}
+C {lab_pin.sym} 2220 7320 0 0 {name=l666 lab=ofs_enb}
+C {lab_pin.sym} 2260 7350 0 0 {name=l667 lab=vdd}
+C {lab_pin.sym} 2260 7320 0 0 {name=l668 lab=vdd}
+T {1 fin NOR: copy of the feedback flop's output gate, ofs_enb in place of rst holds refc high} 2300 7360 0 0 0.15 0.15 {}
+C {pfet.sym} 2800 7320 0 0 {name=N114 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 2820 7290 0 0 {name=l669 lab=cp_q}
+C {lab_pin.sym} 2780 7320 0 0 {name=l670 lab=cp_s}
+C {lab_pin.sym} 2820 7350 0 0 {name=l671 lab=cp_r}
+C {lab_pin.sym} 2820 7320 0 0 {name=l672 lab=vdd}
+C {nfet.sym} 0 7560 0 0 {name=N115 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 20 7530 0 0 {name=l673 lab=cp_q}
+C {lab_pin.sym} -20 7560 0 0 {name=l674 lab=cp_s}
+C {lab_pin.sym} 20 7590 0 0 {name=l675 lab=vss}
+C {lab_pin.sym} 20 7560 0 0 {name=l676 lab=vss}
+C {nfet.sym} 560 7560 0 0 {name=N116 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 580 7530 0 0 {name=l677 lab=cp_q}
+C {lab_pin.sym} 540 7560 0 0 {name=l678 lab=ofs_enb}
+C {lab_pin.sym} 580 7590 0 0 {name=l679 lab=vss}
+C {lab_pin.sym} 580 7560 0 0 {name=l680 lab=vss}
+C {pfet.sym} 1120 7560 0 0 {name=N117 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 1140 7530 0 0 {name=l681 lab=refc}
+C {lab_pin.sym} 1100 7560 0 0 {name=l682 lab=cp_q}
+C {lab_pin.sym} 1140 7590 0 0 {name=l683 lab=vdd}
+C {lab_pin.sym} 1140 7560 0 0 {name=l684 lab=vdd}
+T {2 fin: copy of the fb output inverter} 1180 7600 0 0 0.15 0.15 {}
+C {nfet.sym} 1680 7560 0 0 {name=N118 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 1700 7530 0 0 {name=l685 lab=refc}
+C {lab_pin.sym} 1660 7560 0 0 {name=l686 lab=cp_q}
+C {lab_pin.sym} 1700 7590 0 0 {name=l687 lab=vss}
+C {lab_pin.sym} 1700 7560 0 0 {name=l688 lab=vss}
+C {wire.sym} 0 9100 0 0 {name=CW46}
+C {lab_pin.sym} 0 9100 0 0 {name=l846 lab=f_y}
+C {wire.sym} 120 9100 0 0 {name=CW47}
+C {lab_pin.sym} 120 9100 0 0 {name=l847 lab=f_x1}
+C {wire.sym} 240 9100 0 0 {name=CW48}
+C {lab_pin.sym} 240 9100 0 0 {name=l848 lab=f_x2}
+C {wire.sym} 360 9100 0 0 {name=CW49}
+C {lab_pin.sym} 360 9100 0 0 {name=l849 lab=ofs_enb}
+C {wire.sym} 480 9100 0 0 {name=CW50}
+C {lab_pin.sym} 480 9100 0 0 {name=l850 lab=cp_a}
+C {wire.sym} 600 9100 0 0 {name=CW51}
+C {lab_pin.sym} 600 9100 0 0 {name=l851 lab=cp_b}
+C {wire.sym} 720 9100 0 0 {name=CW52}
+C {lab_pin.sym} 720 9100 0 0 {name=l852 lab=cp_s}
+C {wire.sym} 840 9100 0 0 {name=CW53}
+C {lab_pin.sym} 840 9100 0 0 {name=l853 lab=cp_r}
+C {wire.sym} 960 9100 0 0 {name=CW54}
+C {lab_pin.sym} 960 9100 0 0 {name=l854 lab=cp_q}
+C {wire.sym} 1080 9100 0 0 {name=CW55}
+C {lab_pin.sym} 1080 9100 0 0 {name=l855 lab=refc}
+C {pfet.sym} 0 8400 0 0 {name=N119 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 20 8370 0 0 {name=l901 lab=cp_y}
+C {lab_pin.sym} -20 8400 0 0 {name=l902 lab=ref}
+C {lab_pin.sym} 20 8430 0 0 {name=l903 lab=vdd}
+C {lab_pin.sym} 20 8400 0 0 {name=l904 lab=vdd}
+T {Copy of the prescaler's F2 evaluate stage, ref as its clock: 2 fin precharge} 60 8440 0 0 0.15 0.15 {}
+C {nfet.sym} 560 8400 0 0 {name=N120 model=nmos_lvt nfin=3}
+C {lab_pin.sym} 580 8370 0 0 {name=l905 lab=cp_y}
+C {lab_pin.sym} 540 8400 0 0 {name=l906 lab=ofs_en}
+C {lab_pin.sym} 580 8430 0 0 {name=l907 lab=cp_yx}
+C {lab_pin.sym} 580 8400 0 0 {name=l908 lab=vss}
+T {3 fin stack as in F2. ofs_en stands for the sampled data, so the copy is held like the prescaler in reset} 620 8440 0 0 0.15 0.15 {}
+C {nfet.sym} 1120 8400 0 0 {name=N121 model=nmos_lvt nfin=3}
+C {lab_pin.sym} 1140 8370 0 0 {name=l909 lab=cp_yx}
+C {lab_pin.sym} 1100 8400 0 0 {name=l910 lab=ref}
+C {lab_pin.sym} 1140 8430 0 0 {name=l911 lab=vss}
+C {lab_pin.sym} 1140 8400 0 0 {name=l912 lab=vss}
+C {pfet.sym} 1680 8400 0 0 {name=N122 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 1700 8370 0 0 {name=l913 lab=cp_p}
+C {lab_pin.sym} 1660 8400 0 0 {name=l914 lab=cp_y}
+C {lab_pin.sym} 1700 8430 0 0 {name=l915 lab=vdd}
+C {lab_pin.sym} 1700 8400 0 0 {name=l916 lab=vdd}
+T {Copy of the F2 output stage: 2 fin pull-up, 1 fin stack made static} 1740 8440 0 0 0.15 0.15 {}
+C {nfet.sym} 2240 8400 0 0 {name=N123 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 2260 8370 0 0 {name=l917 lab=cp_p}
+C {lab_pin.sym} 2220 8400 0 0 {name=l918 lab=cp_y}
+C {lab_pin.sym} 2260 8430 0 0 {name=l919 lab=cp_px}
+C {lab_pin.sym} 2260 8400 0 0 {name=l920 lab=vss}
+C {nfet.sym} 2800 8400 0 0 {name=N124 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 2820 8370 0 0 {name=l921 lab=cp_px}
+C {lab_pin.sym} 2780 8400 0 0 {name=l922 lab=vdd}
+C {lab_pin.sym} 2820 8430 0 0 {name=l923 lab=vss}
+C {lab_pin.sym} 2820 8400 0 0 {name=l924 lab=vss}
+C {nfet.sym} 0 8640 0 0 {name=N125 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 20 8610 0 0 {name=l925 lab=vss}
+C {lab_pin.sym} -20 8640 0 0 {name=l926 lab=cp_p}
+C {lab_pin.sym} 20 8670 0 0 {name=l927 lab=vss}
+C {lab_pin.sym} 20 8640 0 0 {name=l928 lab=vss}
+T {2 + 2 fin gates: the F3 input load on q2} 60 8680 0 0 0.15 0.15 {}
+C {pfet.sym} 560 8640 0 0 {name=N126 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 580 8610 0 0 {name=l929 lab=vdd}
+C {lab_pin.sym} 540 8640 0 0 {name=l930 lab=cp_p}
+C {lab_pin.sym} 580 8670 0 0 {name=l931 lab=vdd}
+C {lab_pin.sym} 580 8640 0 0 {name=l932 lab=vdd}
+C {wire.sym} 1320 6100 0 0 {name=CW56}
+C {lab_pin.sym} 1320 6100 0 0 {name=l1056 lab=cp_y}
+C {wire.sym} 1440 6100 0 0 {name=CW57}
+C {lab_pin.sym} 1440 6100 0 0 {name=l1057 lab=cp_yx}
+C {wire.sym} 1560 6100 0 0 {name=CW58}
+C {lab_pin.sym} 1560 6100 0 0 {name=l1058 lab=cp_p}
+C {wire.sym} 1680 6100 0 0 {name=CW59}
+C {lab_pin.sym} 1680 6100 0 0 {name=l1059 lab=cp_px}

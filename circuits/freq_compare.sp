@@ -3,18 +3,18 @@
 * =============================================================================
 * Leaves are netlisted from circuits/*.sch into build/.
 
-.subckt freq_compare vdd vss ref fb det_rst det_en mode thr0 thr1 int_rst
-+ cmp_clk vmid ib_m ib_r cmp_q
+.subckt freq_compare vdd vss ref fb det_rst det_en ofs_en mode thr0 thr1 int_rst
++ cmp_clk vmid ib_m ib_r t0 t1 t2 t3 t4 t5 cmp_q
 
 * Dual-edge detector
-xdet   vdd vss ref fb det_rst det_en up_m dn_m up_r dn_r detector
+xdet   vdd vss ref fb det_rst det_en ofs_en up_m dn_m up_r dn_r detector
 
 * Main pump into vm, replica pump with the threshold legs into vr
 xmain  vdd vss up_m dn_m mode vss  vss  int_rst vmid ib_m vm mpump
 xrep   vdd vss up_r dn_r mode thr0 thr1 int_rst vmid ib_r vr mpump
 
-* Comparator
-xcmp   vdd vss vm vr cmp_clk cmp_q comparator
+* Comparator with its offset trim
+xcmp   vdd vss vm vr cmp_clk t0 t1 t2 t3 t4 t5 cmp_q comparator
 
 * Wire load between blocks
 cwupm  up_m  0 { cw }
