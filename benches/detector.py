@@ -15,6 +15,7 @@ import ngspice
 
 PERIOD    = 3.2e-9
 ERRORS    = (+0.01, -0.01, +0.02, -0.02, +0.10, -0.10, +0.30, -0.30, +0.45, -0.45)
+EXTREMES  = (+1.50, -0.50, -0.70)
 LATENCIES = (0.05e-9, 0.6e-9)
 SETTLE    = 1.5e-9
 RELEASE   = 50e-12
@@ -27,7 +28,7 @@ PARALLEL  = 2
 
 
 def case_list():
-    return [(error, latency) for latency in LATENCIES for error in ERRORS]
+    return [(error, latency) for latency in LATENCIES for error in ERRORS + EXTREMES]
 
 
 def expected_bit(error):
@@ -44,7 +45,7 @@ def first_edge(error, latency, period=PERIOD, lead=150e-12):
 
 def window_end(error, latency, period=PERIOD):
     """Time from the first counted reference edge until both divided clocks have fallen."""
-    if not -0.5 < error < 0.8 or latency < 0:
+    if not -0.8 < error < 2.0 or latency < 0:
         raise ValueError(f"case outside the detector's range: {error}, {latency}")
     return max(period, period + 2 * error * period + latency)
 
@@ -115,6 +116,11 @@ def gain_and_offset(results, latency):
 # Deck
 # -----------------------------------------------------------------------------
 
+PROBE_ORDER = ("vm", "vr", "up_m", "dn_m", "up_r", "dn_r", "cmp_q", "on", "op")
+PROBES = {"vm": "xfc.vm", "vr": "xfc.vr", "up_m": "xfc.up_m", "dn_m": "xfc.dn_m",
+          "up_r": "xfc.up_r", "dn_r": "xfc.dn_r", "cmp_q": "cmp_q",
+          "on": "xfc.xcmp.on", "op": "xfc.xcmp.op"}
+
 DRIVER = """\
 .subckt driver in out vdd
 Np1 mid in vdd vdd pmos_lvt nfin=2 l=20n
@@ -130,7 +136,20 @@ def clock_time(error, latency):
     return SETTLE + first_edge(error, latency) + window_end(error, latency) + TAIL
 
 
-def case_deck(corner, error, latency):
+def trim_levels(code):
+    """Logic levels of t0 to t5 for an offset trim code."""
+    if int(code) != code or not 0 <= code < 64:
+        raise ValueError(f"trim code {code!r} is outside 0 to 63")
+    return [(int(code) >> bit) & 1 for bit in range(6)]
+
+
+def compare_instance(code=32):
+    """The freq_compare instance of the bench, with its trim bits."""
+    bits = " ".join(f"t{bit}" for bit in range(6))
+    return f"xfc vdd 0 ref fb det_rst det_en ofs_en 0 0 0 det_rst cmp_clk vmid ib_m ib_r {bits} cmp_q freq_compare\n"
+
+
+def case_deck(corner, error, latency, code=32, offset_trim=False, circuit=None, probes=None):
     # The deck skips the operating point, which did not converge at -40 C. It
     # starts from zero on every node but vmid and the integrators, and holds
     # det_rst while the bias settles.
@@ -140,8 +159,22 @@ def case_deck(corner, error, latency):
     # Breakpoints every 5 ps through the decision keep the comparator's
     # regeneration resolved: without them, 5 ps steps stopped there with
     # "timestep too small".
+    # With offset_trim the reference reaches the fb side of the detector
+    # through its own copy of the divider path, so the latency given only
+    # sets how long the window is allowed to run.
     feedback = PERIOD * (1 + error)
     first = SETTLE + first_edge(error, latency)
+    circuit = compare_instance() if circuit is None else circuit
+    probes = PROBES if probes is None else probes
+    levels = "".join(f"vt{bit}    t{bit}   0 {{vdd*{level}}}\n"
+                     for bit, level in enumerate(trim_levels(code)))
+    if offset_trim:
+        feedback_source = "vfbs   fbs  0 {vdd}"
+        ofs_level = "{vdd}"
+    else:
+        feedback_source = (f"vfbs   fbs  0 pulse(0 {{vdd}} {first + error * PERIOD + latency:.6g} "
+                           f"{EDGE:.3g} {EDGE:.3g} {feedback / 2 - EDGE:.6g} {feedback:.6g})")
+        ofs_level = "0"
     release = SETTLE + RELEASE
     clock = clock_time(error, latency)
     stop = clock + DECISION
@@ -162,7 +195,7 @@ iibr   vdd  ib_r 10u
 
 * Reference and feedback, logic outputs
 vrefs  refs 0 pulse(0 {{vdd}} {first:.6g} {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})
-vfbs   fbs  0 pulse(0 {{vdd}} {first + error * PERIOD + latency:.6g} {EDGE:.3g} {EDGE:.3g} {feedback / 2 - EDGE:.6g} {feedback:.6g})
+{feedback_source}
 vrsts  rsts 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + EDGE:.6g} 0)
 vens   ens  0 pwl(0 0 {release:.6g} 0 {release + EDGE:.6g} {{vdd}})
 vcks   cks  0 pwl(0 0 {clock:.6g} 0 {clock + EDGE:.6g} {{vdd}})
@@ -173,9 +206,10 @@ xden   ens  det_en  vdd driver
 xdck   cks  cmp_clk vdd driver
 
 * Calibration mode, thresholds off, integrators released with the detector
-xfc vdd 0 ref fb det_rst det_en 0 0 0 det_rst cmp_clk vmid ib_m ib_r cmp_q freq_compare
+vofs   ofs_en 0 {ofs_level}
+{levels}{circuit}
 
-.ic v(vmid)={{vdd/2}} v(xfc.vm)={{vdd/2}} v(xfc.vr)={{vdd/2}}
+.ic v(vmid)={{vdd/2}} v({probes["vm"]})={{vdd/2}} v({probes["vr"]})={{vdd/2}}
 
 * Breakpoints through the decision
 vcomb  comb 0 pwl(0 0 {comb})
@@ -186,7 +220,7 @@ rcomb  comb 0 1k
 run
 set wr_singlescale
 set wr_vecnames
-wrdata case.txt v(xfc.vm) v(xfc.vr) v(xfc.up_m) v(xfc.dn_m) v(xfc.up_r) v(xfc.dn_r) v(cmp_q) v(xfc.xcmp.on) v(xfc.xcmp.op)
+wrdata case.txt {" ".join(f"v({probes[name]})" for name in PROBE_ORDER)}
 .endc
 .end
 """, clock, stop
@@ -196,19 +230,29 @@ wrdata case.txt v(xfc.vm) v(xfc.vr) v(xfc.up_m) v(xfc.dn_m) v(xfc.up_r) v(xfc.dn
 # One case
 # -----------------------------------------------------------------------------
 
-PUMP_INPUTS = ("v(xfc.up_m)", "v(xfc.dn_m)", "v(xfc.up_r)", "v(xfc.dn_r)")
+PUMP_INPUTS = ("up_m", "dn_m", "up_r", "dn_r")
 
 
-def integrators_at(wave, clock, vdd):
+def integrators_at(wave, clock, vdd, probes=None):
     """vm and vr at the last point before the clock; every pump input must be off by then."""
+    probes = PROBES if probes is None else probes
     before = np.nonzero(wave["time"] < clock)[0]
     if before.size == 0:
         raise ValueError(f"no point before the clock at {clock:.4g} s")
     index = before[-1]
     for name in PUMP_INPUTS:
-        if wave[name][index] > vdd / 2:
+        if wave[f"v({probes[name]})"][index] > vdd / 2:
             raise ValueError(f"{name} is still on when the comparator is clocked")
-    return float(wave["v(xfc.vm)"][index]), float(wave["v(xfc.vr)"][index])
+    return float(wave[f"v({probes['vm']})"][index]), float(wave[f"v({probes['vr']})"][index])
+
+
+def read_case(wave, clock, vdd, probes=None):
+    """vm, vr before the clock and the latched decision at the end of the run."""
+    probes = PROBES if probes is None else probes
+    vm, vr = integrators_at(wave, clock, vdd, probes)
+    bit = latched_bit(wave[f"v({probes['cmp_q']})"][-1], wave[f"v({probes['on']})"][-1],
+                      wave[f"v({probes['op']})"][-1], vdd)
+    return vm, vr, bit
 
 
 def run_case(corner, index, error, latency):
@@ -216,35 +260,41 @@ def run_case(corner, index, error, latency):
     deck, clock, stop = case_deck(corner, error, latency)
     ngspice.run(deck, folder, "case")
     wave = ngspice.table(folder / "case.txt", stop=stop)
-    vm, vr = integrators_at(wave, clock, corner.vdd)
-    bit = latched_bit(wave["v(cmp_q)"][-1], wave["v(xfc.xcmp.on)"][-1],
-                      wave["v(xfc.xcmp.op)"][-1], corner.vdd)
+    vm, vr, bit = read_case(wave, clock, corner.vdd)
     return {"error": error, "latency": latency, "vm": vm, "vr": vr,
             "difference": vm - vr, "bit": bit}
 
 
-def main():
-    corner = ngspice.corner()
+def sign_map(results):
+    """Decision for each (error, latency) case, None where undecided."""
+    return {(result["error"], result["latency"]): result["bit"] for result in results}
+
+
+def measure(corner):
+    """Detector gain, crossings and sign map at a corner; raises SimulationError on a failed run."""
     cases = case_list()
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         jobs = [pool.submit(run_case, corner, index, error, latency)
                 for index, (error, latency) in enumerate(cases)]
         try:
             results = [job.result() for job in jobs]
+        except ValueError as failure:
+            for job in jobs:
+                job.cancel()
+            raise ngspice.SimulationError(str(failure)) from None
         except BaseException:
             for job in jobs:
                 job.cancel()
             raise
 
-    for result in results:
-        print(f"# error {result['error']:+.2f} latency {result['latency'] * 1e9:.2f} ns: "
-              f"vm {result['vm']:.4f} vr {result['vr']:.4f} "
-              f"vm-vr {result['difference'] * 1e3:+.2f} mV bit {result['bit']} "
-              f"expected {expected_bit(result['error'])}", file=sys.stderr)
-
-    slope, offset_least = gain_and_offset(results, LATENCIES[0])
-    _, offset_greatest = gain_and_offset(results, LATENCIES[-1])
-    ngspice.report({
+    try:
+        slope, offset_least = gain_and_offset(results, LATENCIES[0])
+        _, offset_greatest = gain_and_offset(results, LATENCIES[-1])
+    except ValueError as failure:
+        raise ngspice.SimulationError(str(failure)) from None
+    return {
+        "results":                     results,
+        "sign_map":                    sign_map(results),
         "sign_errors":                 sign_errors(results),
         "cases":                       len(results),
         "undecided":                   sum(result["bit"] is None for result in results),
@@ -252,7 +302,20 @@ def main():
         "gain_mv_per_pct":             -slope * 1e3 / 100,
         "offset_pct_least_latency":    offset_least * 100,
         "offset_pct_greatest_latency": offset_greatest * 100,
-    })
+    }
+
+
+def main():
+    corner = ngspice.corner()
+    figures = measure(corner)
+    for result in figures["results"]:
+        print(f"# error {result['error']:+.2f} latency {result['latency'] * 1e9:.2f} ns: "
+              f"vm {result['vm']:.4f} vr {result['vr']:.4f} "
+              f"vm-vr {result['difference'] * 1e3:+.2f} mV bit {result['bit']} "
+              f"expected {expected_bit(result['error'])}", file=sys.stderr)
+
+    ngspice.report({name: value for name, value in figures.items()
+                    if name not in ("results", "sign_map")})
 
 
 if __name__ == "__main__":

@@ -28,11 +28,23 @@ def corner():
 
 def test_case_list_covers_both_signs_at_both_latencies():
     cases = detector.case_list()
-    assert len(cases) == 20
-    assert len(set(cases)) == 20
+    assert len(cases) == 26
+    assert len(set(cases)) == 26
     for latency in (0.05e-9, 0.6e-9):
         errors = sorted(error for error, d in cases if d == latency)
-        assert errors == sorted([s * e for e in (0.01, 0.02, 0.10, 0.30, 0.45) for s in (1, -1)])
+        assert errors == sorted([s * e for e in (0.01, 0.02, 0.10, 0.30, 0.45) for s in (1, -1)]
+                                + [1.50, -0.50, -0.70])
+
+
+def test_extreme_cases_fit_their_window():
+    # +150 %: the falling pair ends 4 T plus the latency after the first edge
+    assert detector.window_end(+1.50, 0.6e-9) == pytest.approx(4 * T + 0.6e-9)
+    # -70 %: both feedback edges come before the second reference edge
+    assert detector.window_end(-0.70, 0.05e-9) == pytest.approx(T)
+    assert detector.first_edge(-0.70, 0.05e-9) == pytest.approx(150e-12 + 0.70 * T - 0.05e-9)
+    deck, clock, stop = detector.case_deck(corner(), +1.50, 0.6e-9)
+    first = detector.SETTLE + detector.first_edge(+1.50, 0.6e-9)
+    assert clock == pytest.approx(first + 4 * T + 0.6e-9 + detector.TAIL)
 
 
 def test_expected_bit_is_one_for_a_fast_oscillator():
@@ -47,8 +59,11 @@ def test_window_end_known_values():
     assert detector.window_end(+0.45, 0.6e-9) == pytest.approx(T + 0.9 * T + 0.6e-9)
     assert detector.window_end(-0.45, 0.05e-9) == pytest.approx(T)
     assert detector.window_end(+0.01, 0.05e-9) == pytest.approx(1.02 * T + 0.05e-9)
+    for error in (-0.8, 2.0):
+        with pytest.raises(ValueError):
+            detector.window_end(error, 0.1e-9)
     with pytest.raises(ValueError):
-        detector.window_end(-0.6, 0.1e-9)
+        detector.window_end(0.1, -0.1e-9)
 
 
 def test_first_edge_leads_the_earlier_divided_clock():
@@ -69,6 +84,9 @@ def test_case_deck_times_feedback_from_the_restart():
     assert clock == pytest.approx(first + T + detector.TAIL)
     assert stop == pytest.approx(clock + detector.DECISION)
     assert '.include "header.spice"' in deck and "freq_compare" in deck
+    # calibration mode: ofs_en low, trim at 32
+    assert "vofs   ofs_en 0 0" in deck
+    assert "xfc vdd 0 ref fb det_rst det_en ofs_en 0 0 0 det_rst cmp_clk vmid ib_m ib_r t0 t1 t2 t3 t4 t5 cmp_q freq_compare" in deck
 
 
 def test_case_deck_steps_finely_through_the_decision():
@@ -158,6 +176,22 @@ def test_integrators_and_decision_from_a_written_table():
     bit = detector.latched_bit(wave["v(cmp_q)"][-1], wave["v(xfc.xcmp.on)"][-1],
                                wave["v(xfc.xcmp.op)"][-1], 0.7)
     assert bit == 1
+
+
+def test_read_case_takes_the_named_probes():
+    wave = ngspice.table(CASES / "detector_case.txt", stop=3.3e-9)
+    vm, vr, bit = detector.read_case(wave, 3.05e-9, 0.7)
+    assert (vm, vr, bit) == (pytest.approx(0.353), pytest.approx(0.3502), 1)
+    swapped = dict(detector.PROBES, vm="xfc.vr", vr="xfc.vm")
+    vm, vr, _ = detector.read_case(wave, 3.05e-9, 0.7, swapped)
+    assert vm - vr == pytest.approx(-0.0028)
+    with pytest.raises(KeyError):
+        detector.read_case(wave, 3.05e-9, 0.7, dict(detector.PROBES, vm="xfc_vm"))
+
+
+def test_sign_map_keeps_every_case():
+    results = [{"error": -0.7, "latency": 0.6e-9, "bit": 1}, {"error": 1.5, "latency": 0.6e-9, "bit": None}]
+    assert detector.sign_map(results) == {(-0.7, 0.6e-9): 1, (1.5, 0.6e-9): None}
 
 
 def test_integrators_refuse_a_pump_still_on_or_no_point_before_the_clock():
