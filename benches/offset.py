@@ -1,0 +1,442 @@
+# =============================================================================
+# offset.py    Comparator offset trim over mismatch seeds
+# =============================================================================
+
+import concurrent.futures
+import re
+import sys
+import zlib
+
+import numpy as np
+
+import detector
+import ngspice
+
+# -----------------------------------------------------------------------------
+# Settings
+# -----------------------------------------------------------------------------
+
+SEEDS         = tuple(range(1, 21))
+BITS          = 6
+NO_TRIM       = 32
+SMALL_ERROR   = +0.003        # calibration decision after the trim
+CAL_LATENCY   = 0.3e-9        # divider latency of that decision
+COPY_ALLOW    = 0.2e-9        # window allowance for the copy's delay
+INTEGRATOR_C  = 190e-15       # measure pump integrator, load of vm and vr
+SOURCE_R      = 100.0
+STAIR_PERIOD  = 0.5e-9
+TRIP_SPAN     = 25.6e-3
+TRIP_PASSES   = 9
+STEP_CODES    = (24, 40)      # codes that set the trim step
+PARALLEL      = 2
+TOP           = "xfc_"
+
+NODES = {"n": 4, "c": 2, "r": 2, "v": 2, "i": 2}
+
+
+# -----------------------------------------------------------------------------
+# Netlist flattening and mismatch
+# -----------------------------------------------------------------------------
+
+def subcircuits(text):
+    """Pins and element lines of every subcircuit, continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+            continue
+        lines.append(line)
+
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise ValueError(f"subcircuit {words[1]} opens inside {current}")
+            current = words[1]
+            cells[current] = (words[2:], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise ValueError(".ends with no open subcircuit")
+            current = None
+        elif current is not None:
+            cells[current][1].append(words)
+    if current is not None:
+        raise ValueError(f"subcircuit {current} is not closed")
+    return cells
+
+
+def flatten(cells, cell, ports, prefix):
+    """Elements of `cell` with hierarchical names, as (kind, key, nodes, rest) tuples."""
+    if cell not in cells:
+        raise ValueError(f"no subcircuit {cell}")
+    pins, body = cells[cell]
+    if len(pins) != len(ports):
+        raise ValueError(f"{cell} has {len(pins)} pins, {len(ports)} given")
+    mapping = dict(zip(pins, ports))
+
+    def node(name):
+        return name if name == "0" else mapping.get(name, prefix + name)
+
+    elements = []
+    for words in body:
+        kind = words[0][0].lower()
+        if kind == "x":
+            if any("=" in word for word in words[1:]):
+                raise ValueError(f"instance parameters of {words[0]} are not handled")
+            elements += flatten(cells, words[-1], [node(name) for name in words[1:-1]],
+                                f"{prefix}{words[0]}_")
+        elif kind in NODES:
+            count = NODES[kind]
+            if len(words) < count + 2:
+                raise ValueError(f"element {words[0]} in {cell} is cut short")
+            elements.append((kind, prefix + words[0], [node(name) for name in words[1:count + 1]],
+                             words[count + 1:]))
+        else:
+            raise ValueError(f"element {words[0]} in {cell} is of no known kind")
+    return elements
+
+
+def fins(rest):
+    """nfin times nf of a device's parameter words."""
+    values = {"nfin": 1.0, "nf": 1.0}
+    for word in rest:
+        name, _, value = word.partition("=")
+        if name.lower() in values:
+            values[name.lower()] = float(value)
+    if min(values.values()) <= 0:
+        raise ValueError(f"device parameters {' '.join(rest)} give no fins")
+    return values["nfin"] * values["nf"]
+
+
+def threshold_shift(seed, key, count, sigvt1):
+    """A device's threshold offset, drawn from its seed and hierarchical name alone."""
+    if seed is None:
+        return 0.0
+    generator = np.random.default_rng([int(seed), zlib.crc32(key.encode())])
+    return float(generator.normal(0.0, sigvt1 / np.sqrt(count)))
+
+
+def element_lines(elements, seed, sigvt1):
+    """Netlist lines of flattened elements, each fin device with its delvtrand."""
+    lines = []
+    for kind, key, nodes, rest in elements:
+        name = kind.upper() + key
+        line = f"{name} {' '.join(nodes)} {' '.join(rest)}"
+        if kind == "n":
+            line += f" delvtrand={threshold_shift(seed, key, fins(rest), sigvt1):.6g}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def node_name(key):
+    """Flat node name of a hierarchical net such as xfc.xcmp.on."""
+    parts = key.split(".")
+    return "".join(part + "_" for part in parts[:-1]) + parts[-1]
+
+
+FLAT_PROBES = {name: (node_name(path) if "." in path else path)
+               for name, path in detector.PROBES.items()}
+COPY_NODE = node_name("xfc.xdet.refc")
+
+
+# -----------------------------------------------------------------------------
+# Successive approximation
+# -----------------------------------------------------------------------------
+
+def next_code(code, bit, decision):
+    """Keep the trial bit when the offset still reads slow (cmp_q = 0)."""
+    if decision not in (0, 1):
+        raise ValueError(f"trim decision {decision!r} is not a bit")
+    return code if decision == 0 else code & ~(1 << bit)
+
+
+def trial_codes():
+    """The bits tried in order, most significant first."""
+    return [BITS - 1 - step for step in range(BITS)]
+
+
+def converged(code, trail):
+    """False when the search ran into either end of the trim range."""
+    if code == 0:
+        return False
+    if code == (1 << BITS) - 1:
+        return False
+    return bool(trail)
+
+
+# -----------------------------------------------------------------------------
+# Trip point of the comparator alone
+# -----------------------------------------------------------------------------
+
+def trip_deck(corner, elements, seed, code):
+    # One run bisects: each pass resets, clocks the comparator once at the
+    # midpoint and keeps the half that holds the turn. Every pass starts from
+    # zero because the operating point failed once a pass had latched. The
+    # comb of 5 ps breakpoints keeps regeneration resolved.
+    comparator = element_lines(elements, seed, corner.params["sigvt1"])
+    bits = "".join(f"vt{bit}    t{bit}   0 {{vdd*{level}}}\n"
+                   for bit, level in enumerate(detector.trim_levels(code)))
+    stop = STAIR_PERIOD
+    half = STAIR_PERIOD / 2
+    count = int(round(stop / detector.FINE_STEP))
+    comb = " ".join(f"{k * detector.FINE_STEP:.6g} {k % 2}m" for k in range(1, count + 1))
+    return f"""* offset bench: comparator trip point, seed {seed}, code {code}
+{ngspice.includes(corner)}
+{detector.DRIVER}
+.param dv=0
+vsup   vdd  0 {{vdd}}
+vp     sp   0 {{vdd/2 + dv/2}}
+vn     sn   0 {{vdd/2 - dv/2}}
+rp     sp   vm  {SOURCE_R}
+rn     sn   vr  {SOURCE_R}
+cp     vm   0  {INTEGRATOR_C}
+cn     vr   0  {INTEGRATOR_C}
+vcks   cks  0 pulse(0 {{vdd}} {half:.6g} {detector.EDGE:.3g} {detector.EDGE:.3g} {half:.6g} {2 * STAIR_PERIOD:.6g})
+xdck   cks  cmp_clk vdd driver
+{bits}{comparator}
+* Breakpoints through the decision
+vcomb  comb 0 pwl(0 0 {comb})
+rcomb  comb 0 1k
+
+.control
+let low = {-TRIP_SPAN}
+let high = {TRIP_SPAN}
+let pass = 0
+while pass < {TRIP_PASSES}
+  let middle = (low + high) / 2
+  alterparam dv = $&middle
+  reset
+  tran 1p {stop:.6g} 0 {detector.STEP:.3g} uic
+  let last = length(time) - 1
+  let split = v({TOP}xcmp_op)[last] - v({TOP}xcmp_on)[last]
+  let ended = time[last]
+  echo pass $&pass middle $&middle split $&split end $&ended
+  if split > 0
+    let high = middle
+  else
+    let low = middle
+  end
+  let pass = pass + 1
+end
+.endc
+.end
+"""
+
+
+PASS = re.compile(r"^pass\s+(\d+)\s+middle\s+(\S+)\s+split\s+(\S+)\s+end\s+(\S+)", re.MULTILINE)
+
+
+def bisection(text, vdd, stop=STAIR_PERIOD):
+    """Trip point from the passes a trip run printed, each checked for a full decision."""
+    passes = [(int(k), float(middle), float(split), float(end))
+              for k, middle, split, end in PASS.findall(text)]
+    if [k for k, *_ in passes] != list(range(TRIP_PASSES)):
+        raise ValueError(f"the trip run printed {len(passes)} of {TRIP_PASSES} passes")
+    low, high = -TRIP_SPAN, TRIP_SPAN
+    for _, middle, split, end in passes:
+        if end < stop * (1 - 1e-6):
+            raise ValueError(f"a trip pass ended at {end:.4g} s")
+        if abs(split) < 0.8 * vdd:
+            raise ValueError(f"the comparator did not regenerate at {middle * 1e3:+.3f} mV")
+        if not np.isclose(middle, (low + high) / 2, rtol=0, atol=1e-9):
+            raise ValueError("the trip passes do not bisect")
+        if split > 0:
+            high = middle
+        else:
+            low = middle
+    if np.isclose(low, -TRIP_SPAN) or np.isclose(high, TRIP_SPAN):
+        raise ValueError("the trip point lies outside the bisection span")
+    return (low + high) / 2
+
+
+def trip_point(corner, elements, seed, code, folder):
+    """vm - vr at which the comparator alone turns to cmp_q = 1."""
+    text = ngspice.run(trip_deck(corner, elements, seed, code), folder, "trip")
+    return bisection(text, corner.vdd)
+
+
+# -----------------------------------------------------------------------------
+# Runs of the whole compare path
+# -----------------------------------------------------------------------------
+
+def compare_run(corner, elements, seed, code, folder, error=0.0, latency=0.0, offset_trim=True):
+    circuit = element_lines(elements, seed, corner.params["sigvt1"])
+    window_latency = COPY_ALLOW if offset_trim else latency
+    deck, clock, stop = detector.case_deck(corner, error, window_latency, code=code,
+                                           offset_trim=offset_trim, circuit=circuit,
+                                           probes=FLAT_PROBES)
+    if offset_trim:
+        deck = deck.replace("wrdata case.txt", f"wrdata case.txt v(ref) v({COPY_NODE})")
+    ngspice.run(deck, folder, "case")
+    wave = ngspice.table(folder / "case.txt", stop=stop)
+    vm, vr, bit = detector.read_case(wave, clock, corner.vdd, FLAT_PROBES)
+    result = {"difference": vm - vr, "bit": bit}
+    if offset_trim:
+        result["copy_delay"] = copy_delay(wave, clock, corner.vdd)
+    return result
+
+
+def copy_delay(wave, clock, vdd):
+    """Delay from the last reference rise before the clock to the copy's rise."""
+    rises = ngspice.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
+    copies = ngspice.crossings(wave["time"], wave[f"v({COPY_NODE})"], vdd / 2, "rise")
+    rises = rises[rises < clock]
+    if rises.size == 0:
+        raise ValueError("no reference edge before the clock")
+    later = copies[copies > rises[-1]]
+    if later.size == 0:
+        raise ValueError("the copy of the divider path never followed the reference")
+    return float(later[0] - rises[-1])
+
+
+def trim_seed(corner, elements, comparator, seed):
+    folder = corner.folder / f"seed{seed:02d}"
+    before = trip_point(corner, comparator, seed, NO_TRIM, folder / "trip_before")
+
+    code, trail, delays = 0, [], []
+    for bit in trial_codes():
+        trial = code | (1 << bit)
+        run = compare_run(corner, elements, seed, trial, folder / f"trim{bit}")
+        if run["bit"] is None:
+            raise ValueError(f"seed {seed}: trim decision at code {trial} undecided")
+        trail.append((trial, run["bit"], run["difference"]))
+        delays.append(run["copy_delay"])
+        code = next_code(trial, bit, run["bit"])
+
+    after = trip_point(corner, comparator, seed, code, folder / "trip_after")
+    decision = compare_run(corner, elements, seed, code, folder / "decision",
+                           error=SMALL_ERROR, latency=CAL_LATENCY, offset_trim=False)
+    return {"seed": seed, "before": before, "code": code, "trail": trail,
+            "converged": converged(code, trail), "after": after,
+            "decision": decision, "copy_delay": float(np.mean(delays))}
+
+
+def residual(difference, trip, gain, error=SMALL_ERROR):
+    """Period error at which the trimmed decision turns, in units of the period.
+
+    difference is vm - vr read at `error`; gain is the fall of vm - vr per unit error.
+    """
+    if not gain > 0:
+        raise ValueError(f"detector gain {gain!r} must be positive")
+    return error + (difference - trip) / gain
+
+
+def three_sigma(values):
+    """Magnitude of the mean plus three standard deviations."""
+    values = np.asarray(values, float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("three sigma needs two finite values or more")
+    return float(abs(values.mean()) + 3 * values.std(ddof=1))
+
+
+def trim_step(corner, comparator, folder):
+    """Trim step in V of vm - vr, from the nominal comparator at two codes."""
+    low, high = STEP_CODES
+    trip_low = trip_point(corner, comparator, None, low, folder / f"step{low}")
+    trip_high = trip_point(corner, comparator, None, high, folder / f"step{high}")
+    step = (trip_low - trip_high) / (high - low)
+    if step <= 0:
+        raise ValueError(f"a higher trim code does not lower the trip point ({step:.3g} V)")
+    return step
+
+
+def nominal_path(corner, elements, folder):
+    """Nominal devices: detector gain at the decision's latency and the latency left untrimmed.
+
+    The gain is the fall of vm - vr per unit error. The latency term is the
+    period error at which the nominal calibration decision turns, less the
+    one at which the trim comparison turns.
+    """
+    readings = []
+    for sign in (+1, -1):
+        run = compare_run(corner, elements, None, NO_TRIM, folder / f"gain{sign:+d}",
+                          error=sign * 0.01, latency=CAL_LATENCY, offset_trim=False)
+        readings.append(run["difference"])
+    trim = compare_run(corner, elements, None, NO_TRIM, folder / "trim")
+    gain = (readings[1] - readings[0]) / 0.02
+    if not gain > 0:
+        raise ValueError(f"vm - vr does not fall with the period error (gain {gain:.3g} V)")
+    calibration_turn = (readings[0] + readings[1]) / 2 / gain
+    return gain, calibration_turn - trim["difference"] / gain
+
+
+# -----------------------------------------------------------------------------
+# Measurement
+# -----------------------------------------------------------------------------
+
+def measure(corner):
+    """Offset before trim, residual after it and the detector gain; raises SimulationError."""
+    try:
+        cells = subcircuits(corner.netlist.read_text())
+        ports = ("vdd 0 ref fb det_rst det_en ofs_en 0 0 0 det_rst cmp_clk vmid ib_m ib_r "
+                 "t0 t1 t2 t3 t4 t5 cmp_q").split()
+        elements = flatten(cells, "freq_compare", ports, TOP)
+        comparator = flatten(cells, "comparator", "vdd 0 vm vr cmp_clk t0 t1 t2 t3 t4 t5 cmp_q".split(),
+                             TOP + "xcmp_")
+
+        with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+            step_job = pool.submit(trim_step, corner, comparator, corner.folder / "nominal")
+            path_job = pool.submit(nominal_path, corner, elements, corner.folder / "nominal")
+            jobs = [pool.submit(trim_seed, corner, elements, comparator, seed) for seed in SEEDS]
+            try:
+                step, (gain, latency_term) = step_job.result(), path_job.result()
+                seeds = [job.result() for job in jobs]
+            except BaseException:
+                for job in jobs:
+                    job.cancel()
+                raise
+
+        residuals = [residual(seed["decision"]["difference"], seed["after"], gain) for seed in seeds]
+        wrong = sum((seed["decision"]["bit"] != 0) for seed in seeds)
+        disagreements = sum(seed["decision"]["bit"] != int(seed["decision"]["difference"] > seed["after"])
+                            for seed in seeds)
+        figures = {
+            "offset_sigma_mv":       float(np.std([seed["before"] for seed in seeds], ddof=1)) * 1e3,
+            "offset_mean_mv":        float(np.mean([seed["before"] for seed in seeds])) * 1e3,
+            "trim_step_mv":          step * 1e3,
+            "trim_range_sigma":      32 * step / float(np.std([seed["before"] for seed in seeds], ddof=1)),
+            "gain_mv_per_pct":       gain * 1e3 / 100,
+            "trim_step_pct":         step / gain * 100,
+            "residual_mean_pct":     float(np.mean(residuals)) * 100,
+            "residual_3sigma_pct":   three_sigma(residuals) * 100,
+            "residual_worst_pct":    float(np.max(np.abs(residuals))) * 100,
+            "latency_term_pct":      latency_term * 100,
+            "trim_residual_3sigma_pct": three_sigma(np.asarray(residuals) - latency_term) * 100,
+            "trip_disagreements":    disagreements,
+            "decision_errors":       wrong,
+            "trim_failures":         sum(not seed["converged"] for seed in seeds),
+            "copy_delay_ns":         float(np.mean([seed["copy_delay"] for seed in seeds])) * 1e9,
+            "seeds":                 len(seeds),
+        }
+    except ValueError as failure:
+        raise ngspice.SimulationError(str(failure)) from None
+    figures["per_seed"] = [dict(seed, residual=value) for seed, value in zip(seeds, residuals)]
+    return figures
+
+
+def main():
+    corner = ngspice.corner()
+    figures = measure(corner)
+    for seed in figures["per_seed"]:
+        trail = " ".join(f"{code}:{bit}" for code, bit, _ in seed["trail"])
+        print(f"# seed {seed['seed']:2d}: offset {seed['before'] * 1e3:+.2f} mV, trim {trail} -> "
+              f"code {seed['code']}, trip {seed['after'] * 1e3:+.2f} mV, decision at "
+              f"{SMALL_ERROR * 100:+.1f} %: vm-vr {seed['decision']['difference'] * 1e3:+.2f} mV "
+              f"bit {seed['decision']['bit']}, residual {seed['residual'] * 100:+.3f} %",
+              file=sys.stderr)
+    ngspice.report({name: value for name, value in figures.items() if name != "per_seed"})
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as failure:
+        print(f"offset: {failure}", file=sys.stderr)
+        sys.exit(1)
