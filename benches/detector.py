@@ -23,6 +23,7 @@ EDGE      = 15e-12
 TAIL      = 0.2e-9
 DECISION  = 0.2e-9
 STEP      = 5e-12
+RAMP      = 20e-12
 FINE_STEP = 5e-12
 PARALLEL  = 2
 
@@ -152,7 +153,8 @@ def compare_instance(code=32):
 def case_deck(corner, error, latency, code=32, offset_trim=False, circuit=None, probes=None):
     # The deck skips the operating point, which did not converge at -40 C. It
     # starts from zero on every node but vmid and the integrators, and holds
-    # det_rst while the bias settles.
+    # det_rst while the bias settles. The supply ramps over 20 ps because a
+    # step from zero stopped one mismatch seed at 8 ps (timestep too small).
     # The restart edge lies one period before the first counted reference
     # edge, ahead of the release: with the flops held in reset it only sets
     # the feedback timing.
@@ -187,7 +189,7 @@ def case_deck(corner, error, latency, code=32, offset_trim=False, circuit=None, 
 * reference's own (near 9 kohm) so that the integrators, kicked as the gates
 * settle from zero, are back at vmid within the hold; they are off the string
 * through the measurement.
-vsup   vdd  0 {{vdd}}
+vsup   vdd  0 pwl(0 0 {RAMP:.3g} {{vdd}})
 rtop   vdd  vmid 2k
 rbot   vmid 0    2k
 iibm   vdd  ib_m 10u

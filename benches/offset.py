@@ -191,7 +191,7 @@ def trip_deck(corner, elements, seed, code):
 {ngspice.includes(corner)}
 {detector.DRIVER}
 .param dv=0
-vsup   vdd  0 {{vdd}}
+vsup   vdd  0 pwl(0 0 {detector.RAMP:.3g} {{vdd}})
 vp     sp   0 {{vdd/2 + dv/2}}
 vn     sn   0 {{vdd/2 - dv/2}}
 rp     sp   vm  {SOURCE_R}
