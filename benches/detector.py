@@ -23,7 +23,7 @@ EDGE      = 15e-12
 TAIL      = 0.2e-9
 DECISION  = 0.2e-9
 STEP      = 5e-12
-RAMP      = 20e-12
+RAMP      = 100e-12
 FINE_STEP = 5e-12
 PARALLEL  = 2
 
@@ -153,8 +153,9 @@ def compare_instance(code=32):
 def case_deck(corner, error, latency, code=32, offset_trim=False, circuit=None, probes=None):
     # The deck skips the operating point, which did not converge at -40 C. It
     # starts from zero on every node but vmid and the integrators, and holds
-    # det_rst while the bias settles. The supply ramps over 20 ps because a
-    # step from zero stopped one mismatch seed at 8 ps (timestep too small).
+    # det_rst while the bias settles. The supply ramps over 100 ps and the
+    # first step is 0.2 ps, because mismatch seeds stopped in the first 15 ps
+    # with "timestep too small" at vmid.
     # The restart edge lies one period before the first counted reference
     # edge, ahead of the release: with the flops held in reset it only sets
     # the feedback timing.
@@ -217,7 +218,7 @@ vofs   ofs_en 0 {ofs_level}
 vcomb  comb 0 pwl(0 0 {comb})
 rcomb  comb 0 1k
 
-.tran 1p {stop:.6g} 0 {STEP:.3g} uic
+.tran 0.2p {stop:.6g} 0 {STEP:.3g} uic
 .control
 run
 set wr_singlescale

@@ -20,7 +20,7 @@ SEEDS         = tuple(range(1, 21))
 BITS          = 6
 NO_TRIM       = 32
 SMALL_ERROR   = +0.003        # calibration decision after the trim
-CAL_LATENCY   = 0.3e-9        # divider latency of that decision
+CAL_LATENCY   = 0.15e-9       # its divider latency
 COPY_ALLOW    = 0.2e-9        # window allowance for the copy's delay
 INTEGRATOR_C  = 190e-15       # measure pump integrator, load of vm and vr
 SOURCE_R      = 100.0
@@ -33,6 +33,11 @@ TOP           = "xfc_"
 
 NODES = {"n": 4, "c": 2, "r": 2, "v": 2, "i": 2}
 
+
+# The decision's latency is the divider's ck to fb delay (56 to 64 ps in the
+# divider bench) plus the mean wait for the first oscillator edge after the
+# restart (80 ps at 6.25 GHz). The copy in the detector holds the first part
+# only, so the second is left in the residual.
 
 # -----------------------------------------------------------------------------
 # Netlist flattening and mismatch
@@ -213,7 +218,7 @@ while pass < {TRIP_PASSES}
   let middle = (low + high) / 2
   alterparam dv = $&middle
   reset
-  tran 1p {stop:.6g} 0 {detector.STEP:.3g} uic
+  tran 0.2p {stop:.6g} 0 {detector.STEP:.3g} uic
   let last = length(time) - 1
   let split = v({TOP}xcmp_op)[last] - v({TOP}xcmp_on)[last]
   let ended = time[last]
@@ -313,9 +318,18 @@ def trim_seed(corner, elements, comparator, seed):
     after = trip_point(corner, comparator, seed, code, folder / "trip_after")
     decision = compare_run(corner, elements, seed, code, folder / "decision",
                            error=SMALL_ERROR, latency=CAL_LATENCY, offset_trim=False)
-    return {"seed": seed, "before": before, "code": code, "trail": trail,
+    path = float(np.mean([difference for _, _, difference in trail]))
+    return {"seed": seed, "before": before, "path": path, "code": code, "trail": trail,
             "converged": converged(code, trail), "after": after,
             "decision": decision, "copy_delay": float(np.mean(delays))}
+
+
+def trim_reach(step, total):
+    """Half-range of the trim in sigmas of the whole path's offset, less its mean on the nearer side."""
+    total = np.asarray(total, float)
+    if total.size < 2 or not np.all(np.isfinite(total)) or not step > 0:
+        raise ValueError("trim reach needs a positive step and two offsets or more")
+    return float((32 * step - abs(total.mean())) / total.std(ddof=1))
 
 
 def residual(difference, trip, gain, error=SMALL_ERROR):
@@ -394,26 +408,32 @@ def measure(corner):
                 raise
 
         residuals = [residual(seed["decision"]["difference"], seed["after"], gain) for seed in seeds]
+        trimmed = [residual(seed["path"], seed["after"], gain, error=0.0) for seed in seeds]
         wrong = sum((seed["decision"]["bit"] != 0) for seed in seeds)
         disagreements = sum(seed["decision"]["bit"] != int(seed["decision"]["difference"] > seed["after"])
                             for seed in seeds)
+        before = np.array([seed["before"] for seed in seeds])
+        total = np.array([seed["path"] for seed in seeds]) - before
         figures = {
-            "offset_sigma_mv":       float(np.std([seed["before"] for seed in seeds], ddof=1)) * 1e3,
-            "offset_mean_mv":        float(np.mean([seed["before"] for seed in seeds])) * 1e3,
-            "trim_step_mv":          step * 1e3,
-            "trim_range_sigma":      32 * step / float(np.std([seed["before"] for seed in seeds], ddof=1)),
-            "gain_mv_per_pct":       gain * 1e3 / 100,
-            "trim_step_pct":         step / gain * 100,
-            "residual_mean_pct":     float(np.mean(residuals)) * 100,
-            "residual_3sigma_pct":   three_sigma(residuals) * 100,
-            "residual_worst_pct":    float(np.max(np.abs(residuals))) * 100,
-            "latency_term_pct":      latency_term * 100,
-            "trim_residual_3sigma_pct": three_sigma(np.asarray(residuals) - latency_term) * 100,
-            "trip_disagreements":    disagreements,
-            "decision_errors":       wrong,
-            "trim_failures":         sum(not seed["converged"] for seed in seeds),
-            "copy_delay_ns":         float(np.mean([seed["copy_delay"] for seed in seeds])) * 1e9,
-            "seeds":                 len(seeds),
+            "offset_sigma_mv":           float(np.std(before, ddof=1)) * 1e3,
+            "offset_mean_mv":            float(np.mean(before)) * 1e3,
+            "path_offset_sigma_mv":      float(np.std([seed["path"] for seed in seeds], ddof=1)) * 1e3,
+            "total_offset_sigma_mv":     float(np.std(total, ddof=1)) * 1e3,
+            "total_offset_mean_mv":      float(np.mean(total)) * 1e3,
+            "trim_step_mv":              step * 1e3,
+            "trim_range_sigma":          trim_reach(step, total),
+            "gain_mv_per_pct":           gain * 1e3 / 100,
+            "trim_step_pct":             step / gain * 100,
+            "residual_mean_pct":         float(np.mean(residuals)) * 100,
+            "residual_3sigma_pct":       three_sigma(residuals) * 100,
+            "residual_worst_pct":        float(np.max(np.abs(residuals))) * 100,
+            "latency_term_pct":          latency_term * 100,
+            "trim_residual_3sigma_pct":  three_sigma(trimmed) * 100,
+            "trip_disagreements":        disagreements,
+            "decision_errors":           wrong,
+            "trim_failures":             sum(not seed["converged"] for seed in seeds),
+            "copy_delay_ns":             float(np.mean([seed["copy_delay"] for seed in seeds])) * 1e9,
+            "seeds":                     len(seeds),
         }
     except ValueError as failure:
         raise ngspice.SimulationError(str(failure)) from None
@@ -426,7 +446,8 @@ def main():
     figures = measure(corner)
     for seed in figures["per_seed"]:
         trail = " ".join(f"{code}:{bit}" for code, bit, _ in seed["trail"])
-        print(f"# seed {seed['seed']:2d}: offset {seed['before'] * 1e3:+.2f} mV, trim {trail} -> "
+        print(f"# seed {seed['seed']:2d}: comparator {seed['before'] * 1e3:+.2f} mV, "
+              f"path {seed['path'] * 1e3:+.2f} mV, trim {trail} -> "
               f"code {seed['code']}, trip {seed['after'] * 1e3:+.2f} mV, decision at "
               f"{SMALL_ERROR * 100:+.1f} %: vm-vr {seed['decision']['difference'] * 1e3:+.2f} mV "
               f"bit {seed['decision']['bit']}, residual {seed['residual'] * 100:+.3f} %",

@@ -242,3 +242,15 @@ def test_copy_delay_from_a_written_table():
     flat[f"v({offset.COPY_NODE})"] = np.zeros_like(wave["time"])
     with pytest.raises(ValueError):
         offset.copy_delay(flat, 3.0e-9, 0.7)
+
+
+def test_trim_reach_in_sigmas_of_the_whole_offset():
+    total = [0.004, -0.004, 0.002, -0.002]
+    sigma = np.std(total, ddof=1)
+    assert offset.trim_reach(0.36e-3, total) == pytest.approx(32 * 0.36e-3 / sigma)
+    shifted = [value + 0.001 for value in total]
+    assert offset.trim_reach(0.36e-3, shifted) == pytest.approx((32 * 0.36e-3 - 0.001) / sigma)
+    assert offset.trim_reach(0.36e-3, [-value for value in shifted]) == pytest.approx((32 * 0.36e-3 - 0.001) / sigma)
+    for bad in ((0.0, total), (0.36e-3, [0.001]), (0.36e-3, [0.001, math.nan])):
+        with pytest.raises(ValueError):
+            offset.trim_reach(*bad)
