@@ -157,7 +157,7 @@ C {lab_pin.sym} 20 1370 0 0 {name=l101 lab=dp}
 C {lab_pin.sym} -20 1400 0 0 {name=l102 lab=vm}
 C {lab_pin.sym} 20 1430 0 0 {name=l103 lab=sm0}
 C {lab_pin.sym} 20 1400 0 0 {name=l104 lab=vss}
-T {5 fin a bit step, about 0.4 mV: a stacked trim fin moves the trip a third as far as a fin of the pair} 60 1440 0 0 0.15 0.15 {}
+T {5 fin a bit step, 0.28 to 0.47 mV over corners: a stacked trim fin moves the trip a third as far as a fin of the pair} 60 1440 0 0 0.15 0.15 {}
 C {nfet.sym} 560 1400 0 0 {name=N23 model=nmos_lvt nfin=5}
 C {lab_pin.sym} 580 1370 0 0 {name=l105 lab=sm0}
 C {lab_pin.sym} 540 1400 0 0 {name=l106 lab=t0}

@@ -2,7 +2,7 @@
 
 ## 1. Observation
 
-The trim should leave the comparison it was trimmed in within one step of its turn, 0.105 % of period at ss_cold and 0.109 % at ff_hot. Over the seeds whose search stayed inside the range, the offset bench found vm - vr of the trim comparison below the trimmed comparator's trip point by 0.148 % on average with a sigma of 0.097 % at ss_cold (15 seeds), and by 0.085 % with a sigma of 0.174 % at ff_hot (20 seeds). Mean plus three sigma is 0.44 % and 0.61 %. One seed at ff_hot read the calibration decision against the sign that its comparator-alone trip point predicted.
+The trim should leave the comparison it was trimmed in within one step of its turn, about 0.11 % of period at every corner. Over the seeds whose search stayed inside the range, the offset bench found vm - vr of the trim comparison below the trimmed comparator's trip point by 0.157 % on average with a sigma of 0.102 % at tt (17 seeds), 0.148 % and 0.097 % at ss_cold (15 seeds), and 0.085 % and 0.174 % at ff_hot (20 seeds). Mean plus three sigma is 0.46, 0.44 and 0.61 %. One seed at tt and one at ff_hot read the calibration decision against the sign that its comparator-alone trip point predicted.
 
 ## 2. Cause
 

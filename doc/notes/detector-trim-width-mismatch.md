@@ -2,9 +2,9 @@
 
 ## 1. Observation
 
-In the offset bench at tt (first 10 mismatch seeds, 0.15 ns calibration latency), vm - vr in the trim comparison, where every trim step of a seed reads the same value, had a sigma of 5.4 mV across seeds, against 3.1 mV for the comparator alone. After the trim, vm - vr in a calibration comparison at +0.3 % differed from the trimmed trip point by -1.4 mV on average with a sigma of 3.9 mV, which is about 1 % of period at 3.7 mV per percent. The trim comparison itself was left within -0.55 ± 0.28 mV of the trip point.
+Over 20 mismatch seeds the offset bench found vm - vr of the trim comparison (every step of a seed reads the same value) with a sigma of 6.2 mV at tt, 6.7 mV at ss_cold and 5.8 mV at ff_hot, against 3.0, 2.9 and 3.4 mV for the comparator alone. After the trim, a calibration comparison at +0.3 % and 0.15 ns of latency turned at a period error whose mean plus three sigma was 4.2 % (tt), 5.2 % (ss_cold) and 3.3 % (ff_hot), while the trim comparison itself was left within 0.46, 0.44 and 0.61 % over the seeds whose search stayed in range. In a first run at tt (10 seeds), vm - vr of the calibration comparison differed from the trimmed trip point by -1.4 mV on average with a sigma of 3.9 mV, about 1 % of period.
 
-The integrator steps of the main pump showed the cause. In the trim comparison the nominal up step (rising pair) is +5.5 mV and the down step (falling pair) -5.3 mV. Over the seeds the up step ran from +3.7 to +11.2 mV and the down step from -1.8 to -7.9 mV, and in the calibration comparison from +14 to +30 mV and -11 to -24 mV. The replica, which should stay still, moved by up to +7 mV in the trim comparison and +15 mV in the calibration comparison.
+The integrator steps of the main pump in that run showed the cause. In the trim comparison the nominal up step (rising pair) is +5.5 mV and the down step (falling pair) -5.3 mV. Over the seeds the up step ran from +3.7 to +11.2 mV and the down step from -1.8 to -7.9 mV, and in the calibration comparison from +14 to +30 mV and -11 to -24 mV. The replica, which should stay still, moved by up to +7 mV in the trim comparison and +15 mV in the calibration comparison.
 
 ## 2. Cause
 
