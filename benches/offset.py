@@ -24,7 +24,7 @@ CAL_LATENCY   = 0.15e-9       # its divider latency
 COPY_ALLOW    = 0.2e-9        # window allowance for the copy's delay
 INTEGRATOR_C  = 190e-15       # measure pump integrator, load of vm and vr
 SOURCE_R      = 100.0
-STAIR_PERIOD  = 0.5e-9
+PASS_LENGTH   = 0.5e-9
 TRIP_SPAN     = 25.6e-3
 TRIP_PASSES   = 9
 STEP_CODES    = (24, 40)      # codes that set the trim step
@@ -33,11 +33,10 @@ TOP           = "xfc_"
 
 NODES = {"n": 4, "c": 2, "r": 2, "v": 2, "i": 2}
 
-
 # The decision's latency is the divider's ck to fb delay (56 to 64 ps in the
 # divider bench) plus the mean wait for the first oscillator edge after the
-# restart (80 ps at 6.25 GHz). The copy in the detector holds the first part
-# only, so the second is left in the residual.
+# restart (80 ps at 6.25 GHz). The copy in the detector stands for the first
+# part only, so the second stays in the residual.
 
 # -----------------------------------------------------------------------------
 # Netlist flattening and mismatch
@@ -188,8 +187,8 @@ def trip_deck(corner, elements, seed, code):
     comparator = element_lines(elements, seed, corner.params["sigvt1"])
     bits = "".join(f"vt{bit}    t{bit}   0 {{vdd*{level}}}\n"
                    for bit, level in enumerate(detector.trim_levels(code)))
-    stop = STAIR_PERIOD
-    half = STAIR_PERIOD / 2
+    stop = PASS_LENGTH
+    half = PASS_LENGTH / 2
     count = int(round(stop / detector.FINE_STEP))
     comb = " ".join(f"{k * detector.FINE_STEP:.6g} {k % 2}m" for k in range(1, count + 1))
     return f"""* offset bench: comparator trip point, seed {seed}, code {code}
@@ -203,7 +202,7 @@ rp     sp   vm  {SOURCE_R}
 rn     sn   vr  {SOURCE_R}
 cp     vm   0  {INTEGRATOR_C}
 cn     vr   0  {INTEGRATOR_C}
-vcks   cks  0 pulse(0 {{vdd}} {half:.6g} {detector.EDGE:.3g} {detector.EDGE:.3g} {half:.6g} {2 * STAIR_PERIOD:.6g})
+vcks   cks  0 pulse(0 {{vdd}} {half:.6g} {detector.EDGE:.3g} {detector.EDGE:.3g} {half:.6g} {2 * PASS_LENGTH:.6g})
 xdck   cks  cmp_clk vdd driver
 {bits}{comparator}
 * Breakpoints through the decision
@@ -238,7 +237,7 @@ end
 PASS = re.compile(r"^pass\s+(\d+)\s+middle\s+(\S+)\s+split\s+(\S+)\s+end\s+(\S+)", re.MULTILINE)
 
 
-def bisection(text, vdd, stop=STAIR_PERIOD):
+def bisection(text, vdd, stop=PASS_LENGTH):
     """Trip point from the passes a trip run printed, each checked for a full decision."""
     passes = [(int(k), float(middle), float(split), float(end))
               for k, middle, split, end in PASS.findall(text)]
