@@ -12,7 +12,6 @@ import detector
 import ngspice
 import offset
 
-CASES = Path(__file__).resolve().parent / "cases"
 
 NETLIST = """\
 * two levels
@@ -233,8 +232,18 @@ def test_trim_deck_feeds_both_inputs_from_the_reference():
     assert "vt5    t5   0 {vdd*1}" in calibration
 
 
-def test_copy_delay_from_a_written_table():
-    wave = ngspice.table(CASES / "detector_copy.txt")
+def square(time, start, period=1e-9, width=0.5e-9, edge=20e-12):
+    phase = (time - start) % period
+    level = np.where(phase < width, 0.7, 0.0)
+    level = np.where(phase < edge, 0.7 * phase / edge, level)
+    return np.where(time < start, 0.0, level)
+
+
+def test_copy_delay_of_a_known_lag():
+    # reference rising at 1 and 2 ns, copy 0.15 ns behind it
+    time = np.arange(0, 3.2e-9, 5e-12)
+    wave = {"time": time, "v(ref)": square(time, 1.0e-9),
+            f"v({offset.COPY_NODE})": square(time, 1.15e-9)}
     assert offset.copy_delay(wave, 3.0e-9, 0.7) == pytest.approx(0.15e-9, abs=2e-12)
     with pytest.raises(ValueError):
         offset.copy_delay(wave, 0.5e-9, 0.7)
