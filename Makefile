@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 export HOME ?= /tmp
 
-.PHONY: all netlists test check osc detector rctrim rctrim-crossings loop pump divider model plant logic signoff pending clean
+.PHONY: all netlists test check osc detector offset rctrim rctrim-crossings loop pump divider model plant logic signoff pending clean
 
 all: netlists
 
@@ -37,7 +37,7 @@ check: netlists
 	echo "----- signoff/pending -----"; cat signoff/pending; exit $$status
 
 # Benches at one corner
-osc detector rctrim loop pump divider model: netlists
+osc detector offset rctrim loop pump divider model: netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # RC trim with the passives against the transistors, both runs whatever the first gives
