@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 export HOME ?= /tmp
 
-.PHONY: all netlists test check osc detector loop pump divider signoff pending clean
+.PHONY: all netlists test check osc detector loop pump divider preset signoff pending clean
 
 all: netlists
 
@@ -37,7 +37,7 @@ check: netlists
 	echo "----- signoff/pending -----"; cat signoff/pending; exit $$status
 
 # Benches at one corner
-osc detector loop pump divider: netlists
+osc detector loop pump divider preset: netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Sign-off
