@@ -187,7 +187,7 @@ def staircase(corner, folder, direction):
     def at(name, when):
         return float(np.interp(when, data["time"], data[name]))
 
-    ends = [3 * DWELL - 2 * EDGE] + [(4 + code) * DWELL - 2 * EDGE for code in range(1, CODES)]
+    ends = [(4 + code) * DWELL - 2 * EDGE for code in range(CODES)]
     levels = [at("v(vpre)", when) for when in ends]
     supply = [-at("i(vdd)", when) for when in ends]
     rout = []
