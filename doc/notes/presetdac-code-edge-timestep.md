@@ -10,6 +10,6 @@ Not found. Extra capacitance on `vset` or `vmid` did not help, so the named node
 
 ## 3. Status
 
-Open. The bench does not finish at any corner, so no figure of the committed schematic is reported by it. The settling figures in the preset DAC design note on upward settling come from scratch decks of the same circuit that happened to finish.
+The bench now runs every transient at a 5 ps maximum step, at which the staircase and the settling run finished at tt and ss_cold. The cause is still open, and the smaller step costs about four times the CPU time, so the bench takes several CPU minutes a corner.
 
 Every dc operating point of the DAC with a changed code also fell into gmin stepping, and with the filter in the deck the stepping met a singular matrix on its trim switches, which the shared run check counts as a failed run. The bench therefore takes the levels from a transient staircase of 3 ns a code without the filter.
