@@ -19,4 +19,4 @@ The 6-bit DAC takes its steps from resistor ratios and its bias from the current
 | Start from an empty filter to code 0 | 24.8 ns |
 | Output resistance, ±1 mA | 11.2 ohm |
 
-The logic waits eight reference periods (25.6 ns) after the largest fine step, so the fine preset settles inside its wait here. A full-span return to code 0 fits the same wait with 0.5 ns to spare.
+A wait of eight reference periods (25.6 ns) after the largest fine step covers it here with 9.9 ns to spare, and a full-span return to code 0 with 0.5 ns.
