@@ -87,3 +87,30 @@ def spur_dbc(edges, ratio):
     harmonic = np.fft.rfft(pattern - pattern.mean())[1] * 2 / ratio
     beta = 2 * np.pi * abs(harmonic) / period
     return 20 * np.log10(max(beta / 2, 1e-12))
+
+
+# -----------------------------------------------------------------------------
+# Ten cycles in lock
+# -----------------------------------------------------------------------------
+
+def periods_counted(feedback, output):
+    """Output edges in each feedback period, from one feedback rise to the next."""
+    feedback = checked_edges("feedback", feedback, 2)
+    output = checked_edges("output", output, 2)
+    if output[0] > feedback[0] or output[-1] < feedback[-1]:
+        raise MeasureError("feedback edges lie outside the output record")
+    return np.diff(np.searchsorted(output, feedback))
+
+
+def correction_sign(error, moved, least_error=5e-12, least_move=1e-5):
+    """1 when the filter moved the way that cancels the phase error.
+
+    A lagging feedback edge (positive error) must raise vctrl. Errors and
+    moves too small to read fail rather than pass."""
+    if not (np.isfinite(error) and np.isfinite(moved)):
+        raise MeasureError("phase error and filter move must be finite")
+    if abs(error) < least_error:
+        raise MeasureError(f"phase error {error * 1e12:.2f} ps is too small to judge the correction")
+    if abs(moved) < least_move:
+        return 0
+    return int(np.sign(error) == np.sign(moved))

@@ -1,67 +1,122 @@
 # =============================================================================
-# loop.py    Whole transistor loop at N = 24 from a preset start
+# loop.py    Loop at N = 24 in two runs: settling and ten cycles
 # =============================================================================
 
+import re
 import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
+import divider
 import lockmeasure
 import ngspice
 import osc
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
 import loopgain  # noqa: E402
+
+BEHAVIOURAL = ROOT / "benches" / "behavioural" / "ring_divider.sp"
+CORE        = ROOT / "circuits" / "pll_core.sp"
 
 # -----------------------------------------------------------------------------
 # Run settings
 # -----------------------------------------------------------------------------
 
-N_DIV       = 24
-P_COUNT     = 5
-S_COUNT     = 4
-T_REF       = 3.2e-9
-F_OUT       = N_DIV / T_REF
-PHASE_STEP  = 50e-12        # feedback lags the reference at the first pair
-T_RELEASE   = 18e-9         # divider reset released; reference start-up is 11 ns at ss_cold
-T_PRE       = 26e-9         # open-loop run that finds the feedback edges
-VREG_START  = 0.72          # regulator decap start voltage, share of vdd
-TUNE_SPAN   = 0.15          # vctrl span either side of vmid, share of vdd
-PRE_RUNS    = 2             # open-loop runs, each correcting vctrl by the frequency error
-T_LOOP      = 480e-9        # closed-loop run from the start; the slow tail needs it
-SETTLE_PS   = 1.0
-HOLD_CYCLES = 10
-PPM_LIMIT   = 10.0
-MAX_STEP    = 4e-12         # 5 ps stopped on the reference path at ff_hot (timestep too small)
-FIRST_STEP  = 0.1e-12       # a 5 ps first step failed to converge as the ring starts
-REF_EDGE    = 10e-12
+N_DIV        = 24
+P_COUNT      = 5
+S_COUNT      = 4
+T_REF        = 3.2e-9
+F_OUT        = N_DIV / T_REF
+REF_EDGE     = 10e-12
+CLOCK_TO_OUT = 40e-12       # logic output after its reference edge
+FIT_SPAN     = 0.08         # vctrl either side of the target in the ring fit, share of vdd
+FIT_POINTS   = 5
+DAC_STEP     = 3.4e-3       # preset DAC step at tt, scaled by rscale
+DAC_CODES    = 32
 
-# Pump's up-leg gate bias (V) at each corner, from pump-and-reference runs at
-# vctrl near vmid. Its OTA slews there from zero in over 100 ns, and until it
-# does the pump sinks net charge on every comparison.
-PUMP_BIAS   = {"tt": 0.468, "ss_cold": 0.396, "ff_hot": 0.563}
+# Settling run
+T_SETTLE_RUN = 520e-9       # window after the PFD release
+SETTLE_STEP  = 4e-12
+SETTLE_PS    = 1.0
+HOLD_CYCLES  = 10
+PPM_LIMIT    = 10.0
+
+# Start-up before the divider release. The pump's replica OTA starts from
+# zero with the run and takes 55, 90 and 140 ns to settle at ff_hot, tt and
+# ss_cold; the IP's start-up count covers the same.
+T_PUMP_START = {"tt": 110e-9, "ss_cold": 160e-9, "ff_hot": 80e-9}
+
+# Ten-cycle run
+CYCLES       = 10
+PHASE_TARGET = 100e-12      # feedback lag aimed at; the restart adds up to half an output period either way
+CYCLE_STEP   = 4e-12        # 5 ps stopped on the reference path at ff_hot (timestep too small)
+FIRST_STEP   = 0.1e-12
 
 # Pump and filter as drawn, before the corner's passive scale
-ICP_UNIT    = 40e-6
-R_FILTER    = 1.2e3
-C1_FILTER   = 133e-12
-C2_FILTER   = 5.6e-12
+ICP_UNIT     = 40e-6
+R_FILTER     = 1.2e3
+C1_FILTER    = 133e-12
+C2_FILTER    = 5.6e-12
+
+# Core instances that the behavioural block replaces in the settling run
+REPLACED     = ("xring", "xlr", "xpre", "xsw")
 
 
-def operating_point(corner):
-    """Band, vctrl (V) and Kvco (GHz/V) for F_OUT from the oscillator's own tuning.
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
 
-    Every band is measured at vmid, then the band nearest F_OUT there is
-    measured across a narrow vctrl span and interpolated."""
+
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+# -----------------------------------------------------------------------------
+# Calibration codes
+# -----------------------------------------------------------------------------
+
+def trim_code(corner):
+    # The RC trim is not in the core yet: the code that cancels this corner's
+    # passive scale is taken directly, k = 0.64 + 0.12 * code.
+    scale = corner.params["rscale"] * corner.params["cscale"]
+    return int(np.clip(round((scale - 0.64) / 0.12), 0, 7))
+
+
+def preset_code(vmid, vctrl, step):
+    """Fine code and direction of the preset DAC nearest vctrl (below vmid only)."""
+    if step <= 0 or not np.isfinite(vctrl):
+        raise lockmeasure.MeasureError("preset step must be positive and vctrl finite")
+    code = int(np.clip(round((vmid - vctrl) / step), 0, DAC_CODES - 1))
+    return code, 0
+
+
+def calibration_from_tuning(corner):
+    """Band, trim and preset from the oscillator's own tuning at the corner.
+
+    Stands in for the model's calibration: the band that a sign search
+    ends on (the slowest band still fast at vmid), and the preset code
+    nearest the vctrl that gives F_OUT in that band."""
     vmid = corner.vdd / 2
     _, at_vmid, _ = osc.tuning(corner, grid=[vmid])
-    band = int(np.argmin(np.abs(at_vmid[:, 0] - F_OUT / 1e9)))
-    span = vmid + np.array([-1, 0, 1]) * TUNE_SPAN * corner.vdd
+    band = search_band(at_vmid[:, 0], F_OUT / 1e9)
+    span = vmid + np.array([-2, -1, 0, 1, 2]) * 0.1 * corner.vdd
     _, freq, _ = osc.tuning(corner, bands=[band], grid=span)
-    vctrl, kvco = interpolate(span, freq[0], F_OUT / 1e9)
-    return band, vctrl, kvco
+    vctrl, _ = interpolate(span, freq[0], F_OUT / 1e9)
+    step = DAC_STEP * corner.params["rscale"]
+    fine, direction = preset_code(vmid, vctrl, step)
+    return {"band": band, "rc": trim_code(corner), "fine": fine, "dir": direction,
+            "vctrl": vctrl, "source": "oscillator tuning"}
+
+
+def search_band(at_vmid, target):
+    """Slowest band at or above the target at vmid; band 0 when none is."""
+    at_vmid = np.asarray(at_vmid, float)
+    if at_vmid.ndim != 1 or at_vmid.size < 2 or not np.all(np.isfinite(at_vmid)) or np.any(np.diff(at_vmid) >= 0):
+        raise lockmeasure.MeasureError("band frequencies at vmid must fall with the code")
+    fast = np.nonzero(at_vmid >= target)[0]
+    return int(fast[-1]) if fast.size else 0
 
 
 def interpolate(grid, freq, target):
@@ -71,185 +126,381 @@ def interpolate(grid, freq, target):
         raise lockmeasure.MeasureError("tuning curve must rise over two points or more")
     if not freq[0] <= target <= freq[-1]:
         raise lockmeasure.MeasureError(f"band spans {freq[0]:.3f} to {freq[-1]:.3f} GHz, not {target:.3f}")
-    index = min(np.searchsorted(freq, target), grid.size - 1)
+    index = min(max(np.searchsorted(freq, target), 1), grid.size - 1)
     slope = (freq[index] - freq[index - 1]) / (grid[index] - grid[index - 1])
     return float(grid[index - 1] + (target - freq[index - 1]) / slope), float(slope)
 
 
-def trim_code(corner):
-    # The power-up RC trim is not built yet: the code that cancels this
-    # corner's passive scale is taken directly, k = 0.64 + 0.12 * code.
-    scale = corner.params["rscale"] * corner.params["cscale"]
-    return int(np.clip(round((scale - 0.64) / 0.12), 0, 7))
+# -----------------------------------------------------------------------------
+# Fits of the behavioural blocks
+# -----------------------------------------------------------------------------
+
+def edge_slope(rise_time, frequency):
+    """Slope factor A of v = vdd/2 (1 + tanh(A sin(2 pi f t))) for a 20-80 % rise time."""
+    if not 0 < rise_time * frequency < 0.5:
+        raise lockmeasure.MeasureError(f"rise time {rise_time:.3g} s does not fit a {frequency:.4g} Hz clock")
+    return float(np.arctanh(0.6) / np.sin(np.pi * frequency * rise_time))
 
 
-def bits(value, count):
-    return [(value >> index) & 1 for index in range(count)]
+def rise_time(time, value, supply, start=0.0):
+    """Mean 20-80 % rise time of the rising edges after start."""
+    low = ngspice.crossings(time, value, 0.2 * supply)
+    high = ngspice.crossings(time, value, 0.8 * supply)
+    low, high = low[low >= start], high[high >= start]
+    times = []
+    for edge in low:
+        after = high[high > edge]
+        if after.size:
+            times.append(after[0] - edge)
+    if len(times) < 2:
+        raise lockmeasure.MeasureError("fewer than two rising edges to time")
+    return float(np.median(times))
+
+
+def fit_quadratic(x, y):
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if x.size < 3 or x.shape != y.shape or not np.all(np.isfinite(y)) or np.ptp(x) <= 0:
+        raise lockmeasure.MeasureError("a quadratic fit needs three finite points or more")
+    centre = float(np.mean(x))
+    c2, c1, c0 = np.polyfit(x - centre, y, 2)
+    return centre, float(c0), float(c1), float(c2)
+
+
+def fit(corner, calibration):
+    """Ring frequency and current against vreg, edge shapes and divider latency."""
+    vdd, band = corner.vdd, calibration["band"]
+    grid = calibration["vctrl"] + np.linspace(-FIT_SPAN, FIT_SPAN, FIT_POINTS) * vdd
+    grid, freq, power = osc.tuning(corner, bands=[band], grid=grid)
+    vreg = np.array([power[(band, index)][0] for index in range(grid.size)])
+    current = np.array([power[(band, index)][1] for index in range(grid.size)])
+    hertz = freq[0] * 1e9
+    vfit, f0, f1, f2 = fit_quadratic(vreg, hertz)
+    _, i0, i1, i2 = fit_quadratic(vreg, current)
+    vctrl, kvco = interpolate(grid, freq[0], F_OUT / 1e9)
+
+    middle = FIT_POINTS // 2
+    wave = ngspice.table(corner.folder / f"osc_b{band:02d}_v{middle}.txt")
+    ck_rise = rise_time(wave["time"], wave["v(ck)"], vdd, osc.T_SETTLE)
+
+    # Divider at the locked rate, from its own bench deck
+    run = divider.run_divider(corner, N_DIV, F_OUT, 0.3)
+    latency = float(np.mean(run["latency"]))
+    wave = ngspice.table(corner.folder / f"div_{N_DIV}_{F_OUT / 1e9:g}" / "wave.txt")
+    fb_rise = rise_time(wave["time"], wave["v(fb)"], vdd, divider.RESET)
+    return {
+        "vfit": vfit, "f0": f0, "f1": f1, "f2": f2, "i0": i0, "i1": i1, "i2": i2,
+        "vreg_lock": float(np.interp(vctrl, grid, vreg)), "vctrl_lock": vctrl,
+        "kvco": kvco * 1e9, "latency": latency,
+        "ck_rise": ck_rise, "fb_rise": fb_rise,
+        "ckslope": edge_slope(ck_rise, F_OUT), "fbslope": edge_slope(fb_rise, F_OUT / N_DIV),
+    }
 
 
 # -----------------------------------------------------------------------------
-# Deck
+# Decks
 # -----------------------------------------------------------------------------
 
-def deck(corner, band, vctrl, rc, ref_delay, pfd_release, stop, record):
-    vdd = corner.vdd
-    levels = {f"b{i}": bit for i, bit in enumerate(bits(band, 4))}
-    levels |= {f"p{i}": bit for i, bit in enumerate(bits(P_COUNT, 3))}
-    levels |= {f"s{i}": bit for i, bit in enumerate(bits(S_COUNT, 3))}
-    levels |= {f"rc{i}": bit for i, bit in enumerate(bits(rc, 3))}
-    levels |= {f"f{i}": 0 for i in range(5)}
-    levels |= {"cal_en": 0, "park": 0, "det_rst": 1, "det_en": 0, "mode": 0,
-                "thr0": 0, "thr1": 0, "int_rst": 1, "cmp_clk": 0}
-    sources = "\n".join(f"v{name} {name}_src 0 {level * vdd}\nr{name} {name}_src {name} 1k"
-                        for name, level in levels.items())
-    edge = REF_EDGE
-    vreg = VREG_START * vdd
-    if corner.name not in PUMP_BIAS:
-        raise ngspice.SimulationError(f"no pump start bias for corner {corner.name}")
-    bias = PUMP_BIAS[corner.name]
-    return f"""* loop deck, N = {N_DIV}, band {band}, rc {rc}
-{ngspice.includes(corner)}
-vdd vdd 0 {vdd}
-vss vss 0 0
+def settling_core(text, fitted):
+    """The core with its ring, level restore and dividers behavioural."""
+    lines, keep = [], True
+    for line in text.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == "+":
+            if keep:
+                lines.append(line)
+            continue
+        keep = word not in REPLACED
+        if keep:
+            lines.append(line)
+    missing = [name for name in REPLACED if not re.search(rf"^{name}\s", text, re.IGNORECASE | re.MULTILINE)]
+    if missing:
+        raise ngspice.SimulationError("core has no instance " + " ".join(missing))
+    body = "\n".join(lines)
+    body = re.sub(r"^\.subckt\s+pll_core\b", ".subckt pll_settle", body, flags=re.IGNORECASE | re.MULTILINE)
+    body = re.sub(r"^\.ends\s+pll_core\b", ".ends pll_settle", body, flags=re.IGNORECASE | re.MULTILINE)
+    values = " ".join(f"{name}={fitted[name]:.9g}" for name in
+                      ("vfit", "f0", "f1", "f2", "i0", "i1", "i2", "latency", "ckslope", "fbslope"))
+    instance = f"xbeh vdd vss vreg div_rst ck fb ring_divider fnom={F_OUT:.9g} ndiv={N_DIV} {values}\n"
+    body = re.sub(r"^\.ends pll_settle", instance + ".ends pll_settle", body, flags=re.MULTILINE)
+    if "xbeh" not in body:
+        raise ngspice.SimulationError("core netlist has no .ends pll_core")
+    return body
 
-* Reference with real edges: source, 200 ohm and 10 fF, then an inverter
-* pair. The ideal source's edge on a gate, or through 50 ohm onto the PFD and
-* detector inputs, stopped trap integration at 5 ps steps (timestep too small).
-vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay:.6e} {edge} {edge} {T_REF / 2 - edge:.6e} {T_REF:.6e})
+
+def reference(corner, delay):
+    vdd, cw = corner.vdd, corner.params["cw"]
+    return f"""* Reference with real edges: 200 ohm and 10 fF, then an inverter pair
+vrefsrc refsrc 0 pulse(0 {vdd} {delay:.6e} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})
 rrefin refsrc refin 200
 crefin refin 0 10f
 nrefp1 refb refin vdd vdd pmos_lvt nfin=4 l=20n
 nrefn1 refb refin 0 0 nmos_lvt nfin=4 l=20n
 nrefp2 ref refb vdd vdd pmos_lvt nfin=8 l=20n
 nrefn2 ref refb 0 0 nmos_lvt nfin=8 l=20n
-cwrefb refb 0 {corner.params["cw"]:.3e}
-cwref ref 0 {corner.params["cw"]:.3e}
+cwrefb refb 0 {cw:.3e}
+cwref ref 0 {cw:.3e}
+"""
 
-* Control levels through 1 kohm. Ideal sources straight onto gates stopped
-* the run with "timestep too small" on their branch currents.
-{sources}
-vdiv_rst div_rst_src 0 pwl(0 {vdd} {T_RELEASE:.6e} {vdd} {T_RELEASE + edge:.6e} 0)
-rdiv_rst div_rst_src div_rst 1k
-vpfd_rst pfd_rst_src 0 pwl(0 {vdd} {pfd_release:.6e} {vdd} {pfd_release + edge:.6e} 0)
-rpfd_rst pfd_rst_src pfd_rst 1k
 
-xdut vdd vss ref clk_out b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 rc0 rc1 rc2
+def controls(corner, calibration, steps):
+    """Control levels and timed steps, each through 1 kohm.
+
+    steps: {name: (start level, [(time, level), ...])}. Ideal sources straight
+    onto gates stopped the run with "timestep too small" on their branch
+    currents."""
+    vdd = corner.vdd
+    levels = {f"b{i}": bit for i, bit in enumerate(bits(calibration["band"], 4))}
+    levels |= {f"p{i}": bit for i, bit in enumerate(bits(P_COUNT, 3))}
+    levels |= {f"s{i}": bit for i, bit in enumerate(bits(S_COUNT, 3))}
+    levels |= {f"rc{i}": bit for i, bit in enumerate(bits(calibration["rc"], 3))}
+    levels |= {f"f{i}": bit for i, bit in enumerate(bits(calibration["fine"], 5))}
+    levels |= {"det_rst": 1, "det_en": 0, "mode": 0, "thr0": 0, "thr1": 0, "int_rst": 1, "cmp_clk": 0}
+    text = []
+    for name, level in levels.items():
+        if name not in steps:
+            text.append(f"v{name} {name}_src 0 {level * vdd}\nr{name} {name}_src {name} 1k")
+    for name, (start, changes) in steps.items():
+        points, level = [f"0 {start * vdd}"], start
+        for time, new in changes:
+            points.append(f"{time:.6e} {level * vdd} {time + REF_EDGE:.6e} {new * vdd}")
+            level = new
+        text.append(f"v{name} {name}_src 0 pwl({' '.join(points)})\nr{name} {name}_src {name} 1k")
+    return "\n".join(text)
+
+
+INSTANCE = """xdut vdd vss ref clk_out b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 rc0 rc1 rc2
 + f0 f1 f2 f3 f4 cal_en park pfd_rst div_rst det_rst det_en mode thr0 thr1
-+ int_rst cmp_clk cmp_q pll_core
-cload clk_out 0 20f
++ int_rst cmp_clk cmp_q {cell}
+cload clk_out 0 20f"""
 
-* Preset start from zero. The whole deck has no DC operating point at
-* ss_cold (dynamic divider and latch nodes), so every corner starts this way:
-* filter at the oscillator's own tuning point, the large capacitors near their
-* working voltage, the ring one stage out of step, the rest settling under
-* reset before the divider is released. vdd is named so that capacitors tied
-* to it start with the supply across them.
-.ic v(vdd)={vdd} v(xdut.vctrl)={vctrl:.6f} v(xdut.xlf.c1top)={vctrl:.6f}
+
+def sequence(release_edge):
+    """Closing: divider released on a reference edge, PFD and pump half a period later."""
+    divider_release = release_edge + CLOCK_TO_OUT
+    closing = release_edge + T_REF / 2 + CLOCK_TO_OUT
+    return divider_release, closing
+
+
+def closing_deck(corner, fitted, calibration, record, core=None, window=T_SETTLE_RUN, step=SETTLE_STEP):
+    """Parked start, closed by the logic's sequence.
+
+    With core, the settling run (the core text with its behavioural blocks);
+    without, the whole transistor core."""
+    vdd = corner.vdd
+    if corner.name not in T_PUMP_START:
+        raise ngspice.SimulationError(f"no pump start time for corner {corner.name}")
+    ref_delay = T_REF / 2
+    first = int(np.ceil((T_PUMP_START[corner.name] - ref_delay) / T_REF))
+    divider_release, closing = sequence(ref_delay + first * T_REF)
+    stop = closing + window
+    steps = {"div_rst": (1, [(divider_release, 0)]), "pfd_rst": (1, [(closing, 0)]),
+             "park": (1, [(closing, 0)]), "cal_en": (1, [(closing, 0)])}
+    vpre = vdd / 2 - calibration["fine"] * DAC_STEP * corner.params["rscale"]
+    vreg = fitted["vreg_lock"]
+    if core is None:
+        kind, cell, body = "whole transistor run", "pll_core", ""
+        start = f".ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={vreg:.4f} v(xdut.xring.n3)=0"
+    else:
+        kind, cell = "settling run", "pll_settle"
+        body = f'.include "{BEHAVIOURAL}"\n{core}\n'
+        start = ".ic v(xdut.xbeh.dev)=0 v(xdut.xbeh.held)=0"
+    text = f"""* loop {kind}, N = {N_DIV}, band {calibration["band"]}, rc {calibration["rc"]}, fine {calibration["fine"]}
+{ngspice.includes(corner)}{body}
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+{reference(corner, ref_delay)}
+{controls(corner, calibration, steps)}
+
+{INSTANCE.format(cell=cell)}
+
+* Parked start: C1 and vctrl near the preset, vreg near its lock value, the
+* integrators at vmid. The pump and the bias start from zero. vdd is named
+* so that capacitors tied to it start with the supply across them.
+.ic v(vdd)={vdd} v(xdut.vctrl)={vpre:.6f} v(xdut.xlf.c1top)={vpre:.6f}
 .ic v(xdut.vreg)={vreg:.4f} v(xdut.vmid)={vdd / 2:.4f} v(xdut.xfc.vm)={vdd / 2:.4f} v(xdut.xfc.vr)={vdd / 2:.4f}
-.ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={vreg:.4f} v(xdut.xring.n3)=0
-.ic v(xdut.xcp.vrep)={vctrl:.6f} v(xdut.xcp.vbp)={bias:.4f} v(xdut.xcp.comp)={bias:.4f}
+{start}
 
 .option method=trap
-.save v(ref) v(xdut.fb) v(xdut.vctrl) v(clk_out) i(vdd)
-.tran {FIRST_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic
+.save v(ref) v(xdut.fb) v(xdut.vctrl) v(xdut.vreg) v(xdut.xlf.c1top)
+.tran {FIRST_STEP:.3e} {stop:.6e} 0 {step:.3e} uic
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {record} v(ref) v(xdut.fb) v(xdut.vctrl) v(clk_out) i(vdd)
+wrdata {record} v(ref) v(xdut.fb) v(xdut.vctrl) v(xdut.vreg) v(xdut.xlf.c1top)
 .endc
 .end
 """
+    return text, closing, stop
 
 
-# -----------------------------------------------------------------------------
-# Runs
-# -----------------------------------------------------------------------------
+def cycles_deck(corner, fitted, calibration, vctrl, record):
+    """Whole transistor core started in lock at vctrl, divider restarted near a reference edge.
 
-def open_loop(corner, band, vctrl, rc, run):
-    """Open-loop run with the PFD held reset.
+    The first feedback edge follows the release by N + 1 output periods, less
+    the part of a period to the first counted edge, plus the latency. The
+    release is placed so that it lands PHASE_TARGET after a reference edge."""
+    vdd = corner.vdd
+    if corner.name not in T_PUMP_START:
+        raise ngspice.SimulationError(f"no pump start time for corner {corner.name}")
+    ref_delay = T_REF / 2
+    period = 1 / F_OUT
+    earliest = T_PUMP_START[corner.name] + N_DIV * period
+    aligned = ref_delay + np.ceil((earliest - ref_delay) / T_REF) * T_REF
+    divider_release = aligned + PHASE_TARGET - fitted["latency"] - (N_DIV + 0.5) * period
+    closing = aligned - T_REF / 2
+    stop = aligned + (CYCLES + 0.5) * T_REF
+    steps = {"div_rst": (1, [(divider_release, 0)]), "pfd_rst": (1, [(closing, 0)])}
+    levels = dict(calibration, fine=0)
+    text = f"""* loop ten-cycle run on transistors, N = {N_DIV}, band {calibration["band"]}, rc {calibration["rc"]}
+{ngspice.includes(corner)}
+vdd vdd 0 {vdd}
+vss vss 0 0
 
-    Gives the oscillator frequency in the whole deck and the feedback edges
-    after the restart."""
-    record = f"pre{run}.txt"
-    text = deck(corner, band, vctrl, rc, T_REF / 2, T_PRE * 2, T_PRE, record)
-    ngspice.run(text, corner.folder, f"loop_pre{run}")
-    wave = ngspice.table(corner.folder / record, stop=T_PRE)
-    half = corner.vdd / 2
-    rises = ngspice.crossings(wave["time"], wave["v(xdut.fb)"], half)
-    rises = rises[rises > T_RELEASE]
-    out = ngspice.crossings(wave["time"], wave["v(clk_out)"], half)
-    out = out[out > T_RELEASE]
-    if rises.size < 2 or out.size < 2 * N_DIV:
-        raise ngspice.SimulationError(f"open loop made {rises.size} feedback and {out.size} output edges after the restart")
-    count = round((rises[1] - rises[0]) * (out.size - 1) / (out[-1] - out[0]))
-    if count != N_DIV:
-        raise ngspice.SimulationError(f"feedback period is {count} output periods, not {N_DIV}")
-    ref = ngspice.crossings(wave["time"], wave["v(ref)"], half)
-    if ref.size < 2:
-        raise ngspice.SimulationError("open loop made no reference edges")
-    # Delay of the reference buffer, from the source edge to the ref crossing
-    buffer = (ref[-1] - T_REF / 2) % T_REF
-    return (out.size - 1) / (out[-1] - out[0]), rises, buffer
+{reference(corner, ref_delay)}
+{controls(corner, levels, steps)}
+vcal_en cal_en_src 0 0
+rcal_en cal_en_src cal_en 1k
+vpark park_src 0 0
+rpark park_src park 1k
 
+{INSTANCE.format(cell="pll_core")}
 
-def closed_loop(corner, band, vctrl, rc, fb_edges, buffer):
-    # The reference crossing is placed PHASE_STEP ahead of the second feedback
-    # crossing, and the PFD is released half a period before that edge.
-    aligned = fb_edges[1] - PHASE_STEP
-    ref_delay = (aligned - buffer) % T_REF
-    pfd_release = aligned - T_REF / 2
-    record = "loop.txt"
-    text = deck(corner, band, vctrl, rc, ref_delay, pfd_release, T_LOOP, record)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    ngspice.run(text, corner.folder, "loop")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    return ngspice.table(corner.folder / record, stop=T_LOOP), pfd_release, cpu
+* Start in lock: filter at the locked vctrl, vreg near its lock value, the
+* ring one stage out of step. The pump starts from zero and settles before
+* the divider release.
+.ic v(vdd)={vdd} v(xdut.vctrl)={vctrl:.6f} v(xdut.xlf.c1top)={vctrl:.6f}
+.ic v(xdut.vreg)={fitted["vreg_lock"]:.4f} v(xdut.vmid)={vdd / 2:.4f} v(xdut.xfc.vm)={vdd / 2:.4f} v(xdut.xfc.vr)={vdd / 2:.4f}
+.ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={fitted["vreg_lock"]:.4f} v(xdut.xring.n3)=0
+
+.option method=trap
+.save v(ref) v(xdut.fb) v(xdut.vctrl) v(xdut.xlf.c1top) v(clk_out) i(vdd)
+.tran {FIRST_STEP:.3e} {stop:.6e} 0 {CYCLE_STEP:.3e} uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {record} v(ref) v(xdut.fb) v(xdut.vctrl) v(xdut.xlf.c1top) v(clk_out) i(vdd)
+.endc
+.end
+"""
+    return text, closing, aligned, stop
 
 
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
 
-def figures(corner, wave, start, kvco, rc):
-    time, half = wave["time"], corner.vdd / 2
-    ref = ngspice.crossings(time, wave["v(ref)"], half)
-    fb = ngspice.crossings(time, wave["v(xdut.fb)"], half)
-    ref, fb = ref[ref > start], fb[fb > start]
-    times, errors = lockmeasure.phase_errors(ref, fb, T_REF)
-    settle, final, count = lockmeasure.settling(times, errors * 1e12, SETTLE_PS, HOLD_CYCLES)
+def model_loop(corner, rc, kvco):
+    k = 0.64 + 0.12 * rc
+    return loopgain.Loop(icp=ICP_UNIT * k, r=R_FILTER / k * corner.params["rscale"],
+                         c1=C1_FILTER * corner.params["cscale"], c2=C2_FILTER * corner.params["cscale"],
+                         kvco=kvco, n=N_DIV)
 
-    values = {"settle_ns": float("nan"), "phase_error_ps": final, "period_ppm": float("nan")}
-    locked = 0
+
+def agreement(times, errors, loop):
+    """Largest difference from the model's phase-step response, percent of the step."""
+    times, errors = np.asarray(times, float), np.asarray(errors, float)
+    final = errors[-HOLD_CYCLES:].mean()
+    step = errors[0] - final
+    if abs(step) < 1e-12:
+        raise lockmeasure.MeasureError("the phase step is under 1 ps; no response to compare")
+    model = loopgain.phase_step(loop, times - times[0], step) + final
+    return float(100 * np.max(np.abs(errors - model)) / abs(step)), model
+
+
+def settling_figures(wave, closing, supply):
+    half = supply / 2
+    ref = ngspice.crossings(wave["time"], wave["v(ref)"], half)
+    fb = ngspice.crossings(wave["time"], wave["v(xdut.fb)"], half)
+    ref, fb = ref[ref > closing], fb[fb > closing]
+    times, errors = lockmeasure.phase_errors(ref, fb, T_REF)
+    settle, final, _ = lockmeasure.settling(times, errors * 1e12, SETTLE_PS, HOLD_CYCLES)
+    values = {"closing_error_ps": errors[0] * 1e12, "phase_error_ps": final,
+              "settle_ns": float("nan"), "period_ppm": float("nan")}
+    settled = 0
     if settle is not None:
         held = times >= settle
         ppm = lockmeasure.period_error_ppm(times[held], errors[held], T_REF)
-        values |= {"settle_ns": (settle - start) * 1e9, "period_ppm": ppm}
-        locked = int(abs(ppm) < PPM_LIMIT)
-        window = (time >= settle) & (time <= times[-1])
-    else:
-        window = time >= times[-1] - HOLD_CYCLES * T_REF
-    values["locked"] = locked
+        values |= {"settle_ns": (settle - closing) * 1e9, "period_ppm": ppm}
+        settled = int(abs(ppm) < PPM_LIMIT)
+    values["settled"] = settled
+    after = wave["time"] >= times[-1] - HOLD_CYCLES * T_REF
+    values["vctrl_final"] = float(np.mean(wave["v(xdut.vctrl)"][after]))
+    return values, times, errors
 
+
+def cycles_figures(wave, aligned, supply):
+    half = supply / 2
+    time = wave["time"]
+    ref = ngspice.crossings(time, wave["v(ref)"], half)
+    fb = ngspice.crossings(time, wave["v(xdut.fb)"], half)
     out = ngspice.crossings(time, wave["v(clk_out)"], half)
-    t0, t1 = time[window][0], time[window][-1]
-    periods = int((t1 - t0) / T_REF)
-    out = out[(out >= t0)][: periods * N_DIV + 1]
-    values["spur_dbc"] = lockmeasure.spur_dbc(out, N_DIV)
+    fb = fb[fb > aligned - T_REF / 2]
+    ref = ref[ref > aligned - T_REF / 2]
+    counts = lockmeasure.periods_counted(fb, out)
+    _, errors = lockmeasure.phase_errors(ref, fb, T_REF)
+    c1 = wave["v(xdut.xlf.c1top)"]
+    start, end = fb[0] - T_REF / 4, fb[-1]
+    moved = float(np.interp(end, time, c1) - np.interp(start, time, c1))
+    sign = lockmeasure.correction_sign(errors[0], moved)
 
-    span = (time >= t0) & (time <= t0 + periods * T_REF)
-    supply = -np.trapezoid(wave["i(vdd)"][span], time[span]) / (time[span][-1] - time[span][0])
-    values["power_mw"] = supply * corner.vdd * 1e3
+    window = (out >= fb[0]) & (out <= fb[-1])
+    edges = out[window]
+    values = {
+        "cycle_count_wrong": int(np.count_nonzero(counts != N_DIV)),
+        "cycle_error_first_ps": errors[0] * 1e12,
+        "cycle_error_last_ps": errors[-1] * 1e12,
+        "c1_moved_mv": moved * 1e3,
+        "correction_right": sign,
+        "spur_dbc": lockmeasure.spur_dbc(edges, N_DIV),
+    }
+    span = (time >= fb[0]) & (time <= fb[-1])
+    current = -np.trapezoid(wave["i(vdd)"][span], time[span]) / (time[span][-1] - time[span][0])
+    values["power_mw"] = current * supply * 1e3
+    return values
 
-    # Model of the same loop, from the first aligned pair
-    k = 0.64 + 0.12 * rc
-    loop = loopgain.Loop(icp=ICP_UNIT * k, r=R_FILTER / k * corner.params["rscale"],
-                         c1=C1_FILTER * corner.params["cscale"], c2=C2_FILTER * corner.params["cscale"],
-                         kvco=kvco, n=N_DIV)
-    model = loopgain.phase_step(loop, times - times[0], errors[0] - errors[-HOLD_CYCLES:].mean())
-    model += errors[-HOLD_CYCLES:].mean()
-    values["agree_pct"] = 100 * np.max(np.abs(errors - model)) / abs(errors[0])
-    return values, times, errors, model
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def settling_run(corner, fitted, calibration):
+    core = settling_core(CORE.read_text(), fitted)
+    text, closing, stop = closing_deck(corner, fitted, calibration, "settle.txt", core)
+    before = cpu_seconds()
+    ngspice.run(text, corner.folder, "settle")
+    cpu = cpu_seconds() - before
+    wave = ngspice.table(corner.folder / "settle.txt", stop=stop)
+    values, times, errors = settling_figures(wave, closing, corner.vdd)
+    values["settle_cpu_min"] = cpu / 60
+    return values, wave, times, errors, closing
+
+
+def cycles_run(corner, fitted, calibration, vctrl):
+    text, closing, aligned, stop = cycles_deck(corner, fitted, calibration, vctrl, "cycles.txt")
+    before = cpu_seconds()
+    ngspice.run(text, corner.folder, "cycles")
+    cpu = cpu_seconds() - before
+    wave = ngspice.table(corner.folder / "cycles.txt", stop=stop)
+    values = cycles_figures(wave, aligned, corner.vdd)
+    values["cycles_cpu_min"] = cpu / 60
+    return values
+
+
+def run(corner, fitted, calibration):
+    """Figures of the loop at the corner, each from the run that it names."""
+    settle, wave, times, errors, closing = settling_run(corner, fitted, calibration)
+    cycles = cycles_run(corner, fitted, calibration, fitted["vctrl_lock"])
+    loop = model_loop(corner, calibration["rc"], fitted["kvco"])
+    agree, model = agreement(times, errors, loop)
+    locked = int(settle["settled"] and cycles["cycle_count_wrong"] == 0 and cycles["correction_right"])
+    figures = {"locked": locked, "agree_pct": agree, **settle, **cycles,
+               "band": calibration["band"], "rc": calibration["rc"],
+               "fine": calibration["fine"], "dir": calibration["dir"]}
+    plot(corner.folder / "lock.png", wave, times, errors, model, closing)
+    return figures
 
 
 def plot(path, wave, times, errors, model, start):
@@ -258,7 +509,7 @@ def plot(path, wave, times, errors, model, start):
     import matplotlib.pyplot as plt
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    top.plot((times - start) * 1e9, errors * 1e12, ".-", markersize=3, label="transistors")
+    top.plot((times - start) * 1e9, errors * 1e12, ".-", markersize=3, label="settling run")
     top.plot((times - start) * 1e9, model * 1e12, "--", label="linear model")
     top.set_ylabel("phase error (ps)")
     top.legend()
@@ -274,27 +525,25 @@ def plot(path, wave, times, errors, model, start):
 
 def main():
     corner = ngspice.corner()
-    band, vctrl, kvco_ghz = operating_point(corner)
-    rc = trim_code(corner)
-    for run in range(PRE_RUNS):
-        frequency, fb_edges, buffer = open_loop(corner, band, vctrl, rc, run)
-        print(f"open loop {run}: vctrl {vctrl:.4f} V gives {frequency / 1e9:.4f} GHz")
-        if run + 1 < PRE_RUNS:
-            vctrl += (F_OUT - frequency) / (kvco_ghz * 1e9)
-    wave, release, cpu = closed_loop(corner, band, vctrl, rc, fb_edges, buffer)
-    values, times, errors, model = figures(corner, wave, release, kvco_ghz * 1e9, rc)
-    plot(corner.folder / "lock.png", wave, times, errors, model, release)
-    print(f"loop run: band {band}, vctrl {vctrl:.4f} V, rc {rc}, CPU {cpu / 60:.1f} min")
-    ngspice.report({"band": band, "vctrl_start_v": vctrl, "kvco_ghz_per_v": kvco_ghz,
-                    "cpu_min": cpu / 60, **{key: value for key, value in values.items() if np.isfinite(value)}})
-    missing = [key for key, value in values.items() if not np.isfinite(value)]
+    before = cpu_seconds()
+    calibration = calibration_from_tuning(corner)
+    fitted = fit(corner, calibration)
+    fit_cpu = (cpu_seconds() - before) / 60
+    print(f"# codes from {calibration['source']}: band {calibration['band']}, rc {calibration['rc']}, "
+          f"fine {calibration['fine']}, dir {calibration['dir']}")
+    print("# fit: " + " ".join(f"{key} {value:.5g}" for key, value in fitted.items()))
+    figures = run(corner, fitted, calibration)
+    figures["fit_cpu_min"] = fit_cpu
+    shown = {key: value for key, value in figures.items() if np.isfinite(value)}
+    ngspice.report(shown)
+    missing = sorted(set(figures) - set(shown))
     if missing:
-        print("not measured: " + " ".join(missing) + " (the loop did not settle)")
+        print("not measured: " + " ".join(missing) + " (the settling run did not settle)")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, lockmeasure.MeasureError) as error:
+    except (ngspice.SimulationError, lockmeasure.MeasureError, osc.MeasurementError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

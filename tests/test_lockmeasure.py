@@ -108,3 +108,36 @@ def test_interpolate_rejects_bad_curves(freq):
     import loop
     with pytest.raises(lm.MeasureError):
         loop.interpolate([0.25, 0.35, 0.45], freq, 7.5)
+
+
+# Count and correction in the ten cycles
+def test_periods_counted_known():
+    out = np.arange(0, 24 * 12 + 1) * (PERIOD / 24) + 1e-9
+    fb = out[::24][:10] + 20e-12
+    assert list(lm.periods_counted(fb, out)) == [24] * 9
+
+
+def test_periods_counted_sees_a_dropped_edge():
+    out = np.arange(0, 24 * 12 + 1) * (PERIOD / 24) + 1e-9
+    fb = out[::24][:10] + 20e-12
+    fb[4] = out[4 * 24 + 1] + 20e-12
+    assert list(lm.periods_counted(fb, out)) == [24, 24, 24, 25, 23, 24, 24, 24, 24]
+
+
+def test_periods_counted_outside_record_fails():
+    out = np.arange(0, 100) * (PERIOD / 24)
+    with pytest.raises(lm.MeasureError):
+        lm.periods_counted([1e-9, 1e-9 + PERIOD, 1e-6], out)
+
+
+@pytest.mark.parametrize("error, moved, right", [(50e-12, 2e-4, 1), (-50e-12, -2e-4, 1),
+                                                 (50e-12, -2e-4, 0), (-50e-12, 2e-4, 0),
+                                                 (50e-12, 1e-7, 0)])
+def test_correction_sign(error, moved, right):
+    assert lm.correction_sign(error, moved) == right
+
+
+@pytest.mark.parametrize("error, moved", [(1e-12, 2e-4), (np.nan, 2e-4), (50e-12, np.inf)])
+def test_correction_sign_unreadable_fails(error, moved):
+    with pytest.raises(lm.MeasureError):
+        lm.correction_sign(error, moved)
