@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 export HOME ?= /tmp
 
-.PHONY: all netlists test check osc detector loop pump divider signoff pending clean
+.PHONY: all netlists test check osc detector loop loop-runs pump divider signoff pending clean
 
 all: netlists
 
@@ -37,8 +37,16 @@ check: netlists
 	echo "----- signoff/pending -----"; cat signoff/pending; exit $$status
 
 # Benches at one corner
-osc detector loop pump divider: netlists
+osc detector pump divider: netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Whole transistor loop, the main job; over 40 CPU minutes a corner
+loop: netlists
+	signoff sim $(CONFIG) wholeloop --corner $(CORNER)
+
+# Settling run and ten transistor cycles, as the loop rows read them
+loop-runs: netlists
+	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Sign-off
 signoff: netlists

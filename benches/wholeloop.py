@@ -1,0 +1,53 @@
+# =============================================================================
+# wholeloop.py    Whole transistor loop at N = 24 from a parked start
+# =============================================================================
+
+import sys
+
+import numpy as np
+
+import lockmeasure
+import loop
+import ngspice
+import osc
+
+# -----------------------------------------------------------------------------
+# Run settings
+# -----------------------------------------------------------------------------
+
+T_WINDOW = 560e-9           # after the PFD release
+MAX_STEP = 4e-12            # 5 ps stopped on the reference path at ff_hot (timestep too small)
+
+
+def main():
+    corner = ngspice.corner()
+    calibration = loop.calibration_from_tuning(corner)
+    fitted = loop.fit(corner, calibration)
+    print(f"# codes from {calibration['source']}: band {calibration['band']}, rc {calibration['rc']}, "
+          f"fine {calibration['fine']}, dir {calibration['dir']}")
+
+    text, closing, stop = loop.closing_deck(corner, fitted, calibration, "whole.txt",
+                                            window=T_WINDOW, step=MAX_STEP)
+    before = loop.cpu_seconds()
+    ngspice.run(text, corner.folder, "whole")
+    cpu = loop.cpu_seconds() - before
+    wave = ngspice.table(corner.folder / "whole.txt", stop=stop)
+    values, times, errors = loop.settling_figures(wave, closing, corner.vdd)
+
+    agree, model = loop.agreement(times, errors, loop.model_loop(corner, calibration["rc"], fitted["kvco"]))
+    loop.plot(corner.folder / "lock_whole.png", wave, times, errors, model, closing)
+    figures = {"locked": values.pop("settled"), "agree_pct": agree, **values, "cpu_min": cpu / 60,
+               "band": calibration["band"], "rc": calibration["rc"], "fine": calibration["fine"]}
+    shown = {key: value for key, value in figures.items() if np.isfinite(value)}
+    ngspice.report(shown)
+    missing = sorted(set(figures) - set(shown))
+    if missing:
+        print("not measured: " + " ".join(missing) + " (the loop did not settle)")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, lockmeasure.MeasureError, osc.MeasurementError) as error:
+        print(f"wholeloop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
