@@ -4,6 +4,8 @@
 
 import re
 import resource
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -20,6 +22,13 @@ import loopgain  # noqa: E402
 
 BEHAVIOURAL = ROOT / "benches" / "behavioural" / "ring_divider.sp"
 CORE        = ROOT / "circuits" / "pll_core.sp"
+LOGIC_ROOT  = ROOT          # tb/loop_close.sv and rtl/*.sv
+
+# The closing is played by PWL sources in the logic's own timing. A first
+# settling run closed by the logic under d_cosim was stopped after 8.5 CPU
+# minutes before the end of a 65 ns window, against about 3 CPU minutes
+# without it, so it is not used until that cost is understood.
+LOGIC_CLOSING = False
 
 # -----------------------------------------------------------------------------
 # Run settings
@@ -197,6 +206,64 @@ def fit(corner, calibration):
 
 
 # -----------------------------------------------------------------------------
+# Control logic under d_cosim
+# -----------------------------------------------------------------------------
+
+# Outputs of loop_close, most significant bit first
+LOGIC_OUTPUTS = ("alarm locked s2 s1 s0 p2 p1 p0 cmp_clk int_rst ofs_en det_en det_rst div_rst "
+                 "pfd_rst park cal_en dir f5 f4 f3 f2 f1 f0 r3 r2 r1 r0 b3 b2 b1 b0").split()
+# Core pins that the logic drives, by the logic's name
+LOGIC_PINS = {"s2": "s2", "s1": "s1", "s0": "s0", "p2": "p2", "p1": "p1", "p0": "p0",
+              "cmp_clk": "cmp_clk", "int_rst": "int_rst", "det_en": "det_en", "det_rst": "det_rst",
+              "div_rst": "div_rst", "pfd_rst": "pfd_rst", "park": "park", "cal_en": "cal_en",
+              "f4": "f4", "f3": "f3", "f2": "f2", "f1": "f1", "f0": "f0",
+              "r2": "rc2", "r1": "rc1", "r0": "rc0", "b3": "b3", "b2": "b2", "b1": "b1", "b0": "b0"}
+
+
+def logic_image(folder):
+    """Compiles the logic's closing wrapper for d_cosim; None when it is not in the tree."""
+    wrapper = LOGIC_ROOT / "tb" / "loop_close.sv"
+    sources = sorted((LOGIC_ROOT / "rtl").glob("*.sv"))
+    if not LOGIC_CLOSING or not wrapper.is_file() or not sources:
+        return None
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        raise ngspice.SimulationError("iverilog is not installed; the closing logic cannot run")
+    folder.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run([iverilog, "-g2012", "-o", str(folder / "loop_close"), str(wrapper),
+                           *map(str, sources)], capture_output=True, text=True)
+    if done.returncode != 0 or done.stderr.strip():
+        raise ngspice.SimulationError("closing logic did not compile: " + done.stderr.strip()[:400])
+    return "loop_close"
+
+
+def logic_controls(corner, calibration, image, hold):
+    """The logic's outputs through dac bridges and 1 kohm onto the core pins."""
+    vdd = corner.vdd
+    arguments = " ".join(f'"+{name}={value}"' for name, value in
+                         (("band", calibration["band"]), ("rc", calibration["rc"]),
+                          ("fine", calibration["fine"]), ("dir", calibration["dir"]),
+                          ("ndiv", N_DIV), ("hold", hold)))
+    outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+    driven = " ".join(f"d_{name}" for name in LOGIC_PINS)
+    sources = " ".join(f"{pin}_src" for pin in LOGIC_PINS.values())
+    resistors = "\n".join(f"r{pin} {pin}_src {pin} 1k" for pin in LOGIC_PINS.values())
+    static = {"mode": 0, "thr0": 0, "thr1": 0}
+    levels = "\n".join(f"v{name} {name}_src 0 {level * vdd}\nr{name} {name}_src {name} 1k"
+                        for name, level in static.items())
+    return f"""* Closing logic under d_cosim, outputs through 1 kohm
+vlow low 0 0
+abridge [low cmp_q fb ref] [d_coincide d_cmp_q d_fb d_ref] bridge_in
+.model bridge_in adc_bridge in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} rise_delay=1p fall_delay=1p
+alogic [d_coincide d_cmp_q d_fb d_ref] [{outputs}] logic
+.model logic d_cosim simulation="ivlng" sim_args=["{image}" {arguments}]
+aout [{driven}] [{sources}] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
+{resistors}
+{levels}"""
+
+
+# -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
 
@@ -270,7 +337,7 @@ def controls(corner, calibration, steps):
 
 INSTANCE = """xdut vdd vss ref clk_out b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 rc0 rc1 rc2
 + f0 f1 f2 f3 f4 cal_en park pfd_rst div_rst det_rst det_en mode thr0 thr1
-+ int_rst cmp_clk cmp_q {cell}
++ int_rst cmp_clk cmp_q fb {cell}
 cload clk_out 0 20f"""
 
 
@@ -281,11 +348,13 @@ def sequence(release_edge):
     return divider_release, closing
 
 
-def closing_deck(corner, fitted, calibration, record, core=None, window=T_SETTLE_RUN, step=SETTLE_STEP):
+def closing_deck(corner, fitted, calibration, record, core=None, image=None,
+                 window=T_SETTLE_RUN, step=SETTLE_STEP):
     """Parked start, closed by the logic's sequence.
 
     With core, the settling run (the core text with its behavioural blocks);
-    without, the whole transistor core."""
+    without, the whole transistor core. With image, the logic closes the
+    loop under d_cosim; without, PWL sources play the same sequence."""
     vdd = corner.vdd
     if corner.name not in T_PUMP_START:
         raise ngspice.SimulationError(f"no pump start time for corner {corner.name}")
@@ -293,8 +362,13 @@ def closing_deck(corner, fitted, calibration, record, core=None, window=T_SETTLE
     first = int(np.ceil((T_PUMP_START[corner.name] - ref_delay) / T_REF))
     divider_release, closing = sequence(ref_delay + first * T_REF)
     stop = closing + window
-    steps = {"div_rst": (1, [(divider_release, 0)]), "pfd_rst": (1, [(closing, 0)]),
-             "park": (1, [(closing, 0)]), "cal_en": (1, [(closing, 0)])}
+    if image is None:
+        steps = {"div_rst": (1, [(divider_release, 0)]), "pfd_rst": (1, [(closing, 0)]),
+                 "park": (1, [(closing, 0)]), "cal_en": (1, [(closing, 0)])}
+        drive = controls(corner, calibration, steps)
+    else:
+        # The wrapper resets over 7 reference edges and closes about 5 edges after its hold
+        drive = logic_controls(corner, calibration, image, max(first - 12, 1))
     vpre = vdd / 2 - calibration["fine"] * DAC_STEP * corner.params["rscale"]
     vreg = fitted["vreg_lock"]
     if core is None:
@@ -310,7 +384,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 {reference(corner, ref_delay)}
-{controls(corner, calibration, steps)}
+{drive}
 
 {INSTANCE.format(cell=cell)}
 
@@ -322,13 +396,13 @@ vss vss 0 0
 {start}
 
 .option method=trap
-.save v(ref) v(xdut.fb) v(xdut.vctrl) v(xdut.vreg) v(xdut.xlf.c1top)
+.save v(ref) v(fb) v(xdut.vctrl) v(xdut.vreg) v(xdut.xlf.c1top) v(pfd_rst) v(div_rst)
 .tran {FIRST_STEP:.3e} {stop:.6e} 0 {step:.3e} uic
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {record} v(ref) v(xdut.fb) v(xdut.vctrl) v(xdut.vreg) v(xdut.xlf.c1top)
+wrdata {record} v(ref) v(fb) v(xdut.vctrl) v(xdut.vreg) v(xdut.xlf.c1top) v(pfd_rst) v(div_rst)
 .endc
 .end
 """
@@ -375,13 +449,13 @@ rpark park_src park 1k
 .ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={fitted["vreg_lock"]:.4f} v(xdut.xring.n3)=0
 
 .option method=trap
-.save v(ref) v(xdut.fb) v(xdut.vctrl) v(xdut.xlf.c1top) v(clk_out) i(vdd)
+.save v(ref) v(fb) v(xdut.vctrl) v(xdut.xlf.c1top) v(clk_out) i(vdd)
 .tran {FIRST_STEP:.3e} {stop:.6e} 0 {CYCLE_STEP:.3e} uic
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {record} v(ref) v(xdut.fb) v(xdut.vctrl) v(xdut.xlf.c1top) v(clk_out) i(vdd)
+wrdata {record} v(ref) v(fb) v(xdut.vctrl) v(xdut.xlf.c1top) v(clk_out) i(vdd)
 .endc
 .end
 """
@@ -413,7 +487,7 @@ def agreement(times, errors, loop):
 def settling_figures(wave, closing, supply):
     half = supply / 2
     ref = ngspice.crossings(wave["time"], wave["v(ref)"], half)
-    fb = ngspice.crossings(wave["time"], wave["v(xdut.fb)"], half)
+    fb = ngspice.crossings(wave["time"], wave["v(fb)"], half)
     ref, fb = ref[ref > closing], fb[fb > closing]
     times, errors = lockmeasure.phase_errors(ref, fb, T_REF)
     settle, final, _ = lockmeasure.settling(times, errors * 1e12, SETTLE_PS, HOLD_CYCLES)
@@ -435,7 +509,7 @@ def cycles_figures(wave, aligned, supply):
     half = supply / 2
     time = wave["time"]
     ref = ngspice.crossings(time, wave["v(ref)"], half)
-    fb = ngspice.crossings(time, wave["v(xdut.fb)"], half)
+    fb = ngspice.crossings(time, wave["v(fb)"], half)
     out = ngspice.crossings(time, wave["v(clk_out)"], half)
     fb = fb[fb > aligned - T_REF / 2]
     ref = ref[ref > aligned - T_REF / 2]
@@ -466,15 +540,28 @@ def cycles_figures(wave, aligned, supply):
 # Runs
 # -----------------------------------------------------------------------------
 
+def release_time(wave, supply):
+    """PFD release: the first fall of pfd_rst."""
+    falls = ngspice.crossings(wave["time"], wave["v(pfd_rst)"], supply / 2, "fall")
+    falls = falls[falls > 1e-9]
+    if falls.size == 0:
+        raise ngspice.SimulationError("the PFD reset was never released")
+    return float(falls[0])
+
+
 def settling_run(corner, fitted, calibration):
     core = settling_core(CORE.read_text(), fitted)
-    text, closing, stop = closing_deck(corner, fitted, calibration, "settle.txt", core)
+    image = logic_image(corner.folder)
+    if image is None:
+        print("# closing from PWL sources in the logic's timing, not from the logic under d_cosim")
+    text, _, stop = closing_deck(corner, fitted, calibration, "settle.txt", core, image)
     before = cpu_seconds()
     ngspice.run(text, corner.folder, "settle")
     cpu = cpu_seconds() - before
     wave = ngspice.table(corner.folder / "settle.txt", stop=stop)
+    closing = release_time(wave, corner.vdd)
     values, times, errors = settling_figures(wave, closing, corner.vdd)
-    values["settle_cpu_min"] = cpu / 60
+    values |= {"settle_cpu_min": cpu / 60, "closed_by_logic": int(image is not None)}
     return values, wave, times, errors, closing
 
 

@@ -26,17 +26,21 @@ def main():
     print(f"# codes from {calibration['source']}: band {calibration['band']}, rc {calibration['rc']}, "
           f"fine {calibration['fine']}, dir {calibration['dir']}")
 
-    text, closing, stop = loop.closing_deck(corner, fitted, calibration, "whole.txt",
-                                            window=T_WINDOW, step=MAX_STEP)
+    image = loop.logic_image(corner.folder)
+    if image is None:
+        print("# closing from PWL sources in the logic's timing, not from the logic under d_cosim")
+    text, _, stop = loop.closing_deck(corner, fitted, calibration, "whole.txt", image=image,
+                                      window=T_WINDOW, step=MAX_STEP)
     before = loop.cpu_seconds()
     ngspice.run(text, corner.folder, "whole")
     cpu = loop.cpu_seconds() - before
     wave = ngspice.table(corner.folder / "whole.txt", stop=stop)
+    closing = loop.release_time(wave, corner.vdd)
     values, times, errors = loop.settling_figures(wave, closing, corner.vdd)
 
     agree, model = loop.agreement(times, errors, loop.model_loop(corner, calibration["rc"], fitted["kvco"]))
     loop.plot(corner.folder / "lock_whole.png", wave, times, errors, model, closing)
-    figures = {"locked": values.pop("settled"), "agree_pct": agree, **values, "cpu_min": cpu / 60,
+    figures = {"locked": values.pop("settled"), "agree_pct": agree, **values, "cpu_min": cpu / 60, "closed_by_logic": int(image is not None),
                "band": calibration["band"], "rc": calibration["rc"], "fine": calibration["fine"]}
     shown = {key: value for key, value in figures.items() if np.isfinite(value)}
     ngspice.report(shown)

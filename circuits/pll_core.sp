@@ -5,7 +5,7 @@
 
 .subckt pll_core vdd vss ref clk_out b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 rc0 rc1 rc2
 + f0 f1 f2 f3 f4 cal_en park pfd_rst div_rst det_rst det_en mode thr0 thr1
-+ int_rst cmp_clk cmp_q
++ int_rst cmp_clk cmp_q fb
 
 * Bias
 xiref  vdd vss ib_cp ib_ldo ib_pre ib_mpm ib_mpr vmid vb iref

@@ -179,7 +179,7 @@ def cycles_wave(errors, c1_slope, drop=None):
     out = np.concatenate([edge + np.arange(24) * PERIOD / 24 for edge in fb])
     if drop is not None:
         out = np.delete(out, drop)
-    return {"time": time, "v(ref)": square(time, ref, PERIOD), "v(xdut.fb)": square(time, fb, PERIOD),
+    return {"time": time, "v(ref)": square(time, ref, PERIOD), "v(fb)": square(time, fb, PERIOD),
             "v(clk_out)": square(time, out, PERIOD / 24, rise=2e-12),
             "v(xdut.xlf.c1top)": 0.3 + c1_slope * time, "i(vdd)": -10e-3 * np.ones_like(time)}
 
@@ -207,10 +207,28 @@ def test_settling_figures_of_a_decay():
     time = np.arange(0, 700e-9, 2e-12)
     ref = np.arange(1, 215) * PERIOD
     fb = ref + 200e-12 * np.exp(-ref / 60e-9) - 3e-12
-    wave = {"time": time, "v(ref)": square(time, ref, PERIOD), "v(xdut.fb)": square(time, fb, PERIOD),
+    wave = {"time": time, "v(ref)": square(time, ref, PERIOD), "v(fb)": square(time, fb, PERIOD),
             "v(xdut.vctrl)": np.full_like(time, 0.3)}
     values, _, _ = loop.settling_figures(wave, 0.5 * PERIOD, 0.7)
     # 200 exp(-t/60 ns) falls to 1 ps at 318 ns; the release is at 1.6 ns
     assert 0 <= values["settle_ns"] - (60 * np.log(200) - 1.6) < PERIOD * 1e9
     assert abs(values["phase_error_ps"] + 3) < 0.1 and values["settled"] == 1
     assert abs(values["closing_error_ps"] - 200 * np.exp(-PERIOD / 60e-9) + 3) < 0.5
+
+
+# Closing logic
+def test_logic_controls_drive_every_core_pin_once():
+    class Corner:
+        vdd = 0.7
+    text = loop.logic_controls(Corner(), {"band": 2, "rc": 3, "fine": 19, "dir": 0}, "loop_close", 20)
+    outputs = text.split("alogic [d_coincide d_cmp_q d_fb d_ref] [")[1].split("]")[0].split()
+    assert len(outputs) == 32 and outputs[-1] == "d_b0" and outputs[0] == "d_alarm"
+    for pin in ("div_rst", "pfd_rst", "park", "cal_en", "rc0", "f4", "b3"):
+        assert text.count(f"r{pin} {pin}_src {pin} 1k") == 1
+    assert '"+band=2"' in text and '"+fine=19"' in text and '"+hold=20"' in text
+
+
+def test_logic_image_absent_gives_none(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "LOGIC_ROOT", tmp_path)
+    monkeypatch.setattr(loop, "LOGIC_CLOSING", True)
+    assert loop.logic_image(tmp_path / "run") is None

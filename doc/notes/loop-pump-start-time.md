@@ -1,0 +1,13 @@
+# Loop runs: start-up time of the pump from zero
+
+## 1. Observation
+
+With no initial value on any node inside the pump, a deck of the current reference, the pump and the filter, unparked with the PFD held reset and vctrl at 0.33 V, brought the replica node within 2 mV of vctrl only after about 90 ns at tt, 140 ns at ss_cold and 55 ns at ff_hot. Until then the up-leg gate bias rises at about 5 mV/ns from 0 V and the replica node sits near the upper rail.
+
+## 2. Cause
+
+The replica OTA charges its 2 pF compensation capacitor (scaled by the corner) from a tail of a few microamperes, so it slews for most of its 0.4 to 0.56 V swing. The earlier loop runs hid this by starting the up-leg gate bias at its working value.
+
+## 3. Fix
+
+Every loop run releases the divider only after this start-up: 110 ns at tt, 160 ns at ss_cold and 80 ns at ff_hot, which the IP's own start-up count must also cover. In the ten-cycle run the transistor ring runs through that wait, which costs about as much CPU time as the ten cycles themselves. A pump whose OTA reaches its working point faster, or keeps it while parked, shortens both runs.
