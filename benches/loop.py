@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import signal
 
 import divider
 import lockmeasure
@@ -473,14 +474,30 @@ def model_loop(corner, rc, kvco):
                          kvco=kvco, n=N_DIV)
 
 
-def agreement(times, errors, loop):
-    """Largest difference from the model's phase-step response, percent of the step."""
+def ramp_response(loop, times):
+    """Phase error after a unit ramp of reference phase (seconds per second) from t = 0."""
+    numerator, denominator = loopgain.open_loop(loop)
+    closed = np.polyadd(denominator, numerator)
+    error = signal.lti(denominator, np.polymul(closed, [1.0, 0.0]))
+    _, values = signal.step(error, T=np.asarray(times, float))
+    return values
+
+
+def agreement(times, errors, loop, offset=0.0):
+    """Largest difference from the model's response, percent of the phase step.
+
+    The model starts from the same phase step and from the oscillator's
+    fractional frequency offset at the first pair (positive when fast), which
+    the parked preset leaves."""
     times, errors = np.asarray(times, float), np.asarray(errors, float)
+    if not np.isfinite(offset):
+        raise lockmeasure.MeasureError("frequency offset at closing is not finite")
     final = errors[-HOLD_CYCLES:].mean()
     step = errors[0] - final
     if abs(step) < 1e-12:
         raise lockmeasure.MeasureError("the phase step is under 1 ps; no response to compare")
-    model = loopgain.phase_step(loop, times - times[0], step) + final
+    since = times - times[0]
+    model = loopgain.phase_step(loop, since, step) - offset * ramp_response(loop, since) + final
     return float(100 * np.max(np.abs(errors - model)) / abs(step)), model
 
 
@@ -502,6 +519,7 @@ def settling_figures(wave, closing, supply):
     values["settled"] = settled
     after = wave["time"] >= times[-1] - HOLD_CYCLES * T_REF
     values["vctrl_final"] = float(np.mean(wave["v(xdut.vctrl)"][after]))
+    values["vctrl_closing"] = float(np.interp(times[0], wave["time"], wave["v(xdut.vctrl)"]))
     return values, times, errors
 
 
@@ -581,7 +599,9 @@ def run(corner, fitted, calibration):
     settle, wave, times, errors, closing = settling_run(corner, fitted, calibration)
     cycles = cycles_run(corner, fitted, calibration, fitted["vctrl_lock"])
     loop = model_loop(corner, calibration["rc"], fitted["kvco"])
-    agree, model = agreement(times, errors, loop)
+    offset = fitted["kvco"] * (settle["vctrl_closing"] - settle["vctrl_final"]) / F_OUT
+    agree, model = agreement(times, errors, loop, offset)
+    settle["closing_offset_ppm"] = offset * 1e6
     locked = int(settle["settled"] and cycles["cycle_count_wrong"] == 0 and cycles["correction_right"])
     figures = {"locked": locked, "agree_pct": agree, **settle, **cycles,
                "band": calibration["band"], "rc": calibration["rc"],

@@ -38,7 +38,9 @@ def main():
     closing = loop.release_time(wave, corner.vdd)
     values, times, errors = loop.settling_figures(wave, closing, corner.vdd)
 
-    agree, model = loop.agreement(times, errors, loop.model_loop(corner, calibration["rc"], fitted["kvco"]))
+    offset = fitted["kvco"] * (values["vctrl_closing"] - values["vctrl_final"]) / loop.F_OUT
+    agree, model = loop.agreement(times, errors, loop.model_loop(corner, calibration["rc"], fitted["kvco"]), offset)
+    values["closing_offset_ppm"] = offset * 1e6
     loop.plot(corner.folder / "lock_whole.png", wave, times, errors, model, closing)
     figures = {"locked": values.pop("settled"), "agree_pct": agree, **values, "cpu_min": cpu / 60, "closed_by_logic": int(image is not None),
                "band": calibration["band"], "rc": calibration["rc"], "fine": calibration["fine"]}

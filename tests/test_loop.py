@@ -232,3 +232,22 @@ def test_logic_image_absent_gives_none(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "LOGIC_ROOT", tmp_path)
     monkeypatch.setattr(loop, "LOGIC_CLOSING", True)
     assert loop.logic_image(tmp_path / "run") is None
+
+
+def test_agreement_with_a_frequency_offset():
+    times = np.arange(200) * PERIOD
+    since = times - times[0]
+    errors = loopgain.phase_step(model(), since, 100e-12) - 1e-3 * loop.ramp_response(model(), since)
+    agree, _ = loop.agreement(times, errors, model(), 1e-3)
+    assert agree < 1
+    wrong, _ = loop.agreement(times, errors, model(), -1e-3)
+    assert wrong > 20
+    plain, _ = loop.agreement(times, errors, model())
+    assert plain > 10
+
+
+def test_ramp_response_settles_to_zero():
+    times = np.arange(400) * PERIOD
+    values = loop.ramp_response(model(), times)
+    assert values[0] == pytest.approx(0, abs=1e-15)
+    assert abs(values[-1]) < 1e-3 * np.max(np.abs(values))
