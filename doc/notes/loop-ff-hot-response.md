@@ -1,0 +1,31 @@
+# Whole loop at ff_hot: phase steps and a faster response than the model
+
+## 1. Observation
+
+In the first whole transistor loop at ff_hot (4 ps largest step, started from a 50 ps phase error after two open-loop runs that corrected vctrl), the phase error moved in steps of about 3 ps every 40 ns between 150 and 350 ns after the PFD release. The loop settled in 376 ns, and its phase error undershot to -27 ps, where the linear model gave -14 ps and a slower tail.
+
+## 2. Analysis of the response
+
+The linear model was recomputed with the values of that run: RC code 0 (Icp 25.6 uA, R 1.5 kohm, C1 106 pF, C2 4.5 pF at the corner's passive scale), Kvco 9.6 GHz/V and N = 24. From a pure 50 ps phase step it gives a crossover of 2.51 MHz, 61 degrees of phase margin, a -3 dB bandwidth of 3.67 MHz, an undershoot of -10.4 ps at 214 ns and settling within 1 ps at 502 ns.
+
+The table below gives the same response with one quantity changed at a time.
+
+| Change | Undershoot (ps) | Settling (ns) |
+|---|---|---|
+| none | -10.4 | 502 |
+| Kvco x1.5 | -8.3 | 435 |
+| Kvco x2 | -7.1 | 393 |
+| R / 2 | -19.7 | 793 |
+| regulator pole at 100, 50, 20 MHz | -10.7, -11.0, -12.1 | 497, 491, 475 |
+| oscillator 300 ppm fast at the first pair | -21.3 | 498 |
+| oscillator 600 ppm fast at the first pair | -33.8 | 496 |
+
+A higher loop gain shortens the settling but lowers the undershoot, and a lower damping raises the undershoot but lengthens the settling, so no single mis-stated loop quantity gives both. The regulator pole moves the response by under 2 ps. The oscillator gain at the lock point that the loop bench now fits at ff_hot is 10.8 GHz/V, 12 % above the 9.6 GHz/V of the secant across the band that the model used, which makes the model a little faster, not slower. A frequency offset at the first aligned pair does give the larger undershoot: about 400 ppm fast reproduces -27 ps. The first loop started from open-loop runs that left vctrl close to, but not at, the lock point, and from a pump whose up current was wrong for the first comparisons after the release (the design note on the pump start), so the transistor run did not start from a pure phase step, while the model did. The faster settling fits the same cause, since the tail near the zero is set by the C1 voltage at the start, which the start-up charge had already moved.
+
+## 3. Analysis of the steps
+
+Steps of 3 ps, about one largest time step, repeating while the error is within a few picoseconds of zero, are the signature of a loop that stops correcting small errors and then corrects in one kick once the error grows, with a frequency offset carrying the phase between kicks. The first loop still drifted 13.4 ppm at ff_hot after settling, which a type-2 loop with a linear detector cannot do, and a drift of that order carries the phase by about 0.5 ps every 40 ns. Two causes give such a dead band: a PFD and pump whose net charge does not follow the phase error below a few picoseconds (reset pulse shorter than the switches' turn-on, or the up and down legs responding with different delays), and the simulator resolving the pulse-width difference only to its time step, since the reference's breakpoints lock the time grid to the reference edge while the feedback edge moves across it.
+
+## 4. Fix
+
+The loop bench compares the settling run with a model that starts from the same phase step and from the same frequency offset, measured as the fitted Kvco times the distance of vctrl at the first pair from its settled value. The settling run starts parked from the preset, so its start-up offset is the preset residual and is stated in each run's output (`closing_offset_ppm`). The dead band is measured by the pump net-charge run in the loop bench's notes (section 5).
