@@ -26,6 +26,4 @@ comparator), which leaves 547 devices in the loop deck. The closed-loop
 window was cut to 380 ns from the start (it settled 216 ns after the PFD
 release).
 
-**Still open.** Above 30 minutes the specification moves the loop rows to the
-two-run form, which is not built yet. The CPU time of each corner's run is
-printed by the loop bench as `cpu_min`.
+**Two runs.** Above 30 minutes the specification moves the loop rows to the two-run form, which the loop bench now runs. At tt its settling run (behavioural ring, level restore and dividers, 110 ns parked and a 520 ns window at a 4 ps largest step) took 37.8 CPU minutes, and the ten transistor cycles after a 110 ns pump start-up took 17.2 CPU minutes. The settling run is not cheaper than the whole loop, because the step stays at 4 ps (the design note on the settling-run time step) and the 324 transistors left, 179 of them in the idle frequency-compare path, set the cost of each Newton iteration. The fits at the corner (oscillator and divider benches) add 2.5 CPU minutes. Each run's CPU time is printed by the loop bench.

@@ -20,7 +20,7 @@ The table below gives the same response with one quantity changed at a time.
 | oscillator 300 ppm fast at the first pair | -21.3 | 498 |
 | oscillator 600 ppm fast at the first pair | -33.8 | 496 |
 
-A higher loop gain shortens the settling but lowers the undershoot, and a lower damping raises the undershoot but lengthens the settling, so no single mis-stated loop quantity gives both. The regulator pole moves the response by under 2 ps. The oscillator gain at the lock point that the loop bench now fits at ff_hot is 10.8 GHz/V, 12 % above the 9.6 GHz/V of the secant across the band that the model used, which makes the model a little faster, not slower. A frequency offset at the first aligned pair does give the larger undershoot: about 400 ppm fast reproduces -27 ps. The first loop started from open-loop runs that left vctrl close to, but not at, the lock point, and from a pump whose up current was wrong for the first comparisons after the release (the design note on the pump start), so the transistor run did not start from a pure phase step, while the model did. The faster settling fits the same cause, since the tail near the zero is set by the C1 voltage at the start, which the start-up charge had already moved.
+A higher loop gain shortens the settling but lowers the undershoot, and a lower damping raises the undershoot but lengthens the settling, so no single mis-stated loop quantity gives both. The regulator pole moves the response by under 2 ps. The oscillator gain at the lock point that the loop bench now fits at ff_hot is 10.8 GHz/V, 12 % above the 9.6 GHz/V of the secant across the band that the model used, which makes the model a little faster, not slower. A frequency offset at the first aligned pair does give the larger undershoot: about 400 ppm fast reproduces -27 ps. The first loop started from open-loop runs that left vctrl close to, but not at, the lock point, and from a pump whose up current was wrong for the first comparisons after the release (the design note on the pump start), so the transistor run did not start from a pure phase step, while the model did. The settling run at tt shows the same kind of start: a pump kick in the first nanoseconds moves vctrl by 17 mV, and the phase error then follows the model from the state that the kick leaves (the design note on the settling run's pump kick). A start-up charge on C1 also sets the amplitude of the slow tail near the zero, so the settling time of a run that does not start from a pure phase step can be shorter or longer than the model's. The recomputed model with a frequency offset alone does not settle faster (496 to 498 ns), so the 376 ns of the transistor run is put down to that start-up charge; no run here measures it directly.
 
 ## 3. Analysis of the steps
 
