@@ -24,8 +24,17 @@ A higher loop gain shortens the settling but lowers the undershoot, and a lower 
 
 ## 3. Analysis of the steps
 
-Steps of 3 ps, about one largest time step, repeating while the error is within a few picoseconds of zero, are the signature of a loop that stops correcting small errors and then corrects in one kick once the error grows, with a frequency offset carrying the phase between kicks. The first loop still drifted 13.4 ppm at ff_hot after settling, which a type-2 loop with a linear detector cannot do, and a drift of that order carries the phase by about 0.5 ps every 40 ns. Two causes give such a dead band: a PFD and pump whose net charge does not follow the phase error below a few picoseconds (reset pulse shorter than the switches' turn-on, or the up and down legs responding with different delays), and the simulator resolving the pulse-width difference only to its time step, since the reference's breakpoints lock the time grid to the reference edge while the feedback edge moves across it.
+Steps of 3 ps, about one largest time step, repeating while the error is within a few picoseconds of zero, are the signature of a loop that stops correcting small errors and then corrects in one kick once the error grows, with a frequency offset carrying the phase between kicks. The first loop still drifted 13.4 ppm at ff_hot after settling, which a type-2 loop with a linear detector cannot do.
+
+A short run at ff_hot tells the circuit from the simulator. The PFD, pump and filter with their own current reference (RC code 0, pump OTA started at its working point) were given reference and feedback clocks a fixed error apart, each through an inverter pair, and the C1 voltage was read over the five comparisons after the PFD release. The table below gives its change at a 4 ps and at a 1 ps largest step.
+
+| Feedback lag (ps) | -2 | 0 | 2 | 4 |
+|---|---|---|---|---|
+| C1 change, 4 ps step (uV) | 2.5 | 4.3 | 5.9 | 9.3 |
+| C1 change, 1 ps step (uV) | 1.3 | 3.9 | 6.4 | 9.0 |
+
+At 1 ps the change is linear in the error, 1.28 uV per ps, so the PFD and pump have no dead band at ff_hot. At 4 ps the slope is 0.85 uV per ps from -2 to 2 ps and 1.7 uV per ps from 2 to 4 ps, because the difference of the up and down pulse widths is resolved only to the time grid, which the reference's breakpoints lock to the reference edge while the feedback edge moves across it. The steps of the first loop are therefore an artefact of the 4 ps largest step, not a dead zone of the circuit. The offset at zero error (3.9 uV in 17.5 ns, about 24 nA into C1) is the pump and filter leakage at 125 C that the static phase error cancels.
 
 ## 4. Fix
 
-The loop bench compares the settling run with a model that starts from the same phase step and from the same frequency offset, measured as the fitted Kvco times the distance of vctrl at the first pair from its settled value. The settling run starts parked from the preset, so its start-up offset is the preset residual and is stated in each run's output (`closing_offset_ppm`). The dead band is measured by the pump net-charge run in the loop bench's notes (section 5).
+The loop bench compares the settling run with a model that starts from the same phase step and from the same frequency offset, measured as the fitted Kvco times the distance of vctrl at the first pair from its settled value, and prints that offset (`closing_offset_ppm`). A loop run that must judge the phase error within 1 ps, or a divided period within 10 ppm, needs a largest step near 1 ps in its last reference cycles, or it reads the time-grid artefact. At 4 ps that is not yet the case, and the settling figures of every loop run are read with that caveat.
