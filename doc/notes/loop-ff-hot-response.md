@@ -33,7 +33,7 @@ A short run at ff_hot tells the circuit from the simulator. The PFD, pump and fi
 | C1 change, 4 ps step (uV) | 2.5 | 4.3 | 5.9 | 9.3 |
 | C1 change, 1 ps step (uV) | 1.3 | 3.9 | 6.4 | 9.0 |
 
-At 1 ps the change is linear in the error, 1.28 uV per ps, so the PFD and pump have no dead band at ff_hot. At 4 ps the slope is 0.85 uV per ps from -2 to 2 ps and 1.7 uV per ps from 2 to 4 ps, because the difference of the up and down pulse widths is resolved only to the time grid, which the reference's breakpoints lock to the reference edge while the feedback edge moves across it. The steps of the first loop are therefore an artefact of the 4 ps largest step, not a dead zone of the circuit. The offset at zero error (3.9 uV in 17.5 ns, about 24 nA into C1) is the pump and filter leakage at 125 C that the static phase error cancels.
+At 1 ps the change is linear in the error, 1.28 uV per ps, so the PFD and pump have no dead band at ff_hot. At 4 ps the slope is 0.85 uV per ps from -2 to 2 ps and 1.7 uV per ps from 2 to 4 ps, most likely because the difference of the up and down pulse widths is resolved only to the time grid, which the reference source's breakpoints restart at every reference edge while the feedback edge moves across it. That mechanism is inferred from the two runs, not traced step by step. The steps of the first loop are therefore an artefact of the 4 ps largest step, not a dead zone of the circuit. The offset at zero error (3.9 uV in 17.5 ns, about 24 nA into C1) is the pump and filter leakage at 125 C that the static phase error cancels.
 
 ## 4. Fix
 
