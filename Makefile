@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 export HOME ?= /tmp
 
-.PHONY: all netlists test check osc detector offset rctrim rctrim-crossings loop pump divider preset model plant logic signoff pending clean
+.PHONY: all netlists test check osc detector offset rctrim rctrim-crossings loop wholeloop tworun pump divider preset model plant logic signoff pending clean
 
 all: netlists
 
@@ -55,6 +55,10 @@ plant: netlists
 	  signoff sim $(CONFIG) model --corner $$corner --out build/signoff/model_$$corner || exit 1; \
 	  cp build/signoff/model_$$corner/spec/model/$$corner/plant.json model/plant_$$corner.json || exit 1; \
 	done
+
+# Whole transistor loop from a parked start, and the two-run form of the loop
+wholeloop tworun: netlists
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Control logic around the model's plant, and its reset test; no corners
 logic:

@@ -96,10 +96,11 @@ def deck(corner, band, vctrl, rc, ref_delay, pfd_release, stop, record):
     levels = {f"b{i}": bit for i, bit in enumerate(bits(band, 4))}
     levels |= {f"p{i}": bit for i, bit in enumerate(bits(P_COUNT, 3))}
     levels |= {f"s{i}": bit for i, bit in enumerate(bits(S_COUNT, 3))}
-    levels |= {f"rc{i}": bit for i, bit in enumerate(bits(rc, 3))}
-    levels |= {f"f{i}": 0 for i in range(5)}
-    levels |= {"cal_en": 0, "park": 0, "det_rst": 1, "det_en": 0, "mode": 0,
-                "thr0": 0, "thr1": 0, "int_rst": 1, "cmp_clk": 0}
+    levels |= {f"rc{i}": bit for i, bit in enumerate(bits(rc, 3))} | {"rc3": 0}
+    levels |= {f"f{i}": 0 for i in range(6)} | {"dir": 0}
+    levels |= {f"t{i}": bit for i, bit in enumerate(bits(32, 6))}
+    levels |= {"cal_en": 0, "park": 0, "det_rst": 1, "det_en": 0, "ofs_en": 0, "mode0": 0,
+                "mode1": 0, "thr0": 0, "thr1": 0, "int_rst": 1, "cmp_clk": 0}
     sources = "\n".join(f"v{name} {name}_src 0 {level * vdd}\nr{name} {name}_src {name} 1k"
                         for name, level in levels.items())
     edge = REF_EDGE
@@ -133,9 +134,9 @@ rdiv_rst div_rst_src div_rst 1k
 vpfd_rst pfd_rst_src 0 pwl(0 {vdd} {pfd_release:.6e} {vdd} {pfd_release + edge:.6e} 0)
 rpfd_rst pfd_rst_src pfd_rst 1k
 
-xdut vdd vss ref clk_out b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 rc0 rc1 rc2
-+ f0 f1 f2 f3 f4 cal_en park pfd_rst div_rst det_rst det_en mode thr0 thr1
-+ int_rst cmp_clk cmp_q pll_core
+xdut vdd vss ref clk_out b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 rc0 rc1 rc2 rc3
++ f0 f1 f2 f3 f4 f5 dir cal_en park pfd_rst div_rst det_rst det_en ofs_en mode0
++ mode1 thr0 thr1 int_rst cmp_clk t0 t1 t2 t3 t4 t5 cmp_q fb pll_core
 cload clk_out 0 20f
 
 * Preset start from zero. The whole deck has no DC operating point at
@@ -150,13 +151,13 @@ cload clk_out 0 20f
 .ic v(xdut.xcp.vrep)={vctrl:.6f} v(xdut.xcp.vbp)={bias:.4f} v(xdut.xcp.comp)={bias:.4f}
 
 .option method=trap
-.save v(ref) v(xdut.fb) v(xdut.vctrl) v(clk_out) i(vdd)
+.save v(ref) v(fb) v(xdut.vctrl) v(clk_out) i(vdd)
 .tran {FIRST_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {record} v(ref) v(xdut.fb) v(xdut.vctrl) v(clk_out) i(vdd)
+wrdata {record} v(ref) v(fb) v(xdut.vctrl) v(clk_out) i(vdd)
 .endc
 .end
 """
@@ -176,7 +177,7 @@ def open_loop(corner, band, vctrl, rc, run):
     ngspice.run(text, corner.folder, f"loop_pre{run}")
     wave = ngspice.table(corner.folder / record, stop=T_PRE)
     half = corner.vdd / 2
-    rises = ngspice.crossings(wave["time"], wave["v(xdut.fb)"], half)
+    rises = ngspice.crossings(wave["time"], wave["v(fb)"], half)
     rises = rises[rises > T_RELEASE]
     out = ngspice.crossings(wave["time"], wave["v(clk_out)"], half)
     out = out[out > T_RELEASE]
@@ -214,7 +215,7 @@ def closed_loop(corner, band, vctrl, rc, fb_edges, buffer):
 def figures(corner, wave, start, kvco, rc):
     time, half = wave["time"], corner.vdd / 2
     ref = ngspice.crossings(time, wave["v(ref)"], half)
-    fb = ngspice.crossings(time, wave["v(xdut.fb)"], half)
+    fb = ngspice.crossings(time, wave["v(fb)"], half)
     ref, fb = ref[ref > start], fb[fb > start]
     times, errors = lockmeasure.phase_errors(ref, fb, T_REF)
     settle, final, count = lockmeasure.settling(times, errors * 1e12, SETTLE_PS, HOLD_CYCLES)

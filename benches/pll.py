@@ -429,14 +429,14 @@ def main(mode):
     ngspice.report(figures)
 
     if mode == "loop":
-        import loop
-        if not hasattr(loop, "run"):
-            raise ngspice.SimulationError("benches/loop.py has no run(corner, fitted, calibration)")
+        import tworun
+        if not hasattr(tworun, "run"):
+            raise ngspice.SimulationError("benches/tworun.py has no run(corner, fitted, calibration)")
         calibration = calibration_for(rows, DIVIDER_N)
         fitted = dict(params, kvco=next(row["kvco"] for row in rows if row["n"] == DIVIDER_N and "kvco" in row))
-        if hasattr(loop, "fit"):
-            fitted |= loop.fit(corner, calibration)
-        results = loop.run(corner, fitted, calibration)
+        if hasattr(tworun, "fit"):
+            fitted |= tworun.fit(corner, calibration)
+        results = tworun.run(corner, fitted, calibration)
         ngspice.report({key: value for key, value in results.items() if np.isfinite(value)})
         missing = sorted(key for key, value in results.items() if not np.isfinite(value))
         if missing:

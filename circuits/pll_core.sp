@@ -3,9 +3,9 @@
 * =============================================================================
 * Leaves are netlisted from circuits/*.sch into build/.
 
-.subckt pll_core vdd vss ref clk_out b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 rc0 rc1 rc2
-+ f0 f1 f2 f3 f4 cal_en park pfd_rst div_rst det_rst det_en mode thr0 thr1
-+ int_rst cmp_clk cmp_q
+.subckt pll_core vdd vss ref clk_out b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 rc0 rc1 rc2 rc3
++ f0 f1 f2 f3 f4 f5 dir cal_en park pfd_rst div_rst det_rst det_en ofs_en mode0
++ mode1 thr0 thr1 int_rst cmp_clk t0 t1 t2 t3 t4 t5 cmp_q fb
 
 * Bias
 xiref  vdd vss ib_cp ib_ldo ib_pre ib_mpm ib_mpr vmid vb iref
@@ -14,7 +14,7 @@ xiref  vdd vss ib_cp ib_ldo ib_pre ib_mpm ib_mpr vmid vb iref
 xpfd   vdd vss ref fb pfd_rst up upb dn dnb pfd
 xcp    vdd vss up upb dn dnb rc0 rc1 rc2 park ib_cp vctrl cp
 xlf    vdd vss vctrl vpre cal_en rc0 rc1 rc2 lf
-xdac   vdd vss vmid f0 f1 f2 f3 f4 ib_pre vpre presetdac
+xdac   vdd vss vmid f0 f1 f2 f3 f4 f5 dir ib_pre vpre presetdac
 
 * Regulated oscillator
 xldo   vdd vss vctrl vmid vb ib_ldo vreg ldo
@@ -29,7 +29,7 @@ xsw    vdd vss pck p0 p1 p2 s0 s1 s2 div_rst mc fb swallow
 xob    vdd vss ck clk_out outbuf
 
 * Frequency compare, idle while the loop runs
-xfc    vdd vss ref fb det_rst det_en mode thr0 thr1 int_rst cmp_clk vmid ib_mpm
-+ ib_mpr cmp_q freq_compare
+xfc    vdd vss ref fb det_rst det_en ofs_en mode0 mode1 thr0 thr1 int_rst cmp_clk
++ vmid ib_mpm ib_mpr rc0 rc1 rc2 rc3 t0 t1 t2 t3 t4 t5 cmp_q freq_compare
 
 .ends pll_core

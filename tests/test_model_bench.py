@@ -207,7 +207,7 @@ def test_loop_entry_reports_loop_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(pll, "measure_blocks", lambda c: (measured, [], regulation))
     monkeypatch.setattr(pll, "N_RANGE", range(24, 25))
     monkeypatch.setattr(pll, "ROOT", tmp_path)
-    monkeypatch.setitem(__import__("sys").modules, "loop", loop)
+    monkeypatch.setitem(__import__("sys").modules, "tworun", loop)
     pll.main("loop")
     out = capsys.readouterr().out
     assert "locked = 1" in out and "not measured: agree_pct" in out
