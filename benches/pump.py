@@ -10,13 +10,23 @@ import numpy as np
 import ngspice
 
 PERIOD      = 3.2e-9          # reference period, 312.5 MHz
-WINDOW      = (0.15, 0.55)    # vctrl range for the up/dn mismatch
-CODES       = (0, 3, 7)       # rc codes measured
+WINDOW      = (0.2, 0.8)      # control window, share of vdd
+CODES       = (0, 15)         # rc codes measured beside the trimmed one
+STEP_K      = 1.0575          # rc trim factor k = K_MIN * STEP_K ** code
+K_MIN       = 0.64
+ICP_DESIGN  = 40e-6           # Icp, R and C1 as designed, at k = 1
+R_DESIGN    = 1.2e3
+C1_DESIGN   = 133e-12
 OFFSETS_PS  = (1, 2, 5)       # phase offsets for the dead zone, both signs
 SETTLE_TOL  = 1e-3            # C1 within 1 mV
 RESISTOR_DV = 10e-3           # drop forced across the filter resistor
 MSB, FULL   = 16, 31          # preset DAC codes for the settling steps
 LEAK_STEPS  = 4               # sweep points each side of vmid for leakage
+UNPARK_WAIT = 10e-9           # up and down currents must agree this soon after unpark
+UNPARK_LATE = 50e-12          # feedback lag at the first pair after unpark
+MAX_STEP    = 4e-12           # largest transient step; the PFD pulses are near 40 ps
+MEASURE_POINTS = 7            # vctrl points across the window for measure()
+TRIM_NOMINAL = 8              # k = 1.001, the code at nominal passives
 
 
 # -----------------------------------------------------------------------------
@@ -158,23 +168,57 @@ def dac_transfer(codes, volts):
     return {"lsb": lsb, "span": volts[0] - volts[-1], "dnl": float(np.max(np.abs(steps / lsb - 1)))}
 
 
+def trim_factor(code):
+    if int(code) != code or not 0 <= code <= 15:
+        raise ValueError(f"rc code {code} outside 0 to 15")
+    return K_MIN * STEP_K ** code
+
+
+def best_code(codes, errors):
+    # code whose relative error is nearest zero; the lower code wins a tie
+    codes, errors = np.asarray(codes, int), np.asarray(errors, float)
+    if codes.size == 0 or codes.shape != errors.shape or not np.all(np.isfinite(errors)):
+        raise ValueError("codes and errors must match and be finite")
+    order = np.lexsort((codes, np.abs(errors)))
+    return int(codes[order[0]])
+
+
+def period_means(t, i, start, period, count):
+    # mean of i over each of count periods from start
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    if count < 1:
+        raise ValueError("no period asked for")
+    return np.array([charge(t, i, start + k * period, start + (k + 1) * period) / period for k in range(count)])
+
+
+def unpark_mismatch(t, up, down, release, wait, period):
+    # Up and down leg currents averaged over each reference period after the
+    # release. Returns the first period's mismatch and the worst of the periods
+    # that start wait or later after it, both in %.
+    t = np.asarray(t, float)
+    count = int(np.floor((t[-1] - release) / period + 1e-6))
+    late = int(np.ceil(wait / period - 1e-6))
+    if count <= late:
+        raise ValueError("record ends before the settled periods")
+    up_mean = np.abs(period_means(t, up, release, period, count))
+    down_mean = np.abs(period_means(t, down, release, period, count))
+    if np.any(down_mean < 1e-9):
+        raise ValueError("no down current")
+    mismatch = (up_mean - down_mean) / down_mean * 100
+    return float(mismatch[0]), float(np.max(np.abs(mismatch[late:])))
+
+
 # -----------------------------------------------------------------------------
-# Decks
+# Deck pieces
 # -----------------------------------------------------------------------------
 
 # Operating points of the filter inverters against the large switch gates, of
 # the idle pump at ss_cold and of the DAC bias went singular on the first Newton
 # step, which the run check counts as a failure, and the parked pump at ss_cold
 # lost its way in the sweep. A 1 Tohm shunt on every node (under 1 pA here), a
-# lower gmin, more Newton iterations and node sets for the filter inverters let
-# them converge.
+# lower gmin, more Newton iterations and node sets for the logic inside the
+# pump and the filter let them converge.
 SHUNT = ".option rshunt=1e12 gmin=1e-14 itl1=1000 itl2=1000"
-
-def filter_nodeset(instance, code, cal_en, vdd):
-    # inverter outputs of the filter, known from its inputs
-    levels = {f"rc{bit}_b": not code >> bit & 1 for bit in range(3)}
-    levels.update(cal_n=not cal_en, cal_t=cal_en, cal_b=not cal_en)
-    return ".nodeset " + " ".join(f"v({instance}.{node})={vdd if high else 0}" for node, high in levels.items())
 
 
 def logic(name, node, high, vdd):
@@ -182,81 +226,235 @@ def logic(name, node, high, vdd):
 
 
 def rc_sources(tag, code, vdd):
-    return "".join(logic(f"{tag}rc{bit}", f"{tag}rc{bit}", code >> bit & 1, vdd) for bit in range(3))
+    return "".join(logic(f"{tag}rc{bit}", f"{tag}rc{bit}", code >> bit & 1, vdd) for bit in range(4))
 
 
-def pump_dc(corner, folder):
+def rc_pins(tag):
+    return " ".join(f"{tag}rc{bit}" for bit in range(4))
+
+
+def bias(tag, supply="vdd"):
+    # the reference block feeds the pump; its other outputs stay open
+    return (f"xiref{tag} {supply} vss {tag}ib {tag}ib_ldo {tag}ib_pre {tag}ib_mpm {tag}ib_mpr "
+            f"{tag}vmid {tag}vb iref\n")
+
+
+def nodeset(instance, levels, vdd):
+    return ".nodeset " + " ".join(f"v({instance}.{node})={vdd if high else 0}" for node, high in levels.items())
+
+
+def filter_nodeset(instance, code, cal_en, vdd):
+    levels = {f"rc{bit}_b": not code >> bit & 1 for bit in range(4)}
+    levels.update({f"lo{m}": code & 3 == m for m in range(4)})
+    levels.update({f"hi{m}": code >> 2 == m for m in range(4)})
+    levels.update({f"hi{m}_b": code >> 2 != m for m in range(4)})
+    for leg in range(1, 16):
+        levels[f"sx{leg}"] = levels[f"sel{leg}"] = leg == code
+        levels[f"sel{leg}_b"] = leg != code
+    levels.update(cal_n=not cal_en, cal_t=cal_en, cal_b=not cal_en)
+    return nodeset(instance, levels, vdd)
+
+
+def pump_nodeset(instance, code, park, up, dn, vdd):
+    levels = {f"rc{bit}_b": not code >> bit & 1 for bit in range(4)}
+    both = code >> 2 & 1 and code >> 3 & 1
+    levels.update(rc23=both, rc23_b=not both, parkb=not park)
+    levels.update(gu=park or not up, gub=up and not park, gd=dn and not park, gdb=park or not dn)
+    return nodeset(instance, levels, vdd)
+
+
+def control(tag, node, points, vdd):
+    # a logic level through 1 kohm with 30 ps edges, as from a register
+    text = " ".join(f"{at:.6g} {vdd if high else 0}" for at, high in points)
+    return f"v{tag} {node}s 0 pwl({text})\nr{tag} {node}s {node} 1k\n"
+
+
+# -----------------------------------------------------------------------------
+# Pump DC: currents and mismatch over the control window
+# -----------------------------------------------------------------------------
+
+def pump_dc(corner, folder, codes, points=31, name="pump_dc"):
     vdd = corner.vdd
+    low, high = (share * vdd for share in WINDOW)
     lines = [f"* pump up/dn mismatch and current, {corner.name}", ngspice.includes(corner),
              f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vc vctrl 0 {vdd / 2}"]
-    runs = []
-    for code in CODES:
+    tags = []
+    for code in codes:
         for mode, up in (("both", 1), ("down", 0)):
             tag = f"{mode}{code}"
-            lines += [f"i{tag} vdd {tag}ib 10u", f"vm{tag} vctrl {tag}out 0",
+            lines += [bias(tag).rstrip(), f"vm{tag} vctrl {tag}out 0",
                       logic(f"{tag}up", f"{tag}up", up, vdd) + logic(f"{tag}upb", f"{tag}upb", not up, vdd)
                       + logic(f"{tag}dn", f"{tag}dn", 1, vdd) + logic(f"{tag}dnb", f"{tag}dnb", 0, vdd)
                       + logic(f"{tag}park", f"{tag}park", 0, vdd) + rc_sources(tag, code, vdd),
-                      f"x{tag} vdd vss {tag}up {tag}upb {tag}dn {tag}dnb {tag}rc0 {tag}rc1 {tag}rc2 "
-                      f"{tag}park {tag}ib {tag}out cp"]
-            runs.append(tag)
-    probes = " ".join(f"i(vm{tag})" for tag in runs)
+                      f"x{tag} vdd vss {tag}up {tag}upb {tag}dn {tag}dnb {rc_pins(tag)} "
+                      f"{tag}park {tag}ib {tag}out cp",
+                      pump_nodeset(f"x{tag}", code, False, up, True, vdd)]
+            tags.append(tag)
+    step = (high - low) / (points - 1)
+    probes = " ".join(f"i(vm{tag})" for tag in tags)
     lines += [SHUNT, ".control", "set wr_singlescale", "set wr_vecnames",
-              f"dc vc {WINDOW[0] - 0.05} {WINDOW[1] + 0.05} 0.01", f"wrdata pump_dc.txt {probes}",
-              ".endc", ".end"]
-    ngspice.run("\n".join(lines) + "\n", folder, "pump_dc")
-    data = ngspice.table(folder / "pump_dc.txt")
+              f"dc vc {low} {high + step / 2} {step}", f"wrdata {name}.txt {probes}", ".endc", ".end"]
+    ngspice.run("\n".join(lines) + "\n", folder, name)
+    data = ngspice.table(folder / f"{name}.txt")
     vctrl = data["v-sweep"]
-    figures = {}
-    worst = 0.0
-    for code in CODES:
+    results = {}
+    for code in codes:
         # ammeter current flows from vctrl into the pump: the pump output is its negative
         both = -data[f"i(vmboth{code})"]
         down = data[f"i(vmdown{code})"]
-        worst = max(worst, mismatch_pct(vctrl, both, down, *WINDOW))
         idn = value_at(vctrl, down, vdd / 2)
-        iup = idn + value_at(vctrl, both, vdd / 2)
-        figures[f"icp_code{code}_ua"] = (iup + idn) / 2 * 1e6
-    figures["mismatch_pct"] = worst
-    return figures
+        results[code] = {"up": idn + value_at(vctrl, both, vdd / 2), "down": idn,
+                         "mismatch": mismatch_pct(vctrl, both, down, low, high)}
+    return results
 
 
-def pfd_cp_deck(corner, offset, filtered=False, release=0.5e-9):
+# -----------------------------------------------------------------------------
+# Filter resistance
+# -----------------------------------------------------------------------------
+
+def filter_resistance(corner, folder, codes, sweep=True, name="lf_dc"):
+    vdd = corner.vdd
+    low, high = (share * vdd for share in WINDOW)
+    lines = [f"* filter resistor, {corner.name}", ngspice.includes(corner),
+             f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vs sweep 0 {vdd / 2}", "vcal cal_en 0 0", f"vp vpre 0 {vdd / 2}"]
+    for code in codes:
+        lines += [rc_sources(f"c{code}", code, vdd).rstrip(),
+                  f"vt{code} xlf{code}.c1top sweep 0", f"vr{code} vctrl{code} sweep {RESISTOR_DV}",
+                  f"xlf{code} vdd vss vctrl{code} vpre cal_en {rc_pins(f'c{code}')} lf",
+                  filter_nodeset(f"xlf{code}", code, False, vdd)]
+    step = (high - low) / 6
+    if not sweep:
+        low, high, step = vdd / 2 - 1e-3, vdd / 2 + 1e-3, 1e-3
+    analysis = f"dc vs {low} {high + step / 2} {step}"
+    lines += [SHUNT, ".control", "set wr_singlescale", "set wr_vecnames", analysis,
+              f"wrdata {name}.txt " + " ".join(f"i(vr{code})" for code in codes), ".endc", ".end"]
+    ngspice.run("\n".join(lines) + "\n", folder, name)
+    data = ngspice.table(folder / f"{name}.txt")
+    results = {}
+    for code in codes:
+        current = -data[f"i(vr{code})"]
+        if np.any(current <= 0):
+            raise ngspice.SimulationError(f"filter at code {code}: no current through the resistor")
+        ohms = RESISTOR_DV / current
+        centre = value_at(data["v-sweep"], ohms, vdd / 2)
+        results[code] = {"ohm": centre, "spread": (ohms.max() - ohms.min()) / centre * 100}
+    return results
+
+
+# -----------------------------------------------------------------------------
+# Model interface
+# -----------------------------------------------------------------------------
+
+def measure(corner, code):
+    """Up current at vmid (A), worst up/dn mismatch over the control window (%)
+    and the filter R at vmid (ohm), all at rc code `code` on the corner's
+    schematics."""
+    trim_factor(code)
+    folder = corner.folder / f"measure_{code}"
+    try:
+        pump = pump_dc(corner, folder, (code,), points=MEASURE_POINTS, name="measure_pump")[code]
+        resistance = filter_resistance(corner, folder, (code,), sweep=False, name="measure_lf")[code]
+    except ValueError as error:
+        raise ngspice.SimulationError(f"measure at code {code}: {error}") from None
+    return {"up_current": pump["up"], "mismatch_pct": pump["mismatch"], "resistance": resistance["ohm"]}
+
+
+# -----------------------------------------------------------------------------
+# Unpark: the pump leaves the parked state with the loop closing
+# -----------------------------------------------------------------------------
+
+def driver(tag, source, out):
+    # two inverters: real edges and a real source impedance
+    return (f"N{tag}1 {tag}b {source} vdds vdds pmos_lvt nfin=2 l=20n\n"
+            f"N{tag}2 {tag}b {source} vss vss nmos_lvt nfin=2 l=20n\n"
+            f"N{tag}3 {out} {tag}b vdds vdds pmos_lvt nfin=2 l=20n\n"
+            f"N{tag}4 {out} {tag}b vss vss nmos_lvt nfin=2 l=20n\n")
+
+
+def clocks(vdd, offset, periods):
+    edge, high = 15e-12, PERIOD / 2 - 15e-12
+    return (f"vr rs 0 pulse(0 {vdd} 1n {edge} {edge} {high} {PERIOD})\n"
+            f"vf fs 0 pulse(0 {vdd} {1e-9 + offset} {edge} {edge} {high} {PERIOD})\n"
+            + driver("dr", "rs", "ref") + driver("df", "fs", "fb"))
+
+
+def leg_names(code):
+    legs = [0] + [leg for leg, on in ((1, code >> 2 & 1), (2, code >> 3 & 1), (3, code >> 2 & code >> 3 & 1)) if on]
+    return [f"@n.xcp.nus{leg}[ids]" for leg in legs], [f"@n.xcp.nds{leg}[ids]" for leg in legs]
+
+
+def unpark(corner, folder, code):
+    # Starts from the DC operating point with the pump parked, the PFD reset
+    # and the filter preset. Park, reset and preset are released together
+    # midway between reference edges, as the loop closes.
+    vdd = corner.vdd
+    release = 1e-9 + 1.5 * PERIOD
+    stop = release + UNPARK_WAIT + 3 * PERIOD
+    held = [(0, True), (release, True), (release + 30e-12, False)]
+    ups, downs = leg_names(code)
+    deck = f"""* pump leaving park, {corner.name}
+{ngspice.includes(corner)}
+vddp vddp 0 {vdd}
+vddc vddc 0 {vdd}
+vdds vdds 0 {vdd}
+vss vss 0 0
+{clocks(vdd, UNPARK_LATE, 0)}{control("rst", "rst", held, vdd)}{control("park", "park", held, vdd)}{control("cal", "cal_en", held, vdd)}{rc_sources('', code, vdd)}* preset level through the DAC's output impedance
+vpres vpres 0 {vdd / 2}
+rpre vpres vpre 30
+{bias('', 'vddc')}xpfd vddp vss ref fb rst up upb dn dnb pfd
+xcp vddc vss up upb dn dnb {rc_pins('')} park ib vctrl cp
+xlf vddc vss vctrl vpre cal_en {rc_pins('')} lf
+{filter_nodeset("xlf", code, True, vdd)}
+{SHUNT}
+.option method=trap
+.tran 1p {stop} 0 {MAX_STEP}
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vctrl) v(xcp.vrep) v(xcp.vbp) {" ".join(ups + downs)}
+run
+wrdata unpark.txt v(vctrl) v(xcp.vrep) {" ".join(ups + downs)}
+.endc
+.end
+"""
+    ngspice.run(deck, folder, "unpark")
+    data = ngspice.table(folder / "unpark.txt", stop=stop)
+    t = data["time"]
+    up = sum(data[name.lower()] for name in ups)
+    down = sum(data[name.lower()] for name in downs)
+    first, settled = unpark_mismatch(t, up, down, release, UNPARK_WAIT, PERIOD)
+    before = np.abs(period_means(t, up, release - PERIOD, PERIOD, 1)[0])
+    parked = (before / np.abs(period_means(t, down, release - PERIOD, PERIOD, 1)[0]) - 1) * 100
+    return {"unpark_mismatch_pct": settled, "unpark_first_pct": abs(first), "park_mismatch_pct": abs(parked)}
+
+
+# -----------------------------------------------------------------------------
+# PFD and pump in time
+# -----------------------------------------------------------------------------
+
+def pfd_cp_deck(corner, offset, code, filtered=False, release=0.5e-9):
     vdd = corner.vdd
     if filtered:
         # the filter is preset to vmid for 0.3 ns, as at loop closing
-        load = (f"xlf vddc vss vctrl vpre cal_en rc0 rc1 rc2 lf\nvpre vpre 0 {vdd / 2}\n"
-                f"vcal cal_en 0 pwl(0 {vdd} 0.3n {vdd} 0.33n 0)\n{filter_nodeset('xlf', 3, True, vdd)}\n")
+        load = (f"xlf vddc vss vctrl vpre cal_en {rc_pins('')} lf\nvpre vpre 0 {vdd / 2}\n"
+                f"vcal cal_en 0 pwl(0 {vdd} 0.3n {vdd} 0.33n 0)\n{filter_nodeset('xlf', code, True, vdd)}\n")
         periods, probes = 6, "v(vctrl)"
     else:
         load = f"vc vctrl 0 {vdd / 2}\n"
         periods, probes = 3, "i(vc) v(up) v(dn) i(vddp)"
-    edge, high = 15e-12, PERIOD / 2 - 15e-12
     return f"""* PFD and pump, fb offset {offset * 1e12:g} ps, {corner.name}
 {ngspice.includes(corner)}
 vddp vddp 0 {vdd}
 vddc vddc 0 {vdd}
 vdds vdds 0 {vdd}
 vss vss 0 0
-vr rs 0 pulse(0 {vdd} 1n {edge} {edge} {high} {PERIOD})
-vf fs 0 pulse(0 {vdd} {1e-9 + offset} {edge} {edge} {high} {PERIOD})
-vrst rst 0 pwl(0 {vdd} {release} {vdd} {release + 30e-12} 0)
-* reference and feedback through two-inverter drivers
-Nd1 rb rs vdds vdds pmos_lvt nfin=2 l=20n
-Nd2 rb rs vss vss nmos_lvt nfin=2 l=20n
-Nd3 ref rb vdds vdds pmos_lvt nfin=2 l=20n
-Nd4 ref rb vss vss nmos_lvt nfin=2 l=20n
-Nd5 fbb fs vdds vdds pmos_lvt nfin=2 l=20n
-Nd6 fbb fs vss vss nmos_lvt nfin=2 l=20n
-Nd7 fb fbb vdds vdds pmos_lvt nfin=2 l=20n
-Nd8 fb fbb vss vss nmos_lvt nfin=2 l=20n
+{clocks(vdd, offset, periods)}vrst rst 0 pwl(0 {vdd} {release} {vdd} {release + 30e-12} 0)
 xpfd vddp vss ref fb rst up upb dn dnb pfd
-iib vddc ib 10u
-{rc_sources('', 3, vdd)}vpark park 0 0
-{load}xcp vddc vss up upb dn dnb rc0 rc1 rc2 park ib vctrl cp
+{bias('', 'vddc')}{rc_sources('', code, vdd)}vpark park 0 0
+{load}xcp vddc vss up upb dn dnb {rc_pins('')} park ib vctrl cp
 {SHUNT}
 .option method=trap
-.tran 1p {periods * PERIOD + 0.4e-9}
+.tran 1p {periods * PERIOD + 0.4e-9} 0 {MAX_STEP}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -267,14 +465,14 @@ wrdata pfd_cp.txt {probes}
 """
 
 
-def pfd_cp(corner, folder, icp):
+def pfd_cp(corner, folder, code, icp):
     vdd = corner.vdd
     start = 1e-9 + 1.5 * PERIOD
     stop = start + PERIOD
     results = {}
     for offset_ps in (0,) + OFFSETS_PS + tuple(-o for o in OFFSETS_PS):
         name = f"pfd_cp_{offset_ps:+d}ps".replace("+", "p").replace("-", "m")
-        ngspice.run(pfd_cp_deck(corner, offset_ps * 1e-12), folder, name)
+        ngspice.run(pfd_cp_deck(corner, offset_ps * 1e-12, code), folder, name)
         (folder / "pfd_cp.txt").rename(folder / f"{name}.txt")
         data = ngspice.table(folder / f"{name}.txt", stop=stop)
         t = data["time"]
@@ -293,14 +491,14 @@ def pfd_cp(corner, folder, icp):
     # restart released while ref and fb are both high: no pulse may start before
     # the next ref edge
     late_fb, release = 200e-12, 1e-9 + 0.35 * PERIOD
-    ngspice.run(pfd_cp_deck(corner, late_fb, release=release), folder, "restart")
+    ngspice.run(pfd_cp_deck(corner, late_fb, code, release=release), folder, "restart")
     data = ngspice.table(folder / "pfd_cp.txt", stop=3 * PERIOD)
     (folder / "pfd_cp.txt").rename(folder / "restart.txt")
     stale = stale_pulses(data["time"], data["v(up)"], data["v(dn)"], vdd / 2, release, 1e-9 + PERIOD)
 
     # ripple on the filter at the offset where the net charge cancels
     balance = -zero / icp
-    ngspice.run(pfd_cp_deck(corner, balance, filtered=True), folder, "ripple")
+    ngspice.run(pfd_cp_deck(corner, balance, code, filtered=True), folder, "ripple")
     stop = 1e-9 + 5.5 * PERIOD
     data = ngspice.table(folder / "pfd_cp.txt", stop=stop)
     (folder / "pfd_cp.txt").rename(folder / "ripple.txt")
@@ -308,29 +506,9 @@ def pfd_cp(corner, folder, icp):
     return {"reset_ps": reset * 1e12, "deadzone_ps": zone * 1e12, "offset_ps": balance * 1e12,
             "ripple_uv": ripple * 1e6, "restart_stale": stale, "pfd_power_uw": power * 1e6}
 
-
-def filter_resistance(corner, folder):
-    vdd = corner.vdd
-    lines = [f"* filter resistor, {corner.name}", ngspice.includes(corner),
-             f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vs sweep 0 {vdd / 2}", "vcal cal_en 0 0", f"vp vpre 0 {vdd / 2}"]
-    for code in CODES:
-        lines += [rc_sources(f"c{code}", code, vdd).rstrip(),
-                  f"vt{code} xlf{code}.c1top sweep 0", f"vr{code} vctrl{code} sweep {RESISTOR_DV}",
-                  f"xlf{code} vdd vss vctrl{code} vpre cal_en c{code}rc0 c{code}rc1 c{code}rc2 lf",
-                  filter_nodeset(f"xlf{code}", code, False, vdd)]
-    lines += [SHUNT, ".control", "set wr_singlescale", "set wr_vecnames", f"dc vs {WINDOW[0]} {WINDOW[1]} 0.02",
-              "wrdata lf_dc.txt " + " ".join(f"i(vr{code})" for code in CODES), ".endc", ".end"]
-    ngspice.run("\n".join(lines) + "\n", folder, "lf_dc")
-    data = ngspice.table(folder / "lf_dc.txt")
-    figures = {}
-    spread = 0.0
-    for code in CODES:
-        ohms = RESISTOR_DV / -data[f"i(vr{code})"]
-        figures[f"r_code{code}_ohm"] = value_at(data["v-sweep"], ohms, vdd / 2)
-        spread = max(spread, (ohms.max() - ohms.min()) / figures[f"r_code{code}_ohm"] * 100)
-    figures["r_spread_pct"] = spread
-    return figures
-
+# -----------------------------------------------------------------------------
+# Preset DAC into the filter
+# -----------------------------------------------------------------------------
 
 def dac_common(corner, code_sources):
     vdd = corner.vdd
@@ -341,11 +519,10 @@ vss vss 0 0
 * vmid through the impedance of a resistor string
 vm vmid0 0 {vdd / 2}
 rm vmid0 vmid 50k
-iib vddd ib 10u
-{code_sources}vcal cal_en 0 {vdd}
-{rc_sources('', 3, vdd)}xdac vddd vss vmid f0 f1 f2 f3 f4 ib vpre presetdac
-xlf vdd vss vctrl vpre cal_en rc0 rc1 rc2 lf
-{filter_nodeset("xlf", 3, True, vdd)}
+{bias('', 'vddd')}{code_sources}vcal cal_en 0 {vdd}
+{rc_sources('', TRIM_NOMINAL, vdd)}xdac vddd vss vmid f0 f1 f2 f3 f4 ib vpre presetdac
+xlf vdd vss vctrl vpre cal_en {rc_pins('')} lf
+{filter_nodeset("xlf", TRIM_NOMINAL, True, vdd)}
 {SHUNT}
 """
 
@@ -409,16 +586,16 @@ def dac_startup(corner, folder):
     return {"startup_ns": settle_time(data["time"], data["v(xlf.c1top)"], 0.0, 200e-9, SETTLE_TOL) * 1e9}
 
 
-def leakage_deck(corner, body, states):
+def leakage_deck(corner, body, states, code):
     vdd = corner.vdd
-    up_step = (WINDOW[1] - vdd / 2) / LEAK_STEPS
-    down_step = (WINDOW[0] - vdd / 2) / LEAK_STEPS
+    up_step = (WINDOW[1] * vdd - vdd / 2) / LEAK_STEPS
+    down_step = (WINDOW[0] * vdd - vdd / 2) / LEAK_STEPS
     sweeps = []
     for state, change in states:
         sweeps += [change,
-                   f"dc vc {vdd / 2} {WINDOW[1]} {up_step}", f"wrdata leak_{state}_up.txt i(vmeter)",
-                   f"dc vc {vdd / 2} {WINDOW[0]} {down_step}", f"wrdata leak_{state}_down.txt i(vmeter)"]
-    return (f"{ngspice.includes(corner)}\nvdd vdd 0 {vdd}\nvss vss 0 0\n{rc_sources('', 3, vdd)}"
+                   f"dc vc {vdd / 2} {WINDOW[1] * vdd} {up_step}", f"wrdata leak_{state}_up.txt i(vmeter)",
+                   f"dc vc {vdd / 2} {WINDOW[0] * vdd} {down_step}", f"wrdata leak_{state}_down.txt i(vmeter)"]
+    return (f"{ngspice.includes(corner)}\nvdd vdd 0 {vdd}\nvss vss 0 0\n{rc_sources('', code, vdd)}"
             f"vc vset 0 {vdd / 2}\nvmeter vset vctrl 0\n{body}\n{SHUNT}\n"
             ".control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(s for s in sweeps if s)
             + "\n.endc\n.end\n")
@@ -432,41 +609,43 @@ def worst_leak(folder, state):
     return worst
 
 
-def leakage(corner, folder):
+def leakage(corner, folder, code):
     # The pump and the filter are swept in separate decks, each from vmid
-    # outward: together, or from 0.15 V, the idle and parked pump at ss_cold and
-    # the open preset switches found no operating point. vpre stands 5 mV under
-    # vmid, near the DAC at code 0.
+    # outward: together, or from the window's edge, the idle and parked pump at
+    # ss_cold and the open preset switches found no operating point. vpre stands
+    # 5 mV under vmid, near the DAC at code 0.
     vdd = corner.vdd
-    pump_body = (f"iib vdd ib 10u\nvup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
-                 "vpark park 0 0\nxcp vdd vss up upb dn dnb rc0 rc1 rc2 park ib vctrl cp")
+    pump_body = (f"{bias('')}vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
+                 f"vpark park 0 0\nxcp vdd vss up upb dn dnb {rc_pins('')} park ib vctrl cp\n"
+                 + pump_nodeset("xcp", code, False, False, False, vdd))
     ngspice.run(f"* idle and parked pump leakage, {corner.name}\n"
-                + leakage_deck(corner, pump_body, (("idle", ""), ("park", f"alter vpark dc = {vdd}"))),
+                + leakage_deck(corner, pump_body, (("idle", ""), ("park", f"alter vpark dc = {vdd}")), code),
                 folder, "leak_pump")
     idle = worst_leak(folder, "idle")
     parked = worst_leak(folder, "park")
     filter_body = (f"vp vpre 0 {vdd / 2 - 5e-3}\nvcal cal_en 0 0\n"
-                   f"xlf vdd vss vctrl vpre cal_en rc0 rc1 rc2 lf\n{filter_nodeset('xlf', 3, False, vdd)}")
+                   f"xlf vdd vss vctrl vpre cal_en {rc_pins('')} lf\n{filter_nodeset('xlf', code, False, vdd)}")
     ngspice.run(f"* open filter leakage, {corner.name}\n"
-                + leakage_deck(corner, filter_body, (("filter", ""),)), folder, "leak_filter")
+                + leakage_deck(corner, filter_body, (("filter", ""),), code), folder, "leak_filter")
     return {"leak_idle_na": idle * 1e9, "leak_park_na": parked * 1e9,
             "leak_filter_na": worst_leak(folder, "filter") * 1e9}
 
 
-def cp_power(corner, folder):
+def cp_power(corner, folder, code):
     vdd = corner.vdd
     deck = f"""* pump supply at rest, {corner.name}
 {ngspice.includes(corner)}
 vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
 vss vss 0 0
-iib vdd ib 10u
-{rc_sources('', 3, vdd)}vup up 0 0
+{bias('', 'vddr')}{rc_sources('', code, vdd)}vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 vpark park 0 0
 vc vctrl 0 {vdd / 2}
-xcp vdd vss up upb dn dnb rc0 rc1 rc2 park ib vctrl cp
+xcp vdd vss up upb dn dnb {rc_pins('')} park ib vctrl cp
+{pump_nodeset("xcp", code, False, False, False, vdd)}
 {SHUNT}
 .control
 op
@@ -479,7 +658,7 @@ echo cp_supply $&supply
     for line in log.splitlines():
         parts = line.split()
         if len(parts) == 2 and parts[0] == "cp_supply":
-            # the bias current on ib is counted as the pump's own
+            # the reference block has its own supply; the pump's bias current is not counted
             return {"cp_power_uw": -float(parts[1]) * vdd * 1e6}
     raise ngspice.SimulationError("pump supply current not printed")
 
@@ -488,18 +667,42 @@ echo cp_supply $&supply
 # Main
 # -----------------------------------------------------------------------------
 
+def trim_figures(corner, folder):
+    # the code whose R*C1 is nearest the design, as a working trim picks it
+    cscale = corner.params["cscale"]
+    codes = list(range(16))
+    filters = filter_resistance(corner, folder, codes, sweep=False, name="lf_codes")
+    errors = [filters[code]["ohm"] * C1_DESIGN * cscale / (R_DESIGN * C1_DESIGN) - 1 for code in codes]
+    code = best_code(codes, errors)
+    spread = filter_resistance(corner, folder, (code,), name="lf_dc")[code]
+    return code, {"rc_code": code, "r_trim_ohm": spread["ohm"], "r_spread_pct": spread["spread"],
+                  "rc1_error_pct": errors[code] * 100}
+
+
 def main():
     corner = ngspice.corner()
     folder = corner.folder
     figures = {}
-    figures.update(pump_dc(corner, folder))
-    figures.update(pfd_cp(corner, folder, figures["icp_code3_ua"] * 1e-6))
-    figures.update(cp_power(corner, folder))
-    figures.update(filter_resistance(corner, folder))
+    code, trim = trim_figures(corner, folder)
+    figures.update(trim)
+
+    pumps = pump_dc(corner, folder, sorted(set(CODES) | {code}))
+    for each in CODES:
+        figures[f"icp_code{each}_ua"] = pumps[each]["up"] * 1e6
+    icp = pumps[code]["up"]
+    figures["icp_trim_ua"] = icp * 1e6
+    figures["icpr_error_pct"] = (icp * trim["r_trim_ohm"] / (ICP_DESIGN * R_DESIGN) - 1) * 100
+    ratio = pumps[15]["up"] / pumps[0]["up"]
+    figures["icp_ratio_error_pct"] = (ratio / STEP_K ** 15 - 1) * 100
+    figures["mismatch_pct"] = max(result["mismatch"] for result in pumps.values())
+
+    figures.update(unpark(corner, folder, code))
+    figures.update(pfd_cp(corner, folder, code, icp))
+    figures.update(cp_power(corner, folder, code))
+    figures.update(leakage(corner, folder, code))
     figures.update(dac_dc(corner, folder))
     figures.update(dac_settle(corner, folder))
     figures.update(dac_startup(corner, folder))
-    figures.update(leakage(corner, folder))
     ngspice.report(figures)
 
 

@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+import ngspice
 import pump
 
 PS = 1e-12
@@ -250,3 +251,116 @@ def test_stale_pulses_without_later_up_fails():
     _, dn = pulse_train([4.4e-9])
     with pytest.raises(ValueError):
         pump.stale_pulses(t, up, dn, 0.35, 2.1e-9, 4.1e-9)
+
+
+# -----------------------------------------------------------------------------
+# RC trim codes
+# -----------------------------------------------------------------------------
+
+def test_trim_factor_ends_and_step():
+    assert pump.trim_factor(0) == pytest.approx(0.64)
+    assert pump.trim_factor(15) == pytest.approx(1.4804, abs=1e-4)
+    assert pump.trim_factor(9) / pump.trim_factor(8) == pytest.approx(1.0575)
+
+
+@pytest.mark.parametrize("code", [-1, 16, 2.5])
+def test_trim_factor_outside_range_fails(code):
+    with pytest.raises(ValueError):
+        pump.trim_factor(code)
+
+
+def test_best_code_is_nearest_zero_in_either_order():
+    codes = [13, 14, 15]
+    errors = [0.087, 0.029, -0.027]
+    assert pump.best_code(codes, errors) == 15
+    assert pump.best_code(codes[::-1], errors[::-1]) == 15
+
+
+def test_best_code_takes_magnitude_not_sign():
+    assert pump.best_code([7, 8], [-0.01, 0.02]) == 7
+    assert pump.best_code([7, 8], [0.02, -0.01]) == 8
+
+
+def test_best_code_bad_input_fails():
+    with pytest.raises(ValueError):
+        pump.best_code([1, 2], [0.1])
+    with pytest.raises(ValueError):
+        pump.best_code([1, 2], [0.1, np.nan])
+    with pytest.raises(ValueError):
+        pump.best_code([], [])
+
+
+# -----------------------------------------------------------------------------
+# Unpark
+# -----------------------------------------------------------------------------
+
+PERIOD = 3.2e-9
+
+
+def leg_currents(up_steps, release=4e-9, stop=30e-9, down=40e-6):
+    # up_steps: (time after release, relative up error) from that time on
+    t = np.arange(0, stop, 1 * PS)
+    up = np.full_like(t, down)
+    for after, error in up_steps:
+        up[t >= release + after] = down * (1 + error)
+    return t, -up, np.full_like(t, down)
+
+
+def test_unpark_mismatch_known_step():
+    t, up, down = leg_currents([(0.0, 0.2), (2 * PERIOD, 0.01)])
+    first, settled = pump.unpark_mismatch(t, up, down, 4e-9, 10e-9, PERIOD)
+    assert first == pytest.approx(20.0, rel=1e-3)
+    assert settled == pytest.approx(1.0, rel=1e-3)
+
+
+def test_unpark_mismatch_late_error_of_either_sign():
+    for error in (0.05, -0.05):
+        t, up, down = leg_currents([(5 * PERIOD, error)])
+        first, settled = pump.unpark_mismatch(t, up, down, 4e-9, 10e-9, PERIOD)
+        assert first == pytest.approx(0.0, abs=1e-9)
+        assert settled == pytest.approx(5.0, rel=1e-3)
+
+
+def test_unpark_mismatch_ignores_a_slow_start_inside_the_wait():
+    t, up, down = leg_currents([(0.0, -0.5), (3 * PERIOD, 0.0)])
+    first, settled = pump.unpark_mismatch(t, up, down, 4e-9, 10e-9, PERIOD)
+    assert first == pytest.approx(-50.0, rel=1e-3)
+    assert settled == pytest.approx(0.0, abs=1e-9)
+
+
+def test_unpark_mismatch_short_record_fails():
+    t, up, down = leg_currents([], stop=12e-9)
+    with pytest.raises(ValueError):
+        pump.unpark_mismatch(t, up, down, 4e-9, 10e-9, PERIOD)
+
+
+def test_unpark_mismatch_without_down_current_fails():
+    t, up, down = leg_currents([])
+    with pytest.raises(ValueError):
+        pump.unpark_mismatch(t, up, np.zeros_like(down), 4e-9, 10e-9, PERIOD)
+
+
+# -----------------------------------------------------------------------------
+# Model interface
+# -----------------------------------------------------------------------------
+
+def missing_kit_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* nokit\n.include /nokit/models/none.pm\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    return ngspice.Corner(name="tt", process="tt", vdd=0.7, temp=25,
+                          params={"rscale": 1.0, "cscale": 1.0, "cw": 0.15e-15, "sigvt1": 0.034},
+                          header=header, netlist=netlist, folder=tmp_path / "run")
+
+
+def test_measure_failed_run_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(ngspice.SimulationError):
+        pump.measure(missing_kit_corner(tmp_path), 8)
+
+
+def test_measure_code_outside_range_fails(tmp_path):
+    with pytest.raises(ValueError):
+        pump.measure(missing_kit_corner(tmp_path), 16)
