@@ -212,13 +212,14 @@ def unpark_mismatch(t, up, down, release, wait, period):
 # Deck pieces
 # -----------------------------------------------------------------------------
 
-# Operating points of the filter inverters against the large switch gates, of
-# the idle pump at ss_cold and of the DAC bias went singular on the first Newton
-# step, which the run check counts as a failure, and the parked pump at ss_cold
-# lost its way in the sweep. A 1 Tohm shunt on every node (under 1 pA here), a
-# lower gmin, more Newton iterations and node sets for the logic inside the
-# pump and the filter let them converge.
-SHUNT = ".option rshunt=1e12 gmin=1e-14 itl1=1000 itl2=1000"
+# The filter inverters against the large switch gates and the idle pump at
+# ss_cold have nodes in deep weak inversion. A lower gmin, more Newton
+# iterations and node sets for the logic inside the filter let their operating
+# points converge. A 1 Tohm shunt on every node, used before, made the
+# operating point of the pump, PFD and filter together fail at ss_cold, and
+# node sets inside the pump made the first Newton step singular, so neither is
+# used.
+SHUNT = ".option gmin=1e-14 itl1=1000 itl2=1000"
 
 
 def logic(name, node, high, vdd):
@@ -255,14 +256,6 @@ def filter_nodeset(instance, code, cal_en, vdd):
     return nodeset(instance, levels, vdd)
 
 
-def pump_nodeset(instance, code, park, up, dn, vdd):
-    levels = {f"rc{bit}_b": not code >> bit & 1 for bit in range(4)}
-    both = code >> 2 & 1 and code >> 3 & 1
-    levels.update(rc23=both, rc23_b=not both, parkb=not park)
-    levels.update(gu=park or not up, gub=up and not park, gd=dn and not park, gdb=park or not dn)
-    return nodeset(instance, levels, vdd)
-
-
 def control(tag, node, points, vdd):
     # a logic level through 1 kohm with 30 ps edges, as from a register
     text = " ".join(f"{at:.6g} {vdd if high else 0}" for at, high in points)
@@ -287,8 +280,7 @@ def pump_dc(corner, folder, codes, points=31, name="pump_dc"):
                       + logic(f"{tag}dn", f"{tag}dn", 1, vdd) + logic(f"{tag}dnb", f"{tag}dnb", 0, vdd)
                       + logic(f"{tag}park", f"{tag}park", 0, vdd) + rc_sources(tag, code, vdd),
                       f"x{tag} vdd vss {tag}up {tag}upb {tag}dn {tag}dnb {rc_pins(tag)} "
-                      f"{tag}park {tag}ib {tag}out cp",
-                      pump_nodeset(f"x{tag}", code, False, up, True, vdd)]
+                      f"{tag}park {tag}ib {tag}out cp"]
             tags.append(tag)
     step = (high - low) / (points - 1)
     probes = " ".join(f"i(vm{tag})" for tag in tags)
@@ -616,8 +608,7 @@ def leakage(corner, folder, code):
     # 5 mV under vmid, near the DAC at code 0.
     vdd = corner.vdd
     pump_body = (f"{bias('')}vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
-                 f"vpark park 0 0\nxcp vdd vss up upb dn dnb {rc_pins('')} park ib vctrl cp\n"
-                 + pump_nodeset("xcp", code, False, False, False, vdd))
+                 f"vpark park 0 0\nxcp vdd vss up upb dn dnb {rc_pins('')} park ib vctrl cp")
     ngspice.run(f"* idle and parked pump leakage, {corner.name}\n"
                 + leakage_deck(corner, pump_body, (("idle", ""), ("park", f"alter vpark dc = {vdd}")), code),
                 folder, "leak_pump")
@@ -645,7 +636,6 @@ vdnb dnb 0 {vdd}
 vpark park 0 0
 vc vctrl 0 {vdd / 2}
 xcp vdd vss up upb dn dnb {rc_pins('')} park ib vctrl cp
-{pump_nodeset("xcp", code, False, False, False, vdd)}
 {SHUNT}
 .control
 op

@@ -8,6 +8,6 @@ At the crossing of slow process, 125 C and 0.665 V, the up/dn mismatch reached 2
 
 At 0.55 V the up legs, their enable switches and the up switch share 0.115 V, so the up current depends steeply on small differences in Vsd between the pump and its replica.
 
-## 3. Status
+## 3. Fix
 
-Listed, not mended. The control window is 0.2 to 0.8 VDD, which is 0.133 to 0.532 V on a 0.665 V supply, and inside it the mismatch meets 2 %. The sweep keeps the fixed range 0.15 to 0.55 V so that the figure is comparable at every corner.
+The enable switches of the redrawn pump are as wide as their legs, a quarter of the previous drop, and park no longer switches the legs, so the up path is the leg, its enable switch and the up switch. At the same crossing the worst mismatch over 0.15 to 0.55 V is now 0.81 % at rc code 15 and 0.39 % at code 8, and over the control window (0.133 to 0.532 V) it is 0.33 % (pump bench DC sweep, schematic, passives at their drawn value).
