@@ -221,6 +221,9 @@ def unpark_mismatch(t, up, down, release, wait, period):
 # used.
 SHUNT = ".option gmin=1e-14 itl1=1000 itl2=1000"
 
+# The preset DAC's bias at ss_cold still needs the shunt (under 1 pA here).
+DAC_SHUNT = ".option rshunt=1e12 gmin=1e-14 itl1=1000 itl2=1000"
+
 
 def logic(name, node, high, vdd):
     return f"v{name} {node} 0 {vdd if high else 0}\n"
@@ -305,29 +308,36 @@ def pump_dc(corner, folder, codes, points=31, name="pump_dc"):
 # -----------------------------------------------------------------------------
 
 def filter_resistance(corner, folder, codes, sweep=True, name="lf_dc"):
+    # Each code is forced at +DV and at -DV across the filter resistor, and R is
+    # taken from the difference of the currents, so that the open preset
+    # switches' leakage into vctrl cancels.
     vdd = corner.vdd
     low, high = (share * vdd for share in WINDOW)
     lines = [f"* filter resistor, {corner.name}", ngspice.includes(corner),
              f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vs sweep 0 {vdd / 2}", "vcal cal_en 0 0", f"vp vpre 0 {vdd / 2}"]
     for code in codes:
-        lines += [rc_sources(f"c{code}", code, vdd).rstrip(),
-                  f"vt{code} xlf{code}.c1top sweep 0", f"vr{code} vctrl{code} sweep {RESISTOR_DV}",
-                  f"xlf{code} vdd vss vctrl{code} vpre cal_en {rc_pins(f'c{code}')} lf",
-                  filter_nodeset(f"xlf{code}", code, False, vdd)]
+        lines.append(rc_sources(f"c{code}", code, vdd).rstrip())
+        for side, drop in (("p", RESISTOR_DV), ("m", -RESISTOR_DV)):
+            tag = f"{code}{side}"
+            lines += [f"vt{tag} xlf{tag}.c1top sweep 0", f"vr{tag} vctrl{tag} sweep {drop}",
+                      f"xlf{tag} vdd vss vctrl{tag} vpre cal_en {rc_pins(f'c{code}')} lf",
+                      filter_nodeset(f"xlf{tag}", code, False, vdd)]
     step = (high - low) / 6
     if not sweep:
         low, high, step = vdd / 2 - 1e-3, vdd / 2 + 1e-3, 1e-3
     analysis = f"dc vs {low} {high + step / 2} {step}"
+    probes = " ".join(f"i(vr{code}{side})" for code in codes for side in "pm")
     lines += [SHUNT, ".control", "set wr_singlescale", "set wr_vecnames", analysis,
-              f"wrdata {name}.txt " + " ".join(f"i(vr{code})" for code in codes), ".endc", ".end"]
+              f"wrdata {name}.txt {probes}", ".endc", ".end"]
     ngspice.run("\n".join(lines) + "\n", folder, name)
     data = ngspice.table(folder / f"{name}.txt")
     results = {}
     for code in codes:
-        current = -data[f"i(vr{code})"]
+        # ammeter current flows into vctrl from the source: the resistor current is its negative
+        current = data[f"i(vr{code}m)"] - data[f"i(vr{code}p)"]
         if np.any(current <= 0):
             raise ngspice.SimulationError(f"filter at code {code}: no current through the resistor")
-        ohms = RESISTOR_DV / current
+        ohms = 2 * RESISTOR_DV / current
         centre = value_at(data["v-sweep"], ohms, vdd / 2)
         results[code] = {"ohm": centre, "spread": (ohms.max() - ohms.min()) / centre * 100}
     return results
@@ -515,7 +525,7 @@ rm vmid0 vmid 50k
 {rc_sources('', TRIM_NOMINAL, vdd)}xdac vddd vss vmid f0 f1 f2 f3 f4 ib vpre presetdac
 xlf vdd vss vctrl vpre cal_en {rc_pins('')} lf
 {filter_nodeset("xlf", TRIM_NOMINAL, True, vdd)}
-{SHUNT}
+{DAC_SHUNT}
 """
 
 
