@@ -77,10 +77,11 @@ def interpolate(grid, freq, target):
 
 
 def trim_code(corner):
-    # The power-up RC trim is not built yet: the code that cancels this
-    # corner's passive scale is taken directly, k = 0.64 + 0.12 * code.
+    # The loop run takes the code that the RC-trim comparison chooses at
+    # each corner (rctrim bench: 8, 15 and 0), the code nearest this
+    # corner's passive scale, k = 0.64 * 1.0575**code.
     scale = corner.params["rscale"] * corner.params["cscale"]
-    return int(np.clip(round((scale - 0.64) / 0.12), 0, 7))
+    return int(np.clip(round(np.log(scale / 0.64) / np.log(1.0575)), 0, 15))
 
 
 def bits(value, count):
@@ -96,10 +97,10 @@ def deck(corner, band, vctrl, rc, ref_delay, pfd_release, stop, record):
     levels = {f"b{i}": bit for i, bit in enumerate(bits(band, 4))}
     levels |= {f"p{i}": bit for i, bit in enumerate(bits(P_COUNT, 3))}
     levels |= {f"s{i}": bit for i, bit in enumerate(bits(S_COUNT, 3))}
-    levels |= {f"rc{i}": bit for i, bit in enumerate(bits(rc, 3))} | {"rc3": 0}
+    levels |= {f"rc{i}": bit for i, bit in enumerate(bits(rc, 4))}
     levels |= {f"f{i}": 0 for i in range(6)} | {"dir": 0}
     levels |= {f"t{i}": bit for i, bit in enumerate(bits(32, 6))}
-    levels |= {"cal_en": 0, "park": 0, "det_rst": 1, "det_en": 0, "ofs_en": 0, "mode0": 0,
+    levels |= {"cal_en": 0, "det_rst": 1, "det_en": 0, "ofs_en": 0, "mode0": 0,
                 "mode1": 0, "thr0": 0, "thr1": 0, "int_rst": 1, "cmp_clk": 0}
     sources = "\n".join(f"v{name} {name}_src 0 {level * vdd}\nr{name} {name}_src {name} 1k"
                         for name, level in levels.items())
@@ -133,6 +134,8 @@ vdiv_rst div_rst_src 0 pwl(0 {vdd} {T_RELEASE:.6e} {vdd} {T_RELEASE + edge:.6e} 
 rdiv_rst div_rst_src div_rst 1k
 vpfd_rst pfd_rst_src 0 pwl(0 {vdd} {pfd_release:.6e} {vdd} {pfd_release + edge:.6e} 0)
 rpfd_rst pfd_rst_src pfd_rst 1k
+vpark park_src 0 pwl(0 {vdd} {pfd_release:.6e} {vdd} {pfd_release + edge:.6e} 0)
+rpark park_src park 1k
 
 xdut vdd vss ref clk_out b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 rc0 rc1 rc2 rc3
 + f0 f1 f2 f3 f4 f5 dir cal_en park pfd_rst div_rst det_rst det_en ofs_en mode0
@@ -243,7 +246,7 @@ def figures(corner, wave, start, kvco, rc):
     values["power_mw"] = supply * corner.vdd * 1e3
 
     # Model of the same loop, from the first aligned pair
-    k = 0.64 + 0.12 * rc
+    k = 0.64 * 1.0575 ** rc
     loop = loopgain.Loop(icp=ICP_UNIT * k, r=R_FILTER / k * corner.params["rscale"],
                          c1=C1_FILTER * corner.params["cscale"], c2=C2_FILTER * corner.params["cscale"],
                          kvco=kvco, n=N_DIV)

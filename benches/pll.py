@@ -28,7 +28,6 @@ N_RANGE     = range(16, 25)
 DAC_SETTLE  = 1e-3            # preset DAC settling band, V
 DIVIDER_N   = 24
 DIVIDER_HZ  = 7.5e9
-PUMP_BENCH_BIAS = 10e-6       # ideal bias of the pump bench's decks
 NOMINAL_RC  = 8               # rc code of k = 1
 
 
@@ -76,56 +75,18 @@ def regulator(corner, grid, freq, measured, notes):
     return result
 
 
-def bias_current(corner):
-    """Pump bias current (A) from the current reference into a diode, after its start-up."""
-    vdd = corner.vdd
-    deck = f"""* pump bias from the current reference, {corner.name}
-{ngspice.includes(corner)}
-vsup vdd 0 pwl(0 0 1n {vdd})
-xiref vdd 0 ib_cp ib_ldo ib_pre ib_mpm ib_mpr vmid vb iref
-vmeter ib_cp cp_in 0
-nd_cp  cp_in  cp_in  0 0 nmos_lvt nfin=26 l=20n
-nd_ldo ib_ldo ib_ldo 0 0 nmos_lvt nfin=2 l=20n
-nd_pre ib_pre ib_pre 0 0 nmos_lvt nfin=2 l=20n
-nd_mpm ib_mpm ib_mpm 0 0 nmos_lvt nfin=2 l=20n
-nd_mpr ib_mpr ib_mpr 0 0 nmos_lvt nfin=2 l=20n
-.option method=trap rshunt=1e12
-.tran 10p 60n uic
-.control
-run
-meas tran ibias avg i(vmeter) from=50n to=60n
-.endc
-.end
-"""
-    text = ngspice.run(deck, corner.folder / "bias", "bias")
-    values = ngspice.measures(text)
-    if "ibias" not in values:
-        raise ngspice.SimulationError("the pump bias current was not measured")
-    return abs(values["ibias"])
-
-
 def pump(corner, measured, notes):
     function = block("pump")
-    if function is not None:
-        # The pump's own bench biases it from the current reference
-        code = measured.get("rc_code", NOMINAL_RC)
-        result = function(corner, code)
-        k = parameters.rc_factor(code)
-        measured["icp_unit_a"] = pick(result, ("up_current", "icp_a"), "pump.measure") / k
-        measured["pump_mismatch"] = pick(result, ("mismatch_pct",), "pump.measure") / 100
-        measured["r_ohm"] = pick(result, ("resistance", "r_ohm"), "pump.measure") * k / corner.params["rscale"]
-        notes.append(f"pump: pump.measure at rc code {code}")
-        return
-    import pump as bench
-    result = bench.pump_dc(corner, corner.folder)
-    # This pump's factor is 0.64 + 0.12 code, 1.0 at code 3. Its bench biases
-    # it with an ideal 10 uA, and the current reference gives the rest.
-    scale = bias_current(corner) / PUMP_BENCH_BIAS
-    measured["icp_unit_a"] = result["icp_code3_ua"] * 1e-6 * scale
-    measured["pump_mismatch"] = result["mismatch_pct"] / 100
-    resistor = bench.filter_resistance(corner, corner.folder)
-    measured["r_ohm"] = resistor["r_code3_ohm"] / corner.params["rscale"]
-    notes.append(f"pump: pump.pump_dc and pump.filter_resistance at rc code 3, bias {scale:.3f} of the bench's")
+    if function is None:
+        raise ngspice.SimulationError("benches/pump.py has no measure(corner, code)")
+    # The pump's own bench biases it from the current reference
+    code = measured.get("rc_code", NOMINAL_RC)
+    result = function(corner, code)
+    k = parameters.rc_factor(code)
+    measured["icp_unit_a"] = pick(result, ("up_current", "icp_a"), "pump.measure") / k
+    measured["pump_mismatch"] = pick(result, ("mismatch_pct",), "pump.measure") / 100
+    measured["r_ohm"] = pick(result, ("resistance", "r_ohm"), "pump.measure") * k / corner.params["rscale"]
+    notes.append(f"pump: pump.measure at rc code {code}")
 
 
 def capacitors(corner, measured, notes):
@@ -159,21 +120,15 @@ def spice_number(text):
 
 def preset(corner, measured, notes):
     function = block("preset")
-    if function is not None:
-        result = function(corner)
-        measured["dac_step_down_v"] = pick(result, ("step_down_v",), "preset.measure")
-        measured["dac_step_up_v"] = pick(result, ("step_up_v",), "preset.measure")
-        settle = pick(result, ("settle_ns",), "preset.measure") * 1e-9
-        span = 63 * measured["dac_step_down_v"]
-        measured["dac_tau_s"] = settle / math.log(span / DAC_SETTLE)
-        notes.append("preset DAC: preset.measure")
-        return
-    import pump as bench
-    result = bench.dac_settle(corner, corner.folder)
-    transfer = bench.dac_dc(corner, corner.folder)
-    span = transfer["dac_span_mv"] * 1e-3
-    measured["dac_tau_s"] = result["settle_full_ns"] * 1e-9 / math.log(span / DAC_SETTLE)
-    notes.append("preset DAC: settling time constant from pump.dac_settle (full span to 1 mV)")
+    if function is None:
+        raise ngspice.SimulationError("benches/preset.py has no measure(corner)")
+    result = function(corner)
+    measured["dac_step_down_v"] = pick(result, ("step_down_v",), "preset.measure")
+    measured["dac_step_up_v"] = pick(result, ("step_up_v",), "preset.measure")
+    settle = pick(result, ("settle_ns",), "preset.measure") * 1e-9
+    span = 63 * measured["dac_step_down_v"]
+    measured["dac_tau_s"] = settle / math.log(span / DAC_SETTLE)
+    notes.append("preset DAC: preset.measure")
 
 
 def rc_trim(corner, measured, notes):

@@ -12,8 +12,8 @@ xiref  vdd vss ib_cp ib_ldo ib_pre ib_mpm ib_mpr vmid vb iref
 
 * Phase detector, pump, filter, preset
 xpfd   vdd vss ref fb pfd_rst up upb dn dnb pfd
-xcp    vdd vss up upb dn dnb rc0 rc1 rc2 park ib_cp vctrl cp
-xlf    vdd vss vctrl vpre cal_en rc0 rc1 rc2 lf
+xcp    vdd vss up upb dn dnb rc0 rc1 rc2 rc3 park ib_cp vctrl cp
+xlf    vdd vss vctrl vpre cal_en rc0 rc1 rc2 rc3 lf
 xdac   vdd vss vmid f0 f1 f2 f3 f4 f5 dir ib_pre vpre presetdac
 
 * Regulated oscillator

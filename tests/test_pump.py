@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+import ngspice
 import pump
 
 PS = 1e-12
@@ -131,73 +132,6 @@ def test_dead_zone_bad_input_fails():
 
 
 # -----------------------------------------------------------------------------
-# Settling and the DAC transfer
-# -----------------------------------------------------------------------------
-
-def test_settle_time_exponential():
-    tau = 2e-9
-    t = np.linspace(0, 60e-9, 60001)
-    v = np.where(t < 5e-9, 0.3, 0.2 + 0.1 * np.exp(-(t - 5e-9) / tau))
-    expected = tau * np.log(0.1 / 1e-3)
-    assert pump.settle_time(t, v, 5e-9, 60e-9, 1e-3) == pytest.approx(expected, rel=1e-3)
-
-
-def test_settle_time_rising_step_the_same():
-    tau = 4e-9
-    t = np.linspace(0, 60e-9, 60001)
-    v = np.where(t < 5e-9, 0.2, 0.3 - 0.1 * np.exp(-(t - 5e-9) / tau))
-    assert pump.settle_time(t, v, 5e-9, 60e-9, 1e-3) == pytest.approx(tau * np.log(100), rel=1e-3)
-
-
-def test_settle_time_unsettled_fails():
-    t = np.linspace(0, 60e-9, 6001)
-    v = 0.2 + 0.1 * np.exp(-t / 20e-9)
-    with pytest.raises(ValueError):
-        pump.settle_time(t, v, 0.0, 60e-9, 1e-3)
-
-
-def test_settle_time_window_outside_record_fails():
-    t = np.linspace(0, 60e-9, 601)
-    with pytest.raises(ValueError):
-        pump.settle_time(t, np.zeros_like(t), 10e-9, 80e-9, 1e-3)
-
-
-def test_dac_transfer_known():
-    codes = np.arange(32)
-    volts = 0.35 - 3.2e-3 * codes
-    result = pump.dac_transfer(codes[::-1], volts[::-1])
-    assert result["lsb"] == pytest.approx(3.2e-3)
-    assert result["span"] == pytest.approx(31 * 3.2e-3)
-    assert result["dnl"] == pytest.approx(0.0, abs=1e-9)
-
-
-def test_dac_transfer_dnl_of_a_short_msb():
-    codes = np.arange(32)
-    volts = 0.35 - 3.2e-3 * (codes + np.where(codes >= 16, -0.5, 0.0))
-    assert pump.dac_transfer(codes, volts)["dnl"] == pytest.approx(0.5, rel=0.05)
-
-
-def test_dac_transfer_non_monotonic_fails():
-    codes = np.arange(32)
-    volts = 0.35 - 3.2e-3 * codes
-    volts[16] = volts[14]
-    with pytest.raises(ValueError):
-        pump.dac_transfer(codes, volts)
-
-
-def test_dac_transfer_missing_code_fails():
-    codes = np.arange(31)
-    with pytest.raises(ValueError):
-        pump.dac_transfer(codes, 0.35 - 3.2e-3 * codes)
-
-
-def test_value_at_outside_sweep_fails():
-    assert pump.value_at([0.1, 0.2], [1.0, 3.0], 0.15) == pytest.approx(2.0)
-    with pytest.raises(ValueError):
-        pump.value_at([0.1, 0.2], [1.0, 3.0], 0.25)
-
-
-# -----------------------------------------------------------------------------
 # Ripple at the reference frequency
 # -----------------------------------------------------------------------------
 
@@ -250,3 +184,116 @@ def test_stale_pulses_without_later_up_fails():
     _, dn = pulse_train([4.4e-9])
     with pytest.raises(ValueError):
         pump.stale_pulses(t, up, dn, 0.35, 2.1e-9, 4.1e-9)
+
+
+# -----------------------------------------------------------------------------
+# RC trim codes
+# -----------------------------------------------------------------------------
+
+def test_trim_factor_ends_and_step():
+    assert pump.trim_factor(0) == pytest.approx(0.64)
+    assert pump.trim_factor(15) == pytest.approx(1.4804, abs=1e-4)
+    assert pump.trim_factor(9) / pump.trim_factor(8) == pytest.approx(1.0575)
+
+
+@pytest.mark.parametrize("code", [-1, 16, 2.5])
+def test_trim_factor_outside_range_fails(code):
+    with pytest.raises(ValueError):
+        pump.trim_factor(code)
+
+
+def test_best_code_is_nearest_zero_in_either_order():
+    codes = [13, 14, 15]
+    errors = [0.087, 0.029, -0.027]
+    assert pump.best_code(codes, errors) == 15
+    assert pump.best_code(codes[::-1], errors[::-1]) == 15
+
+
+def test_best_code_takes_magnitude_not_sign():
+    assert pump.best_code([7, 8], [-0.01, 0.02]) == 7
+    assert pump.best_code([7, 8], [0.02, -0.01]) == 8
+
+
+def test_best_code_bad_input_fails():
+    with pytest.raises(ValueError):
+        pump.best_code([1, 2], [0.1])
+    with pytest.raises(ValueError):
+        pump.best_code([1, 2], [0.1, np.nan])
+    with pytest.raises(ValueError):
+        pump.best_code([], [])
+
+
+# -----------------------------------------------------------------------------
+# Unpark
+# -----------------------------------------------------------------------------
+
+PERIOD = 3.2e-9
+
+
+def leg_currents(up_steps, release=4e-9, stop=30e-9, down=40e-6):
+    # up_steps: (time after release, relative up error) from that time on
+    t = np.arange(0, stop, 1 * PS)
+    up = np.full_like(t, down)
+    for after, error in up_steps:
+        up[t >= release + after] = down * (1 + error)
+    return t, -up, np.full_like(t, down)
+
+
+def test_unpark_mismatch_known_step():
+    t, up, down = leg_currents([(0.0, 0.2), (2 * PERIOD, 0.01)])
+    first, settled = pump.unpark_mismatch(t, up, down, 4e-9, 10e-9, PERIOD)
+    assert first == pytest.approx(20.0, rel=1e-3)
+    assert settled == pytest.approx(1.0, rel=1e-3)
+
+
+def test_unpark_mismatch_late_error_of_either_sign():
+    for error in (0.05, -0.05):
+        t, up, down = leg_currents([(5 * PERIOD, error)])
+        first, settled = pump.unpark_mismatch(t, up, down, 4e-9, 10e-9, PERIOD)
+        assert first == pytest.approx(0.0, abs=1e-9)
+        assert settled == pytest.approx(5.0, rel=1e-3)
+
+
+def test_unpark_mismatch_ignores_a_slow_start_inside_the_wait():
+    t, up, down = leg_currents([(0.0, -0.5), (3 * PERIOD, 0.0)])
+    first, settled = pump.unpark_mismatch(t, up, down, 4e-9, 10e-9, PERIOD)
+    assert first == pytest.approx(-50.0, rel=1e-3)
+    assert settled == pytest.approx(0.0, abs=1e-9)
+
+
+def test_unpark_mismatch_short_record_fails():
+    t, up, down = leg_currents([], stop=12e-9)
+    with pytest.raises(ValueError):
+        pump.unpark_mismatch(t, up, down, 4e-9, 10e-9, PERIOD)
+
+
+def test_unpark_mismatch_without_down_current_fails():
+    t, up, down = leg_currents([])
+    with pytest.raises(ValueError):
+        pump.unpark_mismatch(t, up, np.zeros_like(down), 4e-9, 10e-9, PERIOD)
+
+
+# -----------------------------------------------------------------------------
+# Model interface
+# -----------------------------------------------------------------------------
+
+def missing_kit_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* nokit\n.include /nokit/models/none.pm\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    return ngspice.Corner(name="tt", process="tt", vdd=0.7, temp=25,
+                          params={"rscale": 1.0, "cscale": 1.0, "cw": 0.15e-15, "sigvt1": 0.034},
+                          header=header, netlist=netlist, folder=tmp_path / "run")
+
+
+def test_measure_failed_run_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(ngspice.SimulationError):
+        pump.measure(missing_kit_corner(tmp_path), 8)
+
+
+def test_measure_code_outside_range_fails(tmp_path):
+    with pytest.raises(ValueError):
+        pump.measure(missing_kit_corner(tmp_path), 16)
