@@ -35,7 +35,7 @@ SETTLE_PS   = 1.0
 HOLD_CYCLES = 10
 PPM_LIMIT   = 10.0
 MAX_STEP    = 4e-12         # 5 ps stopped on the reference path at ff_hot (timestep too small)
-FIRST_STEP  = 0.1e-12       # a 5 ps first step failed to converge as the ring starts
+FIRST_STEP  = 0.05e-12      # 0.1 ps stopped at 5 ps on the reference input (timestep too small)
 REF_EDGE    = 10e-12
 
 # Pump's up-leg gate bias (V) at each corner, from pump-and-reference runs at
