@@ -141,18 +141,6 @@ def rc_trim(corner, measured, notes):
     return result
 
 
-def offset(corner, measured, notes):
-    function = block("offset")
-    if function is None:
-        return None
-    result = function(corner)
-    measured["comparator_sigma_v"] = pick(result, ("offset_sigma_mv",), "offset.measure") * 1e-3
-    measured["trim_step_v"] = pick(result, ("trim_step_mv",), "offset.measure") * 1e-3
-    measured["residual_3sigma"] = pick(result, ("residual_3sigma_pct",), "offset.measure") / 100
-    notes.append("comparator offset and trim residual: offset.measure")
-    return result
-
-
 def detector(corner, measured, notes):
     import detector as bench
     period = parameters.T_REF
@@ -205,7 +193,6 @@ def measure_blocks(corner):
     pump(corner, measured, notes)
     capacitors(corner, measured, notes)
     preset(corner, measured, notes)
-    offset(corner, measured, notes)
     detector(corner, measured, notes)
     divider(corner, measured, notes)
     return measured, notes, regulation

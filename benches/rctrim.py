@@ -25,7 +25,7 @@ FIRST_EDGE   = 1.0e-9
 SUPPLY_RAMP  = 0.5e-9
 EDGE         = 30e-12
 DECISION     = 0.3e-9
-STEP         = 10e-12
+STEP         = 5e-12        # 10 ps stopped at the first reference edge (timestep too small)
 FINE_STEP    = 5e-12
 
 

@@ -53,7 +53,7 @@ FIRST_CUT = {
     "theta_monitor":       1 / 57 * 1.0,
     "theta_band":          0.20,
     "rc_ramp_periods":     1,
-    "residual_3sigma":     0.0012,     # fine-preset decision after the offset trim
+    "residual_3sigma":     0.003,      # budget of the fine-preset decision after the offset trim
 }
 
 
