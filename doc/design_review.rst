@@ -30,7 +30,8 @@ The table below lists the findings of the first review.
      - Icp held over N; crossover 3.75 MHz, zero at fc/4, C2 pole at 6 fc;
        the model prints the closed-loop -3 dB bandwidth.
      - model rows bandwidth_low, bandwidth_high, phase_margin
-     - open: the model bench is not built (pending)
+     - the model bench prints bw_min_mhz and bw_max_mhz at every corner
+       (README)
    * - DR-2
      - C1 + C2 could not be preset from a resistor string inside the search,
        so vctrl sat near 0.1 V and every decision read slow.
@@ -39,8 +40,9 @@ The table below lists the findings of the first review.
        from reset through a start-up count sized at ss_cold.
      - presetdac and lf start-up bench at ss_cold; model cold start; logic
        bench start-up sequence
-     - partly built: presetdac and lf exist; the start-up count is logic
-       (pending)
+     - built: 6-bit preset DAC and the logic's start-up count; the preset
+       bench gives 8.7 to 24.8 ns from an empty filter outside sign-off,
+       and the ss_cold start-up is not yet on the final bench
    * - DR-3
      - A third fb/2 edge inside the window at large negative error, and a
        clipped first pulse when the divider latency exceeded the integrator's
@@ -59,7 +61,9 @@ The table below lists the findings of the first review.
      - A fifth comparison at the end band with an outward threshold of one
        band step (threshold leg thr1 in the replica pump).
      - logic bench cases for both end bands and for no fitting band
-     - open: the logic is not built (pending); the threshold leg is in mpump
+     - built in band_search with the end comparison and cal_fail (logic
+       bench cases for both end bands and no fitting band); the sinking
+       threshold leg is open (pending threshold_sign)
    * - DR-5
      - vreg = 1.5 vctrl asked for 0.84 V at the top of the window and doubled
        Kvco.
@@ -75,7 +79,7 @@ The table below lists the findings of the first review.
      - Power-up RC trim, five-step fine preset to 0.25 %, in-phase divider
        restart at loop closing.
      - model settle row; RC-trim bench at every corner
-     - open: the model and the trim sequence are not built (pending)
+     - RC trim built (rctrim bench); settle not met (pending settle)
    * - DR-7
      - Phase margin 51.5 degrees at the plan's top crossover with passives
        +20 %.
@@ -83,7 +87,7 @@ The table below lists the findings of the first review.
      - Crossover lowered (DR-1) and RC trim (DR-6); excess phase counted at
        the highest crossover.
      - model phase_margin row
-     - open: the model bench is not built (pending)
+     - the model bench prints pm_min_deg at every corner (README)
    * - DR-8
      - The whole transistor loop did not fit the CI budget at 1 ps steps.
      - blocks CI
@@ -91,22 +95,26 @@ The table below lists the findings of the first review.
        50 ps phase error and uses the largest accurate step; its CPU time is
        measured at tt first.
      - loop bench, CPU minutes in its log and in the README
-     - open: the closed-loop part of the tt run costs more than the 30
-       CPU-minute budget (43.6 minutes in the first whole-loop run, the
-       latest figure in the README); the two-run form is pending
+     - open: the whole transistor loop costs 42.5 to 43.3 CPU minutes a
+       corner; the two-run form is built (tworun bench) but its settling
+       run does not lock yet and costs 38 CPU minutes (pending
+       two_run_loop)
    * - DR-9
      - The jitter sum reached 3.3 to 3.9 ps with Kvco at 25 GHz/V.
      - degrades jitter
      - DR-5 halves Kvco and the ring gets 4 mW.
      - model jitter row
-     - open: the model bench is not built (pending)
+     - open: the noise part of the model is not built (pending
+       model_noise)
    * - DR-10
      - A stopped reference or an NDIV change while locked was silent.
      - degrades function
      - Watchdog on the feedback clock, lock loss raises the alarm and
        recalibrates, an NDIV write recalibrates.
      - logic bench cases
-     - open: the logic is not built (pending)
+     - met in the logic against the model's plant (logic bench cases
+       reference stops, NDIV changed while locked, calibration cannot
+       succeed)
    * - DR-11
      - The spur arithmetic used the doubled Kvco.
      - cosmetic
@@ -141,8 +149,8 @@ case stays in ``signoff/pending``.
        with 0.25 % steps; cal_fail only if still slow there, counted in
        model.cal_failures.
      - model calibration row; logic bench case "band 0 slow at vmid"
-     - open: the band search, the model and an upward preset range are not
-       built (pending)
+     - fixed: dir = 1 takes the preset DAC up to 0.8 VDD and the band
+       search uses it (logic bench case band 0 slow at vmid)
    * - R2-2
      - A prescaler without reset delays a divider restart by up to four
        oscillator cycles, so the integrator clips in calibration and the loop
@@ -161,7 +169,8 @@ case stays in ``signoff/pending``.
        reference edges before the first aligned pair.
      - loop bench (the release sequence is the one the bench drives); model
        sequence
-     - fixed in pfd and the loop bench; the model sequence is pending
+     - fixed in pfd, the logic's closing sequence and the model's plant;
+       the loop bench plays the same release
    * - R2-4
      - Windowed lock counts never see a lasting error below 1.56 %, so a loop
        slipping one cycle every 320 ns stays locked.
@@ -169,7 +178,8 @@ case stays in ``signoff/pending``.
      - A running difference of feedback and reference counts from lock,
        never cleared by window; locked clears at two either way.
      - logic bench case "lasting 1 % error"
-     - open: the logic is not built (pending)
+     - fixed: running count from release in lock_detect (logic bench,
+       lasting 1 % error case)
    * - R2-5
      - The RC trim reset the integrator to vmid and compared with vmid, so
        every code and passive value gave the same answer.
@@ -178,8 +188,9 @@ case stays in ``signoff/pending``.
        scales with rc[2:0]; the model takes its trim code from that
        comparison on transistors.
      - RC-trim bench at every corner
-     - open: the trim comparison is not built (pending); the loop bench takes
-       the code from the corner's passive scale
+     - fixed: the ramp mode is in the measure pump and the rctrim bench
+       picks codes 8, 15 and 0 at the sign-off corners; the loop bench
+       takes the same codes from the passive scale
    * - R2-6
      - Comparator offset alone (4 mV sigma at 0.5 V/ns) is the whole 0.25 %
        fine-preset budget, and the settling row has no mismatch.
@@ -188,4 +199,138 @@ case stays in ``signoff/pending``.
        detector inputs; start the settling model from the three-sigma preset
        error.
      - monitor and model rows with mismatch seeds
-     - open: offset trim and the model are not built (pending)
+     - built: 6-bit trim with the reference through a copy of the divider
+       path; the residual is over its budget (offset bench, pending
+       offset_residual)
+
+3. Findings on the first loop
+=============================
+
+The first transistor loop was reviewed by reading its schematics, benches,
+design notes and run figures. The findings below, and the cases that the
+block benches found while the repairs were made, carry the same columns.
+Status names the bench and corner of the figure, all from the schematic
+unless marked as the model.
+
+The table below lists the findings on the first loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 20 12
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R3-1
+     - Park switched every pump leg off, so the replica OTA railed. The
+       first-cut pump gave 0.2 uA of up current against 41.5 uA in the
+       first period after unpark and was 19.6 % short after 10 ns (tt).
+     - blocks settle
+     - Park acts on the steering drive only, so both legs dump into the
+       replica node and its OTA stays in regulation.
+     - project row pump_unpark (``pump`` bench, every corner)
+     - fixed: 1.18 % at tt (``pump`` bench); 1.12 % at ss_cold and 0.57 %
+       at ff_hot from the same script outside sign-off. The loop bench
+       still names the pump's bias nodes in its start (pending)
+   * - R3-2
+     - The divider was shown only to 8 GHz at ff_hot and 10 GHz at ss_cold,
+       while the ring's fastest state reaches 21.1 and 11.0 GHz, and the
+       detector bench stopped at +-45 %.
+     - blocks calibration
+     - The divider bench searches the highest frequency at which N = 16,
+       20, 21 and 24 count right, against band 0 at 0.8 VDD at the same
+       corner; the detector bench adds +150 %, -50 % and -70 %.
+     - project row divider_speed; detector rows calibration_sign and
+       calibration_cases
+     - met: margin 133, 133 and 81.7 % at tt, ss_cold and ff_hot
+       (``divider`` bench, no circuit change); 0 sign errors in 26 cases
+       at every corner (``detector`` bench)
+   * - R3-3
+     - The settling budget held only at nominal values: Kvco 30 % low, a
+       -1 % residual and 0.26 ns of restart latency gave about 1070 ns.
+     - blocks settle
+     - The settle row is taken from the logic's own sequence at the worst
+       N, from the residual at three sigma, with DAC-settled fine steps and
+       the plain-sign comparison at an end band.
+     - model row settle
+     - open: 1008 to 1114 ns (model bench); C1 of 102 pF gives 746 to
+       883 ns in the model and is the next attempt (pending)
+   * - R3-4
+     - The linear RC trim had steps of 18.75 to 8.8 % and tt sat on a
+       decision boundary.
+     - blocks settle
+     - 4-bit geometric trim, k = 0.64 * 1.0575**code, in the pump, the
+       filter and the measure pump's ramp, sized so the ramp meets vmid
+       away from a code boundary at tt.
+     - project rows rc_trim_low and rc_trim_high (``rctrim`` bench)
+     - met at the sign-off corners: codes 8, 15 and 0, R*C1 -0.10, -2.73
+       and 0.00 % (``rctrim`` bench); misses at the crossings and Icp*R
+       is not held (pending rc_trim_crossings, pump_icp_corners)
+   * - R3-5
+     - A 4-bit trim could not reach the fine preset's accuracy, and the
+       divider's latency term was never trimmed.
+     - blocks settle
+     - 6-bit comparator trim beside the input pair; during the trim the
+       detector's feedback input takes the reference through a copy of the
+       divider's ck-to-fb path.
+     - project row offset_residual (``offset`` bench, 20 seeds)
+     - built; not met: 4.15, 5.21 and 3.33 % at three sigma, set by the
+       measure pumps' mismatch (pending)
+   * - R3-6
+     - The lock count changed inside the synchroniser's aperture in lock.
+     - degrades lock detection
+     - The count is sampled half a reference period from the feedback
+       edge.
+     - logic bench case with the feedback edge within +-20 ps, jittered
+     - met (``logic`` bench, 0 failures of 60 cases)
+   * - R3-7
+     - The monitor stopped when lock was lost, before two flags of one
+       sign could raise the alarm.
+     - loses the monitor
+     - The monitor runs whenever enabled after the first lock and starts
+       at a phase coincidence; its detector is released on the falling
+       reference edge so a lagging feedback edge pairs right.
+     - logic bench cases of an unlocked drift at +-3 %
+     - met in the logic against the model's plant (``logic`` bench); the
+       monitor's transistor bench is not built (pending)
+   * - R3-8
+     - The loop bench chose its own band, control voltage and RC code and
+       started unparked.
+     - bench honesty
+     - Loop runs start parked from the model's calibration codes.
+     - ``loop`` bench prints its codes
+     - open: the loop bench starts parked until the PFD release but takes
+       its codes from the oscillator's tuning and the passive scale
+       (pending loop_start_values)
+   * - R3-9
+     - The threshold legs only raise vr.
+     - blocks the monitor's -theta
+     - A sinking leg of each weight.
+     - detector and monitor benches at both thresholds
+     - open (pending threshold_sign)
+   * - B-1
+     - A very slow oscillator whose feedback edges miss the window nets
+       one period on the fast side (about +130 % at ss_cold, N = 24).
+     - blocks calibration
+     - A search step reads slow when fewer than two feedback edges fall
+       in the window.
+     - logic bench case no_band_fits_slow
+     - fixed (``logic`` bench)
+   * - B-2
+     - The RC ramp ran for 8 reference periods in the logic and the model
+       but the measure pump is sized for one, so every code read high.
+     - blocks the RC trim
+     - One period in the logic, the plant and the model.
+     - ``logic`` bench, ``rctrim`` bench
+     - fixed
+   * - B-3
+     - The preset DAC's span below vmid must cover the band 0 to band 1
+       step at ss_cold (106 mV), and band 0 can be slow at vmid.
+     - blocks calibration
+     - 6-bit DAC, 0.2 VDD below vmid or up to 0.8 VDD with dir.
+     - project rows preset_settle and preset_monotonic (``preset`` bench)
+     - met outside sign-off at the three corners and at the slow, hot,
+       0.665 V crossing (largest fine step 5.4 to 15.7 ns)

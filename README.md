@@ -6,84 +6,110 @@ reference and N = 16 to 24 set the output. A three-stage inverter ring on a
 PMOS-pass regulator is tuned by vctrl and by 4-bit switched-capacitor bands.
 The bands are calibrated by relative-period frequency comparison: a dual-edge
 detector steers a measure pump against a replica pump for one divided period,
-and a dynamic comparator reads the sign. After lock the same comparator is
-meant to run as the frequency monitor. This is a pre-layout design on the
-kit's predictive models, with ideal resistors and capacitors.
+and a dynamic comparator reads the sign. The control logic trims the
+comparator's offset and the loop's R*C1 at power-up, searches the band,
+presets vctrl and closes the loop. After lock the same comparator is meant to
+run as the frequency monitor. This is a pre-layout design on the kit's
+predictive models, with ideal resistors and capacitors.
 
 ## 1. Block diagram
 
 ```
  ref -+-> pfd --up/dn--> cp --> lf --vctrl--> ldo --vreg--> ring --osc--> lvlrest --ck-+-> outbuf --> clk_out (20 fF)
-      |    ^           rc[2:0]  ^ vpre         ^ vmid, vb     band[3:0]                 |
-      |    |                    presetdac      |                                        |
+      |    ^           rc[3:0]  ^ vpre         ^ vmid, vb     band[3:0]                 |
+      |    |                    presetdac (fine[5:0], dir)                              |
       |    +-- fb <-- swallow (P, S) <-- prescaler 4/5 <-----------------------------------+
       |                  |
-      +--> detector <----+        iref: bias currents, vmid, vb
+      +--> detector <----+ (ofs_en: reference through a copy of the divider path)
               |  up/dn main, up/dn replica
               v
-           mpump (main) --vm--> comparator <--vr-- mpump (replica) --> cmp_q
+           mpump (main, RC ramp) --vm--> comparator (trim[5:0]) <--vr-- mpump (replica) --> cmp_q
+
+ pll_ctrl (SystemVerilog): sequencer, offset and RC trims, band search, fine preset,
+ closing, lock detector, reference watchdog, monitor scheduler, registers
 ```
 
 The leaves are xschem schematics in `circuits/*.sch`. `circuits/pll_core.sp`
 holds the loop, the output buffer and the idle frequency-compare path, and
 `circuits/freq_compare.sp` holds the detector, both measure pumps and the
-comparator. The control logic, the phase-domain model and the monitor are not
+comparator. The control logic is in `rtl/` and is described in
+`doc/logic.rst`, and its pins to the analog core in
+`doc/control_interface.rst`. The phase-domain model is in `model/`. The
+frequency monitor's transistor bench and the noise part of the model are not
 built yet.
 
 ## 2. Results
 
-Every figure below comes from a transistor schematic simulation in ngspice
-(no layout exists), from the run named beside it. `signoff run` prints the
-same figures at every corner. Limits are the specification's.
+Every figure below names the run that made it and whether it comes from the
+transistor schematic (no layout exists), a behavioural run or the model.
+Limits are the specification's or, where marked, the project's own. `signoff
+run` prints every row at every corner, and only SIGNOFF PASS is signed off.
 
-The table below lists the figures of the rows that have a bench.
+The table below lists the rows with their figures at the three corners.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| Band cover, low end (GHz) | at most 5.0 | 2.13 | 1.44 | 3.54 | `osc` bench |
-| Band cover, high end (GHz) | at least 7.5 | 15.24 | 10.96 | 21.08 | `osc` bench |
-| Least band overlap (%) | at least 1 | 37.1 | 34.1 | 32.4 | `osc` bench |
-| Bands monotonic | 1 | 1 | 1 | 1 | `osc` bench |
-| Calibration sign errors | 0 | 0 | 0 | 0 | `detector` bench |
-| Calibration cases | at least 20 | 20 | 20 | 20 | `detector` bench |
-| Loop locked, N = 24 | 1 | 0 | 0 | 0 | `loop` bench |
-| Reference spur (dBc) | at most -32 | -62.1 | -58.8 | -61.1 | `loop` bench |
-| Power at 7.5 GHz (mW) | at most 20 | 6.90 | | | `loop` bench |
-| Model agreement (%) | at most 20 | 112 | 549 | 57 | `loop` bench |
+| Band cover, low end (GHz) | at most 5.0 | 2.13 | 1.44 | 3.54 | schematic, `osc` bench |
+| Band cover, high end (GHz) | at least 7.5 | 15.24 | 10.96 | 21.08 | schematic, `osc` bench |
+| Least band overlap (%) | at least 1 | 37.1 | 34.1 | 32.4 | schematic, `osc` bench |
+| Bands monotonic | 1 | 1 | 1 | 1 | schematic, `osc` bench |
+| Calibration sign errors | 0 | 0 | 0 | 0 | schematic, `detector` bench |
+| Calibration cases | at least 20 | 26 | 26 | 26 | schematic, `detector` bench |
+| Loop locked, N = 24 | 1 | 1 | 1 | 0 | schematic, `loop` bench (whole loop, first landed tree) |
+| Reference spur (dBc) | at most -32 | -65.4 | | | schematic, `loop` bench (first landed tree) |
+| Power at 7.5 GHz (mW) | at most 20 | 6.90 | | | schematic, `loop` bench (first landed tree) |
+| Model agreement (%) | at most 20 | 15.4 | 24.5 | 64.8 | `loop` bench (first landed tree) |
+| Bandwidth, least (MHz) | at least 4 | 6.59 | 6.14 | 5.87 | model, `model` bench |
+| Bandwidth, greatest (MHz) | at most 9 | 7.29 | 7.21 | 6.22 | model, `model` bench |
+| Phase margin, least (deg) | at least 55 | 63.0 | 62.7 | 63.2 | model, `model` bench |
+| Settling, worst N (ns) | at most 1000 | 1066 | 1114 | 1008 | model, `model` bench |
+| Calibration failures | 0 | 0 | 0 | 0 | model, `model` bench |
+| Logic bench failures | 0 | 0 | | | RTL and the model's plant, `logic` bench |
+| Logic outputs unknown after reset | 0 | 0 | | | RTL, Icarus, `logic` bench |
+| Divider margin over the fastest state (%) | at least 10 (project) | 133 | 133 | 81.7 | schematic, `divider` bench |
+| Pump up/down mismatch 10 ns after unpark (%) | at most 2 (project) | 1.18 | 1.12 | 0.57 | schematic, `pump` bench (ss_cold and ff_hot from the same script outside sign-off) |
+| R*C1 left by the RC trim (%) | within 3 (project) | -0.10 | -2.73 | 0.00 | schematic, `rctrim` bench |
+| Offset residual at three sigma (% of period) | at most 0.3 (project) | 4.15 | 5.21 | 3.33 | schematic, `offset` bench, 20 seeds |
+| Largest fine-preset step settled (ns) | at most 25.6 (project) | 7.9 | 12.4 | 5.4 | schematic, `preset` bench script outside sign-off |
 
-The oscillator figures are from `signoff sim signoff/stravik.toml osc
---corner X`, the detector figures from `signoff sim signoff/stravik.toml
-detector --corner X`, and the loop figures from `signoff sim
-signoff/stravik.toml loop --corner X`. Other figures of the same runs are
-listed in the table below.
+The loop figures are from a rerun of the first landed tree with `signoff
+run`, before the pump, preset DAC and frequency-compare repairs. The
+oscillator figures are from `signoff sim signoff/stravik.toml osc --corner
+X` (unchanged blocks). The model figures are from `signoff sim
+signoff/stravik.toml model --corner X` with the first pump bench's
+parameters, and the settling figures of the logic's own sequence over the
+same plant are 1091, 1046 and 1011 ns. Every other figure is from `signoff
+sim signoff/stravik.toml BENCH --corner X` of the bench named. CI prints
+every row again on the present tree.
 
-| Figure | tt | ss_cold | ff_hot | Run |
+Other figures of the same runs are listed in the table below.
+
+| Figure | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|
-| Kvco at the 7.5 GHz point (GHz/V) | 12.8 | 12.4 | 9.6 | `osc` bench |
-| Ring power at 7.5 GHz point (mW) | 3.89 | 3.38 | 4.95 | `osc` bench |
-| Loop settling from 50 ps to within 1 ps (ns) | 286 | 322 | 318 | `loop` bench |
-| Static phase error (ps) | -7.8 | -15.8 | -6.2 | `loop` bench |
-| Divided-period error after settling (ppm, limit of `locked` 10) | 11.7 | 51.5 | 46.0 | `loop` bench |
-| CPU time of the closed-loop run (min) | 30.5 | 31.1 | 30.2 | `loop` bench |
+| Kvco at the 7.5 GHz point (GHz/V) | 12.8 | 12.4 | 9.6 | schematic, `osc` bench |
+| Regulator equivalent pole (MHz) | 169.8 | 135.6 | 175.6 | schematic, `model` bench |
+| Comparator offset sigma before trim (mV) | 3.04 | 2.87 | 3.37 | schematic, `offset` bench |
+| RC-trim code | 8 | 15 | 0 | schematic, `rctrim` bench |
+| Icp*R at the trimmed code, from design (%) | -0.9 | -12.6 | +16.3 | schematic, `pump` bench |
+| Divider latency, ck edge to fb (ps) | 55.6 to 56.2 | 64.3 to 64.8 | 49.5 to 50.2 | schematic, `divider` bench |
+| Whole-loop CPU time a corner (min) | 42.5 to 43.3 over the three corners | | | `loop` bench (first landed tree) |
 
-The loop figures are from the last loop run that finished, with a 380 ns
-window and before the pump's start bias and vdd were set in the initial
-values (doc/notes/loop-pump-start.md), which made the first comparisons pull
-vctrl the wrong way. The current bench (480 ns window, corrected start) was
-running when these figures were recorded, and `signoff run` prints its
-figures. The tuning curves at tt are in `doc/plots/tuning_tt.png`. The loop run at tt takes
-more than the 30 CPU minutes that the specification allows a whole-loop run,
-so its two-run form is the next step (design-review item DR-8).
-
-Every row, block and check that is not met or not built yet stands in
-`signoff/pending` with its reason, and CI prints that list.
+The loop rows are read from the whole transistor loop, which costs more than
+the 30 CPU minutes a corner at which the specification lets two runs serve in
+its place. The two-run form is built (`tworun` bench: a settling run with a
+behavioural ring, level restore and dividers fitted at the corner, and ten
+transistor cycles in lock). Its settling run does not yet lock at tt or
+ff_hot, so the whole loop stays the loop rows' bench. Every row, block and
+check that is not met or not built stands in `signoff/pending` with its
+reason, and CI prints that list.
 
 ## 3. Running it
 
-A fresh machine needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model,
-xschem, the ASAP7 kit in `$PDK_ROOT`, Python 3 with NumPy, SciPy, Matplotlib
-and pytest, GNU make, and the sign-off command `signoff`. The last line of
-`signoff run` is the verdict, and only SIGNOFF PASS is signed off.
+A fresh machine needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem,
+Icarus Verilog 13, Yosys with `read_slang`, the ASAP7 kit in `$PDK_ROOT`,
+Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb, GNU make, and the
+sign-off command `signoff`. The last line of `signoff run` is the verdict,
+and only SIGNOFF PASS is signed off.
 
 The two commands below run the main job and the tests.
 
@@ -93,9 +119,13 @@ make check              # own tests, then signoff run on signoff/stravik.toml, t
 ```
 
 `.ci/run` installs the Python packages, builds every netlist from its
-schematic and calls `make check`. The other benches run at one corner with
-`make osc`, `make detector`, `make pump` and `make divider` (`CORNER=ss_cold`
-or `CORNER=ff_hot` for the others).
+schematic, calls `make check` and prints its own wall time. The other benches
+run at one corner with `make BENCH` (`osc`, `detector`, `offset`, `rctrim`,
+`pump`, `preset`, `divider`, `model`, `tworun`, `wholeloop`), with
+`CORNER=ss_cold` or `CORNER=ff_hot` for the others. `make logic` runs the
+logic bench, `make plant` rewrites the model's plant tables and `make
+rctrim-crossings` runs the RC trim with the passives against the
+transistors.
 
 ## 4. Repository
 
@@ -105,8 +135,10 @@ The folders are listed in the table below.
 |---|---|
 | `circuits/` | leaf schematics (`*.sch`) and the netlists above them (`*.sp`) |
 | `symbols/` | fin-device, resistor, capacitor and wire-load symbols |
-| `benches/` | benches (Python with ngspice decks), the behavioural loop in `behavioural/` |
-| `model/` | linear phase-domain loop |
+| `rtl/` | control logic, SystemVerilog |
+| `tb/` | cocotb bench of the logic around the model's plant, reset test, d_cosim wrapper |
+| `benches/` | benches (Python with ngspice decks), behavioural blocks in `behavioural/` |
+| `model/` | phase-domain model, plant and its tables |
 | `signoff/` | sign-off configuration, the locked limits copy and `pending` |
-| `doc/` | design review table, design notes, plots |
-| `tests/` | tests of the measurement code |
+| `doc/` | control interface, logic, design review table, design notes, plots |
+| `tests/` | tests of the measurement code and the logic, cases, planted faults |
