@@ -13,4 +13,4 @@ every device at once. A standalone copy of the failing deck failed the same
 way, and finished with either a 0.05 ps first step or a 3 ps largest step.
 
 **Fix.** The loop bench takes a 0.05 ps first step and keeps its 4 ps
-largest step, which costs nothing measurable over a 480 ns run.
+largest step.

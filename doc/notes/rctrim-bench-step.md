@@ -10,4 +10,5 @@ with a 0.1 ps first step and with 200 ohm and 2 fF ahead of the driver, and
 finished with a 5 ps largest step.
 
 **Fix.** The bench's largest step is 5 ps, as its fine step around the
-strobe already was. A run costs about twice the CPU time.
+strobe already was. At tt the bench then chose code 8 and left R*C1 at
+-0.10 %, as before.
