@@ -36,6 +36,8 @@ Not fixed. A first step was run and is not in the schematic. The feeder and the 
 | detector | worst_margin_mv | 1.67 | 0.67 |
 | detector | offset_pct_greatest_latency | -0.47 | -0.78 |
 
+At ss_cold the offset testbench gave a residual of 2.44 % (5.21 % with the present pump), a mean of -0.38 %, no trim failure (five), a path offset of 3.83 mV one sigma (6.74 mV) and a latency term of -0.19 % (-0.07 %). The detector testbench at ss_cold gave no sign error, a least margin of 1.01 mV (1.79 mV) and a crossing at 0.6 ns of -0.60 % (-0.30 %). Neither testbench was run on the step at ff_hot.
+
 The residual fell by the ratio that the DC run predicts (0.47 against 0.43), and no seed ran out of the trim range. The stacks of four carry three internal nodes that recover when the switch closes, so the nominal latency term and the detector's crossing at 0.6 ns both grew, as in the note on the offset that grows with latency. Larger stacks would make that worse. The RC-trim testbench could not judge the step: it stops with "timestep too small" at the first reference edge (node xdref.mid) at tt and ss_cold, on the present pump as well, and at ff_hot it chose code 0 with a margin of +0.03 codes on both pumps.
 
 Sizing alone cannot reach the figure. The next step is a pump whose calibration sources never switch off: each source is steered between v and a node held at vmid, so that its drain and inner nodes do not swing, and sources of a hundred times the area do not load v. An up-down balance trim of the main pump, set in a comparison at a long width before the comparator trim, would remove the width term without that area.
