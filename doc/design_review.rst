@@ -334,3 +334,19 @@ The table below lists the findings on the first loop.
      - project rows preset_settle and preset_monotonic (``preset`` bench)
      - met outside sign-off at the three corners and at the slow, hot,
        0.665 V crossing (largest fine step 5.4 to 15.7 ns)
+   * - B-4
+     - The measure pumps' up/down currents mismatch 25.7 % one sigma a pump
+       in calibration (tt), and the trim cancels that charge at the copy
+       path's 40 ps while a calibration comparison runs at about 0.15 ns.
+     - blocks settle and calibration at three sigma
+     - Larger sources halve the residual (2.23 % at tt, run folder only) but
+       cannot reach 0.3 %; steered sources or an up/down balance trim are
+       the next attempt.
+     - project row offset_residual
+     - open (pending offset_residual, measure_pump_matching)
+   * - B-5
+     - The monitor legs mismatch 19.0 % one sigma a pump at tt.
+     - risks the monitor rows
+     - As B-4.
+     - monitor bench, when built
+     - open (pending measure_pump_matching)
