@@ -256,7 +256,7 @@ The table below lists the findings on the first loop.
        N, from the residual at three sigma, with DAC-settled fine steps and
        the plain-sign comparison at an end band.
      - model row settle
-     - open: 1008 to 1114 ns (model bench); C1 of 102 pF gives 746 to
+     - open: 1037, 1078 and 995 ns (model bench, CI run); C1 of 102 pF gives 746 to
        883 ns in the model and is the next attempt (pending)
    * - R3-4
      - The linear RC trim had steps of 18.75 to 8.8 % and tt sat on a
@@ -277,7 +277,7 @@ The table below lists the findings on the first loop.
        detector's feedback input takes the reference through a copy of the
        divider's ck-to-fb path.
      - project row offset_residual (``offset`` bench, 20 seeds)
-     - built; not met: 4.15, 5.21 and 3.33 % at three sigma, set by the
+     - built; not met: 4.11, 5.23 and 3.27 % at three sigma (CI run), set by the
        measure pumps' mismatch (pending)
    * - R3-6
      - The lock count changed inside the synchroniser's aperture in lock.

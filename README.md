@@ -59,28 +59,28 @@ The table below lists the rows with their figures at the three corners.
 | Reference spur (dBc) | at most -32 | -65.4 | | | schematic, `loop` bench (first landed tree) |
 | Power at 7.5 GHz (mW) | at most 20 | 6.90 | | | schematic, `loop` bench (first landed tree) |
 | Model agreement (%) | at most 20 | 15.4 | 24.5 | 64.8 | `loop` bench (first landed tree) |
-| Bandwidth, least (MHz) | at least 4 | 6.59 | 6.14 | 5.87 | model, `model` bench |
-| Bandwidth, greatest (MHz) | at most 9 | 7.29 | 7.21 | 6.22 | model, `model` bench |
-| Phase margin, least (deg) | at least 55 | 63.0 | 62.7 | 63.2 | model, `model` bench |
-| Settling, worst N (ns) | at most 1000 | 1066 | 1114 | 1008 | model, `model` bench |
+| Bandwidth, least (MHz) | at least 4 | 5.97 | 5.62 | 5.34 | model, `model` bench |
+| Bandwidth, greatest (MHz) | at most 9 | 6.57 | 6.56 | 5.65 | model, `model` bench |
+| Phase margin, least (deg) | at least 55 | 63.1 | 62.5 | 62.9 | model, `model` bench |
+| Settling, worst N (ns) | at most 1000 | 1037 | 1078 | 995 | model and the logic's own sequence, `model` bench |
 | Calibration failures | 0 | 0 | 0 | 0 | model, `model` bench |
 | Logic bench failures | 0 | 0 | | | RTL and the model's plant, `logic` bench |
 | Logic outputs unknown after reset | 0 | 0 | | | RTL, Icarus, `logic` bench |
 | Divider margin over the fastest state (%) | at least 10 (project) | 133 | 133 | 81.7 | schematic, `divider` bench |
-| Pump up/down mismatch 10 ns after unpark (%) | at most 2 (project) | 1.18 | 1.12 | 0.57 | schematic, `pump` bench (ss_cold and ff_hot from the same script outside sign-off) |
+| Pump up/down mismatch 10 ns after unpark (%) | at most 2 (project) | 1.18 | 1.12 | 0.57 | schematic, `pump` bench |
 | R*C1 left by the RC trim (%) | within 3 (project) | -0.10 | -2.73 | 0.00 | schematic, `rctrim` bench |
-| Offset residual at three sigma (% of period) | at most 0.3 (project) | 4.15 | 5.21 | 3.33 | schematic, `offset` bench, 20 seeds |
-| Largest fine-preset step settled (ns) | at most 25.6 (project) | 7.9 | 12.4 | 5.4 | schematic, `preset` bench script outside sign-off |
+| Offset residual at three sigma (% of period) | at most 0.3 (project) | 4.11 | 5.23 | 3.27 | schematic, `offset` bench, 20 seeds |
+| Largest fine-preset step settled (ns) | at most 25.6 (project) | 8.0 | 12.6 | 5.5 | schematic, `preset` bench |
 
 The loop figures are from a rerun of the first landed tree with `signoff
-run`, before the pump, preset DAC and frequency-compare repairs. The
-oscillator figures are from `signoff sim signoff/stravik.toml osc --corner
-X` (unchanged blocks). The model figures are from `signoff sim
-signoff/stravik.toml model --corner X` with the first pump bench's
-parameters, and the settling figures of the logic's own sequence over the
-same plant are 1091, 1046 and 1011 ns. Every other figure is from `signoff
-sim signoff/stravik.toml BENCH --corner X` of the bench named. CI prints
-every row again on the present tree.
+run`, before the pump, preset DAC and frequency-compare repairs. Every other
+figure of the table is from the clean-clone CI run of this tree (`signoff run
+signoff/stravik.toml`), which runs each bench named at each corner. The model
+rows take the oscillator tuning, the regulator step, the pump, the RC trim,
+the preset DAC, the detector and the divider from their benches at the
+corner, and the offset residual at its 0.3 % budget, since the `offset` bench
+measures it over that budget. Settling is taken from the logic's own
+sequence (`tb/run.py settle`) over the fitted plant.
 
 Other figures of the same runs are listed in the table below.
 
