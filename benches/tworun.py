@@ -20,6 +20,7 @@ import osc
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import loopgain  # noqa: E402
+import parameters  # noqa: E402
 
 BEHAVIOURAL = ROOT / "benches" / "behavioural" / "ring_divider.sp"
 CORE        = ROOT / "circuits" / "pll_core.sp"
@@ -88,10 +89,11 @@ def cpu_seconds():
 # -----------------------------------------------------------------------------
 
 def trim_code(corner):
-    # The RC trim is not in the core yet: the code that cancels this corner's
-    # passive scale is taken directly, k = 0.64 + 0.12 * code.
+    # The code nearest this corner's passive scale, which the RC-trim
+    # comparison chooses at all three corners (rctrim bench: 8, 15 and 0).
     scale = corner.params["rscale"] * corner.params["cscale"]
-    return int(np.clip(round((scale - 0.64) / 0.12), 0, 7))
+    code = np.log(scale / parameters.RC_BASE) / np.log(parameters.RC_RATIO)
+    return int(np.clip(round(code), 0, 15))
 
 
 def preset_code(vmid, vctrl, step):
@@ -471,7 +473,7 @@ wrdata {record} v(ref) v(fb) v(xdut.vctrl) v(xdut.xlf.c1top) v(clk_out) i(vdd)
 # -----------------------------------------------------------------------------
 
 def model_loop(corner, rc, kvco):
-    k = 0.64 + 0.12 * rc
+    k = parameters.rc_factor(rc)
     return loopgain.Loop(icp=ICP_UNIT * k, r=R_FILTER / k * corner.params["rscale"],
                          c1=C1_FILTER * corner.params["cscale"], c2=C2_FILTER * corner.params["cscale"],
                          kvco=kvco, n=N_DIV)
