@@ -46,6 +46,7 @@ CLOCK_TO_OUT = 40e-12       # logic output after its reference edge
 FIT_SPAN     = 0.08         # vctrl either side of the target in the ring fit, share of vdd
 FIT_POINTS   = 5
 DAC_SPAN     = 0.2          # preset DAC span below vmid, share of vdd
+DAC_SPAN_UP  = 0.3          # and above it, to 0.8 vdd
 DAC_CODES    = 64
 
 # Settling run
@@ -64,7 +65,7 @@ T_PUMP_START = {"tt": 110e-9, "ss_cold": 160e-9, "ff_hot": 80e-9}
 CYCLES       = 10
 PHASE_TARGET = 100e-12      # feedback lag aimed at; the restart adds up to half an output period either way
 CYCLE_STEP   = 4e-12        # 5 ps stopped on the reference path at ff_hot (timestep too small)
-FIRST_STEP   = 0.1e-12
+FIRST_STEP   = 0.05e-12     # 0.1 ps stopped at 5 ps on the reference input (timestep too small)
 
 # Pump and filter as drawn, before the corner's passive scale
 ICP_UNIT     = 40e-6
@@ -322,8 +323,7 @@ def controls(corner, calibration, steps):
     levels = {f"b{i}": bit for i, bit in enumerate(bits(calibration["band"], 4))}
     levels |= {f"p{i}": bit for i, bit in enumerate(bits(P_COUNT, 3))}
     levels |= {f"s{i}": bit for i, bit in enumerate(bits(S_COUNT, 3))}
-    levels |= {f"rc{i}": bit for i, bit in enumerate(bits(calibration["rc"], 3))}
-    levels |= {f"rc{i}": 0 for i in range(3, 4) if f"rc{i}" not in levels}
+    levels |= {f"rc{i}": bit for i, bit in enumerate(bits(calibration["rc"], 4))}
     levels |= {f"f{i}": bit for i, bit in enumerate(bits(calibration["fine"], 6))}
     levels |= {f"t{i}": bit for i, bit in enumerate(bits(32, 6))}
     levels |= {"dir": calibration["dir"], "det_rst": 1, "det_en": 0, "ofs_en": 0, "mode0": 0, "mode1": 0,
@@ -375,7 +375,8 @@ def closing_deck(corner, fitted, calibration, record, core=None, image=None,
     else:
         # The wrapper resets over 7 reference edges and closes about 5 edges after its hold
         drive = logic_controls(corner, calibration, image, max(first - 12, 1))
-    vpre = vdd / 2 - calibration["fine"] * DAC_STEP * corner.params["rscale"]
+    span = DAC_SPAN_UP if calibration["dir"] else -DAC_SPAN
+    vpre = vdd / 2 + calibration["fine"] * span * vdd / (DAC_CODES - 1)
     vreg = fitted["vreg_lock"]
     if core is None:
         kind, cell, body = "whole transistor run", "pll_core", ""
