@@ -196,13 +196,16 @@ def fit(corner, calibration):
     ck_rise = rise_time(wave["time"], wave["v(ck)"], vdd, osc.T_SETTLE)
 
     # Divider at the locked rate, from its own bench deck
-    run = divider.run_divider(corner, N_DIV, F_OUT, 0.3)
+    vreg_lock = float(np.interp(vctrl, grid, vreg))
+    run = divider.run_divider(corner, N_DIV, F_OUT, 0.3, vreg_lock)
+    if not run["right"]:
+        raise lockmeasure.MeasureError(f"the divider miscounts N = {N_DIV} at {F_OUT / 1e9:g} GHz")
     latency = float(np.mean(run["latency"]))
-    wave = ngspice.table(corner.folder / f"div_{N_DIV}_{F_OUT / 1e9:g}" / "wave.txt")
+    wave = ngspice.table(corner.folder / f"div_{N_DIV}_{F_OUT / 1e9:.4f}" / "wave.txt")
     fb_rise = rise_time(wave["time"], wave["v(fb)"], vdd, divider.RESET)
     return {
         "vfit": vfit, "f0": f0, "f1": f1, "f2": f2, "i0": i0, "i1": i1, "i2": i2,
-        "vreg_lock": float(np.interp(vctrl, grid, vreg)), "vctrl_lock": vctrl,
+        "vreg_lock": vreg_lock, "vctrl_lock": vctrl,
         "kvco": kvco * 1e9, "latency": latency,
         "ck_rise": ck_rise, "fb_rise": fb_rise,
         "ckslope": edge_slope(ck_rise, F_OUT), "fbslope": edge_slope(fb_rise, F_OUT / N_DIV),
