@@ -15,7 +15,7 @@ import osc
 # Run settings
 # -----------------------------------------------------------------------------
 
-T_WINDOW = 640e-9           # after the PFD release
+T_WINDOW = 900e-9           # after the PFD release; the tail of the filter zero takes 600 to 700 ns from the preset
 MAX_STEP = 4e-12            # 5 ps stopped on the reference path at ff_hot (timestep too small)
 
 
