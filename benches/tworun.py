@@ -97,12 +97,13 @@ def trim_code(corner):
     return int(np.clip(round(code), 0, 15))
 
 
-def preset_code(vmid, vctrl, step):
-    """Fine code and direction of the preset DAC nearest vctrl (below vmid only)."""
-    if step <= 0 or not np.isfinite(vctrl):
-        raise lockmeasure.MeasureError("preset step must be positive and vctrl finite")
-    code = int(np.clip(round((vmid - vctrl) / step), 0, DAC_CODES - 1))
-    return code, 0
+def preset_code(vmid, vctrl, step_down, step_up):
+    """Fine code and direction of the preset DAC nearest vctrl: down from vmid, or up when vctrl is above it."""
+    if step_down <= 0 or step_up <= 0 or not np.isfinite(vctrl):
+        raise lockmeasure.MeasureError("preset steps must be positive and vctrl finite")
+    if vctrl > vmid:
+        return int(np.clip(round((vctrl - vmid) / step_up), 0, DAC_CODES - 1)), 1
+    return int(np.clip(round((vmid - vctrl) / step_down), 0, DAC_CODES - 1)), 0
 
 
 def calibration_from_tuning(corner):
@@ -117,8 +118,8 @@ def calibration_from_tuning(corner):
     span = vmid + np.array([-2, -1, 0, 1, 2]) * 0.1 * corner.vdd
     _, freq, _ = osc.tuning(corner, bands=[band], grid=span)
     vctrl, _ = interpolate(span, freq[0], F_OUT / 1e9)
-    step = DAC_SPAN * corner.vdd / (DAC_CODES - 1)
-    fine, direction = preset_code(vmid, vctrl, step)
+    fine, direction = preset_code(vmid, vctrl, DAC_SPAN * corner.vdd / (DAC_CODES - 1),
+                                  DAC_SPAN_UP * corner.vdd / (DAC_CODES - 1))
     return {"band": band, "rc": trim_code(corner), "fine": fine, "dir": direction,
             "vctrl": vctrl, "source": "oscillator tuning"}
 

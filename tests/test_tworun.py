@@ -33,11 +33,14 @@ def test_search_band_garbled_fails(at_vmid):
 
 
 def test_preset_code_rounds_and_clips():
-    assert tworun.preset_code(0.35, 0.35 - 10.4e-3, 3.4e-3) == (3, 0)
-    assert tworun.preset_code(0.35, 0.35 - 1.0, 3.4e-3) == (tworun.DAC_CODES - 1, 0)
-    assert tworun.preset_code(0.35, 0.40, 3.4e-3) == (0, 0)
+    assert tworun.preset_code(0.35, 0.35 - 10.4e-3, 3.4e-3, 5.1e-3) == (3, 0)
+    assert tworun.preset_code(0.35, 0.35 - 1.0, 3.4e-3, 5.1e-3) == (tworun.DAC_CODES - 1, 0)
+    assert tworun.preset_code(0.35, 0.35 + 10.4e-3, 3.4e-3, 5.1e-3) == (2, 1)
+    assert tworun.preset_code(0.35, 0.35 + 1.0, 3.4e-3, 5.1e-3) == (tworun.DAC_CODES - 1, 1)
     with pytest.raises(lm.MeasureError):
-        tworun.preset_code(0.35, 0.30, 0.0)
+        tworun.preset_code(0.35, 0.30, 0.0, 5.1e-3)
+    with pytest.raises(lm.MeasureError):
+        tworun.preset_code(0.35, float("nan"), 3.4e-3, 5.1e-3)
 
 
 # Fits
