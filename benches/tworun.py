@@ -314,6 +314,11 @@ nrefp2 ref refb vdd vdd pmos_lvt nfin=8 l=20n
 nrefn2 ref refb 0 0 nmos_lvt nfin=8 l=20n
 cwrefb refb 0 {cw:.3e}
 cwref ref 0 {cw:.3e}
+
+* The buffer starts in its low-input state: from all nodes at zero the
+* output's rise kicked refin through the gate and stopped the whole-loop run
+* at 4 ps (timestep too small).
+.ic v(refin)=0 v(refb)={vdd} v(ref)=0
 """
 
 
