@@ -65,7 +65,7 @@ T_PUMP_START = {"tt": 110e-9, "ss_cold": 160e-9, "ff_hot": 80e-9}
 CYCLES       = 10
 PHASE_TARGET = 100e-12      # feedback lag aimed at; the restart adds up to half an output period either way
 CYCLE_STEP   = 4e-12        # 5 ps stopped on the reference path at ff_hot (timestep too small)
-FIRST_STEP   = 0.05e-12     # 0.1 ps stopped at 5 ps on the reference input (timestep too small)
+FIRST_STEP   = 0.02e-12     # 0.1 and 0.05 ps stopped at 4 to 5 ps on the reference input (timestep too small)
 
 # Pump and filter as drawn, before the corner's passive scale
 ICP_UNIT     = 40e-6

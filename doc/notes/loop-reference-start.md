@@ -15,3 +15,8 @@ so it comes and goes with the deck.
 **Fix.** The loop decks start the reference buffer in the state of its low
 input (`refin` and `ref` at zero, `refb` at the supply). These are bench
 nodes, not nodes of the IP.
+
+The buffer's start state alone did not clear it: the same deck stopped at
+the same 4.1 ps. A 0.02 ps first step, or a 2 ps largest step, ran past it
+(60 ps runs of the failing deck); the loop decks take the 0.02 ps first step,
+which costs nothing after the start.
