@@ -47,8 +47,9 @@ rctrim-crossings: netlists
 	signoff sim $(CONFIG) rctrim --corner ff_hot --at rscale=1.2 --at cscale=1.2 || status=$$?; \
 	exit $$status
 
-# Plant tables of the three corners from the model bench
-PLANT_CORNERS := tt ss_cold ff_hot
+# Plant tables of the three corners from the model bench; PLL_JOBS=1 in the
+# environment keeps the bench to one ngspice run at a time
+PLANT_CORNERS ?= tt ss_cold ff_hot
 
 plant: netlists
 	for corner in $(PLANT_CORNERS); do \

@@ -1,21 +1,27 @@
 #!/usr/bin/env python3
 # =============================================================================
-# pll.py    Block fits, phase-domain model and loop runs
+# pll.py    Block fits and phase-domain model bench
 # =============================================================================
 
-import importlib
+import concurrent.futures
 import json
 import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+import detector as detector_bench
+import divider as divider_bench
 import ldo
 import ngspice
 import osc
+import preset as preset_bench
+import pump as pump_bench
+import rctrim
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
@@ -24,26 +30,23 @@ import parameters  # noqa: E402
 import plant      # noqa: E402
 import sequence    # noqa: E402
 
-N_RANGE     = range(16, 25)
-DAC_SETTLE  = 1e-3            # preset DAC settling band, V
-DIVIDER_N   = 24
-DIVIDER_HZ  = 7.5e9
-NOMINAL_RC  = 8               # rc code of k = 1
+N_RANGE       = range(16, 25)
+JOBS          = int(os.environ.get("PLL_JOBS", "2"))   # ngspice runs side by side
+DAC_SETTLE    = 1e-3                  # preset DAC settling band, V
+DIVIDER_RUNS  = ((24, 7.5e9),)        # N and rate of the latency runs
+TARGET_HZ     = 7.5e9
+NOMINAL_RC    = 8                     # rc code of k = 1
+
+# Preset DAC runs: levels of the codes the fit reads, and the MSB steps
+PRESET_CODES  = (0, preset_bench.MSB, preset_bench.FULL)
+PRESET_STEPS  = ((0, preset_bench.MSB), (0, 0), (1, preset_bench.MSB), (1, 0))
+PRESET_DWELL  = 6e-9                  # each level, DAC unloaded
+PRESET_WINDOW = 8 * parameters.T_REF  # each MSB step, the logic's wait
+PRESET_LEAD   = 5e-9
 
 
 class FitError(ValueError):
     pass
-
-
-def block(name):
-    """The block bench's measure() where its module has one, else None."""
-    try:
-        module = importlib.import_module(name)
-    except ModuleNotFoundError as error:
-        if error.name != name:
-            raise
-        return None
-    return getattr(module, "measure", None)
 
 
 def pick(result, names, what):
@@ -53,35 +56,68 @@ def pick(result, names, what):
     raise ngspice.SimulationError(f"{what}: none of {', '.join(names)} in {', '.join(sorted(result))}")
 
 
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 # -----------------------------------------------------------------------------
-# Block measurements
+# Oscillator and regulator
 # -----------------------------------------------------------------------------
 
 def tuning(corner, measured, notes):
-    grid, freq, _ = osc.tuning(corner)
+    grid, freq, power = osc.tuning(corner)
     measured["tuning_v"] = [float(v) for v in grid]
     measured["tuning_hz"] = (np.asarray(freq) * 1e9).tolist()
     notes.append("tuning: osc.tuning, every band, 5 vctrl points")
-    return grid, np.asarray(freq) * 1e9
+    return np.asarray(grid, float), np.asarray(freq, float) * 1e9, power
+
+
+def nearest_band(grid, freq, vctrl, target):
+    """Band whose frequency at vctrl lies nearest the target."""
+    grid, freq = np.asarray(grid, float), np.asarray(freq, float)
+    if freq.ndim != 2 or freq.shape[1] != grid.size or not np.all(np.isfinite(freq)):
+        raise FitError(f"tuning table of shape {freq.shape} does not fit {grid.size} vctrl points")
+    at = np.array([np.interp(vctrl, grid, row) for row in freq])
+    return int(np.argmin(np.abs(at - target)))
+
+
+def regulated_voltage(grid, power, band, vctrl):
+    """vreg (V) of a band at vctrl, between the tuning run's grid points."""
+    try:
+        values = [power[(band, index)][0] for index in range(len(grid))]
+    except KeyError:
+        raise FitError(f"the tuning run has no vreg for band {band}") from None
+    if not np.all(np.isfinite(values)) or min(values) <= 0:
+        raise FitError(f"vreg of band {band} is not a voltage: {values}")
+    return float(np.interp(vctrl, grid, values))
 
 
 def regulator(corner, grid, freq, measured, notes):
     vmid = corner.vdd / 2
-    at_vmid = np.array([np.interp(vmid, grid, row) for row in freq])
-    band = int(np.argmin(np.abs(at_vmid - DIVIDER_HZ)))
+    band = nearest_band(grid, freq, vmid, TARGET_HZ)
     result = ldo.measure(corner, band, vmid)
     measured["regulator_pole_hz"] = result["regulator_pole_hz"]
     notes.append(f"regulator: ldo.measure, control step at band {band}")
     return result
 
 
+# -----------------------------------------------------------------------------
+# Trim, pump and filter
+# -----------------------------------------------------------------------------
+
+def rc_trim(corner, measured, notes):
+    result = rctrim.measure(corner)
+    measured["rc_code"] = int(pick(result, ("code",), "rctrim.measure"))
+    notes.append("rc trim: rctrim.measure")
+    return result
+
+
 def pump(corner, measured, notes):
-    function = block("pump")
-    if function is None:
-        raise ngspice.SimulationError("benches/pump.py has no measure(corner, code)")
     # The pump's own bench biases it from the current reference
     code = measured.get("rc_code", NOMINAL_RC)
-    result = function(corner, code)
+    result = pump_bench.measure(corner, code)
     k = parameters.rc_factor(code)
     measured["icp_unit_a"] = pick(result, ("up_current", "icp_a"), "pump.measure") / k
     measured["pump_mismatch"] = pick(result, ("mismatch_pct",), "pump.measure") / 100
@@ -118,84 +154,228 @@ def spice_number(text):
     return float(text)
 
 
+# -----------------------------------------------------------------------------
+# Preset DAC
+# -----------------------------------------------------------------------------
+# The fit reads the LSB of each direction and the MSB step's settling into the
+# filter, so only codes 0, 32 and 63 and the MSB steps are simulated. The
+# preset bench keeps the whole staircase, the full-scale steps and start-up.
+
+def preset_logic(vdd, events):
+    lines = ""
+    for bit in range(6):
+        level = preset_bench.pwl(vdd, events, lambda e, b=bit: preset_bench.code_bits(e[2])[b])
+        lines += f"vf{bit} f{bit}_drv 0 {level}\nrf{bit} f{bit}_drv f{bit} {preset_bench.R_LOGIC:g}\n"
+    level = preset_bench.pwl(vdd, events, lambda e: e[1])
+    return lines + f"vdir dir_drv 0 {level}\nrdir dir_drv dir {preset_bench.R_LOGIC:g}\n"
+
+
+def preset_transient(corner, name, logic, stop, load, probes):
+    step = preset_bench.MAX_STEP
+    deck = (f"* preset DAC for the model: {name}, {corner.name}\n"
+            + preset_bench.bench(corner, logic, load=load)
+            + f".option method=trap\n.tran {step:g} {stop:.6g} 0 {step:g}\n"
+            f".control\nset wr_singlescale\nset wr_vecnames\nsave {probes}\nrun\n"
+            f"wrdata {name}.txt {probes}\n.endc\n.end\n")
+    folder = corner.folder / "preset"
+    ngspice.run(deck, folder, name)
+    return ngspice.table(folder / f"{name}.txt", stop=stop)
+
+
+def preset_levels(corner):
+    """vpre at codes 0, 32 and 63 in each direction, the DAC unloaded."""
+    events, reads, at = [], [], 0.0
+    for direction in (0, 1):
+        for code in PRESET_CODES:
+            events.append((at, direction, code))
+            at += PRESET_DWELL
+            reads.append(((direction, code), at - 2 * preset_bench.EDGE))
+    data = preset_transient(corner, "levels", preset_logic(corner.vdd, events),
+                            at, False, "v(vpre)")
+    return {key: float(np.interp(when, data["time"], data["v(vpre)"])) for key, when in reads}
+
+
+def preset_steps(corner, levels, lsb):
+    """Settling time of each MSB step on C1 and vctrl, within half an LSB."""
+    events, at = [(0.0, 0, 0)], PRESET_LEAD
+    for direction, code in PRESET_STEPS:
+        if direction != events[-1][1]:
+            # the direction changes at code 0, half a window ahead of the step
+            events.append((at - PRESET_WINDOW / 2, direction, 0))
+        events.append((at, direction, code))
+        at += PRESET_WINDOW
+    data = preset_transient(corner, "steps", preset_logic(corner.vdd, events),
+                            at, True, "v(xlf.c1top) v(vctrl)")
+    steps = []
+    for index in range(1, len(events)):
+        start, direction, code = events[index]
+        previous = events[index - 1][2]
+        if code == previous:
+            continue
+        end = events[index + 1][0] if index + 1 < len(events) else at
+        worst = max(preset_bench.settle_time(data["time"], data[node], start, end,
+                                             levels[(direction, code)], lsb[direction] / 2)
+                    for node in ("v(xlf.c1top)", "v(vctrl)"))
+        steps.append((direction, previous, code, worst))
+    return steps
+
+
+def preset_fit(levels, steps):
+    """LSB of each direction and the DAC's time constant from the MSB settling."""
+    full, msb = preset_bench.FULL, preset_bench.MSB
+    try:
+        down = (levels[(0, 0)] - levels[(0, full)]) / full
+        up = (levels[(1, full)] - levels[(1, 0)]) / full
+    except KeyError as missing:
+        raise FitError(f"preset level {missing} was not measured") from None
+    if not (np.isfinite(down) and np.isfinite(up)) or down <= 0 or up <= 0:
+        raise FitError(f"preset span runs the wrong way: {down * 1e3:.3f} mV down, {up * 1e3:.3f} mV up")
+    times = [time for _, first, last, time in steps if {first, last} == {0, msb}]
+    if len(times) < 2 or not all(np.isfinite(time) and time >= 0 for time in times):
+        raise FitError(f"MSB settling needs a step each way, got {times}")
+    settle = max(times)
+    span = full * down
+    if span <= DAC_SETTLE or settle <= 0:
+        raise FitError(f"preset settling {settle * 1e9:.3f} ns over {span * 1e3:.1f} mV has no time constant")
+    return {"dac_step_down_v": down, "dac_step_up_v": up,
+            "dac_tau_s": settle / math.log(span / DAC_SETTLE), "settle_s": settle}
+
+
 def preset(corner, measured, notes):
-    function = block("preset")
-    if function is None:
-        raise ngspice.SimulationError("benches/preset.py has no measure(corner)")
-    result = function(corner)
-    measured["dac_step_down_v"] = pick(result, ("step_down_v",), "preset.measure")
-    measured["dac_step_up_v"] = pick(result, ("step_up_v",), "preset.measure")
-    settle = pick(result, ("settle_ns",), "preset.measure") * 1e-9
-    span = 63 * measured["dac_step_down_v"]
-    measured["dac_tau_s"] = settle / math.log(span / DAC_SETTLE)
-    notes.append("preset DAC: preset.measure")
+    try:
+        levels = preset_levels(corner)
+        lsb = {0: (levels[(0, 0)] - levels[(0, preset_bench.FULL)]) / preset_bench.FULL,
+               1: (levels[(1, preset_bench.FULL)] - levels[(1, 0)]) / preset_bench.FULL}
+        if min(lsb.values()) <= 0:
+            raise FitError(f"preset span runs the wrong way: {lsb}")
+        fit = preset_fit(levels, preset_steps(corner, levels, lsb))
+    except ValueError as error:
+        raise ngspice.SimulationError(f"preset DAC: {error}") from None
+    for key in ("dac_step_down_v", "dac_step_up_v", "dac_tau_s"):
+        measured[key] = fit[key]
+    notes.append(f"preset DAC: codes 0, 32, 63 and the MSB steps, settling {fit['settle_s'] * 1e9:.2f} ns")
 
 
-def rc_trim(corner, measured, notes):
-    function = block("rctrim")
-    if function is None:
-        return None
-    result = function(corner)
-    measured["rc_code"] = int(pick(result, ("code",), "rctrim.measure"))
-    notes.append("rc trim: rctrim.measure")
-    return result
+# -----------------------------------------------------------------------------
+# Detector
+# -----------------------------------------------------------------------------
+# The fit reads the gain and offset at the least and greatest latency (the
+# +-1 % cases) and the sign map at the greatest latency, which is the one the
+# plant's decisions use. The detector bench keeps the rest of the case table.
+
+def detector_cases():
+    least, greatest = detector_bench.LATENCIES[0], detector_bench.LATENCIES[-1]
+    cases = [(error, greatest) for error in detector_bench.ERRORS + detector_bench.EXTREMES]
+    return cases + [(error, least) for error in (+0.01, -0.01)]
 
 
-def detector(corner, measured, notes):
-    import detector as bench
-    period = parameters.T_REF
-    function = getattr(bench, "measure", None)
-    if function is not None:
-        result = function(corner)
-        gain = pick(result, ("gain_mv_per_pct",), "detector.measure") * 1e-3 * 100
-        least = pick(result, ("offset_pct_least_latency",), "detector.measure") / 100
-        greatest = pick(result, ("offset_pct_greatest_latency",), "detector.measure") / 100
-        latencies = bench.LATENCIES
-        measured["sign_map"] = [[float(error), int(bit)] for (error, latency), bit in result["sign_map"].items()
-                                if bit is not None and latency == latencies[-1]]
-        notes.append("detector: detector.measure")
-    else:
-        # +-1 % at the least latency only, for the gain and the offset
-        cases = [bench.run_case(corner, index, error, bench.LATENCIES[0])
-                 for index, error in enumerate((+0.01, -0.01))]
-        slope, least = bench.gain_and_offset(cases, bench.LATENCIES[0])
-        gain, greatest, latencies = -slope, least, (bench.LATENCIES[0], bench.LATENCIES[0])
-        notes.append("detector: detector.run_case at +-1 %, least latency")
+def detector_fit(results, period=parameters.T_REF):
+    """Gain (V/s), offset and its latency slope, and the sign map."""
+    least, greatest = detector_bench.LATENCIES[0], detector_bench.LATENCIES[-1]
+    try:
+        slope, offset_least = detector_bench.gain_and_offset(results, least)
+        _, offset_greatest = detector_bench.gain_and_offset(results, greatest)
+    except ValueError as error:
+        raise FitError(str(error)) from None
+    wanted = {error for error, latency in detector_cases() if latency == greatest}
+    found = {result["error"] for result in results if result["latency"] == greatest}
+    if wanted - found:
+        raise FitError(f"sign map cases missing: {sorted(wanted - found)}")
+    sign_map = [[float(result["error"]), int(result["bit"])] for result in results
+                if result["latency"] == greatest and result["bit"] is not None]
     # The bench gives the error at which vm - vr crosses zero; the plant's
     # offset is the error that the detector adds, so the sign turns.
-    measured["gain_cal_v_per_s"] = gain / period
-    measured["detector_offset"] = -least
-    span = latencies[-1] - latencies[0]
-    measured["detector_offset_per_s"] = -(greatest - least) / span if span > 0 else 0.0
+    return {
+        "gain_cal_v_per_s": -slope / period,
+        "detector_offset": -offset_least,
+        "detector_offset_per_s": -(offset_greatest - offset_least) / (greatest - least),
+        "sign_map": sign_map,
+    }
 
 
-def divider(corner, measured, notes):
-    import divider as bench
-    function = getattr(bench, "measure", None)
-    if function is not None:
-        result = function(corner)
-        low = pick(result, ("latency_min_s",), "divider.measure")
-        high = pick(result, ("latency_max_s",), "divider.measure")
-        notes.append("divider: divider.measure")
-    else:
-        run = bench.run_divider(corner, DIVIDER_N, DIVIDER_HZ, 0.3)
-        low, high = float(np.min(run["latency"])), float(np.max(run["latency"]))
-        notes.append(f"divider: divider.run_divider at N = {DIVIDER_N}, {DIVIDER_HZ / 1e9:g} GHz")
-    measured["latency_s"] = 0.5 * (low + high)
-    return low, high
+def detector_case(corner, index, error, latency):
+    try:
+        return detector_bench.run_case(corner, index, error, latency)
+    except ValueError as failure:
+        raise ngspice.SimulationError(f"detector case {error:+.2f} at {latency * 1e9:.2f} ns: {failure}") from None
 
+
+def detector_store(results, measured, notes):
+    try:
+        measured |= detector_fit(results)
+    except FitError as error:
+        raise ngspice.SimulationError(f"detector: {error}") from None
+    undecided = sum(result["bit"] is None for result in results)
+    notes.append(f"detector: detector.run_case, {len(results)} cases, {undecided} undecided")
+
+
+# -----------------------------------------------------------------------------
+# Divider
+# -----------------------------------------------------------------------------
+
+def divider_fit(runs):
+    """ck edge to fb edge latency (s), the middle of its range over the runs."""
+    if not runs:
+        raise FitError("no divider runs")
+    for run in runs:
+        if not run.get("right"):
+            raise FitError(f"the divider miscounts at N = {run.get('n')}, {run.get('rate', 0) / 1e9:.4g} GHz")
+    latency = np.concatenate([np.atleast_1d(np.asarray(run["latency"], float)) for run in runs])
+    if latency.size == 0 or not np.all(np.isfinite(latency)) or np.any(latency <= 0):
+        raise FitError(f"divider latencies are not delays: {latency}")
+    return 0.5 * (latency.min() + latency.max())
+
+
+def divider(corner, grid, freq, power, measured, notes):
+    vmid = corner.vdd / 2
+    runs = []
+    for index, (n, rate) in enumerate(DIVIDER_RUNS):
+        vreg = regulated_voltage(grid, power, nearest_band(grid, freq, vmid, rate), vmid)
+        runs.append(divider_bench.run_divider(corner, n, rate, divider_bench.golden(index), vreg,
+                                              cap=divider_bench.LOCK_CAP))
+    try:
+        measured["latency_s"] = divider_fit(runs)
+    except FitError as error:
+        raise ngspice.SimulationError(f"divider: {error}") from None
+    notes.append("divider: divider.run_divider at " + ", ".join(
+        f"N = {run['n']} {run['rate'] / 1e9:g} GHz" for run in runs) + ", the lock band's vreg at vmid")
+
+
+# -----------------------------------------------------------------------------
+# All blocks
+# -----------------------------------------------------------------------------
 
 def measure_blocks(corner):
-    measured, notes = {}, []
-    grid, freq = tuning(corner, measured, notes)
-    regulation = regulator(corner, grid, freq, measured, notes)
-    rc_trim(corner, measured, notes)
-    pump(corner, measured, notes)
-    capacitors(corner, measured, notes)
-    preset(corner, measured, notes)
-    detector(corner, measured, notes)
-    divider(corner, measured, notes)
-    return measured, notes, regulation
+    """Every block's fit at the corner, in two lanes of serial ngspice runs."""
+    measured, notes = {}, {}
+    found = {}
+
+    def oscillator_lane():
+        notes["a"] = []
+        grid, freq, power = tuning(corner, measured, notes["a"])
+        found["regulation"] = regulator(corner, grid, freq, measured, notes["a"])
+        divider(corner, grid, freq, power, measured, notes["a"])
+
+    def trim_lane():
+        notes["b"] = []
+        rc_trim(corner, measured, notes["b"])
+        pump(corner, measured, notes["b"])
+        capacitors(corner, measured, notes["b"])
+        preset(corner, measured, notes["b"])
+
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        jobs = [pool.submit(oscillator_lane), pool.submit(trim_lane)]
+        jobs += [pool.submit(detector_case, corner, index, error, latency)
+                 for index, (error, latency) in enumerate(detector_cases())]
+        try:
+            for job in jobs:
+                job.result()
+        except BaseException:
+            for job in jobs:
+                job.cancel()
+            raise
+    detector_store([job.result() for job in jobs[2:]], measured, notes.setdefault("c", []))
+    return measured, notes["a"] + notes["b"] + notes["c"], found["regulation"]
 
 
 # -----------------------------------------------------------------------------
@@ -243,7 +423,8 @@ def logic_settle(params, sign, folder):
 
 def logic_figures(params, folder):
     """Worst settling and the failed calibrations of the logic's own sequence."""
-    results = [logic_settle(params, sign, folder) for sign in (+1, -1)]
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        results = list(pool.map(lambda sign: logic_settle(params, sign, folder), (+1, -1)))
     if any(result is None for result in results):
         return None
     settle, failures = 0.0, 0
@@ -323,13 +504,6 @@ def model_figures(params, regulation, seed, log):
     return figures, rows
 
 
-def calibration_for(rows, n):
-    """Codes that the model's calibration finds at N, residual +3 sigma."""
-    row = next(row for row in rows if row["n"] == n and row["sign"] == +1)
-    return {key: row[key] for key in ("band", "rc", "fine", "dir", "trim", "vctrl")} | {
-        "source": "model calibration"}
-
-
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
@@ -338,11 +512,13 @@ def log(text):
     print(text, file=sys.stderr)
 
 
-def main(mode):
+def main():
     corner = ngspice.corner()
     if corner.name not in parameters.CORNERS:
         raise ngspice.SimulationError(f"no passive scale for corner {corner.name}")
+    start = cpu_seconds()
     measured, notes, regulation = measure_blocks(corner)
+    blocks = cpu_seconds()
     setting = {"vdd": corner.vdd, "rscale": corner.params["rscale"], "cscale": corner.params["cscale"]}
     params = parameters.assemble(corner.name, measured, setting=setting,
                                  generator=f"benches/pll.py model at {corner.name} (make plant)")
@@ -368,28 +544,17 @@ def main(mode):
     figures["regulator_pole_mhz"] = regulation["regulator_pole_hz"] / 1e6
     figures["regulator_damping"] = regulation["regulator_damping"]
     figures["regulator_gain"] = regulation["regulator_gain"]
+    end = cpu_seconds()
+    log(f"# cpu: block runs {(blocks - start) / 60:.2f} min, model and logic {(end - blocks) / 60:.2f} min")
+    figures["cpu_minutes"] = (end - start) / 60
     ngspice.report(figures)
-
-    if mode == "loop":
-        import tworun
-        if not hasattr(tworun, "run"):
-            raise ngspice.SimulationError("benches/tworun.py has no run(corner, fitted, calibration)")
-        calibration = calibration_for(rows, DIVIDER_N)
-        fitted = dict(params, kvco=next(row["kvco"] for row in rows if row["n"] == DIVIDER_N and "kvco" in row))
-        if hasattr(tworun, "fit"):
-            fitted |= tworun.fit(corner, calibration)
-        results = tworun.run(corner, fitted, calibration)
-        ngspice.report({key: value for key, value in results.items() if np.isfinite(value)})
-        missing = sorted(key for key, value in results.items() if not np.isfinite(value))
-        if missing:
-            print("not measured: " + " ".join(missing))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
-        sys.exit("usage: pll.py model|loop")
+    if sys.argv[1:] != ["model"]:
+        sys.exit("usage: pll.py model")
     try:
-        main(sys.argv[1])
+        main()
     except (ngspice.SimulationError, ValueError, RuntimeError) as error:
-        print(f"pll {sys.argv[1]}: {error}", file=sys.stderr)
+        print(f"pll model: {error}", file=sys.stderr)
         sys.exit(1)

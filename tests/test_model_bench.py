@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import detector
 import ldo
 import ngspice
 import pll
@@ -185,10 +186,155 @@ def test_logic_settle_absent_is_none(tmp_path, monkeypatch):
 
 
 # -----------------------------------------------------------------------------
-# Loop entry
+# Detector fit
 # -----------------------------------------------------------------------------
 
-def test_loop_entry_reports_loop_figures(tmp_path, monkeypatch, capsys):
+LEAST, GREATEST = detector.LATENCIES[0], detector.LATENCIES[-1]
+
+
+def detector_results(gain=8e-3, crossing=(0.002, -0.004), flip=None):
+    """vm - vr = -gain * (error - crossing) in V per percent, bits by the sign."""
+    results = []
+    for (error, latency) in pll.detector_cases():
+        zero = crossing[0] if latency == LEAST else crossing[1]
+        difference = -gain * 100 * (error - zero)
+        bit = int(error < 0) if error != flip else int(error > 0)
+        results.append({"error": error, "latency": latency, "difference": difference, "bit": bit})
+    return results
+
+
+def test_detector_cases_are_what_the_fit_reads():
+    cases = pll.detector_cases()
+    assert len(cases) == len(set(cases)) == 15
+    assert {(+0.01, LEAST), (-0.01, LEAST), (+0.01, GREATEST), (-0.01, GREATEST)} <= set(cases)
+    assert {error for error, latency in cases if latency == GREATEST} == set(detector.ERRORS + detector.EXTREMES)
+
+
+def test_detector_fit_known_gain_and_offset():
+    fit = pll.detector_fit(detector_results())
+    assert fit["gain_cal_v_per_s"] == pytest.approx(8e-3 * 100 / 3.2e-9)
+    assert fit["detector_offset"] == pytest.approx(-0.002)
+    assert fit["detector_offset_per_s"] == pytest.approx(0.006 / (GREATEST - LEAST))
+    assert len(fit["sign_map"]) == 13
+    assert all(bit == int(error < 0) for error, bit in fit["sign_map"])
+
+
+def test_detector_fit_keeps_a_wrong_sign_in_the_map():
+    fit = pll.detector_fit(detector_results(flip=+1.5))
+    assert [+1.5, 1] in fit["sign_map"] and [-0.5, 1] in fit["sign_map"]
+
+
+def test_detector_fit_latency_slope_sign():
+    later = pll.detector_fit(detector_results(crossing=(-0.004, 0.002)))
+    assert later["detector_offset"] == pytest.approx(0.004)
+    assert later["detector_offset_per_s"] < 0
+
+
+def test_detector_fit_refuses_rising_gain():
+    results = detector_results()
+    for result in results:
+        result["difference"] = -result["difference"]
+    with pytest.raises(pll.FitError):
+        pll.detector_fit(results)
+
+
+def test_detector_fit_refuses_missing_cases():
+    results = detector_results()
+    with pytest.raises(pll.FitError):
+        pll.detector_fit([r for r in results if not (r["error"] == -0.01 and r["latency"] == LEAST)])
+    with pytest.raises(pll.FitError):
+        pll.detector_fit([r for r in results if r["error"] != -0.70])
+
+
+# -----------------------------------------------------------------------------
+# Divider fit
+# -----------------------------------------------------------------------------
+
+def test_divider_fit_middle_of_range_in_either_order():
+    a = {"n": 24, "rate": 7.5e9, "right": True, "latency": np.array([52e-12, 55e-12])}
+    b = {"n": 16, "rate": 5.0e9, "right": True, "latency": np.array([60e-12, 58e-12])}
+    assert pll.divider_fit([a, b]) == pytest.approx(56e-12)
+    assert pll.divider_fit([b, a]) == pytest.approx(56e-12)
+
+
+def test_divider_fit_refuses_miss_and_garble():
+    good = {"n": 24, "rate": 7.5e9, "right": True, "latency": np.array([52e-12])}
+    with pytest.raises(pll.FitError):
+        pll.divider_fit([good, {"n": 16, "rate": 5e9, "right": False}])
+    with pytest.raises(pll.FitError):
+        pll.divider_fit([])
+    with pytest.raises(pll.FitError):
+        pll.divider_fit([dict(good, latency=np.array([np.nan]))])
+    with pytest.raises(pll.FitError):
+        pll.divider_fit([dict(good, latency=np.array([-5e-12]))])
+
+
+# -----------------------------------------------------------------------------
+# Preset DAC fit
+# -----------------------------------------------------------------------------
+
+def preset_levels(vmid=0.35, down=2.2e-3, up=3.3e-3):
+    levels = {}
+    for code in pll.PRESET_CODES:
+        levels[(0, code)] = vmid - code * down
+        levels[(1, code)] = vmid + code * up
+    return levels
+
+
+def test_preset_fit_steps_and_time_constant():
+    steps = [(0, 0, 32, 8e-9), (0, 32, 0, 6e-9), (1, 0, 32, 5e-9), (1, 32, 0, 7e-9)]
+    fit = pll.preset_fit(preset_levels(), steps)
+    assert fit["dac_step_down_v"] == pytest.approx(2.2e-3)
+    assert fit["dac_step_up_v"] == pytest.approx(3.3e-3)
+    assert fit["settle_s"] == pytest.approx(8e-9)
+    assert fit["dac_tau_s"] == pytest.approx(8e-9 / np.log(63 * 2.2e-3 / 1e-3))
+    assert pll.preset_fit(preset_levels(), steps[::-1])["settle_s"] == pytest.approx(8e-9)
+
+
+def test_preset_fit_refuses_wrong_span_and_missing_input():
+    steps = [(0, 0, 32, 8e-9), (1, 32, 0, 7e-9)]
+    with pytest.raises(pll.FitError):
+        pll.preset_fit(preset_levels(down=-2.2e-3), steps)
+    levels = preset_levels()
+    del levels[(1, 63)]
+    with pytest.raises(pll.FitError):
+        pll.preset_fit(levels, steps)
+    with pytest.raises(pll.FitError):
+        pll.preset_fit(preset_levels(), steps[:1])
+    with pytest.raises(pll.FitError):
+        pll.preset_fit(preset_levels(), [(0, 0, 32, np.nan), (1, 32, 0, 7e-9)])
+
+
+# -----------------------------------------------------------------------------
+# Lock band and its regulator voltage
+# -----------------------------------------------------------------------------
+
+GRID = [0.14, 0.245, 0.35, 0.455, 0.56]
+FREQ = [[11e9 / (1 + 0.2 * band) * (1 + 1.7 * (v - 0.35)) for v in GRID] for band in range(16)]
+
+
+def test_nearest_band():
+    assert pll.nearest_band(GRID, FREQ, 0.35, 7.5e9) == 2
+    assert pll.nearest_band(GRID, FREQ, 0.35, 5.0e9) == 6
+    with pytest.raises(pll.FitError):
+        pll.nearest_band(GRID[:4], FREQ, 0.35, 7.5e9)
+
+
+def test_regulated_voltage_between_points():
+    power = {(2, index): (0.30 + 0.1 * index, 5e-3, 1e-4) for index in range(5)}
+    assert pll.regulated_voltage(GRID, power, 2, 0.35) == pytest.approx(0.50)
+    assert pll.regulated_voltage(GRID, power, 2, 0.2975) == pytest.approx(0.45)
+    with pytest.raises(pll.FitError):
+        pll.regulated_voltage(GRID, power, 3, 0.35)
+    with pytest.raises(pll.FitError):
+        pll.regulated_voltage(GRID, power | {(2, 1): (np.nan, 0, 0)}, 2, 0.35)
+
+
+# -----------------------------------------------------------------------------
+# Bench entry
+# -----------------------------------------------------------------------------
+
+def test_entry_reports_model_figures(tmp_path, monkeypatch, capsys):
     import json
     import types
 
@@ -200,15 +346,20 @@ def test_loop_entry_reports_loop_figures(tmp_path, monkeypatch, capsys):
                   "regulator_damping": 0.39, "regulator_gain": 0.33}
     corner = types.SimpleNamespace(name="tt", vdd=0.7, folder=tmp_path,
                                    params={"rscale": 1.0, "cscale": 1.0})
-    calls = []
-    loop = types.SimpleNamespace(run=lambda c, fitted, calibration: calls.append(calibration)
-                                 or {"locked": 1, "agree_pct": float("nan")})
     monkeypatch.setattr(pll.ngspice, "corner", lambda: corner)
     monkeypatch.setattr(pll, "measure_blocks", lambda c: (measured, [], regulation))
     monkeypatch.setattr(pll, "N_RANGE", range(24, 25))
     monkeypatch.setattr(pll, "ROOT", tmp_path)
-    monkeypatch.setitem(__import__("sys").modules, "tworun", loop)
-    pll.main("loop")
+    pll.main()
     out = capsys.readouterr().out
-    assert "locked = 1" in out and "not measured: agree_pct" in out
-    assert "bw_min_mhz = " in out and calls[0]["band"] == 2
+    assert "bw_min_mhz = " in out and "pm_min_deg = " in out and "cpu_minutes = " in out
+    saved = json.loads((tmp_path / "plant.json").read_text())
+    assert saved["generator"].startswith("benches/pll.py model at tt")
+
+
+def test_entry_has_no_loop_mode():
+    import subprocess
+    import sys
+    bench = Path(__file__).resolve().parent.parent / "benches" / "pll.py"
+    done = subprocess.run([sys.executable, str(bench), "loop"], capture_output=True, text=True)
+    assert done.returncode != 0 and "usage" in done.stderr
