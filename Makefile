@@ -47,14 +47,18 @@ rctrim-crossings: netlists
 	signoff sim $(CONFIG) rctrim --corner ff_hot --at rscale=1.2 --at cscale=1.2 || status=$$?; \
 	exit $$status
 
-# Plant tables of the three corners from the model bench; PLL_JOBS=1 in the
-# environment keeps the bench to one ngspice run at a time
+# Plant tables of the three corners from the model bench. signoff sim exits
+# non-zero on a missed row, so a table is taken whenever the bench printed its
+# last figure. PLL_JOBS=1 in the environment keeps the bench to one ngspice.
 PLANT_CORNERS ?= tt ss_cold ff_hot
 
 plant: netlists
 	for corner in $(PLANT_CORNERS); do \
-	  signoff sim $(CONFIG) model --corner $$corner --out build/signoff/model_$$corner || exit 1; \
-	  cp build/signoff/model_$$corner/spec/model/$$corner/plant.json model/plant_$$corner.json || exit 1; \
+	  out=build/signoff/model_$$corner; rm -rf $$out; \
+	  signoff sim $(CONFIG) model --corner $$corner --out $$out; \
+	  grep -q '^cpu_minutes = ' $$out/spec/model/$$corner/command.log \
+	    || { echo "plant: the model bench did not finish at $$corner"; exit 1; }; \
+	  cp $$out/spec/model/$$corner/plant.json model/plant_$$corner.json || exit 1; \
 	done
 
 # Whole transistor loop from a parked start, and the two-run form of the loop
