@@ -30,8 +30,20 @@ import parameters  # noqa: E402
 import plant      # noqa: E402
 import sequence    # noqa: E402
 
+
+def lane_count(text):
+    """ngspice runs side by side, from PLL_JOBS."""
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise ValueError(f"PLL_JOBS={text!r} is not a count of one or more")
+    return count
+
+
 N_RANGE       = range(16, 25)
-JOBS          = int(os.environ.get("PLL_JOBS", "2"))   # ngspice runs side by side
+JOBS          = lane_count(os.environ.get("PLL_JOBS", "2"))
 DAC_SETTLE    = 1e-3                  # preset DAC settling band, V
 DIVIDER_RUNS  = ((24, 7.5e9),)        # N and rate of the latency runs
 TARGET_HZ     = 7.5e9

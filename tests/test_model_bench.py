@@ -363,3 +363,11 @@ def test_entry_has_no_loop_mode():
     bench = Path(__file__).resolve().parent.parent / "benches" / "pll.py"
     done = subprocess.run([sys.executable, str(bench), "loop"], capture_output=True, text=True)
     assert done.returncode != 0 and "usage" in done.stderr
+
+
+
+def test_lane_count():
+    assert pll.lane_count("2") == 2 and pll.lane_count("1") == 1
+    for text in ("two", "0", "-1", ""):
+        with pytest.raises(ValueError):
+            pll.lane_count(text)
