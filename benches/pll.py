@@ -242,9 +242,11 @@ def preset_fit(levels, steps):
         raise FitError(f"preset level {missing} was not measured") from None
     if not (np.isfinite(down) and np.isfinite(up)) or down <= 0 or up <= 0:
         raise FitError(f"preset span runs the wrong way: {down * 1e3:.3f} mV down, {up * 1e3:.3f} mV up")
-    times = [time for _, first, last, time in steps if {first, last} == {0, msb}]
-    if len(times) < 2 or not all(np.isfinite(time) and time >= 0 for time in times):
-        raise FitError(f"MSB settling needs a step each way, got {times}")
+    msb_steps = [(direction, time) for direction, first, last, time in steps if {first, last} == {0, msb}]
+    times = [time for _, time in msb_steps]
+    if {direction for direction, _ in msb_steps} != {0, 1} \
+            or not all(np.isfinite(time) and time >= 0 for time in times):
+        raise FitError(f"MSB settling needs a step in each direction, got {msb_steps}")
     settle = max(times)
     span = full * down
     if span <= DAC_SETTLE or settle <= 0:

@@ -302,6 +302,8 @@ def test_preset_fit_refuses_wrong_span_and_missing_input():
     with pytest.raises(pll.FitError):
         pll.preset_fit(preset_levels(), steps[:1])
     with pytest.raises(pll.FitError):
+        pll.preset_fit(preset_levels(), [(0, 0, 32, 8e-9), (0, 32, 0, 7e-9)])
+    with pytest.raises(pll.FitError):
         pll.preset_fit(preset_levels(), [(0, 0, 32, np.nan), (1, 32, 0, 7e-9)])
 
 
