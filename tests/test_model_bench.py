@@ -373,3 +373,60 @@ def test_lane_count():
     for text in ("two", "0", "-1", ""):
         with pytest.raises(ValueError):
             pll.lane_count(text)
+
+
+# -----------------------------------------------------------------------------
+# Lanes of block runs
+# -----------------------------------------------------------------------------
+
+def fake_blocks(monkeypatch, fail=None):
+    import threading
+    import time
+    state = {"running": 0, "most": 0, "calls": []}
+    lock = threading.Lock()
+
+    def run(name, result=None):
+        def call(*args):
+            with lock:
+                state["running"] += 1
+                state["most"] = max(state["most"], state["running"])
+                state["calls"].append(name)
+            time.sleep(0.01)
+            with lock:
+                state["running"] -= 1
+            if name == fail:
+                raise ngspice.SimulationError(f"{name} failed")
+            return result(*args) if result else None
+        return call
+
+    results = detector_results()
+    by_case = {(r["error"], r["latency"]): r for r in results}
+    monkeypatch.setattr(pll, "tuning", run("tuning", lambda c, m, n: (GRID, np.array(FREQ), {})))
+    monkeypatch.setattr(pll, "regulator", run("regulator", lambda *a: {"regulator_pole_hz": 1.7e8}))
+    monkeypatch.setattr(pll, "divider", run("divider"))
+    monkeypatch.setattr(pll, "rc_trim", run("rc_trim"))
+    monkeypatch.setattr(pll, "pump", run("pump"))
+    monkeypatch.setattr(pll, "capacitors", run("capacitors"))
+    monkeypatch.setattr(pll, "preset", run("preset"))
+    monkeypatch.setattr(pll, "detector_case", run("detector_case", lambda c, i, e, l: by_case[(e, l)]))
+    return state
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_lanes_keep_to_the_job_count(monkeypatch, jobs):
+    state = fake_blocks(monkeypatch)
+    monkeypatch.setattr(pll, "JOBS", jobs)
+    measured, notes, regulation = pll.measure_blocks(None)
+    assert state["most"] <= jobs
+    assert state["calls"].count("detector_case") == 15
+    assert regulation == {"regulator_pole_hz": 1.7e8}
+    assert measured["detector_offset"] == pytest.approx(-0.002) and len(measured["sign_map"]) == 13
+    assert state["calls"].index("tuning") < state["calls"].index("regulator") < state["calls"].index("divider")
+    assert state["calls"].index("rc_trim") < state["calls"].index("pump") < state["calls"].index("preset")
+
+
+@pytest.mark.parametrize("fail", ["divider", "preset", "detector_case"])
+def test_lanes_fail_when_a_run_fails(monkeypatch, fail):
+    fake_blocks(monkeypatch, fail)
+    with pytest.raises(ngspice.SimulationError):
+        pll.measure_blocks(None)
