@@ -50,7 +50,14 @@ The new tables match those of the CI run of the old code within 1e-8
 relative for the tuning, pump, filter, regulator and detector values and the
 sign map, 0.01 % for the DAC steps, 0.13 % for the DAC time constant and
 0.9 % for the divider latency (55.4 against 55.9 ps at tt, from the lock run
-at the lock band's vreg instead of the fastest state's). The bandwidth, phase
-margin, settling and calibration figures are unchanged at tt and ss_cold.
-The oscillator tuning, the detector cases and the logic's sequence are now
-the largest parts, and they are runs of other benches' decks.
+at the lock band's vreg instead of the fastest state's). The ss_cold and
+ff_hot runs of `make plant` printed 15.7 CPU minutes each, and the bandwidth,
+phase margin, settling and calibration figures of all three runs equal the CI
+run's.
+
+All three totals were taken while other runs loaded the machine, and they are
+just above 15 CPU minutes. Scaled by the two timings of the same tuning run
+(184 and 248 s), the tt total would be near 11.5 minutes at the load of the
+first profile; that is an estimate, not a run. The oscillator tuning, the
+detector cases and the logic's sequence are now the largest parts, and they
+are runs of other benches' decks.
