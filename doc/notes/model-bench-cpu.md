@@ -57,7 +57,7 @@ run's.
 
 All three totals were taken while other runs loaded the machine, and they are
 just above 15 CPU minutes. Scaled by the two timings of the same tuning run
-(184 and 248 s), the tt total would be near 11.5 minutes at the load of the
+(184 and 248 s), the tt total would be near 11.4 minutes at the load of the
 first profile; that is an estimate, not a run. The oscillator tuning, the
 detector cases and the logic's sequence are now the largest parts, and they
 are runs of other benches' decks.
