@@ -342,17 +342,18 @@ def divider_fit(runs):
 
 def divider(corner, grid, freq, power, measured, notes):
     vmid = corner.vdd / 2
-    runs = []
+    runs, where = [], []
     for index, (n, rate) in enumerate(DIVIDER_RUNS):
-        vreg = regulated_voltage(grid, power, nearest_band(grid, freq, vmid, rate), vmid)
+        band = nearest_band(grid, freq, vmid, rate)
+        vreg = regulated_voltage(grid, power, band, vmid)
         runs.append(divider_bench.run_divider(corner, n, rate, divider_bench.golden(index), vreg,
                                               cap=divider_bench.LOCK_CAP))
+        where.append(f"N = {n} {rate / 1e9:g} GHz, vreg {vreg:.3f} V of band {band} at vmid")
     try:
         measured["latency_s"] = divider_fit(runs)
     except FitError as error:
         raise ngspice.SimulationError(f"divider: {error}") from None
-    notes.append("divider: divider.run_divider at " + ", ".join(
-        f"N = {run['n']} {run['rate'] / 1e9:g} GHz" for run in runs) + ", the lock band's vreg at vmid")
+    notes.append("divider: divider.run_divider at " + "; ".join(where))
 
 
 # -----------------------------------------------------------------------------
