@@ -430,3 +430,21 @@ def test_lanes_fail_when_a_run_fails(monkeypatch, fail):
     fake_blocks(monkeypatch, fail)
     with pytest.raises(ngspice.SimulationError):
         pll.measure_blocks(None)
+
+
+def test_divider_runs_at_the_lock_band_vreg(monkeypatch):
+    import types
+    calls = []
+
+    def run(corner, n, rate, phase, vreg, cap):
+        calls.append((n, rate, vreg, cap))
+        return {"n": n, "rate": rate, "right": True, "latency": np.array([50e-12, 54e-12])}
+
+    monkeypatch.setattr(pll.divider_bench, "run_divider", run)
+    power = {(band, index): (0.40 + 0.01 * band + 0.05 * index, 5e-3, 1e-4)
+             for band in range(16) for index in range(5)}
+    measured, notes = {}, []
+    pll.divider(types.SimpleNamespace(vdd=0.7), GRID, np.array(FREQ), power, measured, notes)
+    assert calls == [(24, 7.5e9, pytest.approx(0.42 + 0.10), pll.divider_bench.LOCK_CAP)]
+    assert measured["latency_s"] == pytest.approx(52e-12)
+    assert "band 2" in notes[0]
