@@ -37,7 +37,7 @@ check: netlists
 	echo "----- signoff/pending -----"; cat signoff/pending; exit $$status
 
 # Benches at one corner
-osc detector offset rctrim loop pump divider preset model: netlists
+osc detector offset rctrim pump divider preset model: netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # RC trim with the passives against the transistors, both runs whatever the first gives
@@ -56,9 +56,13 @@ plant: netlists
 	  cp build/signoff/model_$$corner/spec/model/$$corner/plant.json model/plant_$$corner.json || exit 1; \
 	done
 
-# Whole transistor loop from a parked start, and the two-run form of the loop
-wholeloop tworun: netlists
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+# Whole transistor loop from a parked start, and the two-run form that the
+# loop rows read
+loop wholeloop: netlists
+	signoff sim $(CONFIG) wholeloop --corner $(CORNER)
+
+tworun: netlists
+	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Control logic around the model's plant, and its reset test; no corners
 logic:

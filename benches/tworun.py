@@ -21,8 +21,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import loopgain  # noqa: E402
 import parameters  # noqa: E402
+import sequence  # noqa: E402
 
 BEHAVIOURAL = ROOT / "benches" / "behavioural" / "ring_divider.sp"
+PLANT       = str(ROOT / "model" / "plant_{corner}.json")
 CORE        = ROOT / "circuits" / "pll_core.sp"
 LOGIC_ROOT  = ROOT          # tb/loop_close.sv and rtl/*.sv
 
@@ -48,10 +50,11 @@ FIT_POINTS   = 5
 DAC_SPAN     = 0.2          # preset DAC span below vmid, share of vdd
 DAC_SPAN_UP  = 0.3          # and above it, to 0.8 vdd
 DAC_CODES    = 64
+VCTRL_WINDOW = (0.2, 0.8)   # middle 60 % of the control range, share of vdd
 
 # Settling run
-T_SETTLE_RUN = 520e-9       # window after the PFD release
-SETTLE_STEP  = 4e-12
+T_SETTLE_RUN = 900e-9       # window after the PFD release
+SETTLE_STEP  = 8e-12
 SETTLE_PS    = 1.0
 HOLD_CYCLES  = 10
 PPM_LIMIT    = 10.0
@@ -67,14 +70,18 @@ PHASE_TARGET = 100e-12      # feedback lag aimed at; the restart adds up to half
 CYCLE_STEP   = 4e-12        # 5 ps stopped on the reference path at ff_hot (timestep too small)
 FIRST_STEP   = 0.05e-12     # 0.1 ps stopped at 5 ps on the reference input (timestep too small)
 
-# Pump and filter as drawn, before the corner's passive scale
-ICP_UNIT     = 40e-6
-R_FILTER     = 1.2e3
-C1_FILTER    = 133e-12
-C2_FILTER    = 5.6e-12
-
 # Core instances that the behavioural block replaces in the settling run
 REPLACED     = ("xring", "xlr", "xpre", "xsw")
+
+# Printed names of the runs behind each group of figures
+RUN_NAMES = {
+    "codes":  "calibration codes: the model's sequence on the corner's plant table",
+    "fit":    "behavioural fit: oscillator and divider benches at the corner, transistors",
+    "settle": "settling run: phase-domain ring, level restore and dividers, other blocks transistors",
+    "cycles": "ten-cycle run: whole pll_core on transistors, started in lock",
+    "model":  "agreement: settling run against the linear model of the plant table with the fitted Kvco",
+    "both":   "lock: settling run settled and ten-cycle run counted and corrected right",
+}
 
 
 def bits(value, count):
@@ -89,47 +96,27 @@ def cpu_seconds():
 # Calibration codes
 # -----------------------------------------------------------------------------
 
-def trim_code(corner):
-    # The code nearest this corner's passive scale, which the RC-trim
-    # comparison chooses at all three corners (rctrim bench: 8, 15 and 0).
-    scale = corner.params["rscale"] * corner.params["cscale"]
-    code = np.log(scale / parameters.RC_BASE) / np.log(parameters.RC_RATIO)
-    return int(np.clip(round(code), 0, 15))
+def calibration_from_model(corner, plant=None):
+    """Band, RC code and fine preset that the model's calibration finds at the corner.
 
-
-def preset_code(vmid, vctrl, step):
-    """Fine code and direction of the preset DAC nearest vctrl (below vmid only)."""
-    if step <= 0 or not np.isfinite(vctrl):
-        raise lockmeasure.MeasureError("preset step must be positive and vctrl finite")
-    code = int(np.clip(round((vmid - vctrl) / step), 0, DAC_CODES - 1))
-    return code, 0
-
-
-def calibration_from_tuning(corner):
-    """Band, trim and preset from the oscillator's own tuning at the corner.
-
-    Stands in for the model's calibration: the band that a sign search
-    ends on (the slowest band still fast at vmid), and the preset code
-    nearest the vctrl that gives F_OUT in that band."""
-    vmid = corner.vdd / 2
-    _, at_vmid, _ = osc.tuning(corner, grid=[vmid])
-    band = search_band(at_vmid[:, 0], F_OUT / 1e9)
-    span = vmid + np.array([-2, -1, 0, 1, 2]) * 0.1 * corner.vdd
-    _, freq, _ = osc.tuning(corner, bands=[band], grid=span)
-    vctrl, _ = interpolate(span, freq[0], F_OUT / 1e9)
-    step = DAC_SPAN * corner.vdd / (DAC_CODES - 1)
-    fine, direction = preset_code(vmid, vctrl, step)
-    return {"band": band, "rc": trim_code(corner), "fine": fine, "dir": direction,
-            "vctrl": vctrl, "source": "oscillator tuning"}
-
-
-def search_band(at_vmid, target):
-    """Slowest band at or above the target at vmid; band 0 when none is."""
-    at_vmid = np.asarray(at_vmid, float)
-    if at_vmid.ndim != 1 or at_vmid.size < 2 or not np.all(np.isfinite(at_vmid)) or np.any(np.diff(at_vmid) >= 0):
-        raise lockmeasure.MeasureError("band frequencies at vmid must fall with the code")
-    fast = np.nonzero(at_vmid >= target)[0]
-    return int(fast[-1]) if fast.size else 0
+    The model runs the logic's own sequence on the corner's plant table, with
+    no offset residual because the schematic carries no mismatch."""
+    plant = PLANT.format(corner=corner.name) if plant is None else plant
+    try:
+        params = parameters.load(plant)
+    except (OSError, ValueError) as error:
+        raise lockmeasure.MeasureError(f"plant table: {error}") from None
+    if abs(params["vdd"] - corner.vdd) > 1e-6:
+        raise lockmeasure.MeasureError(f"plant table {plant} is at {params['vdd']} V, the corner at {corner.vdd} V")
+    result, _ = sequence.calibrate(params, N_DIV, residual=0.0)
+    if result.cal_fail:
+        raise lockmeasure.MeasureError(f"the model's calibration fails at N = {N_DIV}")
+    low, high = VCTRL_WINDOW[0] * corner.vdd, VCTRL_WINDOW[1] * corner.vdd
+    if not low <= result.vctrl <= high:
+        raise lockmeasure.MeasureError(f"the model locks at vctrl {result.vctrl:.4f} V, outside {low:.3f} to {high:.3f} V")
+    return {"band": result.band, "rc": result.rc, "fine": result.fine, "dir": result.direction,
+            "vctrl": float(result.vctrl), "params": params,
+            "source": f"the model's calibration on {Path(plant).name}"}
 
 
 def interpolate(grid, freq, target):
@@ -191,10 +178,6 @@ def fit(corner, calibration):
     _, i0, i1, i2 = fit_quadratic(vreg, current)
     vctrl, kvco = interpolate(grid, freq[0], F_OUT / 1e9)
 
-    middle = FIT_POINTS // 2
-    wave = ngspice.table(corner.folder / f"osc_b{band:02d}_v{middle}.txt")
-    ck_rise = rise_time(wave["time"], wave["v(ck)"], vdd, osc.T_SETTLE)
-
     # Divider at the locked rate, from its own bench deck
     vreg_lock = float(np.interp(vctrl, grid, vreg))
     run = divider.run_divider(corner, N_DIV, F_OUT, 0.3, vreg_lock)
@@ -207,8 +190,7 @@ def fit(corner, calibration):
         "vfit": vfit, "f0": f0, "f1": f1, "f2": f2, "i0": i0, "i1": i1, "i2": i2,
         "vreg_lock": vreg_lock, "vctrl_lock": vctrl,
         "kvco": kvco * 1e9, "latency": latency,
-        "ck_rise": ck_rise, "fb_rise": fb_rise,
-        "ckslope": edge_slope(ck_rise, F_OUT), "fbslope": edge_slope(fb_rise, F_OUT / N_DIV),
+        "fb_rise": fb_rise, "fbslope": edge_slope(fb_rise, F_OUT / N_DIV),
     }
 
 
@@ -293,7 +275,7 @@ def settling_core(text, fitted):
     body = re.sub(r"^\.subckt\s+pll_core\b", ".subckt pll_settle", body, flags=re.IGNORECASE | re.MULTILINE)
     body = re.sub(r"^\.ends\s+pll_core\b", ".ends pll_settle", body, flags=re.IGNORECASE | re.MULTILINE)
     values = " ".join(f"{name}={fitted[name]:.9g}" for name in
-                      ("vfit", "f0", "f1", "f2", "i0", "i1", "i2", "latency", "ckslope", "fbslope"))
+                      ("vfit", "f0", "f1", "f2", "i0", "i1", "i2", "latency", "fbslope"))
     instance = f"xbeh vdd vss vreg div_rst ck fb ring_divider fnom={F_OUT:.9g} ndiv={N_DIV} {values}\n"
     body = re.sub(r"^\.ends pll_settle", instance + ".ends pll_settle", body, flags=re.MULTILINE)
     if "xbeh" not in body:
@@ -350,7 +332,7 @@ INSTANCE = """xdut vdd vss ref clk_out b0 b1 b2 b3 p0 p1 p2 s0 s1 s2 rc0 rc1 rc2
 cload clk_out 0 20f"""
 
 
-def sequence(release_edge):
+def closing_times(release_edge):
     """Closing: divider released on a reference edge, PFD and pump half a period later."""
     divider_release = release_edge + CLOCK_TO_OUT
     closing = release_edge + T_REF / 2 + CLOCK_TO_OUT
@@ -369,7 +351,7 @@ def closing_deck(corner, fitted, calibration, record, core=None, image=None,
         raise ngspice.SimulationError(f"no pump start time for corner {corner.name}")
     ref_delay = T_REF / 2
     first = int(np.ceil((T_PUMP_START[corner.name] - ref_delay) / T_REF))
-    divider_release, closing = sequence(ref_delay + first * T_REF)
+    divider_release, closing = closing_times(ref_delay + first * T_REF)
     stop = closing + window
     if image is None:
         steps = {"div_rst": (1, [(divider_release, 0)]), "pfd_rst": (1, [(closing, 0)]),
@@ -386,7 +368,10 @@ def closing_deck(corner, fitted, calibration, record, core=None, image=None,
         start = f".ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={vreg:.4f} v(xdut.xring.n3)=0"
     else:
         kind, cell = "settling run", "pll_settle"
-        body = f'.include "{BEHAVIOURAL}"\n{core}\n'
+        body = ("* Ring, level restore and dividers in the phase domain. The restored clock\n"
+                "* is held low, so the output buffer idles: spur and power come from the\n"
+                "* ten-cycle run on transistors.\n"
+                f'.include "{BEHAVIOURAL}"\n{core}\n')
         start = ".ic v(xdut.xbeh.dev)=0 v(xdut.xbeh.held)=0"
     text = f"""* loop {kind}, N = {N_DIV}, band {calibration["band"]}, rc {calibration["rc"]}, fine {calibration["fine"]}
 {ngspice.includes(corner)}{body}
@@ -476,11 +461,14 @@ wrdata {record} v(ref) v(fb) v(xdut.vctrl) v(xdut.xlf.c1top) v(clk_out) i(vdd)
 # Figures
 # -----------------------------------------------------------------------------
 
-def model_loop(corner, rc, kvco):
+def model_loop(params, rc, kvco):
+    """Linear loop of the plant table at the RC code, with the Kvco of this bench's fit."""
+    if not np.isfinite(kvco) or kvco <= 0:
+        raise lockmeasure.MeasureError(f"fitted Kvco {kvco:.4g} Hz/V is not a positive gain")
     k = parameters.rc_factor(rc)
-    return loopgain.Loop(icp=ICP_UNIT * k, r=R_FILTER / k * corner.params["rscale"],
-                         c1=C1_FILTER * corner.params["cscale"], c2=C2_FILTER * corner.params["cscale"],
-                         kvco=kvco, n=N_DIV)
+    return loopgain.Loop(icp=params["icp_unit_a"] * k, r=params["r_ohm"] * params["rscale"] / k,
+                         c1=params["c1_f"] * params["cscale"], c2=params["c2_f"] * params["cscale"],
+                         kvco=kvco, n=N_DIV, f_reg=params["regulator_pole_hz"], f_ref=params["f_ref"])
 
 
 def ramp_response(loop, times):
@@ -604,19 +592,21 @@ def cycles_run(corner, fitted, calibration, vctrl):
 
 
 def run(corner, fitted, calibration):
-    """Figures of the loop at the corner, each from the run that it names."""
+    """Figures of the loop at the corner, grouped by the run that made them."""
     settle, wave, times, errors, closing = settling_run(corner, fitted, calibration)
     cycles = cycles_run(corner, fitted, calibration, fitted["vctrl_lock"])
-    loop = model_loop(corner, calibration["rc"], fitted["kvco"])
+    loop = model_loop(calibration["params"], calibration["rc"], fitted["kvco"])
     offset = fitted["kvco"] * (settle["vctrl_closing"] - settle["vctrl_final"]) / F_OUT
     agree, model = agreement(times, errors, loop, offset)
     settle["closing_offset_ppm"] = offset * 1e6
-    locked = int(settle["settled"] and cycles["cycle_count_wrong"] == 0 and cycles["correction_right"])
-    figures = {"locked": locked, "agree_pct": agree, **settle, **cycles,
-               "band": calibration["band"], "rc": calibration["rc"],
-               "fine": calibration["fine"], "dir": calibration["dir"]}
     plot(corner.folder / "lock.png", wave, times, errors, model, closing)
-    return figures
+    locked = int(settle["settled"] == 1 and cycles["cycle_count_wrong"] == 0 and cycles["correction_right"] == 1)
+    return {
+        RUN_NAMES["settle"]: settle,
+        RUN_NAMES["cycles"]: cycles,
+        RUN_NAMES["model"]: {"agree_pct": agree},
+        RUN_NAMES["both"]: {"locked": locked},
+    }
 
 
 def plot(path, wave, times, errors, model, start):
@@ -639,22 +629,33 @@ def plot(path, wave, times, errors, model, start):
     plt.close(figure)
 
 
+def report(groups):
+    """Prints each group under the name of its run; a figure without a value is listed, never printed."""
+    missing = []
+    for name, figures in groups.items():
+        print(f"# {name}")
+        shown = {key: value for key, value in figures.items() if np.isfinite(value)}
+        ngspice.report(shown)
+        missing += sorted(set(figures) - set(shown))
+    if missing:
+        print("not measured: " + " ".join(missing) + " (the settling run did not settle)")
+
+
 def main():
     corner = ngspice.corner()
     before = cpu_seconds()
-    calibration = calibration_from_tuning(corner)
+    calibration = calibration_from_model(corner)
     fitted = fit(corner, calibration)
-    fit_cpu = (cpu_seconds() - before) / 60
-    print(f"# codes from {calibration['source']}: band {calibration['band']}, rc {calibration['rc']}, "
-          f"fine {calibration['fine']}, dir {calibration['dir']}")
-    print("# fit: " + " ".join(f"{key} {value:.5g}" for key, value in fitted.items()))
-    figures = run(corner, fitted, calibration)
-    figures["fit_cpu_min"] = fit_cpu
-    shown = {key: value for key, value in figures.items() if np.isfinite(value)}
-    ngspice.report(shown)
-    missing = sorted(set(figures) - set(shown))
-    if missing:
-        print("not measured: " + " ".join(missing) + " (the settling run did not settle)")
+    codes = {key: calibration[key] for key in ("band", "rc", "fine", "dir")}
+    print(f"# codes from {calibration['source']}: " + ", ".join(f"{key} {value}" for key, value in codes.items()))
+    groups = {
+        RUN_NAMES["codes"]: {**codes, "model_vctrl_v": calibration["vctrl"]},
+        RUN_NAMES["fit"]: {"kvco_ghz_per_v": fitted["kvco"] / 1e9, "vctrl_lock_v": fitted["vctrl_lock"],
+                           "vreg_lock_v": fitted["vreg_lock"], "latency_ps": fitted["latency"] * 1e12,
+                           "fit_cpu_min": (cpu_seconds() - before) / 60},
+    }
+    groups |= run(corner, fitted, calibration)
+    report(groups)
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ MAX_STEP = 4e-12            # 5 ps stopped on the reference path at ff_hot (time
 
 def main():
     corner = ngspice.corner()
-    calibration = tworun.calibration_from_tuning(corner)
+    calibration = tworun.calibration_from_model(corner)
     fitted = tworun.fit(corner, calibration)
     print(f"# codes from {calibration['source']}: band {calibration['band']}, rc {calibration['rc']}, "
           f"fine {calibration['fine']}, dir {calibration['dir']}")
@@ -39,7 +39,7 @@ def main():
     values, times, errors = tworun.settling_figures(wave, closing, corner.vdd)
 
     offset = fitted["kvco"] * (values["vctrl_closing"] - values["vctrl_final"]) / tworun.F_OUT
-    agree, model = tworun.agreement(times, errors, tworun.model_loop(corner, calibration["rc"], fitted["kvco"]), offset)
+    agree, model = tworun.agreement(times, errors, tworun.model_loop(calibration["params"], calibration["rc"], fitted["kvco"]), offset)
     values["closing_offset_ppm"] = offset * 1e6
     tworun.plot(corner.folder / "lock_whole.png", wave, times, errors, model, closing)
     figures = {"locked": values.pop("settled"), "agree_pct": agree, **values, "cpu_min": cpu / 60, "closed_by_logic": int(image is not None),

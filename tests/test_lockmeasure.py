@@ -95,19 +95,19 @@ def test_spur_needs_two_periods():
 
 # Tuning point
 def test_interpolate_tuning_point():
-    import loop
-    vctrl, slope = loop.interpolate([0.25, 0.35, 0.45], [6.0, 7.2, 8.0], 7.5)
+    import tworun
+    vctrl, slope = tworun.interpolate([0.25, 0.35, 0.45], [6.0, 7.2, 8.0], 7.5)
     assert abs(slope - 8.0) < 1e-9
     assert abs(vctrl - (0.35 + 0.3 / 8.0)) < 1e-9
-    vctrl, slope = loop.interpolate([0.25, 0.35, 0.45], [6.0, 7.2, 8.0], 6.6)
+    vctrl, slope = tworun.interpolate([0.25, 0.35, 0.45], [6.0, 7.2, 8.0], 6.6)
     assert abs(slope - 12.0) < 1e-9 and abs(vctrl - 0.3) < 1e-9
 
 
 @pytest.mark.parametrize("freq", [[8.0, 7.2, 6.0], [6.0, 6.5, 7.0], [6.0, np.nan, 8.0]])
 def test_interpolate_rejects_bad_curves(freq):
-    import loop
+    import tworun
     with pytest.raises(lm.MeasureError):
-        loop.interpolate([0.25, 0.35, 0.45], freq, 7.5)
+        tworun.interpolate([0.25, 0.35, 0.45], freq, 7.5)
 
 
 # Count and correction in the ten cycles

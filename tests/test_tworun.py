@@ -2,42 +2,111 @@
 # test_tworun.py    Two-run loop bench: codes, fits, core edit and agreement
 # =============================================================================
 
+import json
+import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 import lockmeasure as lm
-import tworun
 import loopgain
+import parameters
+import sequence
+import tworun
 
 PERIOD = 3.2e-9
 
 
-# Band and preset
-def test_search_band_is_the_slowest_fast_band():
-    at_vmid = [9.0, 8.2, 7.6, 7.1, 6.5]
-    assert tworun.search_band(at_vmid, 7.5) == 2
-    assert tworun.search_band(at_vmid, 7.0) == 3
+# Calibration codes from the model
+class Corner:
+    def __init__(self, name, vdd):
+        self.name, self.vdd = name, vdd
 
 
-def test_search_band_all_slow_gives_band_zero():
-    assert tworun.search_band([7.0, 6.0, 5.0], 7.5) == 0
+def test_calibration_from_model_follows_the_sequence():
+    codes = tworun.calibration_from_model(Corner("tt", 0.7))
+    params = parameters.load(tworun.PLANT.format(corner="tt"))
+    result, _ = sequence.calibrate(params, 24, residual=0.0)
+    assert (codes["band"], codes["rc"], codes["fine"], codes["dir"]) == \
+        (result.band, result.rc, result.fine, result.direction)
+    assert 0.14 <= codes["vctrl"] <= 0.56
+    assert codes["params"]["corner"] == "tt"
 
 
-@pytest.mark.parametrize("at_vmid", [[6.0, 7.0, 8.0], [9.0, np.nan, 7.0], [9.0]])
-def test_search_band_garbled_fails(at_vmid):
+def test_calibration_from_model_missing_table_fails(tmp_path):
     with pytest.raises(lm.MeasureError):
-        tworun.search_band(at_vmid, 7.5)
+        tworun.calibration_from_model(Corner("tt", 0.7), tmp_path / "plant_nokit.json")
 
 
-def test_preset_code_rounds_and_clips():
-    assert tworun.preset_code(0.35, 0.35 - 10.4e-3, 3.4e-3) == (3, 0)
-    assert tworun.preset_code(0.35, 0.35 - 1.0, 3.4e-3) == (tworun.DAC_CODES - 1, 0)
-    assert tworun.preset_code(0.35, 0.40, 3.4e-3) == (0, 0)
+def test_calibration_from_model_garbled_table_fails(tmp_path):
+    table = json.loads(Path(tworun.PLANT.format(corner="tt")).read_text())
+    del table["icp_unit_a"]
+    path = tmp_path / "plant_tt.json"
+    path.write_text(json.dumps(table))
     with pytest.raises(lm.MeasureError):
-        tworun.preset_code(0.35, 0.30, 0.0)
+        tworun.calibration_from_model(Corner("tt", 0.7), path)
+    (tmp_path / "bad.json").write_text("{ not json")
+    with pytest.raises(lm.MeasureError):
+        tworun.calibration_from_model(Corner("tt", 0.7), tmp_path / "bad.json")
+
+
+def test_calibration_from_model_other_supply_fails():
+    with pytest.raises(lm.MeasureError):
+        tworun.calibration_from_model(Corner("tt", 0.735))
+
+
+def fake_calibrate(vctrl, fail=False):
+    def calibrate(params, n, seed=0, residual=None):
+        assert n == 24 and residual == 0.0
+        return sequence.Result(band=3, rc=7, fine=12, direction=1, cal_fail=fail, vctrl=vctrl), None
+    return calibrate
+
+
+@pytest.mark.parametrize("vctrl", [0.139, 0.561])
+def test_calibration_outside_the_window_fails(monkeypatch, vctrl):
+    monkeypatch.setattr(sequence, "calibrate", fake_calibrate(vctrl))
+    with pytest.raises(lm.MeasureError):
+        tworun.calibration_from_model(Corner("tt", 0.7))
+
+
+def test_calibration_inside_the_window_keeps_the_codes(monkeypatch):
+    monkeypatch.setattr(sequence, "calibrate", fake_calibrate(0.30))
+    codes = tworun.calibration_from_model(Corner("tt", 0.7))
+    assert (codes["band"], codes["rc"], codes["fine"], codes["dir"]) == (3, 7, 12, 1)
+
+
+def test_calibration_that_fails_in_the_model_fails(monkeypatch):
+    monkeypatch.setattr(sequence, "calibrate", fake_calibrate(0.30, fail=True))
+    with pytest.raises(lm.MeasureError):
+        tworun.calibration_from_model(Corner("tt", 0.7))
+
+
+# Linear model of the plant table
+PLANT = {"icp_unit_a": 43e-6, "r_ohm": 1.21e3, "c1_f": 133e-12, "c2_f": 5.6e-12, "rscale": 1.2,
+         "cscale": 0.8, "regulator_pole_hz": 170e6, "f_ref": 312.5e6}
+
+
+def test_model_loop_scales_by_code_and_corner():
+    loop = tworun.model_loop(PLANT, 8, 14e9)
+    k = 0.64 * 1.0575 ** 8
+    assert loop.icp == pytest.approx(43e-6 * k) and loop.r == pytest.approx(1.21e3 * 1.2 / k)
+    assert loop.c1 == pytest.approx(133e-12 * 0.8) and loop.c2 == pytest.approx(5.6e-12 * 0.8)
+    assert loop.f_reg == 170e6 and loop.kvco == 14e9 and loop.n == 24
+    assert tworun.model_loop(PLANT, 0, 14e9).icp < tworun.model_loop(PLANT, 15, 14e9).icp
+
+
+@pytest.mark.parametrize("kvco", [0.0, -14e9, float("nan")])
+def test_model_loop_without_gain_fails(kvco):
+    with pytest.raises(lm.MeasureError):
+        tworun.model_loop(PLANT, 8, kvco)
+
+
+def test_model_loop_missing_value_fails():
+    with pytest.raises(KeyError):
+        tworun.model_loop({key: value for key, value in PLANT.items() if key != "regulator_pole_hz"}, 8, 14e9)
 
 
 # Fits
@@ -82,7 +151,7 @@ def test_fit_quadratic_too_few_points_fails():
 
 # Core with behavioural blocks
 FITTED = {"vfit": 0.5, "f0": 7.5e9, "f1": 3e10, "f2": 0.0, "i0": 8e-3, "i1": 0.05, "i2": 0.0,
-          "latency": 60e-12, "ckslope": 4.0, "fbslope": 40.0}
+          "latency": 60e-12, "fbslope": 40.0}
 
 
 def test_settling_core_replaces_ring_and_dividers():
@@ -135,30 +204,27 @@ vreg vreg 0 0.52
 vrst rst 0 pwl(0 0.7 10n 0.7 10.02n 0)
 x1 vdd 0 vreg rst ck fb ring_divider fnom=7.5e9 vfit=0.5 f0=7.5e9 f1=10e9 latency=0.25n ndiv=24
 .ic v(x1.dev)=0 v(x1.held)=0
-.tran 1p 20n 0 4p uic
+.tran 0.5p 20n 0 1p uic
 .control
 run
-meas tran tck1 when v(ck)=0.35 rise=1 from=10.01n
-meas tran tck2 when v(ck)=0.35 rise=2 from=10.01n
 meas tran tfb1 when v(fb)=0.35 rise=1 from=10.1n
 meas tran tfb2 when v(fb)=0.35 rise=2 from=10.1n
+meas tran ckmax max v(ck) from=1n to=20n
 .endc
 .end
 """
     (tmp_path / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    values = {}
-    for line in done.stdout.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in ("tck1", "tck2", "tfb1", "tfb2"):
-            values[parts[0].strip()] = float(parts[1].split()[0])
-    assert len(values) == 4, done.stdout + done.stderr
+    values = {name: float(number) for name, number in
+              re.findall(r"^(tfb1|tfb2|ckmax)\s*=\s*(\S+)", done.stdout, re.MULTILINE)}
+    assert len(values) == 3, done.stdout + done.stderr
     frequency = 7.5e9 + 10e9 * 0.02
-    period = 1 / frequency
-    assert abs(values["tck2"] - values["tck1"] - period) < 0.1e-12
-    assert abs(values["tfb2"] - values["tfb1"] - 24 * period) < 0.5e-12
-    # First count at the first clock edge after the release, first feedback at edge N + 1
-    assert abs(values["tfb1"] - values["tck1"] - 24 * period - 0.25e-9) < 0.5e-12
+    # First count at the first whole cycle after the release at 10.01 ns,
+    # first feedback N cycles and one latency later
+    first = (np.ceil(frequency * 10.01e-9) + 24) / frequency + 0.25e-9
+    assert abs(values["tfb1"] - first) < 0.5e-12
+    assert abs(values["tfb2"] - values["tfb1"] - 24 / frequency) < 0.2e-12
+    assert values["ckmax"] < 1e-3
 
 
 # Figures of the two runs from synthetic waveforms
@@ -251,3 +317,46 @@ def test_ramp_response_settles_to_zero():
     values = tworun.ramp_response(model(), times)
     assert values[0] == pytest.approx(0, abs=1e-15)
     assert abs(values[-1]) < 1e-3 * np.max(np.abs(values))
+
+
+# Lock from both runs and the printed groups
+def fake_runs(monkeypatch, settled, wrong, right):
+    times = np.arange(200) * PERIOD
+    errors = loopgain.phase_step(model(), times, 100e-12)
+
+    def settling_run(corner, fitted, calibration):
+        values = {"settled": settled, "settle_ns": 400.0 if settled else float("nan"),
+                  "vctrl_closing": 0.30, "vctrl_final": 0.30}
+        return values, None, times, errors, 0.0
+
+    def cycles_run(corner, fitted, calibration, vctrl):
+        return {"cycle_count_wrong": wrong, "correction_right": right, "spur_dbc": -40.0, "power_mw": 9.0}
+
+    monkeypatch.setattr(tworun, "settling_run", settling_run)
+    monkeypatch.setattr(tworun, "cycles_run", cycles_run)
+    monkeypatch.setattr(tworun, "plot", lambda *arguments: None)
+    monkeypatch.setattr(tworun, "model_loop", lambda params, rc, kvco: model())
+
+
+class Folder:
+    folder = Path("/nonexistent")
+
+
+@pytest.mark.parametrize("settled, wrong, right, locked", [
+    (1, 0, 1, 1), (0, 0, 1, 0), (1, 1, 1, 0), (1, 0, 0, 0), (0, 2, 0, 0)])
+def test_locked_needs_both_runs(monkeypatch, settled, wrong, right, locked):
+    fake_runs(monkeypatch, settled, wrong, right)
+    groups = tworun.run(Folder(), {"kvco": 12e9, "vctrl_lock": 0.3}, {"params": {}, "rc": 8})
+    assert groups[tworun.RUN_NAMES["both"]]["locked"] == locked
+    assert groups[tworun.RUN_NAMES["cycles"]]["spur_dbc"] == -40.0
+    assert groups[tworun.RUN_NAMES["model"]]["agree_pct"] < 1
+
+
+def test_report_names_each_run_and_lists_missing(capsys):
+    tworun.report({"settling run": {"settle_ns": float("nan"), "settled": 0},
+                   "ten-cycle run": {"spur_dbc": -41.5}})
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "# settling run" and "settled = 0" in lines
+    assert lines.index("# ten-cycle run") < lines.index("spur_dbc = -41.5")
+    assert not any(line.startswith("settle_ns =") for line in lines)
+    assert lines[-1].startswith("not measured: settle_ns")
