@@ -54,7 +54,7 @@ VCTRL_WINDOW = (0.2, 0.8)   # middle 60 % of the control range, share of vdd
 
 # Settling run
 T_SETTLE_RUN = 900e-9       # window after the PFD release
-SETTLE_STEP  = 8e-12
+SETTLE_STEP  = 20e-12
 SETTLE_PS    = 1.0
 HOLD_CYCLES  = 10
 PPM_LIMIT    = 10.0
@@ -363,6 +363,7 @@ def closing_deck(corner, fitted, calibration, record, core=None, image=None,
     span = DAC_SPAN_UP if calibration["dir"] else -DAC_SPAN
     vpre = vdd / 2 + calibration["fine"] * span * vdd / (DAC_CODES - 1)
     vreg = fitted["vreg_lock"]
+    options = "method=trap"
     if core is None:
         kind, cell, body = "whole transistor run", "pll_core", ""
         start = f".ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={vreg:.4f} v(xdut.xring.n3)=0"
@@ -373,6 +374,7 @@ def closing_deck(corner, fitted, calibration, record, core=None, image=None,
                 "* ten-cycle run on transistors.\n"
                 f'.include "{BEHAVIOURAL}"\n{core}\n')
         start = ".ic v(xdut.xbeh.dev)=0 v(xdut.xbeh.held)=0"
+        options += " trtol=1 reltol=1e-4"
     text = f"""* loop {kind}, N = {N_DIV}, band {calibration["band"]}, rc {calibration["rc"]}, fine {calibration["fine"]}
 {ngspice.includes(corner)}{body}
 vdd vdd 0 {vdd}
@@ -390,7 +392,7 @@ vss vss 0 0
 .ic v(xdut.vreg)={vreg:.4f} v(xdut.vmid)={vdd / 2:.4f} v(xdut.xfc.vm)={vdd / 2:.4f} v(xdut.xfc.vr)={vdd / 2:.4f}
 {start}
 
-.option method=trap
+.option {options}
 .save v(ref) v(fb) v(xdut.vctrl) v(xdut.vreg) v(xdut.xlf.c1top) v(pfd_rst) v(div_rst)
 .tran {FIRST_STEP:.3e} {stop:.6e} 0 {step:.3e} uic
 .control

@@ -40,4 +40,11 @@ bfb fbsrc vss v=v(vdd)*(0.5*(1 + tanh((v(div_rst) - 0.5*v(vdd))/20m))
 + - {latency}*({f0} + {f1}*(v(vreg)-{vfit}) + {f2}*(v(vreg)-{vfit})^2))/{ndiv}, 0.02))))))
 rfb fbsrc fb 500
 
+* Step guide: a 1 pF copy of the feedback clock that loads nothing. Its
+* charge is large enough for the truncation-error control to resolve every
+* feedback edge at a large step, which the gate charges alone never do.
+bguide guidesrc vss v=v(fbsrc)
+rguide guidesrc guide 1
+cguide guide vss 1p
+
 .ends ring_divider
