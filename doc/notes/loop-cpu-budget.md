@@ -26,4 +26,6 @@ comparator), which leaves 547 devices in the loop deck. The closed-loop
 window was cut to 380 ns from the start (it settled 216 ns after the PFD
 release).
 
-**Two runs.** Above 30 minutes the specification moves the loop rows to the two-run form, which the loop bench now runs. At tt its settling run (behavioural ring, level restore and dividers, 110 ns parked and a 520 ns window at a 4 ps largest step) took 37.8 CPU minutes, and the ten transistor cycles after a 110 ns pump start-up took 17.2 CPU minutes. The settling run is not cheaper than the whole loop, because the step stays at 4 ps (the design note on the settling-run time step) and the 324 transistors left, 179 of them in the idle frequency-compare path, set the cost of each Newton iteration. The fits at the corner (oscillator and divider benches) add 2.5 CPU minutes. Each run's CPU time is printed by the loop bench.
+**Two runs.** Above 30 minutes the specification moves the loop rows to the two-run form, which the loop bench now runs. At tt its first settling run (behavioural ring, level restore and dividers, 110 ns parked and a 520 ns window at a 4 ps largest step) took 37.8 CPU minutes, and the ten transistor cycles after a 110 ns pump start-up took 17.2 CPU minutes. The settling run was not cheaper than the whole loop, because the step stayed at 4 ps and the 324 transistors left, 179 of them in the idle frequency-compare path, set the cost of each Newton iteration.
+
+With the ring reduced to its phase and a 20 ps largest step (design note on the settling run's largest step), the settling run at tt with a 900 ns window took 41.5 CPU minutes, and the ten cycles took 29.9 CPU minutes, on a machine shared by eight single-threaded jobs. The fits at the corner add about 1.1 CPU minutes. Each run's CPU time is printed by the loop bench.

@@ -16,4 +16,4 @@ The cost of a time point is about 20 to 30 ms of CPU with the devices left in th
 
 ## 3. Fix
 
-The settling run takes a 20 ps largest step with `trtol=1` and `reltol=1e-4`, the 0.05 ps first step, and the 1 pF guide on the feedback clock inside the behavioural block. This was the one setting above 4 ps that ran through the closing and the next 40 ns at tt (short pump start), at about 2.8 seconds per nanosecond. Against the same deck at a 4 ps step with the default tolerances, its phase errors over those 13 reference cycles differed by up to 0.68 ps, above the 0.2 ps that the step must hold. The run still costs far more than the aim of 8 CPU minutes a corner, and the loop bench exceeds its 45 minute limit.
+The settling run takes a 20 ps largest step with `trtol=1` and `reltol=1e-4`, the 0.05 ps first step, and the 1 pF guide on the feedback clock inside the behavioural block. This was the one setting above 4 ps that ran through the closing and the next 40 ns at tt (short pump start), at about 2.8 seconds per nanosecond. Against the same deck at a 4 ps step with the default tolerances, its phase errors over those 13 reference cycles differed by up to 0.68 ps, above the 0.2 ps that the step must hold. At tt the whole settling run (110 ns parked and a 900 ns window) took 41.5 CPU minutes, far above the aim of 8, and with the ten transistor cycles (29.9 CPU minutes) the loop bench exceeds its 45 minute limit.
