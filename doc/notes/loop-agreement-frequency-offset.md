@@ -10,6 +10,6 @@ The settling run at tt settled (782 ns after the PFD release, 9.3 ppm), but `agr
 
 ## 3. Fix
 
-At ff_hot, where the model's code starts the loop 4 mV above lock (closing offset -0.13 %), the same measure read 2.65 %.
+At ff_hot, where the loop closed 0.9 mV below its final vctrl (closing offset -0.13 %), the same measure read 2.65 %.
 
 None in the bench. The measure is kept as the specification states it, a share of the phase step. The response returns to a phase step once the plant tables hold the preset DAC's measured downward step, so that the fine preset starts the loop near lock.
