@@ -2,7 +2,7 @@
 
 ## 1. Observation
 
-The loop bench starts parked from the codes that the model's calibration finds on the corner's plant table (N = 24, no offset residual). The model chose fine codes 20, 21 and 1 at tt, ss_cold and ff_hot, downward, and expects the preset at 0.2833, 0.2660 and 0.3640 V. The drawn preset DAC (0.2 VDD below `vmid` in 63 steps) puts the same codes at 0.3056, 0.2882 and 0.3652 V, while the oscillator fit locks at 0.2858, 0.2676 and 0.3612 V. The loop therefore closes 19.8, 20.5 and 4.0 mV above its lock point, an oscillator frequency error of about +3.7, +4.0 and +0.6 %.
+The loop bench starts parked from the codes that the model's calibration finds on the corner's plant table (N = 24, no offset residual). The model chose fine codes 20, 21 and 1 at tt, ss_cold and ff_hot, downward, and expects the preset at 0.2833, 0.2660 and 0.3640 V. The drawn preset DAC (0.2 VDD below `vmid` in 63 steps) puts the same codes at 0.3056, 0.2882 and 0.3652 V by its span, while the oscillator fit locks at 0.2858, 0.2676 and 0.3612 V. In the settling runs vctrl stood at 0.3052 V at the release and ended at 0.2888 V at tt, a closing frequency offset of +3.07 %, and at 0.3624 and 0.3633 V at ff_hot (-0.13 %). The ss_cold settling run has not been run with these codes.
 
 ## 2. Cause
 
