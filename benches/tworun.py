@@ -2,6 +2,7 @@
 # tworun.py    Loop at N = 24 in two runs: settling and ten cycles
 # =============================================================================
 
+import concurrent.futures
 import re
 import resource
 import shutil
@@ -53,7 +54,7 @@ DAC_CODES    = 64
 VCTRL_WINDOW = (0.2, 0.8)   # middle 60 % of the control range, share of vdd
 
 # Settling run
-T_SETTLE_RUN = 900e-9       # window after the PFD release
+T_SETTLE_RUN = 700e-9       # window after the PFD release
 SETTLE_STEP  = 20e-12
 SETTLE_PS    = 1.0
 HOLD_CYCLES  = 10
@@ -404,6 +405,7 @@ vss vss 0 0
 set wr_singlescale
 set wr_vecnames
 run
+rusage time
 wrdata {record} v(ref) v(fb) v(xdut.vctrl) v(xdut.vreg) v(xdut.xlf.c1top) v(pfd_rst) v(div_rst)
 .endc
 .end
@@ -457,6 +459,7 @@ rpark park_src park 1k
 set wr_singlescale
 set wr_vecnames
 run
+rusage time
 wrdata {record} v(ref) v(fb) v(xdut.vctrl) v(xdut.xlf.c1top) v(clk_out) i(vdd)
 .endc
 .end
@@ -577,9 +580,7 @@ def settling_run(corner, fitted, calibration):
     if image is None:
         print("# closing from PWL sources in the logic's timing, not from the logic under d_cosim")
     text, _, stop = closing_deck(corner, fitted, calibration, "settle.txt", core, image)
-    before = cpu_seconds()
-    ngspice.run(text, corner.folder, "settle")
-    cpu = cpu_seconds() - before
+    cpu = divider.analysis_seconds(ngspice.run(text, corner.folder, "settle"))
     wave = ngspice.table(corner.folder / "settle.txt", stop=stop)
     closing = release_time(wave, corner.vdd)
     values, times, errors = settling_figures(wave, closing, corner.vdd)
@@ -589,9 +590,7 @@ def settling_run(corner, fitted, calibration):
 
 def cycles_run(corner, fitted, calibration, vctrl):
     text, closing, aligned, stop = cycles_deck(corner, fitted, calibration, vctrl, "cycles.txt")
-    before = cpu_seconds()
-    ngspice.run(text, corner.folder, "cycles")
-    cpu = cpu_seconds() - before
+    cpu = divider.analysis_seconds(ngspice.run(text, corner.folder, "cycles"))
     wave = ngspice.table(corner.folder / "cycles.txt", stop=stop)
     values = cycles_figures(wave, aligned, corner.vdd)
     values["cycles_cpu_min"] = cpu / 60
@@ -600,8 +599,12 @@ def cycles_run(corner, fitted, calibration, vctrl):
 
 def run(corner, fitted, calibration):
     """Figures of the loop at the corner, grouped by the run that made them."""
-    settle, wave, times, errors, closing = settling_run(corner, fitted, calibration)
-    cycles = cycles_run(corner, fitted, calibration, fitted["vctrl_lock"])
+    # The two runs share nothing, so they run side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, corner, fitted, calibration)
+        cycling = pool.submit(cycles_run, corner, fitted, calibration, fitted["vctrl_lock"])
+        settle, wave, times, errors, closing = settling.result()
+        cycles = cycling.result()
     loop = model_loop(calibration["params"], calibration["rc"], fitted["kvco"])
     offset = fitted["kvco"] * (settle["vctrl_closing"] - settle["vctrl_final"]) / F_OUT
     agree, model = agreement(times, errors, loop, offset)
