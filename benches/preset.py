@@ -19,14 +19,15 @@ MSB         = 32
 FULL        = 63
 SPAN_DOWN   = 0.2             # vmid - vpre at code 63, share of vdd
 TOP_UP      = 0.8             # vpre at code 63 upward, share of vdd
-WINDOW      = 40e-9           # time given to each settling step
+WINDOW      = 30e-9           # time given to each settling step
 EDGE        = 60e-12          # code edge at the logic output
 R_LOGIC     = 1e3             # logic output impedance
 MAX_STEP    = 5e-12             # 10 and 20 ps lost the step at code edges
-START_STOP  = 60e-9           # start-up run from an empty filter
+START_STOP  = 40e-9           # start-up run from an empty filter
 LOAD        = 1e-3            # current forced into vpre for the output resistance
 RC_CODE     = 3               # filter trim code during the preset
 DWELL       = 3e-9            # time a code is held on the staircase
+TURN        = 2e-9            # dir change ahead of the first step its way
 
 # Operating points of the filter inverters against the large switch gates went
 # singular on the first Newton step, as in the pump bench. A 1 Tohm shunt on
@@ -209,18 +210,25 @@ def dc_levels(corner, folder):
     return vmid, levels, supply, max(rout)
 
 
-def settle_run(corner, folder, levels, lsb):
-    # returns (direction, from code, to code, seconds) for every step
-    vdd = corner.vdd
+def settle_events():
+    # (time, direction, code) of the settling run, and its stop time
     events = [(0.0, 0, 0)]
     at = 5e-9
     for direction, code in STEPS:
         if direction != events[-1][1]:
-            # the direction changes at code 0, half a window ahead of the step
-            events.append((at - WINDOW / 2, direction, 0))
+            # At code 0 the dir change moves vpre by under 1 uV, so it can
+            # come shortly before the step and leave the code-0 step before
+            # it nearly the whole window.
+            events.append((at - TURN, direction, 0))
         events.append((at, direction, code))
         at += WINDOW
-    stop = at
+    return events, at
+
+
+def settle_run(corner, folder, levels, lsb):
+    # returns (direction, from code, to code, seconds) for every step
+    vdd = corner.vdd
+    events, stop = settle_events()
 
     logic = ""
     for bit in range(6):

@@ -165,3 +165,30 @@ def test_filter_instance_missing_subckt_fails(tmp_path):
     path = write_netlist(tmp_path, ".subckt cp vdd vss\n.ends\n")
     with pytest.raises(ngspice.SimulationError):
         preset.filter_instance(Stand(path))
+
+
+# -----------------------------------------------------------------------------
+# Settling run
+# -----------------------------------------------------------------------------
+
+def test_settle_events_give_every_step_its_window():
+    events, stop = preset.settle_events()
+    steps = [(at, direction, code) for (at, direction, code), (_, _, before)
+             in zip(events[1:], events[:-1]) if code != before]
+    assert [(direction, code) for _, direction, code in steps] == list(preset.STEPS)
+    assert np.allclose(np.diff([at for at, _, _ in steps]), preset.WINDOW)
+    assert stop == pytest.approx(steps[-1][0] + preset.WINDOW)
+    # the settling limit of 25.6 ns must fit inside every step's own window
+    ends = [at for at, _, _ in events[1:]] + [stop]
+    windows = [end - at for (at, _, code), (_, _, before), end
+               in zip(events[1:], events[:-1], ends[1:]) if code != before]
+    assert min(windows) > 25.6e-9
+
+
+def test_settle_events_turn_direction_at_code_zero_only():
+    events, _ = preset.settle_events()
+    for (at, direction, code), (before_at, before_direction, before_code) in zip(events[1:], events[:-1]):
+        assert at > before_at
+        if direction != before_direction:
+            assert code == 0 and before_code == 0
+            assert preset.TURN > 0
