@@ -27,6 +27,9 @@ SOURCE_R      = 100.0
 PASS_LENGTH   = 0.5e-9
 TRIP_SPAN     = 25.6e-3
 TRIP_PASSES   = 9
+TRIP_CELL     = 2 * TRIP_SPAN / 2 ** TRIP_PASSES
+AFTER_PASSES  = 6             # +-3.2 mV around the path offset
+BEFORE_PASSES = 7             # +-6.4 mV around the trimmed trip less the trim
 STEP_CODES    = (24, 40)      # codes that set the trim step
 PARALLEL      = 2
 TOP           = "xfc_"
@@ -179,18 +182,37 @@ def converged(code, trail):
 # Trip point of the comparator alone
 # -----------------------------------------------------------------------------
 
-def trip_deck(corner, elements, seed, code):
+def trip_window(estimate, passes):
+    """Span of `passes` bisection passes near an estimate, on the grid of the full search.
+
+    Every midpoint of a search over this span is one that the full search
+    could visit, so both end in the same 0.1 mV cell.
+    """
+    if not np.isfinite(estimate) or int(passes) != passes or not 1 <= passes <= TRIP_PASSES:
+        raise ValueError(f"no trip window of {passes} passes around {estimate!r}")
+    cells = 2 ** int(passes)
+    first = int(round((estimate + TRIP_SPAN) / TRIP_CELL - cells / 2))
+    first = min(max(first, 0), 2 ** TRIP_PASSES - cells)
+    low = -TRIP_SPAN + first * TRIP_CELL
+    return low, low + cells * TRIP_CELL
+
+
+def trip_deck(corner, elements, seed, code, low=-TRIP_SPAN, high=TRIP_SPAN, passes=TRIP_PASSES):
     # One run bisects: each pass resets, clocks the comparator once at the
     # midpoint and keeps the half that holds the turn. Every pass starts from
-    # zero because the operating point failed once a pass had latched. The
-    # comb of 5 ps breakpoints keeps regeneration resolved.
+    # zero because the operating point failed once a pass had latched. A
+    # comb of 5 ps breakpoints from just before the clock keeps regeneration
+    # resolved. Each breakpoint restarts the step at a tenth of the spacing,
+    # so the comb leaves out the reset half of the pass, where it only cost
+    # time (same trip points at tt).
     comparator = element_lines(elements, seed, corner.params["sigvt1"])
     bits = "".join(f"vt{bit}    t{bit}   0 {{vdd*{level}}}\n"
                    for bit, level in enumerate(detector.trim_levels(code)))
     stop = PASS_LENGTH
     half = PASS_LENGTH / 2
+    first = int(round(half / detector.FINE_STEP)) - 5
     count = int(round(stop / detector.FINE_STEP))
-    comb = " ".join(f"{k * detector.FINE_STEP:.6g} {k % 2}m" for k in range(1, count + 1))
+    comb = " ".join(f"{k * detector.FINE_STEP:.6g} {k % 2}m" for k in range(first, count + 1))
     return f"""* offset bench: comparator trip point, seed {seed}, code {code}
 {ngspice.includes(corner)}
 {detector.DRIVER}
@@ -210,10 +232,10 @@ vcomb  comb 0 pwl(0 0 {comb})
 rcomb  comb 0 1k
 
 .control
-let low = {-TRIP_SPAN}
-let high = {TRIP_SPAN}
+let low = {low:.9g}
+let high = {high:.9g}
 let pass = 0
-while pass < {TRIP_PASSES}
+while pass < {passes}
   let middle = (low + high) / 2
   alterparam dv = $&middle
   reset
@@ -237,13 +259,17 @@ end
 PASS = re.compile(r"^pass\s+(\d+)\s+middle\s+(\S+)\s+split\s+(\S+)\s+end\s+(\S+)", re.MULTILINE)
 
 
-def bisection(text, vdd, stop=PASS_LENGTH):
+class OutsideSpan(ValueError):
+    pass
+
+
+def bisection(text, vdd, stop=PASS_LENGTH, low=-TRIP_SPAN, high=TRIP_SPAN, count=TRIP_PASSES):
     """Trip point from the passes a trip run printed, each checked for a full decision."""
     passes = [(int(k), float(middle), float(split), float(end))
               for k, middle, split, end in PASS.findall(text)]
-    if [k for k, *_ in passes] != list(range(TRIP_PASSES)):
-        raise ValueError(f"the trip run printed {len(passes)} of {TRIP_PASSES} passes")
-    low, high = -TRIP_SPAN, TRIP_SPAN
+    if [k for k, *_ in passes] != list(range(count)):
+        raise ValueError(f"the trip run printed {len(passes)} of {count} passes")
+    start, finish = low, high
     for _, middle, split, end in passes:
         if end < stop * (1 - 1e-6):
             raise ValueError(f"a trip pass ended at {end:.4g} s")
@@ -255,13 +281,25 @@ def bisection(text, vdd, stop=PASS_LENGTH):
             high = middle
         else:
             low = middle
-    if np.isclose(low, -TRIP_SPAN) or np.isclose(high, TRIP_SPAN):
-        raise ValueError("the trip point lies outside the bisection span")
+    if np.isclose(low, start, rtol=0, atol=1e-9) or np.isclose(high, finish, rtol=0, atol=1e-9):
+        raise OutsideSpan("the trip point lies outside the bisection span")
     return (low + high) / 2
 
 
-def trip_point(corner, elements, seed, code, folder):
-    """vm - vr at which the comparator alone turns to cmp_q = 1."""
+def trip_point(corner, elements, seed, code, folder, estimate=None, passes=TRIP_PASSES):
+    """vm - vr at which the comparator alone turns to cmp_q = 1.
+
+    With an estimate the search starts on a narrower span of the same grid,
+    and runs again over the whole span when the turn lies at its edge.
+    """
+    if estimate is not None and passes < TRIP_PASSES:
+        low, high = trip_window(estimate, passes)
+        deck = trip_deck(corner, elements, seed, code, low, high, passes)
+        text = ngspice.run(deck, folder, "trip_near")
+        try:
+            return bisection(text, corner.vdd, low=low, high=high, count=passes)
+        except OutsideSpan:
+            pass
     text = ngspice.run(trip_deck(corner, elements, seed, code), folder, "trip")
     return bisection(text, corner.vdd)
 
@@ -300,10 +338,8 @@ def copy_delay(wave, clock, vdd):
     return float(later[0] - rises[-1])
 
 
-def trim_seed(corner, elements, comparator, seed):
+def trim_seed(corner, elements, comparator, seed, step):
     folder = corner.folder / f"seed{seed:02d}"
-    before = trip_point(corner, comparator, seed, NO_TRIM, folder / "trip_before")
-
     code, trail, delays = 0, [], []
     for bit in trial_codes():
         trial = code | (1 << bit)
@@ -314,10 +350,17 @@ def trim_seed(corner, elements, comparator, seed):
         delays.append(run["copy_delay"])
         code = next_code(trial, bit, run["bit"])
 
-    after = trip_point(corner, comparator, seed, code, folder / "trip_after")
+    # The trimmed trip lies near the path offset, and the untrimmed one a
+    # trim step a code away from it; a search that ran out of the trim
+    # range takes the whole span.
+    path = float(np.mean([difference for _, _, difference in trail]))
+    ends = not converged(code, trail)
+    after = trip_point(corner, comparator, seed, code, folder / "trip_after",
+                       estimate=None if ends else path, passes=AFTER_PASSES)
+    before = trip_point(corner, comparator, seed, NO_TRIM, folder / "trip_before",
+                        estimate=after + (code - NO_TRIM) * step, passes=BEFORE_PASSES)
     decision = compare_run(corner, elements, seed, code, folder / "decision",
                            error=SMALL_ERROR, latency=CAL_LATENCY, offset_trim=False)
-    path = float(np.mean([difference for _, _, difference in trail]))
     return {"seed": seed, "before": before, "path": path, "code": code, "trail": trail,
             "converged": converged(code, trail), "after": after,
             "decision": decision, "copy_delay": float(np.mean(delays))}
@@ -397,9 +440,11 @@ def measure(corner):
         with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
             step_job = pool.submit(trim_step, corner, comparator, corner.folder / "nominal")
             path_job = pool.submit(nominal_path, corner, elements, corner.folder / "nominal")
-            jobs = [pool.submit(trim_seed, corner, elements, comparator, seed) for seed in SEEDS]
+            jobs = []
             try:
-                step, (gain, latency_term) = step_job.result(), path_job.result()
+                step = step_job.result()
+                jobs = [pool.submit(trim_seed, corner, elements, comparator, seed, step) for seed in SEEDS]
+                gain, latency_term = path_job.result()
                 seeds = [job.result() for job in jobs]
             except BaseException:
                 for job in jobs:

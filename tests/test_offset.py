@@ -146,9 +146,10 @@ def test_trim_levels_are_offset_binary():
 # Bisection and figures
 # -----------------------------------------------------------------------------
 
-def bisection_text(turn, vdd=0.7, flip=None):
-    low, high, lines = -offset.TRIP_SPAN, offset.TRIP_SPAN, []
-    for index in range(offset.TRIP_PASSES):
+def bisection_text(turn, vdd=0.7, flip=None, low=-offset.TRIP_SPAN, high=offset.TRIP_SPAN,
+                   passes=offset.TRIP_PASSES):
+    lines = []
+    for index in range(passes):
         middle = (low + high) / 2
         split = vdd if middle > turn else -vdd
         if index == flip:
@@ -179,6 +180,49 @@ def test_bisection_refuses_missing_weak_or_rearranged_passes():
         offset.bisection(bisection_text(2e-3, flip=2).replace("pass 3 middle", "pass 3 middle 1", 1), 0.7)
     with pytest.raises(ValueError):
         offset.bisection(bisection_text(0.05), 0.7)
+
+
+def test_trip_window_lies_on_the_full_grid_around_its_estimate():
+    cell = offset.TRIP_CELL
+    assert cell == pytest.approx(0.1e-3)
+    for estimate in (1.95e-3, -5.43e-3, 0.0):
+        low, high = offset.trip_window(estimate, 6)
+        assert high - low == pytest.approx(64 * cell)
+        assert low < estimate < high
+        assert abs((low + high) / 2 - estimate) <= cell
+        steps = (low + offset.TRIP_SPAN) / cell
+        assert steps == pytest.approx(round(steps), abs=1e-6)
+    # clamped inside the full span at either end
+    assert offset.trip_window(25e-3, 7) == pytest.approx((offset.TRIP_SPAN - 128 * cell, offset.TRIP_SPAN))
+    assert offset.trip_window(-25e-3, 7) == pytest.approx((-offset.TRIP_SPAN, -offset.TRIP_SPAN + 128 * cell))
+    assert offset.trip_window(0.0, offset.TRIP_PASSES) == pytest.approx((-offset.TRIP_SPAN, offset.TRIP_SPAN))
+    for bad in ((math.nan, 6), (0.0, 0), (0.0, 10), (0.0, 2.5)):
+        with pytest.raises(ValueError):
+            offset.trip_window(*bad)
+
+
+def test_narrow_search_ends_in_the_cell_of_the_full_search():
+    for turn, estimate in ((+1.234e-3, +0.4e-3), (-5.471e-3, -3.4e-3), (+7.55e-3, +9.8e-3)):
+        full = offset.bisection(bisection_text(turn), 0.7)
+        for passes in (offset.AFTER_PASSES, offset.BEFORE_PASSES):
+            low, high = offset.trip_window(estimate, passes)
+            text = bisection_text(turn, low=low, high=high, passes=passes)
+            assert offset.bisection(text, 0.7, low=low, high=high, count=passes) == pytest.approx(full, abs=1e-9)
+
+
+def test_narrow_search_refuses_a_turn_beyond_its_span():
+    low, high = offset.trip_window(0.0, offset.AFTER_PASSES)
+    for turn in (high + 1e-3, low - 1e-3):
+        text = bisection_text(turn, low=low, high=high, passes=offset.AFTER_PASSES)
+        with pytest.raises(offset.OutsideSpan):
+            offset.bisection(text, 0.7, low=low, high=high, count=offset.AFTER_PASSES)
+    # a narrow run read as a full one has too few passes
+    text = bisection_text(0.5e-3, low=low, high=high, passes=offset.AFTER_PASSES)
+    with pytest.raises(ValueError):
+        offset.bisection(text, 0.7)
+    # and a full run read against the narrow span does not bisect it
+    with pytest.raises(ValueError):
+        offset.bisection(bisection_text(0.5e-3), 0.7, low=low, high=high, count=offset.TRIP_PASSES)
 
 
 def test_residual_known_values_and_sign():
@@ -216,7 +260,16 @@ def test_trip_deck_bisects_around_its_comparator():
     assert "vt3    t3   0 {vdd*1}" in deck and "vt5    t5   0 {vdd*1}" in deck
     assert "alterparam dv = $&middle" in deck
     assert f"while pass < {offset.TRIP_PASSES}" in deck
+    assert "let low = -0.0256" in deck and "let high = 0.0256" in deck
     assert "Nxfc_xcmp_N1 vm vr xfc_xcmp_mid 0" in deck
+    comb = next(line for line in deck.splitlines() if line.startswith("vcomb"))
+    times = [float(word) for word in comb[comb.index("(") + 1:-1].split()[2::2]]
+    assert times[0] == pytest.approx(offset.PASS_LENGTH / 2 - 25e-12)
+    assert times[-1] == pytest.approx(offset.PASS_LENGTH)
+    assert np.allclose(np.diff(times), 5e-12)
+    narrow = offset.trip_deck(corner(), elements, 5, 40, -4.2e-3, 2.2e-3, 6)
+    assert "let low = -0.0042" in narrow and "let high = 0.0022" in narrow
+    assert "while pass < 6" in narrow
 
 
 def test_trim_deck_feeds_both_inputs_from_the_reference():
