@@ -204,7 +204,7 @@ def trip_deck(corner, elements, seed, code, low=-TRIP_SPAN, high=TRIP_SPAN, pass
     # comb of 5 ps breakpoints from just before the clock keeps regeneration
     # resolved. Each breakpoint restarts the step at a tenth of the spacing,
     # so the comb leaves out the reset half of the pass, where it only cost
-    # time (same trip points at tt).
+    # time.
     comparator = element_lines(elements, seed, corner.params["sigvt1"])
     bits = "".join(f"vt{bit}    t{bit}   0 {{vdd*{level}}}\n"
                    for bit, level in enumerate(detector.trim_levels(code)))
