@@ -25,6 +25,6 @@ The table compares the runs at tt (`signoff sim` of the offset bench on the sche
 | trip point, comparator alone | 42 | 5.4 s | 2.5 s |
 | bench | 185 | 32.1 min (projected) | 27.6 min |
 
-The 28 whole-path runs that both benches made had the same decks and the same waveforms, and the whole-span search of the earlier bench found the same trip points as the new one at the codes of the new run, for the nominal comparator and all 20 seeds. Every figure of the bench is therefore unchanged. Two seeds ran out of the trim range and took the whole span, and no narrowed search met the edge of its span. At ss_cold and ff_hot the trip points of the nominal comparator at codes 24 and 40, of seed 1 at codes 32 and 17 and of seed 2 at code 52 were the same, except seed 2 at ff_hot: its turn lies at the edge of a cell, and the shorter comb alone moved it by one 0.1 mV cell (-6.85 to -6.75 mV).
+The 28 whole-path runs that both benches made had the same decks and the same waveforms, and the whole-span search of the earlier bench found the same trip points as the new one at the codes of the new run, for the nominal comparator and all 20 seeds. Every figure of the bench is therefore unchanged. Those 42 whole-span searches, rerun with the earlier bench's decks, took 4.7 CPU seconds each. Two seeds ran out of the trim range and took the whole span, and no narrowed search met the edge of its span. At ss_cold and ff_hot the trip points of the nominal comparator at codes 24 and 40, of seed 1 at codes 32 and 17 and of seed 2 at code 52 were the same, except seed 2 at ff_hot: its turn lies at the edge of a cell, and the shorter comb alone moved it by one 0.1 mV cell (-6.85 to -6.75 mV).
 
 The bench cannot reach 10 CPU minutes a corner while each trial has its own window, since the whole-path runs alone take about 26 minutes at tt.
