@@ -370,9 +370,11 @@ def closing_deck(corner, fitted, calibration, record, core=None, image=None,
     vpre = vdd / 2 + calibration["fine"] * span * vdd / (DAC_CODES - 1)
     vreg = fitted["vreg_lock"]
     options = "method=trap"
+    saved = "v(ref) v(fb) v(xdut.vctrl) v(xdut.vreg) v(xdut.xlf.c1top) v(pfd_rst) v(div_rst)"
     if core is None:
         kind, cell, body = "whole transistor run", "pll_core", ""
         start = f".ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={vreg:.4f} v(xdut.xring.n3)=0"
+        saved += " v(clk_out) i(vdd)"
     else:
         kind, cell = "settling run", "pll_settle"
         body = ("* Ring, level restore and dividers in the phase domain. The restored clock\n"
@@ -399,14 +401,14 @@ vss vss 0 0
 {start}
 
 .option {options}
-.save v(ref) v(fb) v(xdut.vctrl) v(xdut.vreg) v(xdut.xlf.c1top) v(pfd_rst) v(div_rst)
+.save {saved}
 .tran {FIRST_STEP:.3e} {stop:.6e} 0 {step:.3e} uic
 .control
 set wr_singlescale
 set wr_vecnames
 run
 rusage time
-wrdata {record} v(ref) v(fb) v(xdut.vctrl) v(xdut.vreg) v(xdut.xlf.c1top) v(pfd_rst) v(div_rst)
+wrdata {record} {saved}
 .endc
 .end
 """
