@@ -218,18 +218,7 @@ def preset_steps(corner, levels, lsb):
         at += PRESET_WINDOW
     data = preset_transient(corner, "steps", preset_logic(corner.vdd, events),
                             at, True, "v(xlf.c1top) v(vctrl)")
-    steps = []
-    for index in range(1, len(events)):
-        start, direction, code = events[index]
-        previous = events[index - 1][2]
-        if code == previous:
-            continue
-        end = events[index + 1][0] if index + 1 < len(events) else at
-        worst = max(preset_bench.settle_time(data["time"], data[node], start, end,
-                                             levels[(direction, code)], lsb[direction] / 2)
-                    for node in ("v(xlf.c1top)", "v(vctrl)"))
-        steps.append((direction, previous, code, worst))
-    return steps
+    return preset_bench.step_times(data, events, levels, lsb, at)
 
 
 def preset_fit(levels, steps):

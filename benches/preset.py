@@ -242,6 +242,11 @@ def settle_run(corner, folder, levels, lsb):
     ngspice.run(deck, folder, "preset_settle")
     data = ngspice.table(folder / "preset_settle.txt", stop=stop)
 
+    return step_times(data, events, levels, lsb, stop)
+
+
+def step_times(data, events, levels, lsb, stop):
+    """(direction, from code, to code, settling time) of every code change, within half an LSB on C1 and vctrl."""
     steps = []
     for index in range(1, len(events)):
         at, direction, code = events[index]
