@@ -54,7 +54,7 @@ DAC_CODES    = 64
 VCTRL_WINDOW = (0.2, 0.8)   # middle 60 % of the control range, share of vdd
 
 # Settling run
-T_SETTLE_RUN = 700e-9       # window after the PFD release
+T_SETTLE_RUN = 1000e-9      # window after the PFD release; the filter zero's tail from a 1 % closing offset needs it
 SETTLE_STEP  = 20e-12
 SETTLE_PS    = 1.0
 HOLD_CYCLES  = 10
