@@ -91,14 +91,16 @@ The table below lists the findings of the first review.
    * - DR-8
      - The whole transistor loop did not fit the CI budget at 1 ps steps.
      - blocks CI
-     - The loop run starts from the measured band and control voltage with a
-       50 ps phase error and uses the largest accurate step; its CPU time is
-       measured at tt first.
-     - loop bench, CPU minutes in its log and in the README
-     - open: the whole transistor loop costs 42.5 to 43.3 CPU minutes a
-       corner; the two-run form is built (tworun bench) but its settling
-       run does not lock yet and costs 38 CPU minutes (pending
-       two_run_loop)
+     - The loop rows read the two-run form: a settling run with the ring,
+       level restore and dividers in the phase domain (20 ps largest step)
+       and ten transistor cycles in lock, side by side. The whole transistor
+       loop is ``make loop``.
+     - ``loop`` bench, CPU minutes of each run in its output and in the
+       README
+     - open: the settling run takes 33 to 35 CPU minutes and the ten cycles
+       24 to 31 at tt and ff_hot (700 ns window); the whole transistor loop
+       takes over two CPU hours a corner (pending loop_bench_cost,
+       ci_wall_time, whole_loop_runs)
    * - DR-9
      - The jitter sum reached 3.3 to 3.9 ps with Kvco at 25 GHz/V.
      - degrades jitter
@@ -233,8 +235,9 @@ The table below lists the findings on the first loop.
        replica node and its OTA stays in regulation.
      - project row pump_unpark (``pump`` bench, every corner)
      - fixed: 1.18 % at tt (``pump`` bench); 1.12 % at ss_cold and 0.57 %
-       at ff_hot from the same script outside sign-off. The loop bench
-       still names the pump's bias nodes in its start (pending)
+       at ff_hot from the same script outside sign-off. Every loop deck
+       starts the pump from zero; they still start vmid at vdd/2 (pending
+       loop_start_vmid)
    * - R3-2
      - The divider was shown only to 8 GHz at ff_hot and 10 GHz at ss_cold,
        while the ring's fastest state reaches 21.1 and 11.0 GHz, and the
@@ -302,9 +305,10 @@ The table below lists the findings on the first loop.
      - bench honesty
      - Loop runs start parked from the model's calibration codes.
      - ``loop`` bench prints its codes
-     - open: the loop bench starts parked until the PFD release but takes
-       its codes from the oscillator's tuning and the passive scale
-       (pending loop_start_values)
+     - fixed: the ``loop`` and ``wholeloop`` benches take band, rc, fine
+       code and direction from the model's sequence on the corner's plant
+       table and print them (2, 8, 30, down at tt; 0, 15, 32, down at
+       ss_cold; 7, 0, 2, down at ff_hot)
    * - R3-9
      - The threshold legs only raise vr.
      - blocks the monitor's -theta
@@ -350,3 +354,37 @@ The table below lists the findings on the first loop.
      - As B-4.
      - monitor bench, when built
      - open (pending measure_pump_matching)
+   * - B-6
+     - The plant tables held the preset DAC's downward step as the first
+       cut (0.3 VDD over 63 codes) while the drawn DAC spans 0.2 VDD, so the
+       model's fine code started the tt loop 3.07 % fast.
+     - degrades settle and model agreement
+     - The model bench fits both steps from the preset DAC at the corner and
+       the plant tables were regenerated (``make plant``).
+     - ``loop`` bench codes and agree_pct
+     - fixed: fine codes 30, 32 and 2; agreement 12.3 % at tt and 6.6 % at
+       ff_hot (700 ns window runs of the ``loop`` bench)
+   * - B-7
+     - The model bench ran every row of every block bench, 34.7 CPU minutes
+       at tt and the longest bench of CI.
+     - blocks CI
+     - It runs only the cases that the plant fit reads.
+     - ``tests/test_model_bench.py``, ``make plant``
+     - fixed: 15.3 to 15.7 CPU minutes on a loaded machine
+   * - B-8
+     - The settling run stopped with "timestep too small" on the reference
+       buffer at every largest step above 4 ps with default tolerances.
+     - blocks CI
+     - 20 ps with trtol=1 and reltol=1e-4, and a 1 pF guide on the
+       behavioural feedback clock so the step control sees its edges.
+     - ``loop`` bench at every corner
+     - open: 0.68 ps against a 4 ps run where 0.2 ps is wanted (pending
+       loop_bench_cost)
+   * - B-9
+     - The parked whole loop stopped 4.1 ps into the run on the reference
+       input.
+     - blocks the whole loop
+     - The reference buffer starts in its low-input state, and the first
+       step is 0.02 ps.
+     - ``wholeloop`` bench
+     - fixed at tt, ss_cold and ff_hot (runs past their start)
