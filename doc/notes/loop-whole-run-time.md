@@ -12,6 +12,8 @@ loop's 4.8 s/ns was measured with the machine nearly idle and a 480 ns
 window.
 
 **Fix.** The whole-loop bench's limit is 240 minutes and its window 600 ns
-after the release. The ss_cold and ff_hot decks of the stopped runs were run
-straight in ngspice with their windows cut to 600 ns, and the tt run was let
-finish outside signoff.
+after the release. The tt run was let finish outside signoff. The ss_cold
+and ff_hot decks of the stopped runs were rerun straight in ngspice with
+their windows cut to 600 ns, and were stopped again after 46 CPU minutes so
+that a CI run could have the machine; the whole loop needs a machine of its
+own for two to three hours at those corners.
