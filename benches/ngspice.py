@@ -90,17 +90,30 @@ def _spiceinit(folder):
 
 
 def run(deck, folder, name):
+    return run_timed(deck, folder, name)[0]
+
+
+def run_timed(deck, folder, name):
+    """Log text and CPU seconds of this ngspice process alone.
+
+    ngspice's own analysis time is elapsed time, which other runs on the
+    machine stretch, so the process's resource usage is read at its exit."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     _spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=folder,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=folder,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    output = process.stdout.read()
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace") if log.exists() else ""
-    text += done.stdout + done.stderr
-    check(text, f"{folder}/{name}", done.returncode)
-    return text
+    text += output
+    check(text, f"{folder}/{name}", process.returncode)
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def check(text, where, returncode=0):

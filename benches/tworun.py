@@ -407,7 +407,6 @@ vss vss 0 0
 set wr_singlescale
 set wr_vecnames
 run
-rusage time
 wrdata {record} {saved}
 .endc
 .end
@@ -461,7 +460,6 @@ rpark park_src park 1k
 set wr_singlescale
 set wr_vecnames
 run
-rusage time
 wrdata {record} v(ref) v(fb) v(xdut.vctrl) v(xdut.xlf.c1top) v(clk_out) i(vdd)
 .endc
 .end
@@ -582,7 +580,7 @@ def settling_run(corner, fitted, calibration):
     if image is None:
         print("# closing from PWL sources in the logic's timing, not from the logic under d_cosim")
     text, _, stop = closing_deck(corner, fitted, calibration, "settle.txt", core, image)
-    cpu = divider.analysis_seconds(ngspice.run(text, corner.folder, "settle"))
+    _, cpu = ngspice.run_timed(text, corner.folder, "settle")
     wave = ngspice.table(corner.folder / "settle.txt", stop=stop)
     closing = release_time(wave, corner.vdd)
     values, times, errors = settling_figures(wave, closing, corner.vdd)
@@ -592,7 +590,7 @@ def settling_run(corner, fitted, calibration):
 
 def cycles_run(corner, fitted, calibration, vctrl):
     text, closing, aligned, stop = cycles_deck(corner, fitted, calibration, vctrl, "cycles.txt")
-    cpu = divider.analysis_seconds(ngspice.run(text, corner.folder, "cycles"))
+    _, cpu = ngspice.run_timed(text, corner.folder, "cycles")
     wave = ngspice.table(corner.folder / "cycles.txt", stop=stop)
     values = cycles_figures(wave, aligned, corner.vdd)
     values["cycles_cpu_min"] = cpu / 60

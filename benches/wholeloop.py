@@ -6,7 +6,6 @@ import sys
 
 import numpy as np
 
-import divider
 import lockmeasure
 import ngspice
 import osc
@@ -62,7 +61,7 @@ def main():
         print("# closing from PWL sources in the logic's timing, not from the logic under d_cosim")
     text, _, stop = tworun.closing_deck(corner, fitted, calibration, "whole.txt", image=image,
                                       window=T_WINDOW, step=MAX_STEP)
-    cpu = divider.analysis_seconds(ngspice.run(text, corner.folder, "whole"))
+    _, cpu = ngspice.run_timed(text, corner.folder, "whole")
     wave = ngspice.table(corner.folder / "whole.txt", stop=stop)
     values = figures(corner, fitted, calibration, wave, cpu)
     values["closed_by_logic"] = int(image is not None)

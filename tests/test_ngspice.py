@@ -103,3 +103,32 @@ def test_crossings_known_sine():
 def test_crossings_bad_edge_fails():
     with pytest.raises(ValueError):
         ngspice.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+# Timed runs: the CPU of the ngspice process, and a failed run raises
+BUSY_DECK = """* timed run
+r1 a 0 1k
+c1 a 0 1p
+v1 b 0 sin(0 1 1e9)
+r2 b a 1k
+.tran 0.1p 200n
+.control
+run
+.endc
+.end
+"""
+
+
+def test_run_timed_counts_cpu(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(ngspice, "_spiceinit", lambda folder: None)
+    short, short_cpu = ngspice.run_timed(BUSY_DECK.replace("200n", "20n"), tmp_path / "short", "deck")
+    long, long_cpu = ngspice.run_timed(BUSY_DECK, tmp_path / "long", "deck")
+    assert "analysis" in long.lower() or "tran" in long.lower()
+    assert 0 < short_cpu < long_cpu
+
+
+def test_run_timed_failed_deck_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "_spiceinit", lambda folder: None)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run_timed("* broken\nr1 a\n.tran 1p 1n\n.end\n", tmp_path, "broken")

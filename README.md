@@ -55,10 +55,10 @@ The table below lists the rows with their figures at the three corners.
 | Bands monotonic | 1 | 1 | 1 | 1 | schematic, `osc` bench |
 | Calibration sign errors | 0 | 0 | 0 | 0 | schematic, `detector` bench |
 | Calibration cases | at least 20 | 26 | 26 | 26 | schematic, `detector` bench |
-| Loop locked, N = 24 | 1 | 1 | 1 | 0 | schematic, `loop` bench (whole loop, first landed tree) |
-| Reference spur (dBc) | at most -32 | -65.4 | | | schematic, `loop` bench (first landed tree) |
-| Power at 7.5 GHz (mW) | at most 20 | 6.90 | | | schematic, `loop` bench (first landed tree) |
-| Model agreement (%) | at most 20 | 15.4 | 24.5 | 64.8 | `loop` bench (first landed tree) |
+| Loop locked, N = 24 | 1 | 1 | 1 | 1 | settling run and ten transistor cycles, `loop` bench |
+| Reference spur (dBc) | at most -32 | -47.8 | -49.8 | -47.2 | ten transistor cycles, `loop` bench |
+| Power at 7.5 GHz (mW) | at most 20 | 6.35 | 4.51 | 10.35 | ten transistor cycles, `loop` bench (limit at tt) |
+| Model agreement (%) | at most 20 | 10.9 | 17.5 | 6.1 | settling run against the model, `loop` bench |
 | Bandwidth, least (MHz) | at least 4 | 5.97 | 5.62 | 5.34 | model, `model` bench |
 | Bandwidth, greatest (MHz) | at most 9 | 6.57 | 6.56 | 5.65 | model, `model` bench |
 | Phase margin, least (deg) | at least 55 | 63.1 | 62.5 | 62.9 | model, `model` bench |
@@ -72,15 +72,25 @@ The table below lists the rows with their figures at the three corners.
 | Offset residual at three sigma (% of period) | at most 0.3 (project) | 4.11 | 5.23 | 3.27 | schematic, `offset` bench, 20 seeds |
 | Largest fine-preset step settled (ns) | at most 25.6 (project) | 8.0 | 12.6 | 5.5 | schematic, `preset` bench |
 
-The loop figures are from a rerun of the first landed tree with `signoff
-run`, before the pump, preset DAC and frequency-compare repairs. Every other
-figure of the table is from the clean-clone CI run of this tree (`signoff run
-signoff/stravik.toml`), which runs each bench named at each corner. The model
-rows take the oscillator tuning, the regulator step, the pump, the RC trim,
-the preset DAC, the detector and the divider from their benches at the
-corner, and the offset residual at its 0.3 % budget, since the `offset` bench
-measures it over that budget. Settling is taken from the logic's own
-sequence (`tb/run.py settle`) over the fitted plant.
+Every figure of the table is from the clean-clone CI run of this tree
+(`signoff run signoff/stravik.toml`), which runs each bench named at each
+corner. The loop rows read the specification's two-run form, because the
+whole transistor loop takes over 30 CPU minutes a corner. The settling run
+keeps every block as transistors except the ring, level restore and
+dividers, which are reduced to the oscillator's phase and fitted to the
+oscillator and divider benches at the corner. It starts parked from the
+band, RC code and fine preset that the model's calibration finds on the
+corner's plant table, and the divider, PFD and pump are released in the
+logic's closing sequence. The ten transistor cycles start in lock on the
+whole core and show the count and the sign of the correction, and give the
+spur and the power. `locked` is 1 only when the settling run has held within
+1 ps for ten reference periods at a divided period within 10 ppm, and the
+ten cycles counted 24 output periods each with a correction of the right
+sign. The model rows take the oscillator tuning, the regulator step, the
+pump, the RC trim, the preset DAC, the detector and the divider from their
+benches at the corner, and the offset residual at its 0.3 % budget, since
+the `offset` bench measures it over that budget. Settling is taken from the
+logic's own sequence (`tb/run.py settle`) over the fitted plant.
 
 Other figures of the same runs are listed in the table below.
 
@@ -92,16 +102,34 @@ Other figures of the same runs are listed in the table below.
 | RC-trim code | 8 | 15 | 0 | schematic, `rctrim` bench |
 | Icp*R at the trimmed code, from design (%) | -0.9 | -12.6 | +16.3 | schematic, `pump` bench |
 | Divider latency, ck edge to fb (ps) | 55.6 to 56.2 | 64.3 to 64.8 | 49.5 to 50.2 | schematic, `divider` bench |
-| Whole-loop CPU time a corner (min) | 42.5 to 43.3 over the three corners | | | `loop` bench (first landed tree) |
+| Loop start codes: band, rc, fine (down) | 2, 8, 30 | 0, 15, 32 | 7, 0, 2 | model calibration on the plant table, `loop` bench |
+| Settling run: settled after release (ns) | 728 | 798 | 632 | settling run, `loop` bench |
+| Settling run: divided period error (ppm) | -3.5 | -4.8 | -2.1 | settling run, `loop` bench |
+| Settling run: phase error at closing (ps) | 235 | 174 | 155 | settling run, `loop` bench |
+| Settling run, elapsed under load (min) | 74.5 | 75.2 | 72.3 | `loop` bench |
+| Ten-cycle run, elapsed under load (min) | 58.4 | 69.1 | 50.9 | `loop` bench |
 
-The loop rows are read from the whole transistor loop, which costs more than
-the 30 CPU minutes a corner at which the specification lets two runs serve in
-its place. The two-run form is built (`tworun` bench: a settling run with a
-behavioural ring, level restore and dividers fitted at the corner, and ten
-transistor cycles in lock). Its settling run does not yet lock at tt or
-ff_hot, so the whole loop stays the loop rows' bench. Every row, block and
-check that is not met or not built stands in `signoff/pending` with its
-reason, and CI prints that list.
+The whole transistor loop (`make loop`: every block as transistors, started
+parked from the same codes with the pump and its bias from zero, closed by
+the same sequence) was started once at each corner outside CI. At tt the deck (codes from the oscillator's tuning, band 2, rc 8, fine
+29, and a 900 ns window) had used over three CPU hours without finishing
+when this tree was written, and at ss_cold and ff_hot the runs were stopped
+to give the CI run the machine, so the whole loop has no figures of the
+repaired tree yet. The whole loop of the first landed tree locked at tt and
+ss_cold (settled 251 and 245 ns after the release, 5.2 and 5.1 ppm) and
+drifted 13.4 ppm at ff_hot.
+
+The two elapsed-time rows are ngspice's own analysis time in that CI run,
+which shared the machine with the whole-loop runs. The loop bench now prints
+the CPU time of each ngspice process instead; the settling run at tt took
+33.2 CPU minutes for a 700 ns window and the ten cycles 31.1 (`loop` bench
+at tt outside CI). That CI run took 4826 s of wall time, over the 45 minutes
+aimed at (pending ci_wall_time).
+
+Every row, block and check that is not met or not built stands in
+`signoff/pending` with its reason, and CI prints that list. The plot
+`doc/plots/lock_tt.png` is written by the `loop` bench at tt (settling run
+against the linear model).
 
 ## 3. Running it
 
@@ -114,14 +142,14 @@ and only SIGNOFF PASS is signed off.
 The two commands below run the main job and the tests.
 
 ```
-make loop CORNER=tt     # whole transistor loop at N = 24, typical corner
+make loop CORNER=tt     # whole transistor loop at N = 24, typical corner (over two CPU hours)
 make check              # own tests, then signoff run on signoff/stravik.toml, then the open items
 ```
 
 `.ci/run` installs the Python packages, builds every netlist from its
 schematic, calls `make check` and prints its own wall time. The other benches
 run at one corner with `make BENCH` (`osc`, `detector`, `offset`, `rctrim`,
-`pump`, `preset`, `divider`, `model`, `tworun`, `wholeloop`), with
+`pump`, `preset`, `divider`, `model`), `make tworun` runs the `loop` bench's two runs, with
 `CORNER=ss_cold` or `CORNER=ff_hot` for the others. `make logic` runs the
 logic bench, `make plant` rewrites the model's plant tables and `make
 rctrim-crossings` runs the RC trim with the passives against the
