@@ -597,6 +597,14 @@ def cycles_run(corner, fitted, calibration, vctrl):
     return values
 
 
+def model_agreement(fitted, calibration, values, times, errors):
+    """Agreement with the corner's model from the closing's frequency offset; adds that offset to values."""
+    loop = model_loop(calibration["params"], calibration["rc"], fitted["kvco"])
+    offset = fitted["kvco"] * (values["vctrl_closing"] - values["vctrl_final"]) / F_OUT
+    values["closing_offset_ppm"] = offset * 1e6
+    return agreement(times, errors, loop, offset)
+
+
 def run(corner, fitted, calibration):
     """Figures of the loop at the corner, grouped by the run that made them."""
     # The two runs share nothing, so they run side by side
@@ -605,10 +613,7 @@ def run(corner, fitted, calibration):
         cycling = pool.submit(cycles_run, corner, fitted, calibration, fitted["vctrl_lock"])
         settle, wave, times, errors, closing = settling.result()
         cycles = cycling.result()
-    loop = model_loop(calibration["params"], calibration["rc"], fitted["kvco"])
-    offset = fitted["kvco"] * (settle["vctrl_closing"] - settle["vctrl_final"]) / F_OUT
-    agree, model = agreement(times, errors, loop, offset)
-    settle["closing_offset_ppm"] = offset * 1e6
+    agree, model = model_agreement(fitted, calibration, settle, times, errors)
     plot(corner.folder / "lock.png", wave, times, errors, model, closing)
     locked = int(settle["settled"] == 1 and cycles["cycle_count_wrong"] == 0 and cycles["correction_right"] == 1)
     return {

@@ -37,10 +37,7 @@ def held_figures(wave, settle, supply):
 def figures(corner, fitted, calibration, wave, cpu):
     closing = tworun.release_time(wave, corner.vdd)
     values, times, errors = tworun.settling_figures(wave, closing, corner.vdd)
-    offset = fitted["kvco"] * (values["vctrl_closing"] - values["vctrl_final"]) / tworun.F_OUT
-    loop = tworun.model_loop(calibration["params"], calibration["rc"], fitted["kvco"])
-    agree, model = tworun.agreement(times, errors, loop, offset)
-    values["closing_offset_ppm"] = offset * 1e6
+    agree, model = tworun.model_agreement(fitted, calibration, values, times, errors)
     tworun.plot(corner.folder / "lock_whole.png", wave, times, errors, model, closing)
     if values["settled"]:
         values |= held_figures(wave, closing + values["settle_ns"] * 1e-9, corner.vdd)
