@@ -16,7 +16,7 @@ STEP_K      = 1.0575          # rc trim factor k = K_MIN * STEP_K ** code
 K_MIN       = 0.64
 ICP_DESIGN  = 40e-6           # Icp, R and C1 as designed, at k = 1
 R_DESIGN    = 1.2e3
-C1_DESIGN   = 133e-12
+C1_DESIGN   = 102e-12
 OFFSETS_PS  = (1, 2, 5)       # phase offsets for the dead zone, both signs
 SETTLE_TOL  = 1e-3            # C1 within 1 mV
 RESISTOR_DV = 10e-3           # drop forced across the filter resistor

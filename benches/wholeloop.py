@@ -15,7 +15,7 @@ import tworun
 # Run settings
 # -----------------------------------------------------------------------------
 
-T_WINDOW = 600e-9           # after the PFD release
+T_WINDOW = 800e-9           # after the PFD release
 MAX_STEP = 4e-12            # 5 ps stopped on the reference path at ff_hot (timestep too small)
 
 

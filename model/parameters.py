@@ -33,7 +33,7 @@ FIRST_CUT = {
     "pump_mismatch":       0.02,       # (Iup - Idn) / Icp, top of the plan's window
     "pfd_reset_s":         40e-12,
     "r_ohm":               1.2e3,      # filter R at k = 1, before rscale
-    "c1_f":                133e-12,
+    "c1_f":                102e-12,
     "c2_f":                5.6e-12,
     "regulator_pole_hz":   200e6,
     "band_tau_s":          3 * T_REF / 7,
