@@ -2,7 +2,7 @@
 
 ## 1. Observation
 
-The offset bench takes 27.6 CPU minutes at tt and 27.7 at ss_cold in sign-off runs of the schematic (185 ngspice processes a corner). The 143 runs of the whole compare path take 10.8 CPU seconds each at tt and make up 93 % of it. In one of them (seed 1, trial code 32, tt), ngspice's own accounting gave 1289 time points and 3122 Newton iterations, with 89 % of the analysis time in the evaluation of its 331 fin devices. The 5 ps largest step alone forces 1090 of the points.
+The offset bench takes 27.6 CPU minutes at tt and 27.7 at ss_cold in sign-off runs of the schematic (185 ngspice processes a corner). The 143 runs of the whole compare path take 10.8 CPU seconds each at tt and make up 93 % of it. In one of them (seed 1, trial code 32, tt), ngspice's own accounting gave 1289 accepted time points and 3122 Newton iterations, with 89 % of the analysis time in the evaluation of its 331 fin devices. The 5 ps largest step alone forces 1090 of the points.
 
 Three ways to take a seed's six trim decisions from one path run were tried on the schematic at tt, against the decisions and vm - vr of the present bench's own trial runs (same netlist, same seeds).
 
@@ -38,16 +38,16 @@ The path's decision depends on the state of the whole compare path at the clock,
 
 None. The bench keeps one whole-path run for each trim trial and the calibration decision, so every printed figure and its CPU time are those of the present bench.
 
-Even with decisions that agreed, one path run for each seed's trim would not reach 8 CPU minutes a corner, as the following table of projected CPU time at tt shows. Its per-run times are those of the sign-off run at tt. A path run stopped before the clock keeps 1112 of its 1288 points, and a pass of the trip deck takes 0.37 s on average.
+Even with decisions that agreed, one path run for each seed's trim would leave about 9.8 CPU minutes a corner, as the following table of projected CPU time at tt shows. Its per-run times are those of the sign-off run at tt. A path run stopped before the clock keeps 1112 of the 1288 points it writes, and a pass of the trip deck takes 0.37 s on average.
 
-| Runs a seed | Present bench | One path run for the trim |
+| Runs | Present bench | One path run for each seed's trim |
 |---|---|---|
-| trim windows | 6 x 10.8 s | 9.3 s |
-| trim decisions | in the windows | 6 x 0.37 s |
-| calibration decision | 10.8 s | 10.8 s |
-| trip points before and after | 5.0 s | 5.0 s |
-| nominal runs (once) | 40 s | 40 s |
-| bench | 27.6 min | 9.8 min (projected) |
+| trim windows, each seed | 6 x 10.8 s | 9.3 s |
+| trim decisions, each seed | in the windows | 6 x 0.37 s |
+| calibration decision, each seed | 10.8 s | 10.8 s |
+| trip points before and after, each seed | 5.0 s | 5.0 s |
+| nominal path and trim step, once | 40 s | 40 s |
+| bench, 20 seeds | 27.6 min | 9.8 min (projected) |
 
 The figures of the present bench at tt follow, from the sign-off run of the offset bench on the schematic.
 
