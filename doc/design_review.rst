@@ -79,7 +79,7 @@ The table below lists the findings of the first review.
      - Power-up RC trim, five-step fine preset to 0.25 %, in-phase divider
        restart at loop closing.
      - model settle row; RC-trim bench at every corner
-     - RC trim built (rctrim bench); settle not met (pending settle)
+     - RC trim built (rctrim bench); settle met with C1 at 102 pF (R3-3)
    * - DR-7
      - Phase margin 51.5 degrees at the plan's top crossover with passives
        +20 %.
@@ -259,8 +259,10 @@ The table below lists the findings on the first loop.
        N, from the residual at three sigma, with DAC-settled fine steps and
        the plain-sign comparison at an end band.
      - model row settle
-     - open: 1037, 1078 and 995 ns (model bench, CI run); C1 of 102 pF gives 746 to
-       883 ns in the model and is the next attempt (pending)
+     - met with C1 at 102 pF in the filter: 777.6, 851.2 and 921.6 ns at
+       tt, ss_cold and ff_hot, worst N, phase margin at least 58.3 deg
+       (model bench on the schematic, ``make plant``); 1037, 1078 and
+       995 ns with 133 pF
    * - R3-4
      - The linear RC trim had steps of 18.75 to 8.8 % and tt sat on a
        decision boundary.

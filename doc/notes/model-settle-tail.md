@@ -25,11 +25,15 @@ half the size 45 ns.
 
 ## 3. Fix
 
-None is in the circuits yet; the filter and the pump are not blocks of the
-model. In the model, C1 lowered by 1.3 (133 pF to 102 pF, zero at about a
-third of the crossover) brings the worst settling to 822 ns at tt, 883 ns at
-ss_cold and 746 ns at ff_hot, with the phase margin at least 59.2 degrees and
-the bandwidth 6.1 to 7.4 MHz over N = 16 to 24 (the regulator counted as its
-equivalent pole). The faster acquisition of the architecture
-(higher pump current and lower R for a counted interval after the closing) is
-the other lever.
+C1 in the filter schematic is lowered by 1.3, from 133 pF to 102 pF, which
+puts the zero at about a third of the crossover. The model took the drawn
+value from the filter's netlist, and the plant tables were written again by
+the model bench at each corner (`make plant`). The worst settling is now
+777.6 ns at tt (N = 17), 851.2 ns at ss_cold (N = 16) and 921.6 ns at ff_hot
+(N = 16), with the phase margin at least 58.3 degrees and the bandwidth 5.5 to
+6.8 MHz over N = 16 to 24 (model bench on the schematic, one lane, 15.5 CPU
+minutes a corner). An earlier run of the model alone with the same C1 had
+given 822, 883 and 746 ns, before the preset DAC's measured downward step and
+the RC code were in the plant tables. The faster acquisition of the
+architecture (higher pump current and lower R for a counted interval after the
+closing) stays in reserve for the ff_hot margin of 8 %.
