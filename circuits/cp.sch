@@ -117,6 +117,10 @@ C {wire.sym} -700 1680 0 0 {name=CW48}
 C {lab_pin.sym} -700 1680 0 0 {name=l414 lab=vctrl}
 C {wire.sym} -700 1720 0 0 {name=CW49}
 C {lab_pin.sym} -700 1720 0 0 {name=l415 lab=vrep}
+C {wire.sym} -700 1760 0 0 {name=CW50}
+C {lab_pin.sym} -700 1760 0 0 {name=l416 lab=wake}
+C {wire.sym} -700 1800 0 0 {name=CW51}
+C {lab_pin.sym} -700 1800 0 0 {name=l417 lab=wakep}
 T {bias diode: rc0 and rc1 remove fins, the fine trim step} 0 180 0 0 0.4 0.4 {}
 C {nfet.sym} 200 300 0 0 {name=NB0 model=nmos_lvt nfin=32}
 C {lab_pin.sym} 220 270 0 0 {name=l1 lab=ib}
@@ -488,98 +492,98 @@ C {lab_pin.sym} 1480 4530 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} 1480 4500 0 0 {name=l242 lab=vdd}
 T {3 fin: NAND pull-up} 1500 4540 0 0 0.2 0.2 {}
 T {OTA: vrep against vctrl, rail-to-rail input, drives vbp} 0 4800 0 0 0.4 0.4 {}
-C {nfet.sym} 200 4920 0 0 {name=NOT1 model=nmos_lvt nfin=13}
+C {nfet.sym} 200 4920 0 0 {name=NOT1 model=nmos_lvt nfin=39}
 C {lab_pin.sym} 220 4890 0 0 {name=l243 lab=ntail}
 C {lab_pin.sym} 180 4920 0 0 {name=l244 lab=ib}
 C {lab_pin.sym} 220 4950 0 0 {name=l245 lab=vss}
 C {lab_pin.sym} 220 4920 0 0 {name=l246 lab=vss}
-T {13 fin: 4 uA tail for the NMOS pair} 240 4960 0 0 0.2 0.2 {}
-C {nfet.sym} 620 4920 0 0 {name=NOA1 model=nmos_lvt nfin=20}
+T {39 fin: 12 uA tail for the NMOS pair, slews vbp at start-up} 240 4960 0 0 0.2 0.2 {}
+C {nfet.sym} 620 4920 0 0 {name=NOA1 model=nmos_lvt nfin=60}
 C {lab_pin.sym} 640 4890 0 0 {name=l247 lab=mirror}
 C {lab_pin.sym} 600 4920 0 0 {name=l248 lab=vrep}
 C {lab_pin.sym} 640 4950 0 0 {name=l249 lab=ntail}
 C {lab_pin.sym} 640 4920 0 0 {name=l250 lab=vss}
-T {20 fin: 0.1 uA a fin, covers the upper vctrl range} 660 4960 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 4920 0 0 {name=NOA2 model=nmos_lvt nfin=20}
+T {60 fin: 0.1 uA a fin, covers the upper vctrl range} 660 4960 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 4920 0 0 {name=NOA2 model=nmos_lvt nfin=60}
 C {lab_pin.sym} 1060 4890 0 0 {name=l251 lab=vbp}
 C {lab_pin.sym} 1020 4920 0 0 {name=l252 lab=vctrl}
 C {lab_pin.sym} 1060 4950 0 0 {name=l253 lab=ntail}
 C {lab_pin.sym} 1060 4920 0 0 {name=l254 lab=vss}
-T {20 fin: matched half} 1080 4960 0 0 0.2 0.2 {}
-C {pfet.sym} 1460 4920 0 0 {name=NOL1 model=pmos_lvt nfin=10}
+T {60 fin: matched half} 1080 4960 0 0 0.2 0.2 {}
+C {pfet.sym} 1460 4920 0 0 {name=NOL1 model=pmos_lvt nfin=30}
 C {lab_pin.sym} 1480 4890 0 0 {name=l255 lab=mirror}
 C {lab_pin.sym} 1440 4920 0 0 {name=l256 lab=mirror}
 C {lab_pin.sym} 1480 4950 0 0 {name=l257 lab=vdd}
 C {lab_pin.sym} 1480 4920 0 0 {name=l258 lab=vdd}
-T {10 fin: 0.4 uA a fin, so vbp rests where the up legs need it} 1500 4960 0 0 0.2 0.2 {}
-C {pfet.sym} 1880 4920 0 0 {name=NOL2 model=pmos_lvt nfin=10}
+T {30 fin: 0.4 uA a fin, so vbp rests where the up legs need it} 1500 4960 0 0 0.2 0.2 {}
+C {pfet.sym} 1880 4920 0 0 {name=NOL2 model=pmos_lvt nfin=30}
 C {lab_pin.sym} 1900 4890 0 0 {name=l259 lab=vbp}
 C {lab_pin.sym} 1860 4920 0 0 {name=l260 lab=mirror}
 C {lab_pin.sym} 1900 4950 0 0 {name=l261 lab=vdd}
 C {lab_pin.sym} 1900 4920 0 0 {name=l262 lab=vdd}
-T {10 fin: mirror output} 1920 4960 0 0 0.2 0.2 {}
-C {nfet.sym} 2300 4920 0 0 {name=NOB1 model=nmos_lvt nfin=13}
+T {30 fin: mirror output} 1920 4960 0 0 0.2 0.2 {}
+C {nfet.sym} 2300 4920 0 0 {name=NOB1 model=nmos_lvt nfin=39}
 C {lab_pin.sym} 2320 4890 0 0 {name=l263 lab=pbias}
 C {lab_pin.sym} 2280 4920 0 0 {name=l264 lab=ib}
 C {lab_pin.sym} 2320 4950 0 0 {name=l265 lab=vss}
 C {lab_pin.sym} 2320 4920 0 0 {name=l266 lab=vss}
-T {13 fin: 4 uA for the PMOS tail bias} 2340 4960 0 0 0.2 0.2 {}
-C {pfet.sym} 200 5220 0 0 {name=NOB2 model=pmos_lvt nfin=10}
+T {39 fin: 12 uA for the PMOS tail bias} 2340 4960 0 0 0.2 0.2 {}
+C {pfet.sym} 200 5220 0 0 {name=NOB2 model=pmos_lvt nfin=30}
 C {lab_pin.sym} 220 5190 0 0 {name=l267 lab=pbias}
 C {lab_pin.sym} 180 5220 0 0 {name=l268 lab=pbias}
 C {lab_pin.sym} 220 5250 0 0 {name=l269 lab=vdd}
 C {lab_pin.sym} 220 5220 0 0 {name=l270 lab=vdd}
-T {10 fin: PMOS tail bias diode} 240 5260 0 0 0.2 0.2 {}
-C {pfet.sym} 620 5220 0 0 {name=NOT2 model=pmos_lvt nfin=10}
+T {30 fin: PMOS tail bias diode} 240 5260 0 0 0.2 0.2 {}
+C {pfet.sym} 620 5220 0 0 {name=NOT2 model=pmos_lvt nfin=30}
 C {lab_pin.sym} 640 5190 0 0 {name=l271 lab=ptail}
 C {lab_pin.sym} 600 5220 0 0 {name=l272 lab=pbias}
 C {lab_pin.sym} 640 5250 0 0 {name=l273 lab=vdd}
 C {lab_pin.sym} 640 5220 0 0 {name=l274 lab=vdd}
-T {10 fin: 4 uA tail for the PMOS pair} 660 5260 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 5220 0 0 {name=NOP1 model=pmos_lvt nfin=20}
+T {30 fin: 12 uA tail for the PMOS pair} 660 5260 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 5220 0 0 {name=NOP1 model=pmos_lvt nfin=60}
 C {lab_pin.sym} 1060 5190 0 0 {name=l275 lab=fold1}
 C {lab_pin.sym} 1020 5220 0 0 {name=l276 lab=vctrl}
 C {lab_pin.sym} 1060 5250 0 0 {name=l277 lab=ptail}
 C {lab_pin.sym} 1060 5220 0 0 {name=l278 lab=vdd}
-T {20 fin: 0.1 uA a fin, covers the lower vctrl range} 1080 5260 0 0 0.2 0.2 {}
-C {pfet.sym} 1460 5220 0 0 {name=NOP2 model=pmos_lvt nfin=20}
+T {60 fin: 0.1 uA a fin, covers the lower vctrl range} 1080 5260 0 0 0.2 0.2 {}
+C {pfet.sym} 1460 5220 0 0 {name=NOP2 model=pmos_lvt nfin=60}
 C {lab_pin.sym} 1480 5190 0 0 {name=l279 lab=fold2}
 C {lab_pin.sym} 1440 5220 0 0 {name=l280 lab=vrep}
 C {lab_pin.sym} 1480 5250 0 0 {name=l281 lab=ptail}
 C {lab_pin.sym} 1480 5220 0 0 {name=l282 lab=vdd}
-T {20 fin: matched half} 1500 5260 0 0 0.2 0.2 {}
-C {nfet.sym} 1880 5220 0 0 {name=NOF1 model=nmos_lvt nfin=5}
+T {60 fin: matched half} 1500 5260 0 0 0.2 0.2 {}
+C {nfet.sym} 1880 5220 0 0 {name=NOF1 model=nmos_lvt nfin=15}
 C {lab_pin.sym} 1900 5190 0 0 {name=l283 lab=fold1}
 C {lab_pin.sym} 1860 5220 0 0 {name=l284 lab=fold1}
 C {lab_pin.sym} 1900 5250 0 0 {name=l285 lab=vss}
 C {lab_pin.sym} 1900 5220 0 0 {name=l286 lab=vss}
-T {5 fin: folds the PMOS pair current} 1920 5260 0 0 0.2 0.2 {}
-C {nfet.sym} 2300 5220 0 0 {name=NOF2 model=nmos_lvt nfin=5}
+T {15 fin: folds the PMOS pair current} 1920 5260 0 0 0.2 0.2 {}
+C {nfet.sym} 2300 5220 0 0 {name=NOF2 model=nmos_lvt nfin=15}
 C {lab_pin.sym} 2320 5190 0 0 {name=l287 lab=fold2}
 C {lab_pin.sym} 2280 5220 0 0 {name=l288 lab=fold2}
 C {lab_pin.sym} 2320 5250 0 0 {name=l289 lab=vss}
 C {lab_pin.sym} 2320 5220 0 0 {name=l290 lab=vss}
-T {5 fin: folds the PMOS pair current} 2340 5260 0 0 0.2 0.2 {}
-C {nfet.sym} 200 5520 0 0 {name=NOF3 model=nmos_lvt nfin=5}
+T {15 fin: folds the PMOS pair current} 2340 5260 0 0 0.2 0.2 {}
+C {nfet.sym} 200 5520 0 0 {name=NOF3 model=nmos_lvt nfin=15}
 C {lab_pin.sym} 220 5490 0 0 {name=l291 lab=mirror}
 C {lab_pin.sym} 180 5520 0 0 {name=l292 lab=fold1}
 C {lab_pin.sym} 220 5550 0 0 {name=l293 lab=vss}
 C {lab_pin.sym} 220 5520 0 0 {name=l294 lab=vss}
-T {5 fin: adds into the mirror diode} 240 5560 0 0 0.2 0.2 {}
-C {nfet.sym} 620 5520 0 0 {name=NOF4 model=nmos_lvt nfin=5}
+T {15 fin: adds into the mirror diode} 240 5560 0 0 0.2 0.2 {}
+C {nfet.sym} 620 5520 0 0 {name=NOF4 model=nmos_lvt nfin=15}
 C {lab_pin.sym} 640 5490 0 0 {name=l295 lab=vbp}
 C {lab_pin.sym} 600 5520 0 0 {name=l296 lab=fold2}
 C {lab_pin.sym} 640 5550 0 0 {name=l297 lab=vss}
 C {lab_pin.sym} 640 5520 0 0 {name=l298 lab=vss}
-T {5 fin: adds into the output} 660 5560 0 0 0.2 0.2 {}
+T {15 fin: adds into the output} 660 5560 0 0 0.2 0.2 {}
 C {res.sym} 1040 5520 0 0 {name=RZ value=5k}
 C {lab_pin.sym} 1040 5490 0 0 {name=l299 lab=vbp}
 C {lab_pin.sym} 1040 5550 0 0 {name=l300 lab=comp}
 T {5 kohm: zero that gives the replica loop its phase margin} 1080 5560 0 0 0.2 0.2 {}
-C {cap.sym} 1460 5520 0 0 {name=CC value=2p}
+C {cap.sym} 1460 5520 0 0 {name=CC value=667f}
 C {lab_pin.sym} 1460 5490 0 0 {name=l301 lab=comp}
 C {lab_pin.sym} 1460 5550 0 0 {name=l302 lab=vdd}
-T {2 pF: dominant pole, referred to vdd like the up legs} 1500 5560 0 0 0.2 0.2 {}
+T {667 fF: with the 12 uA tails, slews nine times faster than 2 pF and 4 uA} 1500 5560 0 0 0.2 0.2 {}
 T {control logic: park and rc} 0 5820 0 0 0.4 0.4 {}
 C {pfet.sym} 200 5940 0 0 {name=NIPARKBP model=pmos_lvt nfin=1}
 C {lab_pin.sym} 220 5910 0 0 {name=l303 lab=parkb}
@@ -677,3 +681,40 @@ C {lab_pin.sym} 1440 6540 0 0 {name=l364 lab=rc3}
 C {lab_pin.sym} 1480 6570 0 0 {name=l365 lab=vss}
 C {lab_pin.sym} 1480 6540 0 0 {name=l366 lab=vss}
 T {1 fin: NAND stack} 1500 6580 0 0 0.2 0.2 {}
+T {start-up: charges comp only while it is far below its operating point} 0 6840 0 0 0.4 0.4 {}
+C {pfet.sym} 200 6960 0 0 {name=NST1 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 220 6930 0 0 {name=l418 lab=wake}
+C {lab_pin.sym} 180 6960 0 0 {name=l419 lab=comp}
+C {lab_pin.sym} 220 6990 0 0 {name=l420 lab=vdd}
+C {lab_pin.sym} 220 6960 0 0 {name=l421 lab=vdd}
+T {1 fin: up-leg replica, senses comp} 240 7000 0 0 0.2 0.2 {}
+C {nfet.sym} 620 6960 0 0 {name=NST2 model=nmos_lvt nfin=4}
+C {lab_pin.sym} 640 6930 0 0 {name=l422 lab=wake}
+C {lab_pin.sym} 600 6960 0 0 {name=l423 lab=ib}
+C {lab_pin.sym} 640 6990 0 0 {name=l424 lab=vss}
+C {lab_pin.sym} 640 6960 0 0 {name=l425 lab=vss}
+T {4 fin: four times the leg density, holds wake low at the operating point} 660 7000 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 6960 0 0 {name=NST3 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1060 6930 0 0 {name=l426 lab=wake}
+C {lab_pin.sym} 1020 6960 0 0 {name=l427 lab=wake}
+C {lab_pin.sym} 1060 6990 0 0 {name=l428 lab=vss}
+C {lab_pin.sym} 1060 6960 0 0 {name=l429 lab=vss}
+T {1 fin: takes the excess while comp is far low} 1080 7000 0 0 0.2 0.2 {}
+C {nfet.sym} 1460 6960 0 0 {name=NST4 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 1480 6930 0 0 {name=l430 lab=wakep}
+C {lab_pin.sym} 1440 6960 0 0 {name=l431 lab=wake}
+C {lab_pin.sym} 1480 6990 0 0 {name=l432 lab=vss}
+C {lab_pin.sym} 1480 6960 0 0 {name=l433 lab=vss}
+T {2 fin: mirror gain 2} 1500 7000 0 0 0.2 0.2 {}
+C {pfet.sym} 1880 6960 0 0 {name=NST5 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1900 6930 0 0 {name=l434 lab=wakep}
+C {lab_pin.sym} 1860 6960 0 0 {name=l435 lab=wakep}
+C {lab_pin.sym} 1900 6990 0 0 {name=l436 lab=vdd}
+C {lab_pin.sym} 1900 6960 0 0 {name=l437 lab=vdd}
+T {1 fin: mirror diode} 1920 7000 0 0 0.2 0.2 {}
+C {pfet.sym} 2300 6960 0 0 {name=NST6 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 2320 6930 0 0 {name=l438 lab=comp}
+C {lab_pin.sym} 2280 6960 0 0 {name=l439 lab=wakep}
+C {lab_pin.sym} 2320 6990 0 0 {name=l440 lab=vdd}
+C {lab_pin.sym} 2320 6960 0 0 {name=l441 lab=vdd}
+T {2 fin: charges CC, leakage only once comp is near its level} 2340 7000 0 0 0.2 0.2 {}
