@@ -706,15 +706,15 @@ C {lab_pin.sym} 1440 6960 0 0 {name=l431 lab=wake}
 C {lab_pin.sym} 1480 6990 0 0 {name=l432 lab=vss}
 C {lab_pin.sym} 1480 6960 0 0 {name=l433 lab=vss}
 T {2 fin: mirror gain 2} 1500 7000 0 0 0.2 0.2 {}
-C {pfet.sym} 1880 6960 0 0 {name=NST5 model=pmos_lvt nfin=1}
+C {pfet.sym} 1880 6960 0 0 {name=NST5 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1900 6930 0 0 {name=l434 lab=wakep}
 C {lab_pin.sym} 1860 6960 0 0 {name=l435 lab=wakep}
 C {lab_pin.sym} 1900 6990 0 0 {name=l436 lab=vdd}
 C {lab_pin.sym} 1900 6960 0 0 {name=l437 lab=vdd}
-T {1 fin: mirror diode} 1920 7000 0 0 0.2 0.2 {}
-C {pfet.sym} 2300 6960 0 0 {name=NST6 model=pmos_lvt nfin=2}
+T {2 fin: mirror diode} 1920 7000 0 0 0.2 0.2 {}
+C {pfet.sym} 2300 6960 0 0 {name=NST6 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 2320 6930 0 0 {name=l438 lab=comp}
 C {lab_pin.sym} 2280 6960 0 0 {name=l439 lab=wakep}
 C {lab_pin.sym} 2320 6990 0 0 {name=l440 lab=vdd}
 C {lab_pin.sym} 2320 6960 0 0 {name=l441 lab=vdd}
-T {2 fin: charges CC, leakage only once comp is near its level} 2340 7000 0 0 0.2 0.2 {}
+T {4 fin: charges CC, leakage only once comp is near its level} 2340 7000 0 0 0.2 0.2 {}
