@@ -583,7 +583,7 @@ T {5 kohm: zero that gives the replica loop its phase margin} 1080 5560 0 0 0.2 
 C {cap.sym} 1460 5520 0 0 {name=CC value=667f}
 C {lab_pin.sym} 1460 5490 0 0 {name=l301 lab=comp}
 C {lab_pin.sym} 1460 5550 0 0 {name=l302 lab=vdd}
-T {667 fF: with the 12 uA tails, slews nine times faster than 2 pF and 4 uA} 1500 5560 0 0 0.2 0.2 {}
+T {667 fF: dominant pole referred to vdd, small so the tails slew vbp within 10 ns} 1500 5560 0 0 0.2 0.2 {}
 T {control logic: park and rc} 0 5820 0 0 0.4 0.4 {}
 C {pfet.sym} 200 5940 0 0 {name=NIPARKBP model=pmos_lvt nfin=1}
 C {lab_pin.sym} 220 5910 0 0 {name=l303 lab=parkb}
