@@ -24,6 +24,7 @@ LEAK_STEPS  = 4               # sweep points each side of vmid for leakage
 UNPARK_WAIT = 10e-9           # up and down currents must agree this soon after unpark
 UNPARK_LATE = 50e-12          # feedback lag at the first pair after unpark
 MAX_STEP    = 4e-12           # largest transient step; the PFD pulses are near 40 ps
+RUN_TAIL    = 0.1e-9          # time run past the last instant read
 MEASURE_POINTS = 7            # vctrl points across the window for measure()
 TRIM_NOMINAL = 8              # k = 1.001, the code at nominal passives
 
@@ -190,6 +191,12 @@ def unpark_mismatch(t, up, down, release, wait, period):
 # used.
 SHUNT = ".option gmin=1e-14 itl1=1000 itl2=1000"
 
+# Plain Newton iteration finds no operating point for a deck that holds the
+# pump, at any corner, and every such deck goes on to gmin stepping. Those
+# decks stop the plain iteration at the default 100 steps rather than 1000,
+# which leaves the operating point the same to the last digit.
+PUMP_SHUNT = ".option gmin=1e-14 itl1=100 itl2=1000"
+
 
 def logic(name, node, high, vdd):
     return f"v{name} {node} 0 {vdd if high else 0}\n"
@@ -253,7 +260,7 @@ def pump_dc(corner, folder, codes, points=31, name="pump_dc"):
             tags.append(tag)
     step = (high - low) / (points - 1)
     probes = " ".join(f"i(vm{tag})" for tag in tags)
-    lines += [SHUNT, ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [PUMP_SHUNT, ".control", "set wr_singlescale", "set wr_vecnames",
               f"dc vc {low} {high + step / 2} {step}", f"wrdata {name}.txt {probes}", ".endc", ".end"]
     ngspice.run("\n".join(lines) + "\n", folder, name)
     data = ngspice.table(folder / f"{name}.txt")
@@ -373,7 +380,7 @@ rpre vpres vpre 30
 xcp vddc vss up upb dn dnb {rc_pins('')} park ib vctrl cp
 xlf vddc vss vctrl vpre cal_en {rc_pins('')} lf
 {filter_nodeset("xlf", code, True, vdd)}
-{SHUNT}
+{PUMP_SHUNT}
 .option method=trap
 .tran 1p {stop} 0 {MAX_STEP}
 .control
@@ -400,7 +407,7 @@ wrdata unpark.txt v(vctrl) v(xcp.vrep) {" ".join(ups + downs)}
 # PFD and pump in time
 # -----------------------------------------------------------------------------
 
-def pfd_cp_deck(corner, offset, code, filtered=False, release=0.5e-9):
+def pfd_cp_deck(corner, offset, code, filtered=False, release=0.5e-9, stop=None):
     vdd = corner.vdd
     if filtered:
         # the filter is preset to vmid for 0.3 ns, as at loop closing
@@ -420,9 +427,9 @@ vss vss 0 0
 xpfd vddp vss ref fb rst up upb dn dnb pfd
 {bias('', 'vddc')}{rc_sources('', code, vdd)}vpark park 0 0
 {load}xcp vddc vss up upb dn dnb {rc_pins('')} park ib vctrl cp
-{SHUNT}
+{PUMP_SHUNT}
 .option method=trap
-.tran 1p {periods * PERIOD + 0.4e-9} 0 {MAX_STEP}
+.tran 1p {periods * PERIOD + 0.4e-9 if stop is None else stop:.6g} 0 {MAX_STEP}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -440,7 +447,7 @@ def pfd_cp(corner, folder, code, icp):
     results = {}
     for offset_ps in (0,) + OFFSETS_PS + tuple(-o for o in OFFSETS_PS):
         name = f"pfd_cp_{offset_ps:+d}ps".replace("+", "p").replace("-", "m")
-        ngspice.run(pfd_cp_deck(corner, offset_ps * 1e-12, code), folder, name)
+        ngspice.run(pfd_cp_deck(corner, offset_ps * 1e-12, code, stop=stop + RUN_TAIL), folder, name)
         (folder / "pfd_cp.txt").rename(folder / f"{name}.txt")
         data = ngspice.table(folder / f"{name}.txt", stop=stop)
         t = data["time"]
@@ -458,16 +465,17 @@ def pfd_cp(corner, folder, code, icp):
 
     # restart released while ref and fb are both high: no pulse may start before
     # the next ref edge
-    late_fb, release = 200e-12, 1e-9 + 0.35 * PERIOD
-    ngspice.run(pfd_cp_deck(corner, late_fb, code, release=release), folder, "restart")
-    data = ngspice.table(folder / "pfd_cp.txt", stop=3 * PERIOD)
+    # the run ends once the next ref edge has started its up pulse
+    late_fb, release, edge = 200e-12, 1e-9 + 0.35 * PERIOD, 1e-9 + PERIOD
+    ngspice.run(pfd_cp_deck(corner, late_fb, code, release=release, stop=edge + 0.4e-9), folder, "restart")
+    data = ngspice.table(folder / "pfd_cp.txt", stop=edge + 0.4e-9)
     (folder / "pfd_cp.txt").rename(folder / "restart.txt")
-    stale = stale_pulses(data["time"], data["v(up)"], data["v(dn)"], vdd / 2, release, 1e-9 + PERIOD)
+    stale = stale_pulses(data["time"], data["v(up)"], data["v(dn)"], vdd / 2, release, edge)
 
     # ripple on the filter at the offset where the net charge cancels
     balance = -zero / icp
-    ngspice.run(pfd_cp_deck(corner, balance, code, filtered=True), folder, "ripple")
     stop = 1e-9 + 5.5 * PERIOD
+    ngspice.run(pfd_cp_deck(corner, balance, code, filtered=True, stop=stop + RUN_TAIL), folder, "ripple")
     data = ngspice.table(folder / "pfd_cp.txt", stop=stop)
     (folder / "pfd_cp.txt").rename(folder / "ripple.txt")
     ripple = fundamental(data["time"], data["v(vctrl)"], stop - PERIOD, PERIOD)
@@ -478,7 +486,7 @@ def pfd_cp(corner, folder, code, icp):
 # Preset DAC into the filter
 # -----------------------------------------------------------------------------
 
-def leakage_deck(corner, body, states, code):
+def leakage_deck(corner, body, states, code, shunt=SHUNT):
     vdd = corner.vdd
     up_step = (WINDOW[1] * vdd - vdd / 2) / LEAK_STEPS
     down_step = (WINDOW[0] * vdd - vdd / 2) / LEAK_STEPS
@@ -488,7 +496,7 @@ def leakage_deck(corner, body, states, code):
                    f"dc vc {vdd / 2} {WINDOW[1] * vdd} {up_step}", f"wrdata leak_{state}_up.txt i(vmeter)",
                    f"dc vc {vdd / 2} {WINDOW[0] * vdd} {down_step}", f"wrdata leak_{state}_down.txt i(vmeter)"]
     return (f"{ngspice.includes(corner)}\nvdd vdd 0 {vdd}\nvss vss 0 0\n{rc_sources('', code, vdd)}"
-            f"vc vset 0 {vdd / 2}\nvmeter vset vctrl 0\n{body}\n{SHUNT}\n"
+            f"vc vset 0 {vdd / 2}\nvmeter vset vctrl 0\n{body}\n{shunt}\n"
             ".control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(s for s in sweeps if s)
             + "\n.endc\n.end\n")
 
@@ -510,7 +518,8 @@ def leakage(corner, folder, code):
     pump_body = (f"{bias('')}vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
                  f"vpark park 0 0\nxcp vdd vss up upb dn dnb {rc_pins('')} park ib vctrl cp")
     ngspice.run(f"* idle and parked pump leakage, {corner.name}\n"
-                + leakage_deck(corner, pump_body, (("idle", ""), ("park", f"alter vpark dc = {vdd}")), code),
+                + leakage_deck(corner, pump_body, (("idle", ""), ("park", f"alter vpark dc = {vdd}")), code,
+                               PUMP_SHUNT),
                 folder, "leak_pump")
     idle = worst_leak(folder, "idle")
     parked = worst_leak(folder, "park")
@@ -536,7 +545,7 @@ vdnb dnb 0 {vdd}
 vpark park 0 0
 vc vctrl 0 {vdd / 2}
 xcp vdd vss up upb dn dnb {rc_pins('')} park ib vctrl cp
-{SHUNT}
+{PUMP_SHUNT}
 .control
 op
 let supply = i(vdd)
@@ -557,11 +566,28 @@ echo cp_supply $&supply
 # Main
 # -----------------------------------------------------------------------------
 
+# One deck a code: with the 16 filters, or three pumps, side by side in one
+# deck the operating points took 2 to 30 times the CPU of separate decks, for
+# the same values.
+def filter_codes(corner, folder, codes):
+    results = {}
+    for code in codes:
+        results |= filter_resistance(corner, folder, (code,), sweep=False, name=f"lf_code{code:02d}")
+    return results
+
+
+def pump_codes(corner, folder, codes):
+    results = {}
+    for code in codes:
+        results |= pump_dc(corner, folder, (code,), name=f"pump_dc{code:02d}")
+    return results
+
+
 def trim_figures(corner, folder):
     # the code whose R*C1 is nearest the design, as a working trim picks it
     cscale = corner.params["cscale"]
     codes = list(range(16))
-    filters = filter_resistance(corner, folder, codes, sweep=False, name="lf_codes")
+    filters = filter_codes(corner, folder, codes)
     errors = [filters[code]["ohm"] * C1_DESIGN * cscale / (R_DESIGN * C1_DESIGN) - 1 for code in codes]
     code = best_code(codes, errors)
     spread = filter_resistance(corner, folder, (code,), name="lf_dc")[code]
@@ -576,7 +602,7 @@ def main():
     code, trim = trim_figures(corner, folder)
     figures.update(trim)
 
-    pumps = pump_dc(corner, folder, sorted(set(CODES) | {code}))
+    pumps = pump_codes(corner, folder, sorted(set(CODES) | {code}))
     for each in CODES:
         figures[f"icp_code{each}_ua"] = pumps[each]["up"] * 1e6
     icp = pumps[code]["up"]

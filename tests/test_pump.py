@@ -297,3 +297,67 @@ def test_measure_failed_run_raises(tmp_path, monkeypatch):
 def test_measure_code_outside_range_fails(tmp_path):
     with pytest.raises(ValueError):
         pump.measure(missing_kit_corner(tmp_path), 16)
+
+
+# -----------------------------------------------------------------------------
+# One deck a code
+# -----------------------------------------------------------------------------
+
+def test_filter_codes_one_deck_each(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(corner, folder, codes, sweep=True, name="lf_dc"):
+        calls.append((tuple(codes), sweep, name))
+        return {code: {"ohm": 1000.0 + code, "spread": 0.0} for code in codes}
+
+    monkeypatch.setattr(pump, "filter_resistance", fake)
+    results = pump.filter_codes(missing_kit_corner(tmp_path), tmp_path, [3, 0, 15])
+    assert [codes for codes, _, _ in calls] == [(3,), (0,), (15,)]
+    assert len({name for _, _, name in calls}) == 3
+    assert not any(sweep for _, sweep, _ in calls)
+    assert {code: value["ohm"] for code, value in results.items()} == {3: 1003.0, 0: 1000.0, 15: 1015.0}
+
+
+def test_pump_codes_one_deck_each(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(corner, folder, codes, points=31, name="pump_dc"):
+        calls.append((tuple(codes), name))
+        return {code: {"up": 40e-6 * (1 + code / 100), "down": 40e-6, "mismatch": 0.1} for code in codes}
+
+    monkeypatch.setattr(pump, "pump_dc", fake)
+    results = pump.pump_codes(missing_kit_corner(tmp_path), tmp_path, [0, 8, 15])
+    assert [codes for codes, _ in calls] == [(0,), (8,), (15,)]
+    assert len({name for _, name in calls}) == 3
+    assert results[15]["up"] == pytest.approx(46e-6)
+    assert results[0]["up"] == pytest.approx(40e-6)
+
+
+def test_pump_codes_failed_run_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(ngspice.SimulationError):
+        pump.pump_codes(missing_kit_corner(tmp_path), tmp_path / "run", [8])
+
+
+# -----------------------------------------------------------------------------
+# Run lengths and solver settings
+# -----------------------------------------------------------------------------
+
+def tran_stop(deck):
+    line = next(line for line in deck.splitlines() if line.startswith(".tran"))
+    return float(line.split()[2])
+
+
+def test_pfd_cp_deck_stop_given_and_default(tmp_path):
+    corner = missing_kit_corner(tmp_path)
+    assert tran_stop(pump.pfd_cp_deck(corner, 0.0, 8)) == pytest.approx(3 * pump.PERIOD + 0.4e-9)
+    assert tran_stop(pump.pfd_cp_deck(corner, 0.0, 8, filtered=True)) == pytest.approx(6 * pump.PERIOD + 0.4e-9)
+    assert tran_stop(pump.pfd_cp_deck(corner, 0.0, 8, stop=9.1e-9)) == pytest.approx(9.1e-9)
+
+
+def test_pump_decks_stop_plain_newton_at_default(tmp_path):
+    corner = missing_kit_corner(tmp_path)
+    assert "itl1=100 " in pump.pfd_cp_deck(corner, 0.0, 8)
+    assert "itl1=1000 " in pump.leakage_deck(corner, "", (("filter", ""),), 8)
+    assert "itl1=100 " in pump.leakage_deck(corner, "", (("idle", ""),), 8, pump.PUMP_SHUNT)
