@@ -425,14 +425,22 @@ def logic_settle(params, sign, folder):
     return {n: runs[str(n)] for n in N_RANGE}
 
 
-def logic_figures(params, folder):
-    """Worst settling and the failed calibrations of the logic's own sequence."""
+def logic_runs(params, folder):
+    """The logic's runs at every N for each residual sign, None where its bench is not in the tree."""
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         results = list(pool.map(lambda sign: logic_settle(params, sign, folder), (+1, -1)))
     if any(result is None for result in results):
         return None
+    return dict(zip((+1, -1), results))
+
+
+def logic_figures(params, folder, runs=None):
+    """Worst settling and the failed calibrations of the logic's own sequence."""
+    runs = logic_runs(params, folder) if runs is None else runs
+    if runs is None:
+        return None
     settle, failures = 0.0, 0
-    for result in results:
+    for result in runs.values():
         for n, run in result.items():
             vctrl = run.get("vctrl")
             failed = bool(run.get("cal_fail")) or run.get("settle_ns") is None or vctrl is None \
@@ -443,6 +451,26 @@ def logic_figures(params, folder):
             else:
                 settle = max(settle, float(run["settle_ns"]))
     return {"settle_ns": settle, "cal_failures": failures}
+
+
+def logic_cases(runs):
+    """(N, sign, calibration) of the logic's runs, in the form of the model's own sequence."""
+    results = []
+    for n in N_RANGE:
+        for sign in (+1, -1):
+            run = runs[sign][n]
+            try:
+                failed = bool(run["cal_fail"])
+                if run["vctrl"] is None and not failed:
+                    raise ValueError("no vctrl")
+                result = sequence.Result(
+                    band=int(run["band"]), rc=int(run["rc"]), trim=int(run["trim"]), fine=int(run["fine"]),
+                    direction=int(run["dir"]), cal_fail=failed, vctrl=float(run["vctrl"] or 0.0),
+                    settle=None if run["settle_ns"] is None else float(run["settle_ns"]) * 1e-9)
+            except (KeyError, TypeError, ValueError) as error:
+                raise FitError(f"the logic's run at N = {n}, residual {sign:+d} cannot be read: {error}") from None
+            results.append((n, sign, result))
+    return results
 
 
 def cases(params, seed):
@@ -472,9 +500,8 @@ def calibration_failed(result, vdd):
     return not 0.2 * vdd <= result.vctrl <= 0.8 * vdd
 
 
-def model_figures(params, regulation, seed, log):
+def model_figures(params, regulation, results, log):
     vdd = params["vdd"]
-    results = cases(params, seed)
     rows, failures = [], 0
     for n, sign, result in results:
         failed = calibration_failed(result, vdd)
@@ -533,14 +560,20 @@ def main():
         value = params.get(key, "the plan's tuning")
         print(f"not measured: {key} = {value} (first-cut value)")
 
-    figures, rows = model_figures(params, regulation, int(os.environ.get("SIGNOFF_SEED") or 1), log)
-    logic = logic_figures(params, corner.folder)
-    if logic is None:
+    # The logic's own sequence gives the calibrated points where its bench is
+    # in the tree; the model's Python sequence would only repeat them.
+    runs = logic_runs(params, corner.folder)
+    if runs is None:
         print("settle_ns and cal_failures from the model's own Python sequence (model/sequence.py); "
               "the logic's bench is not in this tree")
+        results = cases(params, int(os.environ.get("SIGNOFF_SEED") or 1))
     else:
-        print("settle_ns and cal_failures from the logic's own sequence (tb/run.py settle)")
-        figures.update(logic)
+        print("settle_ns and cal_failures from the logic's own sequence (tb/run.py settle), "
+              "and the loop figures at its calibrated points")
+        results = logic_cases(runs)
+    figures, rows = model_figures(params, regulation, results, log)
+    if runs is not None:
+        figures.update(logic_figures(params, corner.folder, runs))
     if not np.isfinite(figures["settle_ns"]):
         print("settle_ns: a run did not settle within its record; printed as the model's run "
               f"length, {sequence.RUN_PERIODS} periods, which is a lower bound")

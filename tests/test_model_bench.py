@@ -185,6 +185,46 @@ def test_logic_settle_absent_is_none(tmp_path, monkeypatch):
     assert pll.logic_figures({"vdd": 0.7, "residual_3sigma": 0.002}, tmp_path) is None
 
 
+def logic_run(n, **changes):
+    run = {"n": n, "cal_fail": False, "band": 24 - n, "rc": 8, "trim": 31, "fine": n - 10, "dir": n % 2,
+           "settle_ns": 900.0 + n, "vctrl": 0.30 + 0.001 * n}
+    return run | changes
+
+
+def test_logic_cases_carry_each_calibration():
+    runs = {sign: {n: logic_run(n) for n in range(16, 25)} for sign in (+1, -1)}
+    runs[-1][20] = logic_run(20, band=7, settle_ns=None)
+    results = pll.logic_cases(runs)
+    assert [(n, sign) for n, sign, _ in results] == [(n, sign) for n in range(16, 25) for sign in (+1, -1)]
+    plus20 = next(result for n, sign, result in results if (n, sign) == (20, +1))
+    minus20 = next(result for n, sign, result in results if (n, sign) == (20, -1))
+    assert (plus20.band, plus20.rc, plus20.fine, plus20.direction) == (4, 8, 10, 0)
+    assert plus20.vctrl == pytest.approx(0.32) and plus20.settle == pytest.approx(920e-9)
+    assert minus20.band == 7 and minus20.settle is None
+
+
+def test_logic_cases_failed_calibration_needs_no_vctrl():
+    runs = {sign: {n: logic_run(n) for n in range(16, 25)} for sign in (+1, -1)}
+    runs[+1][16] = logic_run(16, cal_fail=True, vctrl=None, settle_ns=None)
+    result = pll.logic_cases(runs)[0][2]
+    assert result.cal_fail and pll.calibration_failed(result, 0.7)
+
+
+@pytest.mark.parametrize("change", [{"band": None}, {"vctrl": None}, {"rc": "x"}])
+def test_logic_cases_unreadable_run_fails(change):
+    runs = {sign: {n: logic_run(n) for n in range(16, 25)} for sign in (+1, -1)}
+    runs[-1][18] = logic_run(18, **change)
+    with pytest.raises(pll.FitError):
+        pll.logic_cases(runs)
+
+
+def test_logic_cases_missing_key_fails():
+    runs = {sign: {n: logic_run(n) for n in range(16, 25)} for sign in (+1, -1)}
+    del runs[+1][24]["dir"]
+    with pytest.raises(pll.FitError):
+        pll.logic_cases(runs)
+
+
 # -----------------------------------------------------------------------------
 # Detector fit
 # -----------------------------------------------------------------------------
@@ -336,7 +376,7 @@ def test_regulated_voltage_between_points():
 # Bench entry
 # -----------------------------------------------------------------------------
 
-def test_entry_reports_model_figures(tmp_path, monkeypatch, capsys):
+def entry(tmp_path, monkeypatch):
     import json
     import types
 
@@ -352,11 +392,58 @@ def test_entry_reports_model_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(pll, "measure_blocks", lambda c: (measured, [], regulation))
     monkeypatch.setattr(pll, "N_RANGE", range(24, 25))
     monkeypatch.setattr(pll, "ROOT", tmp_path)
+
+
+def figures_of(out):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("not"))}
+
+
+def test_entry_reports_model_figures(tmp_path, monkeypatch, capsys):
+    import json
+    entry(tmp_path, monkeypatch)
     pll.main()
     out = capsys.readouterr().out
     assert "bw_min_mhz = " in out and "pm_min_deg = " in out and "cpu_minutes = " in out
+    assert "model's own Python sequence" in out
     saved = json.loads((tmp_path / "plant.json").read_text())
     assert saved["generator"].startswith("benches/pll.py model at tt")
+
+
+LOGIC_RUNNER = """\
+import json, sys
+args = sys.argv[1:]
+out = args[args.index("--out") + 1]
+table = json.load(open(args[args.index("--plant") + 1]))
+runs = {"24": {"n": 24, "cal_fail": False, "band": BAND, "rc": 8, "trim": 31, "fine": 5, "dir": 0,
+               "settle_ns": 700.0 if table["residual"] > 0 else 800.0, "vctrl": VCTRL}}
+json.dump({"runs": runs}, open(out, "w"))
+"""
+
+
+def test_entry_takes_calibration_from_the_logic(tmp_path, monkeypatch, capsys):
+    # the Python sequence at the same N gives the loop figures to compare
+    entry(tmp_path, monkeypatch)
+    pll.main()
+    own = figures_of(capsys.readouterr().out)
+    import json
+    table = json.loads((tmp_path / "plant.json").read_text())
+    result, _ = sequence.calibrate(table, 24, seed=1, residual=table["residual_3sigma"])
+
+    (tmp_path / "tb").mkdir()
+    runner = LOGIC_RUNNER.replace("BAND", str(result.band)).replace("VCTRL", repr(float(result.vctrl)))
+    (tmp_path / "tb" / "run.py").write_text(runner)
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("the Python sequence ran beside the logic's")
+    monkeypatch.setattr(pll.sequence, "calibrate", refuse)
+    pll.main()
+    out = capsys.readouterr().out
+    logic = figures_of(out)
+    assert "the loop figures at its calibrated points" in out
+    assert logic["settle_ns"] == pytest.approx(800.0) and logic["settle_worst_n"] == 24
+    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "kvco_min_ghz_per_v"):
+        assert logic[name] == pytest.approx(own[name], rel=1e-9)
 
 
 def test_entry_has_no_loop_mode():
