@@ -53,7 +53,8 @@ NOMINAL_RC    = 8                     # rc code of k = 1
 PRESET_CODES  = (0, preset_bench.MSB, preset_bench.FULL)
 PRESET_STEPS  = ((0, preset_bench.MSB), (0, 0), (1, preset_bench.MSB), (1, 0))
 PRESET_DWELL  = 6e-9                  # each level, DAC unloaded
-PRESET_WINDOW = 8 * parameters.T_REF  # each MSB step, the logic's wait
+PRESET_WINDOW = 8 * parameters.T_REF  # each MSB step at most, the logic's wait
+PRESET_FIRST  = 20e-9                 # each MSB step in the first run
 PRESET_LEAD   = 5e-9
 
 
@@ -208,17 +209,36 @@ def preset_levels(corner):
 
 
 def preset_steps(corner, levels, lsb):
-    """Settling time of each MSB step on C1 and vctrl, within half an LSB."""
+    """Settling time of each MSB step on C1 and vctrl, within half an LSB.
+
+    The steps get PRESET_FIRST each first, and the logic's whole wait when a
+    step settles later than the preset bench's guard before its window ends,
+    or not at all."""
+    try:
+        steps = preset_step_run(corner, levels, lsb, PRESET_FIRST)
+        if preset_bench.settled_early([time for *_, time in steps], PRESET_FIRST):
+            return steps
+    except ValueError:
+        pass
+    return preset_step_run(corner, levels, lsb, PRESET_WINDOW)
+
+
+def preset_step_events(window):
     events, at = [(0.0, 0, 0)], PRESET_LEAD
     for direction, code in PRESET_STEPS:
         if direction != events[-1][1]:
-            # the direction changes at code 0, half a window ahead of the step
-            events.append((at - PRESET_WINDOW / 2, direction, 0))
+            # the direction changes at code 0, as in the preset bench
+            events.append((at - preset_bench.TURN, direction, 0))
         events.append((at, direction, code))
-        at += PRESET_WINDOW
-    data = preset_transient(corner, "steps", preset_logic(corner.vdd, events),
-                            at, True, "v(xlf.c1top) v(vctrl)")
-    return preset_bench.step_times(data, events, levels, lsb, at)
+        at += window
+    return events, at
+
+
+def preset_step_run(corner, levels, lsb, window):
+    events, stop = preset_step_events(window)
+    data = preset_transient(corner, f"steps_{window * 1e9:.0f}ns", preset_logic(corner.vdd, events),
+                            stop, True, "v(xlf.c1top) v(vctrl)")
+    return preset_bench.step_times(data, events, levels, lsb, stop)
 
 
 def preset_fit(levels, steps):

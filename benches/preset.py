@@ -20,10 +20,13 @@ FULL        = 63
 SPAN_DOWN   = 0.2             # vmid - vpre at code 63, share of vdd
 TOP_UP      = 0.8             # vpre at code 63 upward, share of vdd
 WINDOW      = 30e-9           # time given to each settling step
+FIRST_WINDOW = 20e-9          # shorter window of the first settling run
+GUARD       = 2e-9            # time a step must stay settled before its window ends
 EDGE        = 60e-12          # code edge at the logic output
 R_LOGIC     = 1e3             # logic output impedance
 MAX_STEP    = 5e-12             # 10 and 20 ps lost the step at code edges
 START_STOP  = 40e-9           # start-up run from an empty filter
+FIRST_START = 30e-9           # shorter first start-up run
 LOAD        = 1e-3            # current forced into vpre for the output resistance
 RC_CODE     = 3               # filter trim code during the preset
 DWELL       = 3e-9            # time a code is held on the staircase
@@ -31,8 +34,11 @@ TURN        = 2e-9            # dir change ahead of the first step its way
 
 # Operating points of the filter inverters against the large switch gates went
 # singular on the first Newton step, as in the pump bench. A 1 Tohm shunt on
-# every node, a lower gmin and more Newton iterations let them converge.
-SHUNT = ".option rshunt=1e12 gmin=1e-14 itl1=1000 itl2=1000"
+# every node, a lower gmin and more Newton iterations let them converge. Plain
+# Newton iteration fails for every deck of this bench at every corner and
+# gmin stepping finds the point, so the plain iteration stops at the default
+# 100 steps, which leaves the operating point the same to the last digit.
+SHUNT = ".option rshunt=1e12 gmin=1e-14 itl1=100 itl2=1000"
 
 # Code sequence of the settling run: (direction, code), one a window
 STEPS = ((0, FULL), (0, 0), (0, MSB), (0, 0), (1, FULL), (1, 0), (1, MSB), (1, 0))
@@ -210,7 +216,7 @@ def dc_levels(corner, folder):
     return vmid, levels, supply, max(rout)
 
 
-def settle_events():
+def settle_events(window=WINDOW):
     # (time, direction, code) of the settling run, and its stop time
     events = [(0.0, 0, 0)]
     at = 5e-9
@@ -221,14 +227,36 @@ def settle_events():
             # it nearly the whole window.
             events.append((at - TURN, direction, 0))
         events.append((at, direction, code))
-        at += WINDOW
+        at += window
     return events, at
 
 
+def settled_early(times, window):
+    """True when every settling time leaves GUARD before the shortest span of a window."""
+    times = np.asarray(times, float)
+    if times.size == 0 or not np.all(np.isfinite(times)) or np.any(times < 0):
+        raise ValueError(f"settling times {times} are not times")
+    return bool(np.all(times <= window - TURN - GUARD))
+
+
 def settle_run(corner, folder, levels, lsb):
+    # The steps first get FIRST_WINDOW each, and the run is repeated with the
+    # whole WINDOW when a step settles later than GUARD before its window's
+    # end, or not at all. A step longer than the limit therefore still prints
+    # its time.
+    try:
+        steps = settle_steps(corner, folder, levels, lsb, FIRST_WINDOW)
+        if settled_early([time for *_, time in steps], FIRST_WINDOW):
+            return steps
+    except ValueError:
+        pass
+    return settle_steps(corner, folder, levels, lsb, WINDOW)
+
+
+def settle_steps(corner, folder, levels, lsb, window):
     # returns (direction, from code, to code, seconds) for every step
     vdd = corner.vdd
-    events, stop = settle_events()
+    events, stop = settle_events(window)
 
     logic = ""
     for bit in range(6):
@@ -239,8 +267,9 @@ def settle_run(corner, folder, levels, lsb):
             + f".option method=trap\n.tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}\n"
             ".control\nset wr_singlescale\nset wr_vecnames\nsave v(xlf.c1top) v(vctrl) v(vpre)\nrun\n"
             "wrdata preset_settle.txt v(xlf.c1top) v(vctrl)\n.endc\n.end\n")
-    ngspice.run(deck, folder, "preset_settle")
-    data = ngspice.table(folder / "preset_settle.txt", stop=stop)
+    name = f"preset_settle_{window * 1e9:.0f}ns"
+    ngspice.run(deck.replace("preset_settle.txt", f"{name}.txt"), folder, name)
+    data = ngspice.table(folder / f"{name}.txt", stop=stop)
 
     return step_times(data, events, levels, lsb, stop)
 
@@ -262,16 +291,29 @@ def step_times(data, events, levels, lsb, stop):
 
 
 def startup_run(corner, folder, level, lsb):
+    # As the settling run: a shorter run first, the whole one when the filter
+    # settles later than GUARD before its end
+    try:
+        time = startup_time(corner, folder, level, lsb, FIRST_START)
+        if time <= FIRST_START - GUARD:
+            return time
+    except ValueError:
+        pass
+    return startup_time(corner, folder, level, lsb, START_STOP)
+
+
+def startup_time(corner, folder, level, lsb, stop):
     vdd = corner.vdd
+    name = f"preset_start_{stop * 1e9:.0f}ns"
     deck = (f"* preset of an empty filter, {corner.name}\n" + bench(corner, static_logic(vdd))
             + ".ic v(xlf.c1top)=0 v(vctrl)=0 v(vpre)=0 v(xdac.snub)=0\n"
-            f".option method=trap\n.tran {MAX_STEP:g} {START_STOP:g} 0 {MAX_STEP:g} uic\n"
+            f".option method=trap\n.tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g} uic\n"
             ".control\nset wr_singlescale\nset wr_vecnames\nsave v(xlf.c1top) v(vctrl)\nrun\n"
-            "wrdata preset_start.txt v(xlf.c1top) v(vctrl)\n.endc\n.end\n")
-    ngspice.run(deck, folder, "preset_start")
-    data = ngspice.table(folder / "preset_start.txt", stop=START_STOP)
+            f"wrdata {name}.txt v(xlf.c1top) v(vctrl)\n.endc\n.end\n")
+    ngspice.run(deck, folder, name)
+    data = ngspice.table(folder / f"{name}.txt", stop=stop)
     start = float(data["time"][0])
-    return max(settle_time(data["time"], data[node], start, START_STOP, level, lsb / 2)
+    return max(settle_time(data["time"], data[node], start, stop, level, lsb / 2)
                for node in ("v(xlf.c1top)", "v(vctrl)"))
 
 

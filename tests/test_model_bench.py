@@ -321,6 +321,39 @@ def preset_levels(vmid=0.35, down=2.2e-3, up=3.3e-3):
     return levels
 
 
+def test_preset_step_events_give_each_step_its_window():
+    for window in (pll.PRESET_FIRST, pll.PRESET_WINDOW):
+        events, stop = pll.preset_step_events(window)
+        steps = [(at, direction, code) for (at, direction, code), (_, _, before)
+                 in zip(events[1:], events[:-1]) if code != before]
+        assert [(direction, code) for _, direction, code in steps] == list(pll.PRESET_STEPS)
+        assert np.allclose(np.diff([at for at, _, _ in steps]), window)
+        assert stop == pytest.approx(steps[-1][0] + window)
+        turns = [at for (at, direction, _), (_, before, _) in zip(events[1:], events[:-1]) if direction != before]
+        assert len(turns) == 1 and min(at for at, _, _ in steps if at > turns[0]) - turns[0] == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("first, windows", [
+    (8e-9, [pll.PRESET_FIRST]),
+    (pll.PRESET_FIRST - pll.preset_bench.TURN - pll.preset_bench.GUARD + 0.1e-9, [pll.PRESET_FIRST, pll.PRESET_WINDOW]),
+    (ValueError("not within 0.55 mV"), [pll.PRESET_FIRST, pll.PRESET_WINDOW]),
+])
+def test_preset_steps_repeat_with_the_logic_wait(monkeypatch, first, windows):
+    seen = []
+
+    def run(corner, levels, lsb, window):
+        seen.append(window)
+        if len(seen) == 1 and isinstance(first, Exception):
+            raise first
+        late = first if len(seen) == 1 else 21e-9
+        return [(0, 0, 32, late), (0, 32, 0, 6e-9), (1, 0, 32, 5e-9), (1, 32, 0, 7e-9)]
+
+    monkeypatch.setattr(pll, "preset_step_run", run)
+    steps = pll.preset_steps(None, {}, {})
+    assert seen == windows
+    assert steps[0][3] == pytest.approx(21e-9 if len(windows) == 2 else 8e-9)
+
+
 def test_preset_fit_steps_and_time_constant():
     steps = [(0, 0, 32, 8e-9), (0, 32, 0, 6e-9), (1, 0, 32, 5e-9), (1, 32, 0, 7e-9)]
     fit = pll.preset_fit(preset_levels(), steps)

@@ -185,6 +185,81 @@ def test_settle_events_give_every_step_its_window():
     assert min(windows) > 25.6e-9
 
 
+def test_settle_events_shorter_window():
+    events, stop = preset.settle_events(preset.FIRST_WINDOW)
+    full, full_stop = preset.settle_events()
+    assert len(events) == len(full)
+    assert stop < full_stop
+    steps = [at for (at, _, code), (_, _, before) in zip(events[1:], events[:-1]) if code != before]
+    assert np.allclose(np.diff(steps), preset.FIRST_WINDOW)
+
+
+def test_settled_early_keeps_guard_before_the_shortest_span():
+    limit = preset.FIRST_WINDOW - preset.TURN - preset.GUARD
+    assert preset.settled_early([3e-9, limit], preset.FIRST_WINDOW)
+    assert not preset.settled_early([limit + 0.1e-9, 3e-9], preset.FIRST_WINDOW)
+    assert not preset.settled_early([3e-9, limit + 0.1e-9], preset.FIRST_WINDOW)
+    assert preset.settled_early([limit + 0.1e-9], preset.WINDOW)
+
+
+@pytest.mark.parametrize("times", [[], [np.nan], [-1e-9], [1e-9, np.inf]])
+def test_settled_early_bad_input_fails(times):
+    with pytest.raises(ValueError):
+        preset.settled_early(times, preset.FIRST_WINDOW)
+
+
+def fake_steps(results):
+    windows = []
+
+    def run(corner, folder, levels, lsb, window):
+        windows.append(window)
+        outcome = results[len(windows) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return [(0, 0, 32, outcome), (0, 32, 0, 2e-9)]
+    return run, windows
+
+
+@pytest.mark.parametrize("first, windows", [
+    (5e-9, [preset.FIRST_WINDOW]),
+    (preset.FIRST_WINDOW - preset.TURN - preset.GUARD + 0.1e-9, [preset.FIRST_WINDOW, preset.WINDOW]),
+    (ValueError("not within 0.55 mV"), [preset.FIRST_WINDOW, preset.WINDOW]),
+])
+def test_settle_run_repeats_with_the_whole_window(monkeypatch, first, windows):
+    run, seen = fake_steps([first, 27e-9])
+    monkeypatch.setattr(preset, "settle_steps", run)
+    steps = preset.settle_run(None, None, {}, {})
+    assert seen == windows
+    assert steps[0][3] == pytest.approx(27e-9 if len(windows) == 2 else 5e-9)
+
+
+def test_settle_run_failure_of_the_whole_run_raises(monkeypatch):
+    run, _ = fake_steps([ValueError("first"), ValueError("whole")])
+    monkeypatch.setattr(preset, "settle_steps", run)
+    with pytest.raises(ValueError, match="whole"):
+        preset.settle_run(None, None, {}, {})
+
+
+@pytest.mark.parametrize("first, stops", [
+    (14e-9, [preset.FIRST_START]),
+    (preset.FIRST_START - preset.GUARD + 0.1e-9, [preset.FIRST_START, preset.START_STOP]),
+    (ValueError("not within"), [preset.FIRST_START, preset.START_STOP]),
+])
+def test_startup_run_repeats_with_the_whole_run(monkeypatch, first, stops):
+    seen = []
+
+    def run(corner, folder, level, lsb, stop):
+        seen.append(stop)
+        if len(seen) == 1 and isinstance(first, Exception):
+            raise first
+        return first if len(seen) == 1 else 31e-9
+
+    monkeypatch.setattr(preset, "startup_time", run)
+    time = preset.startup_run(None, None, 0.35, 1e-3)
+    assert seen == stops
+    assert time == pytest.approx(31e-9 if len(stops) == 2 else 14e-9)
+
+
 def test_settle_events_turn_direction_at_code_zero_only():
     events, _ = preset.settle_events()
     for (at, direction, code), (before_at, before_direction, before_code) in zip(events[1:], events[:-1]):
