@@ -570,10 +570,16 @@ echo cp_supply $&supply
 # deck the operating points took 2 to 30 times the CPU of separate decks, for
 # the same values.
 def filter_codes(corner, folder, codes):
-    results = {}
-    for code in codes:
-        results |= filter_resistance(corner, folder, (code,), sweep=False, name=f"lf_code{code:02d}")
-    return results
+    try:
+        results = {}
+        for code in codes:
+            results |= filter_resistance(corner, folder, (code,), sweep=False, name=f"lf_code{code:02d}")
+        return results
+    except ngspice.SimulationError:
+        # At ss_cold a single filter's operating point passed through a
+        # singular gmin step at some codes, which the run check refuses. The
+        # filters side by side converge there by plain Newton iteration.
+        return filter_resistance(corner, folder, codes, sweep=False, name="lf_codes")
 
 
 def pump_codes(corner, folder, codes):

@@ -361,3 +361,27 @@ def test_pump_decks_stop_plain_newton_at_default(tmp_path):
     assert "itl1=100 " in pump.pfd_cp_deck(corner, 0.0, 8)
     assert "itl1=1000 " in pump.leakage_deck(corner, "", (("filter", ""),), 8)
     assert "itl1=100 " in pump.leakage_deck(corner, "", (("idle", ""),), 8, pump.PUMP_SHUNT)
+
+
+def test_filter_codes_fall_back_to_one_deck(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(corner, folder, codes, sweep=True, name="lf_dc"):
+        calls.append(tuple(codes))
+        if len(codes) == 1 and codes[0] == 5:
+            raise ngspice.SimulationError("singular matrix")
+        return {code: {"ohm": 1000.0 + code, "spread": 0.0} for code in codes}
+
+    monkeypatch.setattr(pump, "filter_resistance", fake)
+    results = pump.filter_codes(missing_kit_corner(tmp_path), tmp_path, list(range(8)))
+    assert calls[-1] == tuple(range(8)) and (5,) in calls
+    assert results[7]["ohm"] == 1007.0
+
+
+def test_filter_codes_fail_when_the_one_deck_fails(tmp_path, monkeypatch):
+    def fake(corner, folder, codes, sweep=True, name="lf_dc"):
+        raise ngspice.SimulationError("singular matrix")
+
+    monkeypatch.setattr(pump, "filter_resistance", fake)
+    with pytest.raises(ngspice.SimulationError):
+        pump.filter_codes(missing_kit_corner(tmp_path), tmp_path, [3, 4])
