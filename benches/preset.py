@@ -34,11 +34,8 @@ TURN        = 2e-9            # dir change ahead of the first step its way
 
 # Operating points of the filter inverters against the large switch gates went
 # singular on the first Newton step, as in the pump bench. A 1 Tohm shunt on
-# every node, a lower gmin and more Newton iterations let them converge. Plain
-# Newton iteration fails for every deck of this bench at every corner and
-# gmin stepping finds the point, so the plain iteration stops at the default
-# 100 steps, which leaves the operating point the same to the last digit.
-SHUNT = ".option rshunt=1e12 gmin=1e-14 itl1=100 itl2=1000"
+# every node, a lower gmin and more Newton iterations let them converge.
+SHUNT = ".option rshunt=1e12 gmin=1e-14 itl1=1000 itl2=1000"
 
 # Code sequence of the settling run: (direction, code), one a window
 STEPS = ((0, FULL), (0, 0), (0, MSB), (0, 0), (1, FULL), (1, 0), (1, MSB), (1, 0))

@@ -191,12 +191,6 @@ def unpark_mismatch(t, up, down, release, wait, period):
 # used.
 SHUNT = ".option gmin=1e-14 itl1=1000 itl2=1000"
 
-# Plain Newton iteration finds no operating point for a deck that holds the
-# pump, at any corner, and every such deck goes on to gmin stepping. Those
-# decks stop the plain iteration at the default 100 steps rather than 1000,
-# which leaves the operating point the same to the last digit.
-PUMP_SHUNT = ".option gmin=1e-14 itl1=100 itl2=1000"
-
 
 def logic(name, node, high, vdd):
     return f"v{name} {node} 0 {vdd if high else 0}\n"
@@ -260,7 +254,7 @@ def pump_dc(corner, folder, codes, points=31, name="pump_dc"):
             tags.append(tag)
     step = (high - low) / (points - 1)
     probes = " ".join(f"i(vm{tag})" for tag in tags)
-    lines += [PUMP_SHUNT, ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [SHUNT, ".control", "set wr_singlescale", "set wr_vecnames",
               f"dc vc {low} {high + step / 2} {step}", f"wrdata {name}.txt {probes}", ".endc", ".end"]
     ngspice.run("\n".join(lines) + "\n", folder, name)
     data = ngspice.table(folder / f"{name}.txt")
@@ -380,7 +374,7 @@ rpre vpres vpre 30
 xcp vddc vss up upb dn dnb {rc_pins('')} park ib vctrl cp
 xlf vddc vss vctrl vpre cal_en {rc_pins('')} lf
 {filter_nodeset("xlf", code, True, vdd)}
-{PUMP_SHUNT}
+{SHUNT}
 .option method=trap
 .tran 1p {stop} 0 {MAX_STEP}
 .control
@@ -427,7 +421,7 @@ vss vss 0 0
 xpfd vddp vss ref fb rst up upb dn dnb pfd
 {bias('', 'vddc')}{rc_sources('', code, vdd)}vpark park 0 0
 {load}xcp vddc vss up upb dn dnb {rc_pins('')} park ib vctrl cp
-{PUMP_SHUNT}
+{SHUNT}
 .option method=trap
 .tran 1p {periods * PERIOD + 0.4e-9 if stop is None else stop:.6g} 0 {MAX_STEP}
 .control
@@ -486,7 +480,7 @@ def pfd_cp(corner, folder, code, icp):
 # Preset DAC into the filter
 # -----------------------------------------------------------------------------
 
-def leakage_deck(corner, body, states, code, shunt=SHUNT):
+def leakage_deck(corner, body, states, code):
     vdd = corner.vdd
     up_step = (WINDOW[1] * vdd - vdd / 2) / LEAK_STEPS
     down_step = (WINDOW[0] * vdd - vdd / 2) / LEAK_STEPS
@@ -496,7 +490,7 @@ def leakage_deck(corner, body, states, code, shunt=SHUNT):
                    f"dc vc {vdd / 2} {WINDOW[1] * vdd} {up_step}", f"wrdata leak_{state}_up.txt i(vmeter)",
                    f"dc vc {vdd / 2} {WINDOW[0] * vdd} {down_step}", f"wrdata leak_{state}_down.txt i(vmeter)"]
     return (f"{ngspice.includes(corner)}\nvdd vdd 0 {vdd}\nvss vss 0 0\n{rc_sources('', code, vdd)}"
-            f"vc vset 0 {vdd / 2}\nvmeter vset vctrl 0\n{body}\n{shunt}\n"
+            f"vc vset 0 {vdd / 2}\nvmeter vset vctrl 0\n{body}\n{SHUNT}\n"
             ".control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(s for s in sweeps if s)
             + "\n.endc\n.end\n")
 
@@ -518,8 +512,7 @@ def leakage(corner, folder, code):
     pump_body = (f"{bias('')}vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
                  f"vpark park 0 0\nxcp vdd vss up upb dn dnb {rc_pins('')} park ib vctrl cp")
     ngspice.run(f"* idle and parked pump leakage, {corner.name}\n"
-                + leakage_deck(corner, pump_body, (("idle", ""), ("park", f"alter vpark dc = {vdd}")), code,
-                               PUMP_SHUNT),
+                + leakage_deck(corner, pump_body, (("idle", ""), ("park", f"alter vpark dc = {vdd}")), code),
                 folder, "leak_pump")
     idle = worst_leak(folder, "idle")
     parked = worst_leak(folder, "park")
@@ -545,7 +538,7 @@ vdnb dnb 0 {vdd}
 vpark park 0 0
 vc vctrl 0 {vdd / 2}
 xcp vdd vss up upb dn dnb {rc_pins('')} park ib vctrl cp
-{PUMP_SHUNT}
+{SHUNT}
 .control
 op
 let supply = i(vdd)

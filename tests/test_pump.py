@@ -356,12 +356,6 @@ def test_pfd_cp_deck_stop_given_and_default(tmp_path):
     assert tran_stop(pump.pfd_cp_deck(corner, 0.0, 8, stop=9.1e-9)) == pytest.approx(9.1e-9)
 
 
-def test_pump_decks_stop_plain_newton_at_default(tmp_path):
-    corner = missing_kit_corner(tmp_path)
-    assert "itl1=100 " in pump.pfd_cp_deck(corner, 0.0, 8)
-    assert "itl1=1000 " in pump.leakage_deck(corner, "", (("filter", ""),), 8)
-    assert "itl1=100 " in pump.leakage_deck(corner, "", (("idle", ""),), 8, pump.PUMP_SHUNT)
-
 
 def test_filter_codes_fall_back_to_one_deck(tmp_path, monkeypatch):
     calls = []
