@@ -73,8 +73,8 @@ The changed runs are compared below at tt, by CPU and by the time points that ng
 
 At tt the preset bench printed the same figures before and after, to every printed digit, and so did the model bench but for `settle_worst_n`, which now names the logic's slowest N (21 against 17 before, at the same `settle_ns` of 777.6 ns). The pump bench printed the same figures except three from the pump's DC sweep in the sixth digit (`mismatch_pct` 0.147726 and 0.14772, `icpr_error_pct` -0.933429 and -0.933428, `icp_ratio_error_pct` -1.21965 and -1.21966), which is the DC solver's tolerance on currents of 26 to 58 uA.
 
-At ss_cold and ff_hot the rows of the changed benches stayed met. The pump bench gave `pump_unpark` 1.12 % at ss_cold (321.6 CPU s) and 0.57 % at ff_hot (194.3 s). The preset bench gave `preset_settle` 11.23 and 4.66 ns and `preset_monotonic` 1 at both (425.1 and 441.7 s), with the shorter runs kept: the slowest step settled in 13.8 ns at ss_cold, the start-up in 23.0 ns. The ff_hot pump run and both preset runs were made before plain Newton went back to 1000 steps, so their operating points came from 100 steps of it. The model bench at ss_cold and ff_hot is given in the next paragraph.
+At ss_cold and ff_hot the rows of the changed benches stayed met. The pump bench gave `pump_unpark` 1.12 % at ss_cold (321.6 CPU s) and 0.57 % at ff_hot (194.3 s). The preset bench gave `preset_settle` 11.23 and 4.66 ns and `preset_monotonic` 1 at both (425.1 and 441.7 s), with the shorter runs kept: the slowest step settled in 13.8 ns at ss_cold, the start-up in 23.0 ns. The ff_hot pump run and both preset runs were made before plain Newton went back to 1000 steps, so their operating points came from 100 steps of it.
 
-MODEL_CORNERS
+The model bench met its bandwidth, phase margin, settling and calibration rows at ss_cold (5.83 to 6.76 MHz, 58.3 deg, 851.2 ns, no failed calibration, 878.4 CPU s) with the shorter preset run kept (11.24 ns). At ff_hot it gave 5.55 to 5.86 MHz, 58.6 deg, 921.6 ns and no failed calibration (804.8 CPU s), again with the shorter preset run (4.66 ns). The figures at both corners moved from the earlier CI run with the filter's C1 of 102 pF, not with these changes.
 
 The remaining cost sits in runs that hold the largest step they allow over the windows their figures are read from. A third of the seven benches' CPU cannot be saved there without moving printed figures (section 4).
