@@ -54,7 +54,7 @@ DAC_CODES    = 64
 VCTRL_WINDOW = (0.2, 0.8)   # middle 60 % of the control range, share of vdd
 
 # Settling run
-T_SETTLE_RUN = 1000e-9      # window after the PFD release; the filter zero's tail from a 1 % closing offset needs it
+T_SETTLE_RUN = 700e-9       # window after the PFD release; the settle limit less about 330 ns of search and preset
 SETTLE_STEP  = 20e-12
 SETTLE_PS    = 1.0
 HOLD_CYCLES  = 10
@@ -284,10 +284,17 @@ def settling_core(text, fitted):
     return body
 
 
-def reference(corner, delay):
+def reference(corner, delay, buffered=True):
     vdd, cw = corner.vdd, corner.params["cw"]
+    source = f"vrefsrc refsrc 0 pulse(0 {vdd} {delay:.6e} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})"
+    if not buffered:
+        return f"""* Reference with real edges through 200 ohm onto the ref pin
+{source}
+rrefin refsrc ref 200
+cwref ref 0 {cw:.3e}
+"""
     return f"""* Reference with real edges: 200 ohm and 10 fF, then an inverter pair
-vrefsrc refsrc 0 pulse(0 {vdd} {delay:.6e} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})
+{source}
 rrefin refsrc refin 200
 crefin refin 0 10f
 nrefp1 refb refin vdd vdd pmos_lvt nfin=4 l=20n
@@ -370,6 +377,12 @@ def closing_deck(corner, fitted, calibration, record, core=None, image=None,
     vpre = vdd / 2 + calibration["fine"] * span * vdd / (DAC_CODES - 1)
     vreg = fitted["vreg_lock"]
     options = "method=trap"
+
+    # The settling run leaves out the reference's inverter pair, which
+    # doubled its time points at each reference edge. Decks with the
+    # transistor ring keep it, at the 4 ps step with which they have run at
+    # every corner.
+    buffered = core is None
     saved = "v(ref) v(fb) v(xdut.vctrl) v(xdut.vreg) v(xdut.xlf.c1top) v(pfd_rst) v(div_rst)"
     if core is None:
         kind, cell, body = "whole transistor run", "pll_core", ""
@@ -388,16 +401,16 @@ def closing_deck(corner, fitted, calibration, record, core=None, image=None,
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-{reference(corner, ref_delay)}
+{reference(corner, ref_delay, buffered)}
 {drive}
 
 {INSTANCE.format(cell=cell)}
 
-* Parked start: C1 and vctrl near the preset, vreg near its lock value, the
-* integrators at vmid. The pump and the bias start from zero. vdd is named
-* so that capacitors tied to it start with the supply across them.
+* Parked start: C1 and vctrl near the preset, vreg near its lock value. The
+* pump, the bias and the integrators start from zero. vdd is named so that
+* capacitors tied to it start with the supply across them.
 .ic v(vdd)={vdd} v(xdut.vctrl)={vpre:.6f} v(xdut.xlf.c1top)={vpre:.6f}
-.ic v(xdut.vreg)={vreg:.4f} v(xdut.vmid)={vdd / 2:.4f} v(xdut.xfc.vm)={vdd / 2:.4f} v(xdut.xfc.vr)={vdd / 2:.4f}
+.ic v(xdut.vreg)={vreg:.4f}
 {start}
 
 .option {options}
@@ -447,10 +460,10 @@ rpark park_src park 1k
 {INSTANCE.format(cell="pll_core")}
 
 * Start in lock: filter at the locked vctrl, vreg near its lock value, the
-* ring one stage out of step. The pump starts from zero and settles before
-* the divider release.
+* ring one stage out of step. The pump, the bias and the integrators start
+* from zero, and the pump settles before the divider release.
 .ic v(vdd)={vdd} v(xdut.vctrl)={vctrl:.6f} v(xdut.xlf.c1top)={vctrl:.6f}
-.ic v(xdut.vreg)={fitted["vreg_lock"]:.4f} v(xdut.vmid)={vdd / 2:.4f} v(xdut.xfc.vm)={vdd / 2:.4f} v(xdut.xfc.vr)={vdd / 2:.4f}
+.ic v(xdut.vreg)={fitted["vreg_lock"]:.4f}
 .ic v(xdut.xring.n1)=0 v(xdut.xring.n2)={fitted["vreg_lock"]:.4f} v(xdut.xring.n3)=0
 
 .option method=trap

@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 import lockmeasure as lm
+import ngspice
 import loopgain
 import parameters
 import sequence
@@ -360,3 +361,45 @@ def test_report_names_each_run_and_lists_missing(capsys):
     assert lines.index("# ten-cycle run") < lines.index("spur_dbc = -41.5")
     assert not any(line.startswith("settle_ns =") for line in lines)
     assert lines[-1].startswith("not measured: settle_ns")
+
+
+# Decks
+def deck_corner(tmp_path):
+    return ngspice.Corner(name="tt", process="tt", vdd=0.7, temp=25.0, params={"cw": 0.15e-15},
+                          header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path)
+
+
+CODES = {"band": 2, "rc": 8, "fine": 30, "dir": 0}
+LOCK = FITTED | {"vreg_lock": 0.46, "vctrl_lock": 0.29}
+
+
+def decks(tmp_path):
+    corner = deck_corner(tmp_path)
+    core = tworun.settling_core(tworun.CORE.read_text(), FITTED)
+    settle, closing, stop = tworun.closing_deck(corner, LOCK, CODES, "settle.txt", core)
+    whole, _, _ = tworun.closing_deck(corner, LOCK, CODES, "whole.txt")
+    cycles = tworun.cycles_deck(corner, LOCK, CODES, 0.29, "cycles.txt")[0]
+    return {"settle": settle, "whole": whole, "cycles": cycles}, closing, stop
+
+
+def test_settling_deck_drives_the_ref_pin_through_the_source_resistor(tmp_path):
+    texts, _, _ = decks(tmp_path)
+    assert "rrefin refsrc ref 200" in texts["settle"]
+    assert "nrefp1" not in texts["settle"] and "crefin" not in texts["settle"]
+    for name in ("whole", "cycles"):
+        assert "rrefin refsrc refin 200" in texts[name] and "nrefp2 ref refb" in texts[name]
+
+
+def test_settling_window_follows_the_release(tmp_path):
+    _, closing, stop = decks(tmp_path)
+    assert stop - closing == pytest.approx(tworun.T_SETTLE_RUN)
+    assert 600e-9 <= tworun.T_SETTLE_RUN <= 1000e-9
+
+
+@pytest.mark.parametrize("name", ["settle", "whole", "cycles"])
+def test_loop_decks_start_no_bias_node(tmp_path, name):
+    texts, _, _ = decks(tmp_path)
+    started = " ".join(line for line in texts[name].splitlines() if line.lower().startswith(".ic"))
+    assert "v(xdut.vctrl)" in started and "v(xdut.vreg)" in started
+    for node in ("vmid", "vb", "xfc.vm)", "xfc.vr)", "xcp."):
+        assert f"xdut.{node}" not in started
