@@ -1,0 +1,61 @@
+# Loop bench: CPU time of its two runs
+
+## 1. Observation
+
+The `loop` bench is the longest bench of a CI run. Its settling run took 96,805 time points at tt in the clean-clone CI run before this change (1000 ns window after the PFD release, 1110 ns in all), and 33.2 CPU minutes for a 700 ns window in an earlier run outside CI. The ten-cycle run took 37,805 points and 31.1 CPU minutes. With the fits, the bench used over 60 CPU minutes a corner, against an aim of 30, and its wall time was set by the slower of the two runs.
+
+The settling run's points were counted by their place in the reference period, over the first 13 periods after the closing at tt, where the phase error is near 300 ps and the feedback edges lie apart from the reference edges. The table below gives the points a period, at the 20 ps largest step and added at each edge.
+
+| Where | Reference through the inverter pair | Reference onto the pin |
+|---|---|---|
+| At the 20 ps largest step | 158 | 158 |
+| Added at the reference rise | 30 | 15 |
+| Added at the reference fall | 29 | 12 |
+| Added at the feedback rise | 37 | 37 |
+| Added at the feedback fall | 35 | 36 |
+| Added at the pump pulses and elsewhere | 20 | 19 |
+| All | 309 | 277 |
+
+The ten-cycle run stays at its 4 ps largest step throughout (250 points a nanosecond), and three quarters of its 147 ns are the start-up before the divider release.
+
+## 2. Cause
+
+Each edge of the reference passed through the bench's two inverters before the core, and both edges of each inverter were resolved, so every reference edge cost about twice the points of the same edge fed onto the pin. The feedback guide resolves both feedback edges, although only the rise is timed, because every trial with a slow feedback fall stopped (section 3).
+
+The ten-cycle run's start-up is set by the pump. A deck of the current reference, PFD (held reset), pump, filter, preset DAC and regulator (70 ohm in place of the ring), with no initial value inside the pump, brought the replica node within 2 mV of vctrl only 96 ns after the start at tt. The OTA output rises from 0 V through its 2 pF compensation capacitor, which the start from `uic` leaves with the whole supply across it. The transistor ring runs through that wait at the 4 ps step.
+
+## 3. Trials
+
+Larger steps and cheaper edges were tried on the settling deck at tt over the parked start and the first 13 reference periods after the closing, and on the ten-cycle deck. Every trial below stopped with "timestep too small", in every case naming `ref` or `refin`.
+
+| Trial | Where it stopped |
+|---|---|
+| Settling run, reference onto the pin, 40 ps largest step | 118.65 ns, at a feedback fall |
+| Same, 80 ps | 117.03 ns, at a feedback rise |
+| Guide with a slow fall (feedback sharp), 20 and 40 ps | 115.36 and 115.32 ns, at the feedback fall |
+| Feedback and guide with a slow fall, 20 ps, without and with vmid started | 115.36 and 112.23 ns |
+| Same, 40 ps | 112.23 ns, just after the release |
+| Ten-cycle run, reference onto the pin, 8 and 20 ps | 5 to 23 ps after the start |
+| Ten-cycle run, inverter pair, 8 ps | 23 ps after the start |
+| Same, with a 20 ps sine guide on 1 pF for the first nanosecond | 0.17 and 0.68 ns after the start |
+
+## 4. Fix
+
+The settling run feeds the reference through 200 ohm straight onto the core's `ref` pin (pulse source with 10 ps edges, plus the wire load), and its window is 700 ns after the release, which covers the specification's 1 us settling from the search start less the 330 ns of search and preset. The decks with the transistor ring keep the inverter pair and the 4 ps step with which they have run at every corner. No loop deck sets an initial value on `vmid` or on the integrators `vm` and `vr` any more. The runs start and lock without them. vmid comes up from zero within 2.5 ns in the pump deck above. In the settling run at tt vctrl is pulled to 132 mV 3.5 ns after the start and is back within 2 mV of the preset at 22 ns, 90 ns before the release.
+
+The table below gives the `loop` bench at tt after the change (`signoff sim signoff/stravik.toml loop --corner tt`, schematic, behavioural ring and dividers in the settling run), on a machine shared by eight single-threaded jobs.
+
+| Figure | Before | After |
+|---|---|---|
+| Settling run, time points | 96,805 (1000 ns window) | 64,748 (700 ns window) |
+| Settling run, CPU (min) | 33.2 (700 ns window) | 31.3 |
+| Ten-cycle run, time points | 37,805 | 37,804 |
+| Ten-cycle run, CPU (min) | 31.1 | 30.9 |
+| Fits, CPU (min) | about 1.1 | 1.24 |
+| Bench wall time (min) | 77 (CI run, heavier load) | 35.7 |
+| Settled after the release (ns) | 728 (C1 133 pF) | 462 |
+| Locked | 1 | 1 |
+
+The figures of the same run were: closing error 138 ps, settled 462 ns after the release at -2.8 ppm, ten cycles counted right with the correction of the right sign, spur -49.4 dBc, power 6.33 mW.
+
+The aim of 30 CPU minutes a corner and 20 minutes of wall time is not met. The ten-cycle run alone takes about 31 CPU minutes, and the settling run about as much.
