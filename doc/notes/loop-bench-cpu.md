@@ -58,4 +58,8 @@ The table below gives the `loop` bench at tt after the change (`signoff sim sign
 
 The figures of the same run were: closing error 138 ps, settled 462 ns after the release at -2.8 ppm, ten cycles counted right with the correction of the right sign, spur -49.4 dBc, power 6.33 mW.
 
+At ss_cold (same command) the settling run took 66,827 points and 31.1 CPU minutes and settled 418 ns after the release at -1.0 ppm, and the ten cycles, with 160 ns of start-up, took 50,697 points and 39.6 CPU minutes (fits 1.2, wall time 41 minutes). It locked, with spur -46.9 dBc and power 4.52 mW.
+
+The step was checked against a reference run of the same settling deck at tt, at a 4 ps largest step with the default tolerances, over the parked start and 45 ns after the release (40,317 points, 11.5 CPU minutes). The phase errors of the 20 ps run differ from it by 0.22 ps at the first pair after the closing, growing to 0.46 ps at the thirteenth, above the 0.2 ps that the step must hold. With the inverter pair the same comparison gave up to 0.68 ps (design note on the settling run's largest step). The settling run's accuracy is therefore still open.
+
 The aim of 30 CPU minutes a corner and 20 minutes of wall time is not met. The ten-cycle run alone takes about 31 CPU minutes, and the settling run about as much.
