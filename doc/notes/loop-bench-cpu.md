@@ -33,7 +33,7 @@ Larger steps and cheaper edges were tried on the settling deck at tt over the pa
 | Settling run, reference onto the pin, 40 ps largest step | 118.65 ns, at a feedback fall |
 | Same, 80 ps | 117.03 ns, at a feedback rise |
 | Guide with a slow fall (feedback sharp), 20 and 40 ps | 115.36 and 115.32 ns, at the feedback fall |
-| Feedback and guide with a slow fall, 20 ps, without and with vmid started | 115.36 and 112.23 ns |
+| Feedback and guide with a slow fall, 20 ps, without and with the initial value on vmid | 115.36 and 112.23 ns |
 | Same, 40 ps | 112.23 ns, just after the release |
 | Ten-cycle run, reference onto the pin, 8 and 20 ps | 5 to 23 ps after the start |
 | Ten-cycle run, inverter pair, 8 ps | 23 ps after the start |
@@ -41,7 +41,7 @@ Larger steps and cheaper edges were tried on the settling deck at tt over the pa
 
 ## 4. Fix
 
-The settling run feeds the reference through 200 ohm straight onto the core's `ref` pin (pulse source with 10 ps edges, plus the wire load), and its window is 700 ns after the release, which covers the specification's 1 us settling from the search start less the 330 ns of search and preset. The decks with the transistor ring keep the inverter pair and the 4 ps step with which they have run at every corner. No loop deck sets an initial value on `vmid` or on the integrators `vm` and `vr` any more. The runs start and lock without them. vmid comes up from zero within 2.5 ns in the pump deck above. In the settling run at tt vctrl is pulled to 132 mV 3.5 ns after the start and is back within 2 mV of the preset at 22 ns, 90 ns before the release.
+The settling run feeds the reference through 200 ohm straight onto the core's `ref` pin (pulse source with 10 ps edges, plus the wire load), and its window is 700 ns after the release, which covers the specification's 1 us settling from the search start less about 330 ns of search and preset. The decks with the transistor ring keep the inverter pair and the 4 ps step with which they have run at every corner. No loop deck sets an initial value on `vmid` or on the integrators `vm` and `vr` any more. The runs at tt and ss_cold started and locked without them. vmid comes up from zero within 2.5 ns in the pump deck above. In the settling run at tt vctrl is pulled to 132 mV 3.5 ns after the start and is back within 2 mV of the preset at 22 ns, 90 ns before the release.
 
 The table below gives the `loop` bench at tt after the change (`signoff sim signoff/stravik.toml loop --corner tt`, schematic, behavioural ring and dividers in the settling run), on a machine shared by eight single-threaded jobs.
 
@@ -60,6 +60,6 @@ The figures of the same run were: closing error 138 ps, settled 462 ns after the
 
 At ss_cold (same command) the settling run took 66,827 points and 31.1 CPU minutes and settled 418 ns after the release at -1.0 ppm, and the ten cycles, with 160 ns of start-up, took 50,697 points and 39.6 CPU minutes (fits 1.2, wall time 41 minutes). It locked, with spur -46.9 dBc and power 4.52 mW.
 
-The step was checked against a reference run of the same settling deck at tt, at a 4 ps largest step with the default tolerances, over the parked start and 45 ns after the release (40,317 points, 11.5 CPU minutes). The phase errors of the 20 ps run differ from it by 0.22 ps at the first pair after the closing, growing to 0.46 ps at the thirteenth, above the 0.2 ps that the step must hold. With the inverter pair the same comparison gave up to 0.68 ps (design note on the settling run's largest step). The settling run's accuracy is therefore still open.
+The step was checked against a reference run of the same settling deck at tt, at a 4 ps largest step with the default tolerances, over the parked start and 45 ns after the release (40,317 points, 11.5 CPU minutes). The phase errors of the 20 ps run differ from it by 0.22 ps at the first pair after the closing, growing to 0.46 ps at the thirteenth, above the 0.2 ps that the step must hold. With the initial values on vmid and the integrators the same pair of runs differed by 0.37 to 0.50 ps, and the earlier deck with the inverter pair by up to 0.68 ps (design note on the settling run's largest step). The settling run's accuracy is therefore still open.
 
-The aim of 30 CPU minutes a corner and 20 minutes of wall time is not met. The ten-cycle run alone takes about 31 CPU minutes, and the settling run about as much.
+The aim of 30 CPU minutes a corner and 20 minutes of wall time is not met. The ten-cycle run alone takes 31 to 40 CPU minutes, and the settling run about 31. A supply ramp at the start of the decks, in place of the supply's initial value, was not tried. It would let the pump's compensation node follow the supply up, so that the OTA output starts near the supply and slews about half as far.
