@@ -41,7 +41,7 @@ Larger steps and cheaper edges were tried on the settling deck at tt over the pa
 
 ## 4. Fix
 
-The settling run feeds the reference through 200 ohm straight onto the core's `ref` pin (pulse source with 10 ps edges, plus the wire load), and its window is 700 ns after the release, which covers the specification's 1 us settling from the search start less about 330 ns of search and preset. The decks with the transistor ring keep the inverter pair and the 4 ps step with which they have run at every corner. No loop deck sets an initial value on `vmid` or on the integrators `vm` and `vr` any more. The runs at tt and ss_cold started and locked without them. vmid comes up from zero within 2.5 ns in the pump deck above. In the settling run at tt vctrl is pulled to 132 mV 3.5 ns after the start and is back within 2 mV of the preset at 22 ns, 90 ns before the release.
+The settling run feeds the reference through 200 ohm straight onto the core's `ref` pin (pulse source with 10 ps edges, plus the wire load), and its window is 700 ns after the release, which covers the specification's 1 us settling from the search start less about 330 ns of search and preset. The decks with the transistor ring keep the inverter pair and the 4 ps step with which they have run at every corner. No loop deck sets an initial value on `vmid` or on the integrators `vm` and `vr` any more. The runs at tt, ss_cold and ff_hot started and locked without them. vmid comes up from zero within 2.5 ns in the pump deck above. In the settling run at tt vctrl is pulled to 132 mV 3.5 ns after the start and is back within 2 mV of the preset at 22 ns, 90 ns before the release.
 
 The table below gives the `loop` bench at tt after the change (`signoff sim signoff/stravik.toml loop --corner tt`, schematic, behavioural ring and dividers in the settling run), on a machine shared by eight single-threaded jobs.
 
@@ -58,7 +58,7 @@ The table below gives the `loop` bench at tt after the change (`signoff sim sign
 
 The figures of the same run were: closing error 138 ps, settled 462 ns after the release at -2.8 ppm, ten cycles counted right with the correction of the right sign, spur -49.4 dBc, power 6.33 mW.
 
-At ss_cold (same command) the settling run took 66,827 points and 31.1 CPU minutes and settled 418 ns after the release at -1.0 ppm, and the ten cycles, with 160 ns of start-up, took 50,697 points and 39.6 CPU minutes (fits 1.2, wall time 41 minutes). It locked, with spur -46.9 dBc and power 4.52 mW.
+At ss_cold (same command) the settling run took 66,827 points and 31.1 CPU minutes and settled 418 ns after the release at -1.0 ppm, and the ten cycles, with 160 ns of start-up, took 50,697 points and 39.6 CPU minutes (fits 1.2, wall time 41 minutes). It locked, with spur -46.9 dBc and power 4.52 mW. At ff_hot the settling run took 63,338 points and 28.0 CPU minutes and settled 360 ns after the release at -0.7 ppm, and the ten cycles took 30,517 points and 23.1 CPU minutes (fits 1.4, wall time 30 minutes). It locked, with spur -52.1 dBc, power 10.3 mW and agreement 15.5 %.
 
 The step was checked against a reference run of the same settling deck at tt, at a 4 ps largest step with the default tolerances, over the parked start and 45 ns after the release (40,317 points, 11.5 CPU minutes). The phase errors of the 20 ps run differ from it by 0.22 ps at the first pair after the closing, growing to 0.46 ps at the thirteenth, above the 0.2 ps that the step must hold. With the initial values on vmid and the integrators the same pair of runs differed by 0.37 to 0.50 ps, and the earlier deck with the inverter pair by up to 0.68 ps (design note on the settling run's largest step). The settling run's accuracy is therefore still open.
 
