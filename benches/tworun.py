@@ -29,11 +29,9 @@ PLANT       = str(ROOT / "model" / "plant_{corner}.json")
 CORE        = ROOT / "circuits" / "pll_core.sp"
 LOGIC_ROOT  = ROOT          # tb/loop_close.sv and rtl/*.sv
 
-# The closing is played by PWL sources in the logic's own timing. A first
-# settling run closed by the logic under d_cosim was stopped after 8.5 CPU
-# minutes before the end of a 65 ns window, against about 3 CPU minutes
-# without it, so it is not used until that cost is understood.
-LOGIC_CLOSING = False
+# The settling run is closed by the logic itself under d_cosim: the RTL with
+# the calibrated codes loaded, from its parked wait to the closing step.
+LOGIC_CLOSING = True
 
 # -----------------------------------------------------------------------------
 # Run settings
@@ -54,16 +52,20 @@ DAC_CODES    = 64
 VCTRL_WINDOW = (0.2, 0.8)   # middle 60 % of the control range, share of vdd
 
 # Settling run
-T_SETTLE_RUN = 700e-9       # window after the PFD release; the settle limit less about 330 ns of search and preset
+T_SETTLE_RUN = 600e-9       # window after the PFD release; the settle limit less about 330 ns of search and preset, with margin
 SETTLE_STEP  = 20e-12
 SETTLE_PS    = 1.0
 HOLD_CYCLES  = 10
 PPM_LIMIT    = 10.0
 
 # Start-up before the divider release. The pump's replica OTA starts from
-# zero with the run and takes 55, 90 and 140 ns to settle at ff_hot, tt and
-# ss_cold; the IP's start-up count covers the same.
-T_PUMP_START = {"tt": 110e-9, "ss_cold": 160e-9, "ff_hot": 80e-9}
+# zero with the run and settles in 8, 13 and 18 ns at ff_hot, tt and ss_cold,
+# and vctrl is back at the preset about 22 ns after vmid rises from zero.
+T_PUMP_START = {"tt": 25e-9, "ss_cold": 30e-9, "ff_hot": 20e-9}
+
+# The closing logic loads its codes 12.8 ns into the run, and the preset DAC
+# then moves the filter from the code-0 level to the preset
+T_PRESET_SETTLED = 40e-9
 
 # Ten-cycle run
 CYCLES       = 10
@@ -203,11 +205,11 @@ def fit(corner, calibration):
 LOGIC_OUTPUTS = ("alarm locked s2 s1 s0 p2 p1 p0 cmp_clk int_rst ofs_en det_en det_rst div_rst "
                  "pfd_rst park cal_en dir f5 f4 f3 f2 f1 f0 r3 r2 r1 r0 b3 b2 b1 b0").split()
 # Core pins that the logic drives, by the logic's name
-LOGIC_PINS = {"s2": "s2", "s1": "s1", "s0": "s0", "p2": "p2", "p1": "p1", "p0": "p0",
+LOGIC_PINS = {"dir": "dir", "s2": "s2", "s1": "s1", "s0": "s0", "p2": "p2", "p1": "p1", "p0": "p0",
               "cmp_clk": "cmp_clk", "int_rst": "int_rst", "det_en": "det_en", "det_rst": "det_rst",
               "div_rst": "div_rst", "pfd_rst": "pfd_rst", "park": "park", "cal_en": "cal_en",
-              "f4": "f4", "f3": "f3", "f2": "f2", "f1": "f1", "f0": "f0",
-              "r2": "rc2", "r1": "rc1", "r0": "rc0", "b3": "b3", "b2": "b2", "b1": "b1", "b0": "b0"}
+              "f5": "f5", "f4": "f4", "f3": "f3", "f2": "f2", "f1": "f1", "f0": "f0",
+              "r3": "rc3", "r2": "rc2", "r1": "rc1", "r0": "rc0", "b3": "b3", "b2": "b2", "b1": "b1", "b0": "b0"}
 
 
 def logic_image(folder):
@@ -246,7 +248,7 @@ vlow low 0 0
 abridge [low cmp_q fb ref] [d_coincide d_cmp_q d_fb d_ref] bridge_in
 .model bridge_in adc_bridge in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} rise_delay=1p fall_delay=1p
 alogic [d_coincide d_cmp_q d_fb d_ref] [{outputs}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["{image}" {arguments}]
+.model logic d_cosim delay={CLOCK_TO_OUT:.3e} simulation="ivlng" sim_args=["{image}" {arguments}]
 aout [{driven}] [{sources}] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 {resistors}
@@ -363,7 +365,8 @@ def closing_deck(corner, fitted, calibration, record, core=None, image=None,
     if corner.name not in T_PUMP_START:
         raise ngspice.SimulationError(f"no pump start time for corner {corner.name}")
     ref_delay = T_REF / 2
-    first = int(np.ceil((T_PUMP_START[corner.name] - ref_delay) / T_REF))
+    start = max(T_PUMP_START[corner.name], T_PRESET_SETTLED if image is not None else 0.0)
+    first = int(np.ceil((start - ref_delay) / T_REF))
     divider_release, closing = closing_times(ref_delay + first * T_REF)
     stop = closing + window
     if image is None:
@@ -371,8 +374,9 @@ def closing_deck(corner, fitted, calibration, record, core=None, image=None,
                  "park": (1, [(closing, 0)]), "cal_en": (1, [(closing, 0)])}
         drive = controls(corner, calibration, steps)
     else:
-        # The wrapper resets over 7 reference edges and closes about 5 edges after its hold
-        drive = logic_controls(corner, calibration, image, max(first - 12, 1))
+        # The wrapper loads its codes four reference edges from the start, and
+        # its closing step releases the divider on the third edge after the hold
+        drive = logic_controls(corner, calibration, image, max(first - 6, 1))
     span = DAC_SPAN_UP if calibration["dir"] else -DAC_SPAN
     vpre = vdd / 2 + calibration["fine"] * span * vdd / (DAC_CODES - 1)
     vreg = fitted["vreg_lock"]

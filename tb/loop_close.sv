@@ -103,9 +103,11 @@ module loop_close #(
         $display("loop_close: band %0d rc %0d trim %0d fine %0d dir %0d N %0d, closing after %0d cycles",
                  band_code, rc_code, trim_code, fine_code, dir_code, n_div, hold);
 
-        // Reset over a few reference edges, then the parked wait
+        // Reset over the first reference edge, then the parked wait. The codes
+        // are loaded once the reset synchroniser has let go, three edges on,
+        // so the preset DAC and the filter start from them early in the run.
         #1 rst_n = 1'b0;
-        repeat (4) @(posedge ref_clk);
+        @(posedge ref_clk);
         rst_n = 1'b1;
         repeat (3) @(posedge ref_clk);
         @(negedge ref_clk);
