@@ -63,8 +63,8 @@ PPM_LIMIT    = 10.0
 # and vctrl is back at the preset about 22 ns after vmid rises from zero.
 T_PUMP_START = {"tt": 25e-9, "ss_cold": 30e-9, "ff_hot": 20e-9}
 
-# The closing logic loads its codes 12.8 ns into the run, and the preset DAC
-# then moves the filter from the code-0 level to the preset
+# vmid starts from zero with the run and pulls vctrl through the preset DAC
+# for about 22 ns at tt, so the closing waits for the preset as well
 T_PRESET_SETTLED = 40e-9
 
 # Ten-cycle run
@@ -365,7 +365,7 @@ def closing_deck(corner, fitted, calibration, record, core=None, image=None,
     if corner.name not in T_PUMP_START:
         raise ngspice.SimulationError(f"no pump start time for corner {corner.name}")
     ref_delay = T_REF / 2
-    start = max(T_PUMP_START[corner.name], T_PRESET_SETTLED if image is not None else 0.0)
+    start = max(T_PUMP_START[corner.name], T_PRESET_SETTLED)
     first = int(np.ceil((start - ref_delay) / T_REF))
     divider_release, closing = closing_times(ref_delay + first * T_REF)
     stop = closing + window

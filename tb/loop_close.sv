@@ -70,18 +70,32 @@ module loop_close #(
         .alarm     (alarm)
     );
 
-    // Outputs, bit 0 first. ivlng stalls on a port wider than 32 bits, so trim,
-    // mode, thr and thr_neg stay off the vector: with the monitor off they hold
-    // the loaded trim, mode 1 and no threshold through the run.
-    assign out = {alarm, locked, s, p, cmp_clk, int_rst, ofs_en, det_en, det_rst, div_rst,
-                  pfd_rst, park, cal_en, dir, fine, rc, band};
-
     // -------------------------------------------------------------------------
     // Start-up: reset, then the calibrated state is loaded into the sequencer
     // and the band search's closing step, as the calibration leaves it
     // -------------------------------------------------------------------------
 
     int band_code, rc_code, trim_code, fine_code, dir_code, n_div, hold, auto_cal;
+
+    // The calibrated codes stand on the outputs from the start, as the
+    // calibration left them, and the registers take them over at the load.
+    // A code switch in the parked wait stopped the settling run at its 20 ps
+    // step (timestep too small).
+    logic       loaded = 1'b0;
+    logic [3:0] band_out, rc_out;
+    logic [5:0] fine_out;
+    logic       dir_out;
+
+    assign band_out = loaded ? band : 4'(band_code);
+    assign rc_out   = loaded ? rc   : 4'(rc_code);
+    assign fine_out = loaded ? fine : 6'(fine_code);
+    assign dir_out  = loaded ? dir  : 1'(dir_code);
+
+    // Outputs, bit 0 first. ivlng stalls on a port wider than 32 bits, so trim,
+    // mode, thr and thr_neg stay off the vector: with the monitor off they hold
+    // the loaded trim, mode 1 and no threshold through the run.
+    assign out = {alarm, locked, s, p, cmp_clk, int_rst, ofs_en, det_en, det_rst, div_rst,
+                  pfd_rst, park, cal_en, dir_out, fine_out, rc_out, band_out};
 
     initial begin
         band_code  = BAND;
@@ -104,8 +118,7 @@ module loop_close #(
                  band_code, rc_code, trim_code, fine_code, dir_code, n_div, hold);
 
         // Reset over the first reference edge, then the parked wait. The codes
-        // are loaded once the reset synchroniser has let go, three edges on,
-        // so the preset DAC and the filter start from them early in the run.
+        // are loaded once the reset synchroniser has let go, three edges on.
         #1 rst_n = 1'b0;
         @(posedge ref_clk);
         rst_n = 1'b1;
@@ -124,6 +137,7 @@ module loop_close #(
 
     // Calibrated codes and register fields, held in the parked state
     task automatic load();
+        loaded                = 1'b1;
         dut.u_regs.ndiv       = 5'(n_div);
         dut.u_regs.auto_cal   = auto_cal[0];
         dut.u_regs.monitor_en = 1'b0;
