@@ -236,8 +236,8 @@ The table below lists the findings on the first loop.
      - project row pump_unpark (``pump`` bench, every corner)
      - fixed: 1.18 % at tt (``pump`` bench); 1.12 % at ss_cold and 0.57 %
        at ff_hot from the same script outside sign-off. Every loop deck
-       starts the pump from zero; they still start vmid at vdd/2 (pending
-       loop_start_vmid)
+       starts the pump, its bias, vmid and the integrators from zero
+       (``tests/test_tworun.py``, ``loop`` bench at every corner)
    * - R3-2
      - The divider was shown only to 8 GHz at ff_hot and 10 GHz at ss_cold,
        while the ring's fastest state reaches 21.1 and 11.0 GHz, and the
