@@ -58,14 +58,12 @@ SETTLE_PS    = 1.0
 HOLD_CYCLES  = 10
 PPM_LIMIT    = 10.0
 
-# Start-up before the divider release. The pump's replica OTA starts from
-# zero with the run and settles in 8, 13 and 18 ns at ff_hot, tt and ss_cold,
-# and vctrl is back at the preset about 22 ns after vmid rises from zero.
-T_PUMP_START = {"tt": 25e-9, "ss_cold": 30e-9, "ff_hot": 20e-9}
-
-# vmid starts from zero with the run and pulls vctrl through the preset DAC
-# for about 22 ns at tt, so the closing waits for the preset as well
-T_PRESET_SETTLED = 40e-9
+# Start-up before the divider release. From zero and unparked, the pump's
+# replica OTA settles in 8, 13 and 18 ns at ff_hot, tt and ss_cold. Parked,
+# both legs dump into the replica node, which stays near the rail until the
+# OTA has slewed, and it settles in about 65, 96 and 142 ns.
+T_PUMP_START   = {"tt": 25e-9, "ss_cold": 30e-9, "ff_hot": 20e-9}
+T_PARKED_START = {"tt": 110e-9, "ss_cold": 160e-9, "ff_hot": 80e-9}
 
 # Ten-cycle run
 CYCLES       = 10
@@ -362,11 +360,10 @@ def closing_deck(corner, fitted, calibration, record, core=None, image=None,
     without, the whole transistor core. With image, the logic closes the
     loop under d_cosim; without, PWL sources play the same sequence."""
     vdd = corner.vdd
-    if corner.name not in T_PUMP_START:
-        raise ngspice.SimulationError(f"no pump start time for corner {corner.name}")
+    if corner.name not in T_PARKED_START:
+        raise ngspice.SimulationError(f"no parked start time for corner {corner.name}")
     ref_delay = T_REF / 2
-    start = max(T_PUMP_START[corner.name], T_PRESET_SETTLED)
-    first = int(np.ceil((start - ref_delay) / T_REF))
+    first = int(np.ceil((T_PARKED_START[corner.name] - ref_delay) / T_REF))
     divider_release, closing = closing_times(ref_delay + first * T_REF)
     stop = closing + window
     if image is None:
