@@ -390,3 +390,26 @@ The table below lists the findings on the first loop.
        step is 0.02 ps.
      - ``wholeloop`` bench
      - fixed at tt, ss_cold and ff_hot (runs past their start)
+   * - B-10
+     - The pump's replica OTA took 96, 142 and 62 ns from zero at tt,
+       ss_cold and ff_hot (2 pF compensation, 4 uA tails), and the ten
+       transistor cycles ran the 7.5 GHz ring through that wait.
+     - blocks CI, lengthens the IP's start-up count
+     - OTA tails at 12 uA with a 667 fF compensation capacitor, and a
+       start-up mirror that charges it only while the up-leg bias is far
+       from its level (62 nA of leakage at ff_hot in operation).
+     - start-up deck and ``pump`` bench at every corner; ``loop`` bench
+     - fixed unparked: 12.7, 18.3 and 8.2 ns, pump_unpark 1.15, 1.11 and
+       0.54 %; parked the replica node still takes about 96, 142 and 65 ns,
+       so the settling run waits as before
+   * - B-11
+     - The d_cosim closing of the settling run left dir, rc3 and fine bit 5
+       undriven and held every logic output 1 ns after its clock edge (the
+       model's default delay); a code load in the parked wait stopped the
+       run at its 20 ps step.
+     - blocks the logic's closing
+     - Every code pin is driven, the output delay is the logic's 40 ps, and
+       the wrapper puts the calibrated codes on its outputs from the start.
+     - ``loop`` bench prints closed_by_logic; ``tests/test_rtl_loop_close.py``
+     - fixed: d_cosim costs about 6 % more CPU than the PWL closing over
+       the first 200 ns at tt
