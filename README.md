@@ -80,8 +80,12 @@ keeps every block as transistors except the ring, level restore and
 dividers, which are reduced to the oscillator's phase and fitted to the
 oscillator and divider benches at the corner. It starts parked from the
 band, RC code and fine preset that the model's calibration finds on the
-corner's plant table, and the divider, PFD and pump are released in the
-logic's closing sequence. The ten transistor cycles start in lock on the
+corner's plant table, with the pump, its bias, vmid and the integrators
+starting from zero. The control logic closes it under d_cosim in Icarus: the
+RTL holds the calibrated codes in its parked wait, releases the divider on a
+reference edge and the PFD and pump midway between edges. The reference
+reaches the core's `ref` pin through 200 ohm with 10 ps edges, and the run
+ends 600 ns after the release. The ten transistor cycles start in lock on the
 whole core and show the count and the sign of the correction, and give the
 spur and the power. `locked` is 1 only when the settling run has held within
 1 ps for ten reference periods at a divided period within 10 ppm, and the
@@ -111,13 +115,26 @@ Other figures of the same runs are listed in the table below.
 
 The whole transistor loop (`make loop`: every block as transistors, started
 parked from the same codes with the pump and its bias from zero, closed by
-the same sequence) was started once at each corner outside CI. At tt the deck (codes from the oscillator's tuning, band 2, rc 8, fine
-29, and a 900 ns window) had used over three CPU hours without finishing
-when this tree was written, and at ss_cold and ff_hot the runs were stopped
-to give the CI run the machine, so the whole loop has no figures of the
-repaired tree yet. The whole loop of the first landed tree locked at tt and
-ss_cold (settled 251 and 245 ns after the release, 5.2 and 5.1 ppm) and
-drifted 13.4 ppm at ff_hot.
+PWL sources in the logic's timing) was run once at each corner outside CI,
+on the tree with C1 at 102 pF but before the pump's start-up change, the
+d_cosim closing and the start of vmid from zero. Its figures are listed in
+the table below (`signoff sim signoff/stravik.toml wholeloop --corner C`,
+800 ns window after the release, schematic). The bench computed its
+agreement against plant tables that still held C1 at 133 pF. The row below
+is computed again from the runs' saved waveforms against the current tables
+(C1 at 102 pF) with the Kvco of the `loop` bench's fit at the corner, with no
+new simulation.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Locked | 1 | 1 | 1 |
+| Settled after the release (ns) | 529.6 | 625.6 | 417.6 |
+| Divided period error (ppm) | -2.67 | +6.22 | -1.08 |
+| Phase error at closing (ps) | 172 | 265 | 216 |
+| Reference spur (dBc) | -64.8 | -58.5 | -63.5 |
+| Power at 7.5 GHz (mW) | 6.33 | 4.49 | 10.32 |
+| Agreement with the model (%) | 23.3 | 22.3 | 10.6 |
+| CPU (min) | 190.4 | 198.3 | 179.5 |
 
 The two elapsed-time rows are ngspice's own analysis time in that CI run,
 which shared the machine with the whole-loop runs. The loop bench now prints
@@ -142,7 +159,7 @@ and only SIGNOFF PASS is signed off.
 The two commands below run the main job and the tests.
 
 ```
-make loop CORNER=tt     # whole transistor loop at N = 24, typical corner (over two CPU hours)
+make loop CORNER=tt     # whole transistor loop at N = 24, typical corner (about three CPU hours)
 make check              # own tests, then signoff run on signoff/stravik.toml, then the open items
 ```
 

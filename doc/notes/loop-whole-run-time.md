@@ -17,3 +17,9 @@ and ff_hot decks of the stopped runs were rerun straight in ngspice with
 their windows cut to 600 ns, and were stopped again after 46 CPU minutes so
 that a CI run could have the machine; the whole loop needs a machine of its
 own for two to three hours at those corners.
+
+**Runs.** With C1 at 102 pF and an 800 ns window the whole loop was run once
+at each corner through the wholeloop bench, three single-threaded runs beside
+other jobs. It locked at every corner, settled 529.6, 625.6 and 417.6 ns after
+the release at tt, ss_cold and ff_hot, and took 190.4, 198.3 and 179.5 CPU
+minutes.
