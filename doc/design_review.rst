@@ -97,9 +97,10 @@ The table below lists the findings of the first review.
        loop is ``make loop``.
      - ``loop`` bench, CPU minutes of each run in its output and in the
        README
-     - open: the settling run takes 33 to 35 CPU minutes and the ten cycles
-       24 to 31 at tt and ff_hot (700 ns window); the whole transistor loop
-       takes over two CPU hours a corner (pending loop_bench_cost,
+     - open: the settling run (600 ns window, closed by the logic under
+       d_cosim) takes 24.9 to 26.5 CPU minutes and the ten cycles 12.6 to
+       14.7 (clean-clone CI run, 3003 s of wall time); the whole transistor
+       loop takes 180 to 198 CPU minutes a corner (pending loop_bench_cost,
        ci_wall_time, whole_loop_runs)
    * - DR-9
      - The jitter sum reached 3.3 to 3.9 ps with Kvco at 25 GHz/V.
@@ -380,7 +381,8 @@ The table below lists the findings on the first loop.
      - 20 ps with trtol=1 and reltol=1e-4, and a 1 pF guide on the
        behavioural feedback clock so the step control sees its edges.
      - ``loop`` bench at every corner
-     - open: 0.68 ps against a 4 ps run where 0.2 ps is wanted (pending
+     - open: with the reference onto the ref pin, 0.22 to 0.46 ps against
+       a 4 ps run over 13 cycles at tt, where 0.2 ps is wanted (pending
        loop_bench_cost)
    * - B-9
      - The parked whole loop stopped 4.1 ps into the run on the reference

@@ -56,21 +56,21 @@ The table below lists the rows with their figures at the three corners.
 | Calibration sign errors | 0 | 0 | 0 | 0 | schematic, `detector` bench |
 | Calibration cases | at least 20 | 26 | 26 | 26 | schematic, `detector` bench |
 | Loop locked, N = 24 | 1 | 1 | 1 | 1 | settling run and ten transistor cycles, `loop` bench |
-| Reference spur (dBc) | at most -32 | -47.8 | -49.8 | -47.2 | ten transistor cycles, `loop` bench |
-| Power at 7.5 GHz (mW) | at most 20 | 6.35 | 4.51 | 10.35 | ten transistor cycles, `loop` bench (limit at tt) |
-| Model agreement (%) | at most 20 | 10.9 | 17.5 | 6.1 | settling run against the model, `loop` bench |
-| Bandwidth, least (MHz) | at least 4 | 5.97 | 5.62 | 5.34 | model, `model` bench |
-| Bandwidth, greatest (MHz) | at most 9 | 6.57 | 6.56 | 5.65 | model, `model` bench |
-| Phase margin, least (deg) | at least 55 | 63.1 | 62.5 | 62.9 | model, `model` bench |
-| Settling, worst N (ns) | at most 1000 | 1037 | 1078 | 995 | model and the logic's own sequence, `model` bench |
+| Reference spur (dBc) | at most -32 | -50.3 | -45.5 | -48.8 | ten transistor cycles, `loop` bench |
+| Power at 7.5 GHz (mW) | at most 20 | 6.35 | 4.56 | 10.37 | ten transistor cycles, `loop` bench (limit at tt) |
+| Model agreement (%) | at most 20 | 36.8 | 36.1 | 11.9 | settling run against the model, `loop` bench |
+| Bandwidth, least (MHz) | at least 4 | 6.17 | 5.83 | 5.55 | model, `model` bench |
+| Bandwidth, greatest (MHz) | at most 9 | 6.77 | 6.76 | 5.86 | model, `model` bench |
+| Phase margin, least (deg) | at least 55 | 59.1 | 58.3 | 58.6 | model, `model` bench |
+| Settling, worst N (ns) | at most 1000 | 777.6 | 851.2 | 921.6 | model and the logic's own sequence, `model` bench |
 | Calibration failures | 0 | 0 | 0 | 0 | model, `model` bench |
 | Logic bench failures | 0 | 0 | | | RTL and the model's plant, `logic` bench |
 | Logic outputs unknown after reset | 0 | 0 | | | RTL, Icarus, `logic` bench |
-| Divider margin over the fastest state (%) | at least 10 (project) | 133 | 133 | 81.7 | schematic, `divider` bench |
-| Pump up/down mismatch 10 ns after unpark (%) | at most 2 (project) | 1.18 | 1.12 | 0.57 | schematic, `pump` bench |
+| Divider margin over the fastest state (%) | at least 10 (project) | 133.4 | 133.4 | 81.7 | schematic, `divider` bench |
+| Pump up/down mismatch 10 ns after unpark (%) | at most 2 (project) | 1.15 | 1.11 | 0.54 | schematic, `pump` bench |
 | R*C1 left by the RC trim (%) | within 3 (project) | -0.10 | -2.73 | 0.00 | schematic, `rctrim` bench |
 | Offset residual at three sigma (% of period) | at most 0.3 (project) | 4.11 | 5.23 | 3.27 | schematic, `offset` bench, 20 seeds |
-| Largest fine-preset step settled (ns) | at most 25.6 (project) | 8.0 | 12.6 | 5.5 | schematic, `preset` bench |
+| Largest fine-preset step settled (ns) | at most 25.6 (project) | 7.0 | 11.2 | 4.7 | schematic, `preset` bench |
 
 Every figure of the table is from the clean-clone CI run of this tree
 (`signoff run signoff/stravik.toml`), which runs each bench named at each
@@ -104,14 +104,14 @@ Other figures of the same runs are listed in the table below.
 | Regulator equivalent pole (MHz) | 169.8 | 135.6 | 175.6 | schematic, `model` bench |
 | Comparator offset sigma before trim (mV) | 3.04 | 2.87 | 3.37 | schematic, `offset` bench |
 | RC-trim code | 8 | 15 | 0 | schematic, `rctrim` bench |
-| Icp*R at the trimmed code, from design (%) | -0.9 | -12.6 | +16.3 | schematic, `pump` bench |
+| Icp*R at the trimmed code, from design (%) | -0.9 | -12.6 | 16.3 | schematic, `pump` bench |
 | Divider latency, ck edge to fb (ps) | 55.6 to 56.2 | 64.3 to 64.8 | 49.5 to 50.2 | schematic, `divider` bench |
 | Loop start codes: band, rc, fine (down) | 2, 8, 30 | 0, 15, 32 | 7, 0, 2 | model calibration on the plant table, `loop` bench |
-| Settling run: settled after release (ns) | 728 | 798 | 632 | settling run, `loop` bench |
-| Settling run: divided period error (ppm) | -3.5 | -4.8 | -2.1 | settling run, `loop` bench |
-| Settling run: phase error at closing (ps) | 235 | 174 | 155 | settling run, `loop` bench |
-| Settling run, elapsed under load (min) | 74.5 | 75.2 | 72.3 | `loop` bench |
-| Ten-cycle run, elapsed under load (min) | 58.4 | 69.1 | 50.9 | `loop` bench |
+| Settling run: settled after release (ns) | 472 | 440 | 382 | settling run, `loop` bench |
+| Settling run: divided period error (ppm) | -6.7 | -4.4 | -3.2 | settling run, `loop` bench |
+| Settling run: phase error at closing (ps) | 177 | 259 | 170 | settling run, `loop` bench |
+| Settling run, CPU (min) | 25.6 | 26.5 | 24.9 | `loop` bench |
+| Ten-cycle run, CPU (min) | 13.9 | 14.7 | 12.6 | `loop` bench |
 
 The whole transistor loop (`make loop`: every block as transistors, started
 parked from the same codes with the pump and its bias from zero, closed by
@@ -136,12 +136,14 @@ new simulation.
 | Agreement with the model (%) | 23.3 | 22.3 | 10.6 |
 | CPU (min) | 190.4 | 198.3 | 179.5 |
 
-The two elapsed-time rows are ngspice's own analysis time in that CI run,
-which shared the machine with the whole-loop runs. The loop bench now prints
-the CPU time of each ngspice process instead; the settling run at tt took
-33.2 CPU minutes for a 700 ns window and the ten cycles 31.1 (`loop` bench
-at tt outside CI). That CI run took 4826 s of wall time, over the 45 minutes
-aimed at (pending ci_wall_time).
+The CPU rows are each ngspice process's own CPU time in that CI run. The
+run (`.ci/run` on a clean clone of the tree before its last notes, 8 cores,
+no other jobs) took 3003 s of wall time, over the 45 minutes aimed at
+(pending ci_wall_time), and ended SIGNOFF FAIL only because model_agreement
+missed at tt and ss_cold without a line in `signoff/pending`. That row now
+stands there with its figures, and CI has not been run again since. The
+settling run is closed by the logic under d_cosim (`closed_by_logic = 1` at
+every corner).
 
 Every row, block and check that is not met or not built stands in
 `signoff/pending` with its reason, and CI prints that list. The plot
