@@ -214,13 +214,9 @@ def preset_steps(corner, levels, lsb):
     The steps get PRESET_FIRST each first, and the logic's whole wait when a
     step settles later than the preset bench's guard before its window ends,
     or not at all."""
-    try:
-        steps = preset_step_run(corner, levels, lsb, PRESET_FIRST)
-        if preset_bench.settled_early([time for *_, time in steps], PRESET_FIRST):
-            return steps
-    except ValueError:
-        pass
-    return preset_step_run(corner, levels, lsb, PRESET_WINDOW)
+    return preset_bench.shorter_first(
+        lambda window: preset_step_run(corner, levels, lsb, window), PRESET_FIRST, PRESET_WINDOW,
+        lambda steps: preset_bench.settled_early([time for *_, time in steps], PRESET_FIRST))
 
 
 def preset_step_events(window):

@@ -236,18 +236,27 @@ def settled_early(times, window):
     return bool(np.all(times <= window - TURN - GUARD))
 
 
+def shorter_first(run, first, whole, early):
+    """run(first), kept when early() holds for its result; otherwise run(whole).
+
+    A first run that fails to give a result is run again with the whole span."""
+    try:
+        result = run(first)
+        if early(result):
+            return result
+    except ValueError:
+        pass
+    return run(whole)
+
+
 def settle_run(corner, folder, levels, lsb):
     # The steps first get FIRST_WINDOW each, and the run is repeated with the
     # whole WINDOW when a step settles later than GUARD before its window's
     # end, or not at all. A step longer than the limit therefore still prints
     # its time.
-    try:
-        steps = settle_steps(corner, folder, levels, lsb, FIRST_WINDOW)
-        if settled_early([time for *_, time in steps], FIRST_WINDOW):
-            return steps
-    except ValueError:
-        pass
-    return settle_steps(corner, folder, levels, lsb, WINDOW)
+    return shorter_first(lambda window: settle_steps(corner, folder, levels, lsb, window),
+                         FIRST_WINDOW, WINDOW,
+                         lambda steps: settled_early([time for *_, time in steps], FIRST_WINDOW))
 
 
 def settle_steps(corner, folder, levels, lsb, window):
@@ -290,13 +299,8 @@ def step_times(data, events, levels, lsb, stop):
 def startup_run(corner, folder, level, lsb):
     # As the settling run: a shorter run first, the whole one when the filter
     # settles later than GUARD before its end
-    try:
-        time = startup_time(corner, folder, level, lsb, FIRST_START)
-        if time <= FIRST_START - GUARD:
-            return time
-    except ValueError:
-        pass
-    return startup_time(corner, folder, level, lsb, START_STOP)
+    return shorter_first(lambda stop: startup_time(corner, folder, level, lsb, stop),
+                         FIRST_START, START_STOP, lambda time: time <= FIRST_START - GUARD)
 
 
 def startup_time(corner, folder, level, lsb, stop):
