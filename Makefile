@@ -30,10 +30,15 @@ build:
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-# Own tests, then the whole sign-off and the open items
+# Own tests beside the whole sign-off, then the open items. The tests run
+# in the background because the sign-off keeps every core busy for its whole
+# length, and a failed test still fails the target.
 check: netlists
-	$(PYTHON) -m pytest -q tests
-	status=0; signoff run $(CONFIG) || status=$$?; \
+	status=0; \
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	echo "----- tests -----"; \
+	wait $$tests || status=1; cat build/pytest.log; \
 	echo "----- signoff/pending -----"; cat signoff/pending; exit $$status
 
 # Benches at one corner

@@ -162,7 +162,7 @@ The two commands below run the main job and the tests.
 
 ```
 make loop CORNER=tt     # whole transistor loop at N = 24, typical corner (about three CPU hours)
-make check              # own tests, then signoff run on signoff/stravik.toml, then the open items
+make check              # own tests beside signoff run on signoff/stravik.toml, then the open items
 ```
 
 `.ci/run` installs the Python packages, builds every netlist from its
