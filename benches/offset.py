@@ -5,6 +5,7 @@
 import concurrent.futures
 import re
 import sys
+import threading
 import zlib
 
 import numpy as np
@@ -31,6 +32,9 @@ TRIP_CELL     = 2 * TRIP_SPAN / 2 ** TRIP_PASSES
 AFTER_PASSES  = 6             # +-3.2 mV around the path offset
 BEFORE_PASSES = 7             # +-6.4 mV around the trimmed trip less the trim
 STEP_CODES    = (24, 40)      # codes that set the trim step
+GUARD         = 0.5e-3        # band around the path's vm - vr kept for path runs
+FLOAT_R       = 1e12          # DC path only, the probe's integrators float
+PRINTED       = 1e-7          # ngspice echoes a probe's vm - vr to six digits
 PARALLEL      = 2
 TOP           = "xfc_"
 
@@ -40,6 +44,22 @@ NODES = {"n": 4, "c": 2, "r": 2, "v": 2, "i": 2}
 # divider bench) plus the mean wait for the first oscillator edge after the
 # restart (80 ps at 6.25 GHz). The copy in the detector stands for the first
 # part only, so the second stays in the residual.
+
+# -----------------------------------------------------------------------------
+# CPU time by kind of run
+# -----------------------------------------------------------------------------
+
+CPU = {}
+CPU_LOCK = threading.Lock()
+
+
+def timed_run(deck, folder, name, kind):
+    text, seconds = ngspice.run_timed(deck, folder, name)
+    with CPU_LOCK:
+        count, total = CPU.get(kind, (0, 0.0))
+        CPU[kind] = (count + 1, total + seconds)
+    return text
+
 
 # -----------------------------------------------------------------------------
 # Netlist flattening and mismatch
@@ -197,14 +217,12 @@ def trip_window(estimate, passes):
     return low, low + cells * TRIP_CELL
 
 
-def trip_deck(corner, elements, seed, code, low=-TRIP_SPAN, high=TRIP_SPAN, passes=TRIP_PASSES):
-    # One run bisects: each pass resets, clocks the comparator once at the
-    # midpoint and keeps the half that holds the turn. Every pass starts from
-    # zero because the operating point failed once a pass had latched. A
-    # comb of 5 ps breakpoints from just before the clock keeps regeneration
-    # resolved. Each breakpoint restarts the step at a tenth of the spacing,
-    # so the comb leaves out the reset half of the pass, where it only cost
-    # time.
+def comparator_bench(corner, elements, seed, code, title, floating=False):
+    # Every pass starts from zero because the operating point failed once a
+    # pass had latched. A comb of 5 ps breakpoints from just before the clock
+    # keeps regeneration resolved. Each breakpoint restarts the step at a
+    # tenth of the spacing, so the comb leaves out the reset half of the
+    # pass, where it only cost time.
     comparator = element_lines(elements, seed, corner.params["sigvt1"])
     bits = "".join(f"vt{bit}    t{bit}   0 {{vdd*{level}}}\n"
                    for bit, level in enumerate(detector.trim_levels(code)))
@@ -213,24 +231,34 @@ def trip_deck(corner, elements, seed, code, low=-TRIP_SPAN, high=TRIP_SPAN, pass
     first = int(round(half / detector.FINE_STEP)) - 5
     count = int(round(stop / detector.FINE_STEP))
     comb = " ".join(f"{k * detector.FINE_STEP:.6g} {k % 2}m" for k in range(first, count + 1))
-    return f"""* offset bench: comparator trip point, seed {seed}, code {code}
+    source = f"{FLOAT_R:g}" if floating else SOURCE_R
+    start = ".ic v(vm)={vdd/2 + dv/2} v(vr)={vdd/2 - dv/2}\n" if floating else ""
+    return f"""* offset bench: {title}, seed {seed}, code {code}
 {ngspice.includes(corner)}
 {detector.DRIVER}
 .param dv=0
 vsup   vdd  0 pwl(0 0 {detector.RAMP:.3g} {{vdd}})
 vp     sp   0 {{vdd/2 + dv/2}}
 vn     sn   0 {{vdd/2 - dv/2}}
-rp     sp   vm  {SOURCE_R}
-rn     sn   vr  {SOURCE_R}
+rp     sp   vm  {source}
+rn     sn   vr  {source}
 cp     vm   0  {INTEGRATOR_C}
 cn     vr   0  {INTEGRATOR_C}
 vcks   cks  0 pulse(0 {{vdd}} {half:.6g} {detector.EDGE:.3g} {detector.EDGE:.3g} {half:.6g} {2 * PASS_LENGTH:.6g})
 xdck   cks  cmp_clk vdd driver
 {bits}{comparator}
-* Breakpoints through the decision
+{start}* Breakpoints through the decision
 vcomb  comb 0 pwl(0 0 {comb})
 rcomb  comb 0 1k
+"""
 
+
+def trip_deck(corner, elements, seed, code, low=-TRIP_SPAN, high=TRIP_SPAN, passes=TRIP_PASSES):
+    # One run bisects: each pass resets, clocks the comparator once at the
+    # midpoint and keeps the half that holds the turn.
+    bench = comparator_bench(corner, elements, seed, code, "comparator trip point")
+    stop = PASS_LENGTH
+    return f"""{bench}
 .control
 let low = {low:.9g}
 let high = {high:.9g}
@@ -295,13 +323,120 @@ def trip_point(corner, elements, seed, code, folder, estimate=None, passes=TRIP_
     if estimate is not None and passes < TRIP_PASSES:
         low, high = trip_window(estimate, passes)
         deck = trip_deck(corner, elements, seed, code, low, high, passes)
-        text = ngspice.run(deck, folder, "trip_near")
+        text = timed_run(deck, folder, "trip_near", "trip")
         try:
             return bisection(text, corner.vdd, low=low, high=high, count=passes)
         except OutsideSpan:
             pass
-    text = ngspice.run(trip_deck(corner, elements, seed, code), folder, "trip")
+    text = timed_run(trip_deck(corner, elements, seed, code), folder, "trip", "trip")
     return bisection(text, corner.vdd)
+
+
+# -----------------------------------------------------------------------------
+# Guarded trial decisions
+# -----------------------------------------------------------------------------
+
+# A trial decision whose code puts the comparator's own turn more than GUARD
+# away from the path's vm - vr is taken from the comparator alone, clocked
+# once at either edge of the band. Inside the band the path runs.
+# The probe's integrators float from their start values, as they do in the
+# path at the clock. Driven through 100 ohm instead, the comparator alone
+# turned as far as 0.8 mV from the path's decisions at ff_hot.
+
+def probe_deck(corner, elements, seed, code, low, high):
+    bench = comparator_bench(corner, elements, seed, code, "comparator probes", floating=True)
+    passes = []
+    for index, point in enumerate((low, high)):
+        passes.append(f"""let point = {point:.9g}
+alterparam dv = $&point
+reset
+tran 0.2p {PASS_LENGTH:.6g} 0 {detector.STEP:.3g} uic
+let last = length(time) - 1
+let split = v({TOP}xcmp_op)[last] - v({TOP}xcmp_on)[last]
+let ended = time[last]
+echo probe {index} at $&point split $&split end $&ended
+""")
+    return f"{bench}\n.control\n{''.join(passes)}.endc\n.end\n"
+
+
+PROBE = re.compile(r"^probe\s+(\d+)\s+at\s+(\S+)\s+split\s+(\S+)\s+end\s+(\S+)", re.MULTILINE)
+
+
+def probe_passes(text, vdd, stop=PASS_LENGTH):
+    """(vm - vr, decision) of both passes of a probe run, each checked for a full decision."""
+    found = [(int(k), float(point), float(split), float(end))
+             for k, point, split, end in PROBE.findall(text)]
+    if [k for k, *_ in found] != [0, 1]:
+        raise ValueError(f"the probe run printed {len(found)} of 2 passes")
+    passes = []
+    for _, point, split, end in found:
+        if end < stop * (1 - 1e-6):
+            raise ValueError(f"a probe pass ended at {end:.4g} s")
+        if abs(split) < 0.8 * vdd:
+            raise ValueError(f"the comparator did not regenerate at {point * 1e3:+.3f} mV")
+        passes.append((point, int(split > 0)))
+    return passes
+
+
+def read_probes(passes, difference, guard=GUARD):
+    """Guarded decision from the probe passes, None when the turn lies inside the band.
+
+    The passes lie one guard below and one above the path's reading.
+    """
+    if not guard > 0 or not np.isfinite(difference):
+        raise ValueError(f"no guarded decision at {difference!r} with guard {guard!r}")
+    if len(passes) != 2:
+        raise ValueError(f"a guarded decision rests on 2 probe passes, not {len(passes)}")
+    (low, below), (high, above) = passes
+    if not np.allclose((low, high), (difference - guard, difference + guard), rtol=0, atol=PRINTED):
+        raise ValueError(f"probes at {low * 1e3:+.4f} and {high * 1e3:+.4f} mV do not bound the "
+                         f"band of {guard * 1e3:.3f} mV around {difference * 1e3:+.4f} mV")
+    if (below, above) == (1, 0):
+        raise ValueError("the comparator turns to 0 above its turn to 1")
+    if below == above:
+        return below
+    return None
+
+
+def predict_trial(corner, comparator, seed, code, difference, folder):
+    """Guarded decision at a trial code, with the probe passes it rests on."""
+    low, high = difference - GUARD, difference + GUARD
+    text = timed_run(probe_deck(corner, comparator, seed, code, low, high), folder, "probe", "probe")
+    passes = probe_passes(text, corner.vdd)
+    return read_probes(passes, difference), passes
+
+
+def check_trail(trail, guard=GUARD):
+    """Every predicted step of a search rests on probes beyond the guard, on the side of its decision.
+
+    A trail entry is (code, bit, difference, probes): difference is None for
+    a predicted trial, probes is None for a path run that was not probed. A
+    predicted trial reads against the vm - vr of the last path run before it.
+    """
+    reading = None
+    for code, bit, difference, probes in trail:
+        if bit not in (0, 1):
+            raise ValueError(f"trial at code {code} has no decision")
+        if difference is not None:
+            reading = difference
+            continue
+        if probes is None:
+            raise ValueError(f"trial at code {code} is neither run nor probed")
+        if reading is None:
+            raise ValueError(f"trial at code {code} is predicted before any path run")
+
+        # Checked apart from read_probes, so that a fault there shows here
+        if len(probes) != 2:
+            raise ValueError(f"trial at code {code} rests on {len(probes)} probe passes")
+        (low, below), (high, above) = probes
+        if bit == 1:
+            held = below == 1 and above == 1 and low <= reading - guard + PRINTED
+        else:
+            held = below == 0 and above == 0 and high >= reading + guard - PRINTED
+        if not held:
+            raise ValueError(f"trial at code {code} predicted {bit} without a comparator turn "
+                             f"{guard * 1e3:.3f} mV beyond the path's reading")
+    return True
 
 
 # -----------------------------------------------------------------------------
@@ -316,7 +451,7 @@ def compare_run(corner, elements, seed, code, folder, error=0.0, latency=0.0, of
                                            probes=FLAT_PROBES)
     if offset_trim:
         deck = deck.replace("wrdata case.txt", f"wrdata case.txt v(ref) v({COPY_NODE})")
-    ngspice.run(deck, folder, "case")
+    timed_run(deck, folder, "case", "path")
     wave = ngspice.table(folder / "case.txt", stop=stop)
     vm, vr, bit = detector.read_case(wave, clock, corner.vdd, FLAT_PROBES)
     result = {"difference": vm - vr, "bit": bit}
@@ -340,20 +475,29 @@ def copy_delay(wave, clock, vdd):
 
 def trim_seed(corner, elements, comparator, seed, step):
     folder = corner.folder / f"seed{seed:02d}"
-    code, trail, delays = 0, [], []
+    code, trail, delays, reading = 0, [], [], None
     for bit in trial_codes():
         trial = code | (1 << bit)
-        run = compare_run(corner, elements, seed, trial, folder / f"trim{bit}")
-        if run["bit"] is None:
-            raise ValueError(f"seed {seed}: trim decision at code {trial} undecided")
-        trail.append((trial, run["bit"], run["difference"]))
-        delays.append(run["copy_delay"])
-        code = next_code(trial, bit, run["bit"])
+        decided, probes = None, None
+        if reading is not None:
+            decided, probes = predict_trial(corner, comparator, seed, trial, reading,
+                                            folder / f"probe{bit}")
+        if decided is None:
+            run = compare_run(corner, elements, seed, trial, folder / f"trim{bit}")
+            if run["bit"] is None:
+                raise ValueError(f"seed {seed}: trim decision at code {trial} undecided")
+            decided, reading = run["bit"], run["difference"]
+            trail.append((trial, decided, reading, probes))
+            delays.append(run["copy_delay"])
+        else:
+            trail.append((trial, decided, None, probes))
+        code = next_code(trial, bit, decided)
+    check_trail(trail)
 
     # The trimmed trip lies near the path offset, and the untrimmed one a
     # trim step a code away from it; a search that ran out of the trim
     # range takes the whole span.
-    path = float(np.mean([difference for _, _, difference in trail]))
+    path = float(np.mean([difference for _, _, difference, _ in trail if difference is not None]))
     ends = not converged(code, trail)
     after = trip_point(corner, comparator, seed, code, folder / "trip_after",
                        estimate=None if ends else path, passes=AFTER_PASSES)
@@ -363,7 +507,8 @@ def trim_seed(corner, elements, comparator, seed, step):
                            error=SMALL_ERROR, latency=CAL_LATENCY, offset_trim=False)
     return {"seed": seed, "before": before, "path": path, "code": code, "trail": trail,
             "converged": converged(code, trail), "after": after,
-            "decision": decision, "copy_delay": float(np.mean(delays))}
+            "decision": decision, "copy_delay": float(np.mean(delays)),
+            "predicted": sum(difference is None for _, _, difference, _ in trail)}
 
 
 def trim_reach(step, total):
@@ -478,6 +623,8 @@ def measure(corner):
             "trim_failures":             sum(not seed["converged"] for seed in seeds),
             "copy_delay_ns":             float(np.mean([seed["copy_delay"] for seed in seeds])) * 1e9,
             "seeds":                     len(seeds),
+            "trials_predicted":          sum(seed["predicted"] for seed in seeds),
+            "trials_simulated":          sum(len(seed["trail"]) - seed["predicted"] for seed in seeds),
         }
     except ValueError as failure:
         raise ngspice.SimulationError(str(failure)) from None
@@ -489,13 +636,18 @@ def main():
     corner = ngspice.corner()
     figures = measure(corner)
     for seed in figures["per_seed"]:
-        trail = " ".join(f"{code}:{bit}" for code, bit, _ in seed["trail"])
+        trail = " ".join(f"{code}:{bit}" for code, bit, *_ in seed["trail"])
+        guessed = " ".join(str(code) for code, _, difference, _ in seed["trail"] if difference is None)
         print(f"# seed {seed['seed']:2d}: comparator {seed['before'] * 1e3:+.2f} mV, "
               f"path {seed['path'] * 1e3:+.2f} mV, trim {trail} -> "
               f"code {seed['code']}, trip {seed['after'] * 1e3:+.2f} mV, decision at "
               f"{SMALL_ERROR * 100:+.1f} %: vm-vr {seed['decision']['difference'] * 1e3:+.2f} mV "
-              f"bit {seed['decision']['bit']}, residual {seed['residual'] * 100:+.3f} %",
+              f"bit {seed['decision']['bit']}, residual {seed['residual'] * 100:+.3f} %, "
+              f"predicted {guessed or 'none'}",
               file=sys.stderr)
+    for kind, (count, seconds) in sorted(CPU.items()):
+        print(f"# cpu {kind}: {count} runs, {seconds:.1f} s", file=sys.stderr)
+    print(f"# cpu bench: {sum(seconds for _, seconds in CPU.values()) / 60:.2f} min", file=sys.stderr)
     ngspice.report({name: value for name, value in figures.items() if name != "per_seed"})
 
 
