@@ -8,7 +8,7 @@ The same comparator with its inputs floating from start values set with `.ic` (1
 
 ## 2. Cause
 
-In the path the integrators float when the comparator is clocked, and the kickback of the input pair and the trim devices stays on vm and vr through the decision. The 100 ohm source returns it within about 20 ps, which is shorter than the regeneration. With mismatch the kickback differs between the two sides, and at ff_hot the difference is largest. In the floating deck, vm - vr before the clock still moves from its start value by -0.85 to +1.0 mV at tt through the comparator's own start-up, so neither deck reproduces the path's state exactly.
+Not isolated beyond the drive. In the path the integrators float when the comparator is clocked, so the kickback of the input pair and the trim devices stays on vm and vr through the decision, while the 100 ohm source draws it off with a 19 ps time constant. Floating inputs moved the four ff_hot turns that were tried by 0.5 to 1.1 mV towards the path's decisions, so the drive accounts for most of the gap there. In the floating deck, vm - vr before the clock still moves from its start value by -0.85 to +1.0 mV at tt through the comparator's own start-up, so neither deck reproduces the path's state exactly.
 
 ## 3. Fix
 
