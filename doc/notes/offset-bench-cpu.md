@@ -6,7 +6,7 @@ The offset bench takes 27.6 CPU minutes at tt and 27.7 at ss_cold in sign-off ru
 
 Three ways to take a seed's six trim decisions from one path run were tried on the schematic at tt, against the decisions and vm - vr of the present bench's own trial runs (same netlist, same seeds).
 
-1. The comparator's trip point alone in place of the path's decision. Since the six trial runs of a seed read vm - vr within 0.024 mV of each other, one path run stopped before the clock would give vm - vr for every trial code. The trip point of the comparator alone was found with the bench's trip deck (six-pass search) at 13 trial codes of 12 seeds, chosen where a linear estimate of the trip point put the path's vm - vr within 0.81 mV of it. The table lists them.
+1. The comparator's trip point alone in place of the path's decision. Since the six trial runs of a seed read vm - vr within 0.024 mV of each other (seed 1 at tt; up to 0.056 mV over the 20 seeds, section 4.1), one path run stopped before the clock would give vm - vr for every trial code. The trip point of the comparator alone was found with the bench's trip deck (six-pass search) at 13 trial codes of 12 seeds, chosen where a linear estimate of the trip point put the path's vm - vr within 0.81 mV of it. The table lists them.
 2. A snapshot of the code-32 path run taken 30 ps before the clock (`snsave`), loaded once for every trial code (`snload`, the code's sources changed with `alter`, then `resume`). Loaded at code 32, it read vm - vr 1.128 mV at the clock and the same decision as the whole run, for 2.4 CPU seconds. Switching to any other trial code pulled vm down by 4.8 mV within 2 ps, and 1.95 to 2.02 mV of that was still there at the clock. With the snapshot 0.3 ns before the clock, 0.62 to 0.68 mV was left, and codes 18 and 20 decided 0 where their own runs decided 1.
 3. A restart from the node voltages 30 ps before the clock with `.ic` and `uic`. The kit's devices have internal nodes (`#di`, `#t`) that `.ic` does not reach ("IC on non-existent node"), so they start from zero. The restart moved the common mode of vm and vr by 30 mV and vm - vr by 2 mV.
 
@@ -32,7 +32,7 @@ Four of the 13 decisions differ. Two of them lie within the 0.1 mV cell of the t
 
 ## 2. Cause
 
-The path's decision depends on the state of the whole compare path at the clock, not on vm - vr alone, by more than the 0.024 mV that the input load of the trim code accounts for. The difference was not isolated further. The integrators float when the comparator fires, and the trim array's internal nodes sit at an equilibrium of their own for each code, while the comparator alone is driven through 100 ohm and starts from zero 0.25 ns before its clock. A code switched into a saved state disturbs the trim devices' gates on the floating vm, and part of the disturbance is still there 0.3 ns later. A trial decision therefore needs its own window from the start, and every window costs its forced steps of the whole path.
+The path's decision depends on the state of the whole compare path at the clock, not on vm - vr alone, by more than the 0.024 to 0.056 mV that the input load of the trim code accounts for. The difference was not isolated further. The integrators float when the comparator fires, and the trim array's internal nodes sit at an equilibrium of their own for each code, while the comparator alone is driven through 100 ohm and starts from zero 0.25 ns before its clock. A code switched into a saved state disturbs the trim devices' gates on the floating vm, and part of the disturbance is still there 0.3 ns later. A trial decision therefore needs its own window from the start, and every window costs its forced steps of the whole path.
 
 ## 3. Fix
 
