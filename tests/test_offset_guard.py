@@ -315,3 +315,13 @@ def test_the_unpatched_copy_passes_the_same_seed(tmp_path, monkeypatch):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     assert run_seed(module, monkeypatch, StandIn(+9.40e-3, +0.75e-3))["predicted"] >= 2
+
+
+def test_cpu_is_summed_by_kind_of_run(monkeypatch):
+    seconds = iter([1.5, 0.25, 2.0])
+    monkeypatch.setattr(ngspice, "run_timed", lambda deck, folder, name: (deck.upper(), next(seconds)))
+    monkeypatch.setattr(offset, "CPU", {})
+    assert offset.timed_run("path one", "f", "case", "path") == "PATH ONE"
+    offset.timed_run("probe", "f", "probe", "probe")
+    offset.timed_run("path two", "f", "case", "path")
+    assert offset.CPU == {"path": (2, 3.5), "probe": (1, 0.25)}
