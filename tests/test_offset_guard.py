@@ -230,6 +230,16 @@ def test_guarded_seed_predicts_far_trials_and_runs_near_ones(monkeypatch):
     assert result["predicted"] == kinds.count("probe") >= 2
 
 
+def test_a_lean_wider_than_the_guard_passes_unseen(monkeypatch):
+    # The guard holds only while the path and the floating comparator agree
+    # to within it. A path leaning 0.7 mV ends this seed one code off, and
+    # nothing in the bench can see it without running every trial.
+    monkeypatch.setattr(__import__(__name__), "LEAN", 0.7e-3)
+    stand_in = StandIn(+1.14e-3, -5.45e-3)
+    code, _ = path_search(stand_in)
+    assert run_seed(offset, monkeypatch, stand_in)["code"] == code + 1
+
+
 def test_a_garbled_probe_run_fails_the_seed(monkeypatch):
     stand_in = StandIn(+1.14e-3, -5.45e-3)
     clean = stand_in.run
