@@ -61,6 +61,7 @@ regulator's pole, the band's tuning curve and the divider's latency).
 import math
 
 import numpy as np
+from scipy import interpolate
 
 PINS = ("band", "rc", "trim", "fine", "dir", "cal_en", "park", "pfd_rst", "div_rst",
         "det_rst", "det_en", "ofs_en", "mode", "thr", "thr_neg", "int_rst", "cmp_clk", "p", "s")
@@ -90,8 +91,12 @@ def divide_ratio(p, s):
 # -----------------------------------------------------------------------------
 
 class Tuning:
-    """Frequency of each band against vctrl: linear between the measured
-    points, and along the end slopes outside them."""
+    """Frequency of each band against vctrl: a monotone cubic through the
+    measured points, and along the end slopes outside them.
+
+    A band's curve bends hard near the bottom of the window, so straight
+    lines between points 105 mV apart put the lock point of a low band
+    several mV low (3.5 mV at band 2, tt)."""
 
     def __init__(self, grid, freq):
         self.grid = np.asarray(grid, float)
@@ -100,18 +105,18 @@ class Tuning:
             raise ValueError("tuning grid must rise over two points or more")
         if self.freq.shape != (16, self.grid.size) or np.any(~np.isfinite(self.freq)) or np.any(self.freq <= 0):
             raise ValueError(f"tuning table of shape {self.freq.shape} is not 16 bands by {self.grid.size}")
-        self.slope = np.diff(self.freq, axis=1) / np.diff(self.grid)
-
-    def segment(self, vctrl):
-        return min(max(int(np.searchsorted(self.grid, vctrl)) - 1, 0), self.grid.size - 2)
+        self.curves = [interpolate.PchipInterpolator(self.grid, row) for row in self.freq]
+        self.slopes = [curve.derivative() for curve in self.curves]
 
     def __call__(self, band, vctrl):
-        index = self.segment(vctrl)
-        value = self.freq[band, index] + self.slope[band, index] * (vctrl - self.grid[index])
+        low, high = self.grid[0], self.grid[-1]
+        inside = min(max(vctrl, low), high)
+        value = float(self.curves[band](inside)) + self.gain(band, inside) * (vctrl - inside)
         return max(value, 0.05 * self.freq[band].min())
 
     def gain(self, band, vctrl):
-        return self.slope[band, self.segment(vctrl)]
+        inside = min(max(vctrl, self.grid[0]), self.grid[-1])
+        return float(self.slopes[band](inside))
 
 
 # -----------------------------------------------------------------------------

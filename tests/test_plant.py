@@ -234,3 +234,42 @@ def test_calibration_finds_band_and_locks():
     assert curve(result.band, 0.35) > N / T > curve(result.band + 1, 0.35)
     assert result.settle is not None
     assert abs(curve(result.band, result.vctrl) * T / N - 1) < 1e-4
+
+
+# Tuning curve between measured points
+
+def bent_tuning():
+    # a band that bends near the bottom of the window, as band 2 does at tt
+    grid = np.linspace(0.14, 0.56, 5)
+    rows = [6.0e9 + 4e10 * (grid - 0.14) ** 2 + 3e9 * (grid - 0.14) + 1e8 * band for band in range(16)]
+    return grid, np.array(rows)
+
+
+def test_tuning_follows_a_bent_curve_between_points():
+    grid, freq = bent_tuning()
+    curve = plant.Tuning(grid, freq)
+    for vctrl in (0.2, 0.28, 0.4, 0.5):
+        exact = 6.0e9 + 4e10 * (vctrl - 0.14) ** 2 + 3e9 * (vctrl - 0.14)
+        assert abs(curve(0, vctrl) - exact) / exact < 0.004
+        assert abs(curve.gain(0, vctrl) - (8e10 * (vctrl - 0.14) + 3e9)) < 0.2 * curve.gain(0, vctrl)
+
+
+def test_tuning_is_monotone_and_straight_outside():
+    grid, freq = bent_tuning()
+    curve = plant.Tuning(grid, freq)
+    values = [curve(3, v) for v in np.linspace(0.14, 0.56, 200)]
+    assert np.all(np.diff(values) > 0)
+    assert curve(3, 0.60) - curve(3, 0.56) == pytest.approx(0.04 * curve.gain(3, 0.56))
+    assert curve(3, 0.10) - curve(3, 0.14) == pytest.approx(-0.04 * curve.gain(3, 0.14))
+    assert curve(3, 0.28) > curve(2, 0.28)
+
+
+def test_tuning_refuses_a_garbled_table():
+    grid, freq = bent_tuning()
+    with pytest.raises(ValueError):
+        plant.Tuning(grid[::-1], freq)
+    with pytest.raises(ValueError):
+        plant.Tuning(grid, freq[:15])
+    freq[4, 2] = np.nan
+    with pytest.raises(ValueError):
+        plant.Tuning(grid, freq)
