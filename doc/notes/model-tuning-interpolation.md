@@ -61,3 +61,10 @@ within 1 ps only 620 ns after the closing (model sequence on the ss_cold table).
 With straight lines the same case approached from below and settled 195 ns
 sooner. The settle row is therefore met by 1.6 ns at ss_cold with the more
 exact curve.
+
+The loop bench at tt with the cubic (`signoff sim signoff/stravik.toml loop
+--corner tt`, run folder /work/runs/tuning/loop_tt) starts from fine code 27
+in place of 30 and closes 0.14 % fast (1362 ppm) in place of 1.1 % slow. Its
+settling run settles 401.5 ns after the release (471.9 before), and its
+agreement with the model is 8.8 % (36.8 % before), with spur -50.2 dBc,
+6.35 mW and locked 1 as before.
