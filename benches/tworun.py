@@ -67,6 +67,10 @@ T_PARKED_START = {"tt": 110e-9, "ss_cold": 160e-9, "ff_hot": 80e-9}
 
 # Ten-cycle run
 CYCLES       = 10
+SETTLED_SPAN = 4e-3         # vctrl either side of the fitted lock point in the settled oscillator runs
+SETTLED_FROM = 10e-9        # regulator settled under the ring's load
+SETTLED_STOP = 30e-9
+SETTLED_EDGES = 20
 PHASE_TARGET = 100e-12      # feedback lag aimed at; the restart adds up to half an output period either way
 CYCLE_STEP   = 4e-12        # 5 ps stopped on the reference path at ff_hot (timestep too small)
 FIRST_STEP   = 0.02e-12     # 0.1 and 0.05 ps stopped at 4 to 5 ps on the reference input (timestep too small)
@@ -167,6 +171,32 @@ def fit_quadratic(x, y):
     return centre, float(c0), float(c1), float(c2)
 
 
+def settled_frequency(time, clock, supply, start=SETTLED_FROM):
+    """Mean frequency (Hz) of the rising clock edges after start."""
+    rises = ngspice.crossings(time, clock, supply / 2)
+    rises = rises[rises >= start]
+    if rises.size < SETTLED_EDGES:
+        raise lockmeasure.MeasureError(f"{rises.size} rising edges after {start * 1e9:g} ns, {SETTLED_EDGES} needed")
+    return float((rises.size - 1) / (rises[-1] - rises[0]))
+
+
+def settled_lock(corner, band, vctrl):
+    """vctrl at which the oscillator bench, with its regulator settled, runs at F_OUT.
+
+    The oscillator bench reads its tuning 1.5 to 4.5 ns after the ring
+    starts, while the regulator is still falling towards its level under the
+    ring's load, so its lock point is slow once settled."""
+    points = [vctrl - SETTLED_SPAN, vctrl + SETTLED_SPAN]
+    runs = [(band, point, SETTLED_STOP, f"settled_{index}.txt") for index, point in enumerate(points)]
+    ngspice.run(osc.deck(corner, runs), corner.folder, "settled")
+    freq = [settled_frequency(wave["time"], wave["v(ck)"], corner.vdd)
+            for wave in (ngspice.table(corner.folder / run[3], stop=SETTLED_STOP) for run in runs)]
+    slope = (freq[1] - freq[0]) / (points[1] - points[0])
+    if not slope > 0:
+        raise lockmeasure.MeasureError(f"settled frequency does not rise with vctrl ({freq[0]:.6g}, {freq[1]:.6g} Hz)")
+    return float(points[0] + (F_OUT - freq[0]) / slope)
+
+
 def fit(corner, calibration):
     """Ring frequency and current against vreg, edge shapes and divider latency."""
     vdd, band = corner.vdd, calibration["band"]
@@ -190,6 +220,7 @@ def fit(corner, calibration):
     return {
         "vfit": vfit, "f0": f0, "f1": f1, "f2": f2, "i0": i0, "i1": i1, "i2": i2,
         "vreg_lock": vreg_lock, "vctrl_lock": vctrl,
+        "vctrl_settled": settled_lock(corner, band, vctrl),
         "kvco": kvco * 1e9, "latency": latency,
         "fb_rise": fb_rise, "fbslope": edge_slope(fb_rise, F_OUT / N_DIV),
     }
@@ -624,7 +655,7 @@ def run(corner, fitted, calibration):
     # The two runs share nothing, so they run side by side
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, corner, fitted, calibration)
-        cycling = pool.submit(cycles_run, corner, fitted, calibration, fitted["vctrl_lock"])
+        cycling = pool.submit(cycles_run, corner, fitted, calibration, fitted["vctrl_settled"])
         settle, wave, times, errors, closing = settling.result()
         cycles = cycling.result()
     agree, model = model_agreement(fitted, calibration, settle, times, errors)
@@ -680,6 +711,7 @@ def main():
     groups = {
         RUN_NAMES["codes"]: {**codes, "model_vctrl_v": calibration["vctrl"]},
         RUN_NAMES["fit"]: {"kvco_ghz_per_v": fitted["kvco"] / 1e9, "vctrl_lock_v": fitted["vctrl_lock"],
+                           "vctrl_settled_v": fitted["vctrl_settled"],
                            "vreg_lock_v": fitted["vreg_lock"], "latency_ps": fitted["latency"] * 1e12,
                            "fit_cpu_min": (cpu_seconds() - before) / 60},
     }

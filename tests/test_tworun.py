@@ -150,6 +150,70 @@ def test_fit_quadratic_too_few_points_fails():
         tworun.fit_quadratic([0.4, 0.5], [1.0, 2.0])
 
 
+# Settled lock point of the oscillator bench
+def clock(frequency, stop=tworun.SETTLED_STOP, supply=0.7):
+    time = np.arange(0, stop, 1e-12)
+    return time, supply * (np.sin(2 * np.pi * frequency * time) > 0)
+
+
+def test_settled_frequency_known():
+    time, wave = clock(7.45e9)
+    assert tworun.settled_frequency(time, wave, 0.7) == pytest.approx(7.45e9, rel=2e-4)
+
+
+def test_settled_frequency_reads_only_after_the_start():
+    time, wave = clock(7.45e9)
+    fast = clock(2 * 7.45e9)[1]
+    wave = np.where(time < tworun.SETTLED_FROM, fast, wave)
+    assert tworun.settled_frequency(time, wave, 0.7) == pytest.approx(7.45e9, rel=2e-4)
+
+
+def test_settled_frequency_too_few_edges_fails():
+    time, wave = clock(0.5e9)
+    with pytest.raises(lm.MeasureError):
+        tworun.settled_frequency(time, wave, 0.7)
+
+
+def fake_oscillator(monkeypatch, tmp_path, gain, offset=0.0):
+    """Settled oscillator runs whose frequency is F_OUT + offset + gain (vctrl - 0.29)."""
+    def run(deck, folder, name):
+        for index, vctrl in enumerate(re.findall(r"alterparam vc=(\S+)", deck)):
+            time, wave = clock(tworun.F_OUT + offset + gain * (float(vctrl) - 0.29), tworun.SETTLED_STOP + 2e-12)
+            np.savetxt(tmp_path / f"settled_{index}.txt", np.column_stack([time, wave]),
+                       header="time v(ck)", comments="")
+        return ""
+    monkeypatch.setattr(ngspice, "run", run)
+
+
+class SettledCorner:
+    vdd = 0.7
+    params = {"cw": 0.15e-15}
+
+    def __init__(self, tmp_path):
+        self.folder = tmp_path
+        self.header = tmp_path / "header.spice"
+        self.netlist = tmp_path / "cells.spice"
+
+
+@pytest.mark.parametrize("offset", [-0.0064 * tworun.F_OUT, 0.003 * tworun.F_OUT])
+def test_settled_lock_of_a_linear_tuning(monkeypatch, tmp_path, offset):
+    fake_oscillator(monkeypatch, tmp_path, 14e9, offset)
+    vctrl = tworun.settled_lock(SettledCorner(tmp_path), 2, 0.29)
+    assert vctrl == pytest.approx(0.29 - offset / 14e9, abs=30e-6)
+
+
+def test_settled_lock_falling_tuning_fails(monkeypatch, tmp_path):
+    fake_oscillator(monkeypatch, tmp_path, -14e9)
+    with pytest.raises(lm.MeasureError):
+        tworun.settled_lock(SettledCorner(tmp_path), 2, 0.29)
+
+
+def test_settled_lock_missing_run_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, name: "")
+    with pytest.raises(ngspice.SimulationError):
+        tworun.settled_lock(SettledCorner(tmp_path), 2, 0.29)
+
+
 # Core with behavioural blocks
 FITTED = {"vfit": 0.5, "f0": 7.5e9, "f1": 3e10, "f2": 0.0, "i0": 8e-3, "i1": 0.05, "i2": 0.0,
           "latency": 60e-12, "fbslope": 40.0}
