@@ -395,7 +395,8 @@ def fake_runs(monkeypatch, settled, wrong, right):
         return values, None, times, errors, 0.0
 
     def cycles_run(corner, fitted, calibration, vctrl):
-        return {"cycle_count_wrong": wrong, "correction_right": right, "spur_dbc": -40.0, "power_mw": 9.0}
+        return {"cycle_count_wrong": wrong, "correction_right": right, "spur_dbc": -40.0, "power_mw": 9.0,
+                "started_at": vctrl}
 
     monkeypatch.setattr(tworun, "settling_run", settling_run)
     monkeypatch.setattr(tworun, "cycles_run", cycles_run)
@@ -411,10 +412,13 @@ class Folder:
     (1, 0, 1, 1), (0, 0, 1, 0), (1, 1, 1, 0), (1, 0, 0, 0), (0, 2, 0, 0)])
 def test_locked_needs_both_runs(monkeypatch, settled, wrong, right, locked):
     fake_runs(monkeypatch, settled, wrong, right)
-    groups = tworun.run(Folder(), {"kvco": 12e9, "vctrl_lock": 0.3}, {"params": {}, "rc": 8})
+    groups = tworun.run(Folder(), {"kvco": 12e9, "vctrl_lock": 0.3, "vctrl_settled": 0.303}, {"params": {}, "rc": 8})
     assert groups[tworun.RUN_NAMES["both"]]["locked"] == locked
     assert groups[tworun.RUN_NAMES["cycles"]]["spur_dbc"] == -40.0
     assert groups[tworun.RUN_NAMES["model"]]["agree_pct"] < 1
+
+    # Ten cycles from the settled lock point, not the short-window one
+    assert groups[tworun.RUN_NAMES["cycles"]]["started_at"] == 0.303
 
 
 def test_report_names_each_run_and_lists_missing(capsys):
