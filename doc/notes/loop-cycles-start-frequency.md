@@ -11,3 +11,5 @@ The ring in the whole core runs about 0.25 % slower than in the oscillator bench
 ## 3. Fix
 
 None yet. The count and the sign of the correction, which the two-run form asks of these cycles, are read correctly from a start 0.25 % off. The spur and the power of these cycles include that correction, so the spur reads high against a settled loop. The oscillator bench should load ck with the prescaler's input and the output buffer, or the ten-cycle run should start from a vctrl corrected by the first cycles' period, which costs a second run.
+
+The offset was later traced to the oscillator bench, which reads its tuning while the regulator is still settling under the ring's load, and the ten cycles now start at the lock point of that bench with the regulator settled (design note on the loop decks' start from the operating point).
