@@ -50,18 +50,18 @@ The oscillator bench reads each tuning point 1.5 to 4.5 ns after the ring starts
 
 Settled, the ring at the fitted vctrl runs 0.64 % slow with vreg 1.1 mV low, and 3 mV higher it runs within 0.1 % of 7.5 GHz. This, and not the ring's load in the core, is the offset that the design note on the ten-cycle run's start frequency described. The behavioural ring of the settling run is fitted in vreg, so it locks at the settled vctrl.
 
-The fit now runs the same bench deck for 30 ns at the fitted vctrl ± 4 mV and interpolates the mean frequency from 10 to 30 ns to 7.5 GHz. The ten cycles start there. The two runs cost about 40 CPU s a corner. The table below gives the ten-cycle run before (clean-clone CI run of the tree with the 110 ns parked wait) and after (the bench's own ten-cycle deck at the settled vctrl, schematic).
+The fit now runs the same bench deck for 30 ns at the fitted vctrl ± 4 mV and interpolates the mean frequency from 10 to 30 ns to 7.5 GHz. The ten cycles start there. The two runs cost about 40 CPU s a corner. The table below gives the ten-cycle run before (clean-clone CI run of the tree with the 110 ns parked wait) and after, at tt from `signoff sim signoff/stravik.toml loop --corner tt` and at ss_cold and ff_hot from the bench's own ten-cycle deck run alone at the settled vctrl (schematic).
 
 | Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
 |---|---|---|---|---|---|---|
-| Start vctrl (V) | 0.28575 | 0.28927 | 0.26763 | 0.27090 | | |
-| First pair (ps) | 64.2 | 86.3 | 152 | 49.3 | 111 | |
-| Last pair (ps) | 224.1 | 84.3 | 275 | 102.0 | 192 | |
-| Spur (dBc) | -50.29 | -58.86 | -45.54 | -55.35 | -48.8 | |
-| Power (mW) | 6.352 | 6.362 | 4.56 | 4.529 | 10.37 | |
-| CPU (min) | 13.9 | 13.9 | 14.7 | 13.5 | 12.6 | |
+| Start vctrl (V) | 0.28575 | 0.28927 | 0.26763 | 0.27090 | 0.36117 | 0.36473 |
+| First pair (ps) | 64.2 | 86.3 | 152 | 49.3 | 111 | 163.4 |
+| Last pair (ps) | 224.1 | 84.3 | 275 | 102.0 | 192 | 92.5 |
+| Spur (dBc) | -50.29 | -58.86 | -45.54 | -55.35 | -48.8 | -52.95 |
+| Power (mW) | 6.352 | 6.362 | 4.56 | 4.529 | 10.37 | 10.41 |
+| CPU (min) | 13.9 | 13.2 | 14.7 | 13.5 | 12.6 | 12.5 |
 
-At tt the phase error stays within 86 to 94 ps over the ten cycles. At ss_cold it still grows, by 13 ps in the first cycle and under 2 ps in the last. The cause is the start from zero: in the same run the output frequency over 5 ns windows rises from 7.451 GHz at 25 ns to 7.499 GHz at 65 ns, with vreg from 0.46616 to 0.46717 V, so vreg has not settled at the divider release 30 ns after the start (at tt 7.479 GHz at 25 ns, 7.505 GHz at 60 ns). A start from the operating point would remove it.
+At tt the phase error stays within 86 to 94 ps over the ten cycles. At ff_hot the first pair lands 163 ps late (the restart places it within half an output period of the 100 ps aimed at) and the first cycle moves it by under 1 ps, after which the loop pulls it in to 92 ps with C1 rising 0.54 mV. At ss_cold it still grows, by 13 ps in the first cycle and under 2 ps in the last. The cause is the start from zero: in the same run the output frequency over 5 ns windows rises from 7.451 GHz at 25 ns to 7.499 GHz at 65 ns, with vreg from 0.46616 to 0.46717 V, so vreg has not settled at the divider release 30 ns after the start (at tt 7.479 GHz at 25 ns, 7.505 GHz at 60 ns). A start from the operating point would remove it.
 
 ## 5. CPU time
 
@@ -69,6 +69,8 @@ The CPU time of the two runs is unchanged apart from the settled oscillator runs
 
 | Figure | Before | After |
 |---|---|---|
-| Fits (CPU min) | 1.4 | |
-| Settling run (CPU min) | 25.6 | |
-| Ten-cycle run (CPU min) | 13.9 | |
+| Fits (CPU min) | 1.4 | 1.62 |
+| Settling run (CPU min) | 25.6 | 28.1 |
+| Ten-cycle run (CPU min) | 13.9 | 13.2 |
+
+The settling deck is the same as before, and its figures are the same to the printed digits (closing error 177.2 ps, settled 471.9 ns after the release at -6.68 ppm, agreement 36.8 %), so its CPU time differs only by the load of the shared machine. The bench locked at tt (spur -58.86 dBc, power 6.362 mW). The bench was not run whole at ss_cold or ff_hot with this change.
