@@ -16,6 +16,8 @@ The table below lists the operating points tried on the settling deck at tt (beh
 | Same, `cmp_q` held by `.ic` | failed, also with `noopiter`, with `gminsteps=0` and with `rshunt=1e12` |
 | Same, without the preset DAC, or without the charge pump | failed |
 | Same, without the frequency-compare path | converged through dynamic gmin stepping in 5.3 CPU s |
+| Same, with the frequency-compare path but without its comparator | converged through dynamic gmin stepping in 15.4 CPU s, with no warning |
+| Same, with the comparator and `cmp_q`, its inverse `qb` and its tail node held by `.ic` | failed |
 | Current reference and frequency-compare path alone, ideal pin levels | converged through gmin stepping in 2.2 s, with `cmp_q` at 0.350 V |
 | Detector alone | singular matrix at the drain node of N110 on the first Newton step, then converged through gmin stepping |
 | Logic under d_cosim, `optran 0 0 0 10p 20n 2n` | the transient operating point finished in 46 to 60 CPU s, but XSPICE's analog and event alternation started it again five times or more (17 times in 15 CPU minutes in one deck); at ss_cold the second one stopped with timestep too small |
@@ -27,13 +29,13 @@ The ten-cycle deck (whole core on transistors, PWL controls, ring node n1 and th
 
 d_cosim gives no output during the operating point. Its outputs start low and take their first values one output delay after t = 0, so no deck that the logic closes can be solved parked unless the bench holds the pins.
 
-The whole core has no operating point that Newton iteration reaches, with or without stepping, although its parts converge alone through gmin stepping. Three parts have no DC solution of their own or a singular first step: the comparator's output latch, which has no reset and came out half-way at 0.350 V, the detector's MOS capacitors, whose drain, source and bulk all sit on one supply, and the nodes between two off devices in the measure pumps' mode legs and the decoders (design notes on the detector testbench's operating point and on the filter decoder's operating point). Which combination stops the whole core was not isolated.
+The whole core has no operating point that Newton iteration reaches, with or without stepping, although its parts converge alone through gmin stepping. Three parts have no DC solution of their own or a singular first step: the comparator's output latch, which has no reset and came out half-way at 0.350 V, the detector's MOS capacitors, whose drain, source and bulk all sit on one supply, and the nodes between two off devices in the measure pumps' mode legs and the decoders (design notes on the detector testbench's operating point and on the filter decoder's operating point). The comparator is what stops the whole core: without it the rest converges through dynamic gmin stepping with no warning, and holding its latch and tail nodes did not help. Which of its nodes the solution fails on was not isolated.
 
 ngspice's transient operating point ramps the supplies, runs for the given time and keeps the state at its end as the operating point. Nodes given by `.ic` are not held during it, and 10 or 20 ns is shorter than the start-up of the current reference and of the pump's replica loop (design notes on the current reference's and the pump's start-up), so the state it returns is not a DC point.
 
 ## 3. Fix
 
-None in the decks. Both keep their start from zero with the waits of the design note on the pump's start-up time in the loop runs. A start from the operating point needs three things that were not reached here: the logic's pins held at their parked levels through the operating point and handed to the logic after its first outputs (a behavioural blend of each pin between its parked level and the logic's bridge, released at 0.2 ns, was tried, but with the transient operating point its run started from zero on every node, so it was not judged), the comparator's latch held by `.ic` on `cmp_q`, and a DC solution of the whole core by Newton iteration, which the kit's devices did not give on this deck.
+None in the decks. Both keep their start from zero with the waits of the design note on the pump's start-up time in the loop runs. A start from the operating point needs three things that were not reached here: the logic's pins held at their parked levels through the operating point and handed to the logic after its first outputs (a behavioural blend of each pin between its parked level and the logic's bridge, released at 0.2 ns, was tried, but with the transient operating point its run started from zero on every node, so it was not judged), and a DC solution of the whole core with the comparator in it, which neither Newton iteration nor gmin or source stepping gave on this deck, also with `cmp_q` held.
 
 ## 4. Start frequency of the ten-cycle run
 
