@@ -35,7 +35,7 @@ ngspice's transient operating point ramps the supplies, runs for the given time 
 
 ## 3. Fix
 
-None in the decks. Both keep their start from zero with the waits of the design note on the pump's start-up time in the loop runs. A start from the operating point needs three things that were not reached here: the logic's pins held at their parked levels through the operating point and handed to the logic after its first outputs (a behavioural blend of each pin between its parked level and the logic's bridge, released at 0.2 ns, was tried, but with the transient operating point its run started from zero on every node, so it was not judged), and a DC solution of the whole core with the comparator in it, which neither Newton iteration nor gmin or source stepping gave on this deck, also with `cmp_q` held.
+None in the decks. Both keep their start from zero with the waits of the design note on the pump's start-up time in the loop runs. A start from the operating point needs two things that were not reached here: the logic's pins held at their parked levels through the operating point and handed to the logic after its first outputs (a behavioural blend of each pin between its parked level and the logic's bridge, released at 0.2 ns, was tried, but with the transient operating point its run started from zero on every node, so it was not judged), and a DC solution of the whole core with the comparator in it, which neither Newton iteration nor gmin or source stepping gave on this deck, also with `cmp_q` held.
 
 ## 4. Start frequency of the ten-cycle run
 
