@@ -121,6 +121,20 @@ C {wire.sym} -700 1760 0 0 {name=CW50}
 C {lab_pin.sym} -700 1760 0 0 {name=l416 lab=wake}
 C {wire.sym} -700 1800 0 0 {name=CW51}
 C {lab_pin.sym} -700 1800 0 0 {name=l417 lab=wakep}
+C {wire.sym} -700 1840 0 0 {name=CW52}
+C {lab_pin.sym} -700 1840 0 0 {name=l445 lab=dbf1}
+C {wire.sym} -700 1880 0 0 {name=CW53}
+C {lab_pin.sym} -700 1880 0 0 {name=l446 lab=dbf2}
+C {wire.sym} -700 1920 0 0 {name=CW54}
+C {lab_pin.sym} -700 1920 0 0 {name=l447 lab=dbmir}
+C {wire.sym} -700 1960 0 0 {name=CW55}
+C {lab_pin.sym} -700 1960 0 0 {name=l448 lab=dbnt}
+C {wire.sym} -700 2000 0 0 {name=CW56}
+C {lab_pin.sym} -700 2000 0 0 {name=l449 lab=dbpt}
+C {wire.sym} -700 2040 0 0 {name=CW57}
+C {lab_pin.sym} -700 2040 0 0 {name=l450 lab=vdump}
+C {wire.sym} -700 2080 0 0 {name=CW58}
+C {lab_pin.sym} -700 2080 0 0 {name=l451 lab=vflt}
 T {bias diode: rc0 and rc1 remove fins, the fine trim step} 0 180 0 0 0.4 0.4 {}
 C {nfet.sym} 200 300 0 0 {name=NB0 model=nmos_lvt nfin=32}
 C {lab_pin.sym} 220 270 0 0 {name=l1 lab=ib}
@@ -353,7 +367,7 @@ C {lab_pin.sym} 1440 2760 0 0 {name=l150 lab=rc23_b}
 C {lab_pin.sym} 1480 2790 0 0 {name=l151 lab=rpleg3}
 C {lab_pin.sym} 1480 2760 0 0 {name=l152 lab=vdd}
 T {3 fin: enable} 1500 2800 0 0 0.2 0.2 {}
-T {steering: output, or the replica node while idle or parked} 0 3060 0 0 0.4 0.4 {}
+T {steering: output, or the dump node while idle or parked} 0 3060 0 0 0.4 0.4 {}
 C {pfet.sym} 200 3180 0 0 {name=NSU model=pmos_lvt nfin=16}
 C {lab_pin.sym} 220 3150 0 0 {name=l153 lab=vctrl}
 C {lab_pin.sym} 180 3180 0 0 {name=l154 lab=gu}
@@ -361,11 +375,11 @@ C {lab_pin.sym} 220 3210 0 0 {name=l155 lab=px}
 C {lab_pin.sym} 220 3180 0 0 {name=l156 lab=vdd}
 T {16 fin: up switch, 3.7 uA a fin at code 15} 240 3220 0 0 0.2 0.2 {}
 C {pfet.sym} 620 3180 0 0 {name=NSUD model=pmos_lvt nfin=16}
-C {lab_pin.sym} 640 3150 0 0 {name=l157 lab=vrep}
+C {lab_pin.sym} 640 3150 0 0 {name=l157 lab=vdump}
 C {lab_pin.sym} 600 3180 0 0 {name=l158 lab=gub}
 C {lab_pin.sym} 640 3210 0 0 {name=l159 lab=px}
 C {lab_pin.sym} 640 3180 0 0 {name=l160 lab=vdd}
-T {16 fin: dump twin of the up switch} 660 3220 0 0 0.2 0.2 {}
+T {16 fin: dump twin of the up switch, into vdump} 660 3220 0 0 0.2 0.2 {}
 C {nfet.sym} 1040 3180 0 0 {name=NSD model=nmos_lvt nfin=16}
 C {lab_pin.sym} 1060 3150 0 0 {name=l161 lab=vctrl}
 C {lab_pin.sym} 1020 3180 0 0 {name=l162 lab=gd}
@@ -373,11 +387,11 @@ C {lab_pin.sym} 1060 3210 0 0 {name=l163 lab=nx}
 C {lab_pin.sym} 1060 3180 0 0 {name=l164 lab=vss}
 T {16 fin: down switch, 3.7 uA a fin at code 15} 1080 3220 0 0 0.2 0.2 {}
 C {nfet.sym} 1460 3180 0 0 {name=NSDD model=nmos_lvt nfin=16}
-C {lab_pin.sym} 1480 3150 0 0 {name=l165 lab=vrep}
+C {lab_pin.sym} 1480 3150 0 0 {name=l165 lab=vdump}
 C {lab_pin.sym} 1440 3180 0 0 {name=l166 lab=gdb}
 C {lab_pin.sym} 1480 3210 0 0 {name=l167 lab=nx}
 C {lab_pin.sym} 1480 3180 0 0 {name=l168 lab=vss}
-T {16 fin: dump twin of the down switch} 1500 3220 0 0 0.2 0.2 {}
+T {16 fin: dump twin of the down switch, into vdump} 1500 3220 0 0 0.2 0.2 {}
 C {pfet.sym} 1880 3180 0 0 {name=NRPS model=pmos_lvt nfin=4}
 C {lab_pin.sym} 1900 3150 0 0 {name=l169 lab=vrep}
 C {lab_pin.sym} 1860 3180 0 0 {name=l170 lab=vss}
@@ -390,11 +404,15 @@ C {lab_pin.sym} 2280 3180 0 0 {name=l174 lab=vdd}
 C {lab_pin.sym} 2320 3210 0 0 {name=l175 lab=rnx}
 C {lab_pin.sym} 2320 3180 0 0 {name=l176 lab=vss}
 T {4 fin: quarter of the down switch, always on} 2340 3220 0 0 0.2 0.2 {}
-C {cap.sym} 200 3480 0 0 {name=CR value=1p}
+C {cap.sym} 200 3480 0 0 {name=CR value=250f}
 C {lab_pin.sym} 200 3450 0 0 {name=l177 lab=vrep}
 C {lab_pin.sym} 200 3510 0 0 {name=l178 lab=vss}
-T {1 pF: holds the dump node through one-sided pulses} 240 3520 0 0 0.2 0.2 {}
-T {steering drive: park forces both legs into the replica node} 0 3780 0 0 0.4 0.4 {}
+T {250 fF: replica node alone, second pole of the replica loop near its old place} 240 3520 0 0 0.2 0.2 {}
+C {cap.sym} 620 3480 0 0 {name=CD value=3p}
+C {lab_pin.sym} 620 3450 0 0 {name=l442 lab=vdump}
+C {lab_pin.sym} 620 3510 0 0 {name=l443 lab=vss}
+T {3 pF: a 300 ps pulse dips vdump 4 mV, 0.4 % of its charge shared back from px or nx} 660 3520 0 0 0.2 0.2 {}
+T {steering drive: park forces both legs into the dump node} 0 3780 0 0 0.4 0.4 {}
 C {nfet.sym} 200 3900 0 0 {name=NGU1 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 220 3870 0 0 {name=l179 lab=gu}
 C {lab_pin.sym} 180 3900 0 0 {name=l180 lab=up}
@@ -491,7 +509,7 @@ C {lab_pin.sym} 1440 4500 0 0 {name=l240 lab=parkb}
 C {lab_pin.sym} 1480 4530 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} 1480 4500 0 0 {name=l242 lab=vdd}
 T {3 fin: NAND pull-up} 1500 4540 0 0 0.2 0.2 {}
-T {OTA: vrep against vctrl, rail-to-rail input, drives vbp} 0 4800 0 0 0.4 0.4 {}
+T {OTA: vrep against filtered vctrl, rail-to-rail input, drives vbp} 0 4800 0 0 0.4 0.4 {}
 C {nfet.sym} 200 4920 0 0 {name=NOT1 model=nmos_lvt nfin=39}
 C {lab_pin.sym} 220 4890 0 0 {name=l243 lab=ntail}
 C {lab_pin.sym} 180 4920 0 0 {name=l244 lab=ib}
@@ -506,7 +524,7 @@ C {lab_pin.sym} 640 4920 0 0 {name=l250 lab=vss}
 T {60 fin: 0.1 uA a fin, covers the upper vctrl range} 660 4960 0 0 0.2 0.2 {}
 C {nfet.sym} 1040 4920 0 0 {name=NOA2 model=nmos_lvt nfin=60}
 C {lab_pin.sym} 1060 4890 0 0 {name=l251 lab=vbp}
-C {lab_pin.sym} 1020 4920 0 0 {name=l252 lab=vctrl}
+C {lab_pin.sym} 1020 4920 0 0 {name=l252 lab=vflt}
 C {lab_pin.sym} 1060 4950 0 0 {name=l253 lab=ntail}
 C {lab_pin.sym} 1060 4920 0 0 {name=l254 lab=vss}
 T {60 fin: matched half} 1080 4960 0 0 0.2 0.2 {}
@@ -542,7 +560,7 @@ C {lab_pin.sym} 640 5220 0 0 {name=l274 lab=vdd}
 T {30 fin: 12 uA tail for the PMOS pair} 660 5260 0 0 0.2 0.2 {}
 C {pfet.sym} 1040 5220 0 0 {name=NOP1 model=pmos_lvt nfin=60}
 C {lab_pin.sym} 1060 5190 0 0 {name=l275 lab=fold1}
-C {lab_pin.sym} 1020 5220 0 0 {name=l276 lab=vctrl}
+C {lab_pin.sym} 1020 5220 0 0 {name=l276 lab=vflt}
 C {lab_pin.sym} 1060 5250 0 0 {name=l277 lab=ptail}
 C {lab_pin.sym} 1060 5220 0 0 {name=l278 lab=vdd}
 T {60 fin: 0.1 uA a fin, covers the lower vctrl range} 1080 5260 0 0 0.2 0.2 {}
@@ -718,3 +736,84 @@ C {lab_pin.sym} 2280 6960 0 0 {name=l439 lab=wakep}
 C {lab_pin.sym} 2320 6990 0 0 {name=l440 lab=vdd}
 C {lab_pin.sym} 2320 6960 0 0 {name=l441 lab=vdd}
 T {4 fin: charges CC, leakage only once comp is near its level} 2340 7000 0 0 0.2 0.2 {}
+T {dump buffer: unity follower, holds vdump at the filtered vctrl} 0 7260 0 0 0.4 0.4 {}
+C {nfet.sym} 200 7380 0 0 {name=NDBT1 model=nmos_lvt nfin=78}
+C {lab_pin.sym} 220 7350 0 0 {name=l452 lab=dbnt}
+C {lab_pin.sym} 180 7380 0 0 {name=l453 lab=ib}
+C {lab_pin.sym} 220 7410 0 0 {name=l454 lab=vss}
+C {lab_pin.sym} 220 7380 0 0 {name=l455 lab=vss}
+T {78 fin: 24 uA tail, gm near 0.8 mS so vdump recovers within a period} 240 7420 0 0 0.2 0.2 {}
+C {nfet.sym} 620 7380 0 0 {name=NDBA1 model=nmos_lvt nfin=120}
+C {lab_pin.sym} 640 7350 0 0 {name=l456 lab=dbmir}
+C {lab_pin.sym} 600 7380 0 0 {name=l457 lab=vflt}
+C {lab_pin.sym} 640 7410 0 0 {name=l458 lab=dbnt}
+C {lab_pin.sym} 640 7380 0 0 {name=l459 lab=vss}
+T {120 fin: 0.1 uA a fin, covers the upper vctrl range} 660 7420 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 7380 0 0 {name=NDBA2 model=nmos_lvt nfin=120}
+C {lab_pin.sym} 1060 7350 0 0 {name=l460 lab=vdump}
+C {lab_pin.sym} 1020 7380 0 0 {name=l461 lab=vdump}
+C {lab_pin.sym} 1060 7410 0 0 {name=l462 lab=dbnt}
+C {lab_pin.sym} 1060 7380 0 0 {name=l463 lab=vss}
+T {120 fin: matched half, output fed back} 1080 7420 0 0 0.2 0.2 {}
+C {pfet.sym} 1460 7380 0 0 {name=NDBL1 model=pmos_lvt nfin=60}
+C {lab_pin.sym} 1480 7350 0 0 {name=l464 lab=dbmir}
+C {lab_pin.sym} 1440 7380 0 0 {name=l465 lab=dbmir}
+C {lab_pin.sym} 1480 7410 0 0 {name=l466 lab=vdd}
+C {lab_pin.sym} 1480 7380 0 0 {name=l467 lab=vdd}
+T {60 fin: 0.4 uA a fin, as in the OTA} 1500 7420 0 0 0.2 0.2 {}
+C {pfet.sym} 1880 7380 0 0 {name=NDBL2 model=pmos_lvt nfin=60}
+C {lab_pin.sym} 1900 7350 0 0 {name=l468 lab=vdump}
+C {lab_pin.sym} 1860 7380 0 0 {name=l469 lab=dbmir}
+C {lab_pin.sym} 1900 7410 0 0 {name=l470 lab=vdd}
+C {lab_pin.sym} 1900 7380 0 0 {name=l471 lab=vdd}
+T {60 fin: mirror output} 1920 7420 0 0 0.2 0.2 {}
+C {pfet.sym} 2300 7380 0 0 {name=NDBT2 model=pmos_lvt nfin=60}
+C {lab_pin.sym} 2320 7350 0 0 {name=l472 lab=dbpt}
+C {lab_pin.sym} 2280 7380 0 0 {name=l473 lab=pbias}
+C {lab_pin.sym} 2320 7410 0 0 {name=l474 lab=vdd}
+C {lab_pin.sym} 2320 7380 0 0 {name=l475 lab=vdd}
+T {60 fin: 24 uA tail from the OTA's PMOS bias} 2340 7420 0 0 0.2 0.2 {}
+C {pfet.sym} 200 7680 0 0 {name=NDBP1 model=pmos_lvt nfin=120}
+C {lab_pin.sym} 220 7650 0 0 {name=l476 lab=dbf1}
+C {lab_pin.sym} 180 7680 0 0 {name=l477 lab=vdump}
+C {lab_pin.sym} 220 7710 0 0 {name=l478 lab=dbpt}
+C {lab_pin.sym} 220 7680 0 0 {name=l479 lab=vdd}
+T {120 fin: 0.1 uA a fin, covers the lower vctrl range} 240 7720 0 0 0.2 0.2 {}
+C {pfet.sym} 620 7680 0 0 {name=NDBP2 model=pmos_lvt nfin=120}
+C {lab_pin.sym} 640 7650 0 0 {name=l480 lab=dbf2}
+C {lab_pin.sym} 600 7680 0 0 {name=l481 lab=vflt}
+C {lab_pin.sym} 640 7710 0 0 {name=l482 lab=dbpt}
+C {lab_pin.sym} 640 7680 0 0 {name=l483 lab=vdd}
+T {120 fin: matched half} 660 7720 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 7680 0 0 {name=NDBF1 model=nmos_lvt nfin=30}
+C {lab_pin.sym} 1060 7650 0 0 {name=l484 lab=dbf1}
+C {lab_pin.sym} 1020 7680 0 0 {name=l485 lab=dbf1}
+C {lab_pin.sym} 1060 7710 0 0 {name=l486 lab=vss}
+C {lab_pin.sym} 1060 7680 0 0 {name=l487 lab=vss}
+T {30 fin: folds the PMOS pair current} 1080 7720 0 0 0.2 0.2 {}
+C {nfet.sym} 1460 7680 0 0 {name=NDBF2 model=nmos_lvt nfin=30}
+C {lab_pin.sym} 1480 7650 0 0 {name=l488 lab=dbf2}
+C {lab_pin.sym} 1440 7680 0 0 {name=l489 lab=dbf2}
+C {lab_pin.sym} 1480 7710 0 0 {name=l490 lab=vss}
+C {lab_pin.sym} 1480 7680 0 0 {name=l491 lab=vss}
+T {30 fin: folds the PMOS pair current} 1500 7720 0 0 0.2 0.2 {}
+C {nfet.sym} 1880 7680 0 0 {name=NDBF3 model=nmos_lvt nfin=30}
+C {lab_pin.sym} 1900 7650 0 0 {name=l492 lab=dbmir}
+C {lab_pin.sym} 1860 7680 0 0 {name=l493 lab=dbf1}
+C {lab_pin.sym} 1900 7710 0 0 {name=l494 lab=vss}
+C {lab_pin.sym} 1900 7680 0 0 {name=l495 lab=vss}
+T {30 fin: adds into the mirror diode} 1920 7720 0 0 0.2 0.2 {}
+C {nfet.sym} 2300 7680 0 0 {name=NDBF4 model=nmos_lvt nfin=30}
+C {lab_pin.sym} 2320 7650 0 0 {name=l496 lab=vdump}
+C {lab_pin.sym} 2280 7680 0 0 {name=l497 lab=dbf2}
+C {lab_pin.sym} 2320 7710 0 0 {name=l498 lab=vss}
+C {lab_pin.sym} 2320 7680 0 0 {name=l499 lab=vss}
+T {30 fin: adds into the output} 2340 7720 0 0 0.2 0.2 {}
+C {res.sym} 200 7980 0 0 {name=RF value=20k}
+C {lab_pin.sym} 200 7950 0 0 {name=l500 lab=vctrl}
+C {lab_pin.sym} 200 8010 0 0 {name=l501 lab=vflt}
+T {20 kohm: with CF 2 ns, so the OTA and buffer do not chase vctrl's ripple within a pulse} 240 8020 0 0 0.2 0.2 {}
+C {cap.sym} 620 7980 0 0 {name=CF value=100f}
+C {lab_pin.sym} 620 7950 0 0 {name=l502 lab=vflt}
+C {lab_pin.sym} 620 8010 0 0 {name=l503 lab=vss}
+T {100 fF: filter capacitor} 660 8020 0 0 0.2 0.2 {}
