@@ -135,6 +135,18 @@ C {wire.sym} -700 2040 0 0 {name=CW57}
 C {lab_pin.sym} -700 2040 0 0 {name=l450 lab=vdump}
 C {wire.sym} -700 2080 0 0 {name=CW58}
 C {lab_pin.sym} -700 2080 0 0 {name=l451 lab=vflt}
+C {wire.sym} -700 2120 0 0 {name=CW59}
+C {lab_pin.sym} -700 2120 0 0 {name=l528 lab=dbl1}
+C {wire.sym} -700 2160 0 0 {name=CW60}
+C {lab_pin.sym} -700 2160 0 0 {name=l529 lab=dbl2}
+C {wire.sym} -700 2200 0 0 {name=CW61}
+C {lab_pin.sym} -700 2200 0 0 {name=l530 lab=dbs1}
+C {wire.sym} -700 2240 0 0 {name=CW62}
+C {lab_pin.sym} -700 2240 0 0 {name=l531 lab=dbs2}
+C {wire.sym} -700 2280 0 0 {name=CW63}
+C {lab_pin.sym} -700 2280 0 0 {name=l532 lab=dbs3}
+C {wire.sym} -700 2320 0 0 {name=CW64}
+C {lab_pin.sym} -700 2320 0 0 {name=l533 lab=dbs4}
 T {bias diode: rc0 and rc1 remove fins, the fine trim step} 0 180 0 0 0.4 0.4 {}
 C {nfet.sym} 200 300 0 0 {name=NB0 model=nmos_lvt nfin=32}
 C {lab_pin.sym} 220 270 0 0 {name=l1 lab=ib}
@@ -758,15 +770,15 @@ T {120 fin: matched half, output fed back} 1080 7420 0 0 0.2 0.2 {}
 C {pfet.sym} 1460 7380 0 0 {name=NDBL1 model=pmos_lvt nfin=60}
 C {lab_pin.sym} 1480 7350 0 0 {name=l464 lab=dbmir}
 C {lab_pin.sym} 1440 7380 0 0 {name=l465 lab=dbmir}
-C {lab_pin.sym} 1480 7410 0 0 {name=l466 lab=vdd}
+C {lab_pin.sym} 1480 7410 0 0 {name=l466 lab=dbl1}
 C {lab_pin.sym} 1480 7380 0 0 {name=l467 lab=vdd}
-T {60 fin: 0.4 uA a fin, as in the OTA} 1500 7420 0 0 0.2 0.2 {}
+T {60 fin: 0.4 uA a fin, stacked on NDBL1S to double its output resistance} 1500 7420 0 0 0.2 0.2 {}
 C {pfet.sym} 1880 7380 0 0 {name=NDBL2 model=pmos_lvt nfin=60}
 C {lab_pin.sym} 1900 7350 0 0 {name=l468 lab=vdump}
 C {lab_pin.sym} 1860 7380 0 0 {name=l469 lab=dbmir}
-C {lab_pin.sym} 1900 7410 0 0 {name=l470 lab=vdd}
+C {lab_pin.sym} 1900 7410 0 0 {name=l470 lab=dbl2}
 C {lab_pin.sym} 1900 7380 0 0 {name=l471 lab=vdd}
-T {60 fin: mirror output} 1920 7420 0 0 0.2 0.2 {}
+T {60 fin: mirror output, stacked on NDBL2S} 1920 7420 0 0 0.2 0.2 {}
 C {pfet.sym} 2300 7380 0 0 {name=NDBT2 model=pmos_lvt nfin=60}
 C {lab_pin.sym} 2320 7350 0 0 {name=l472 lab=dbpt}
 C {lab_pin.sym} 2280 7380 0 0 {name=l473 lab=pbias}
@@ -788,25 +800,25 @@ T {120 fin: matched half} 660 7720 0 0 0.2 0.2 {}
 C {nfet.sym} 1040 7680 0 0 {name=NDBF1 model=nmos_lvt nfin=30}
 C {lab_pin.sym} 1060 7650 0 0 {name=l484 lab=dbf1}
 C {lab_pin.sym} 1020 7680 0 0 {name=l485 lab=dbf1}
-C {lab_pin.sym} 1060 7710 0 0 {name=l486 lab=vss}
+C {lab_pin.sym} 1060 7710 0 0 {name=l486 lab=dbs1}
 C {lab_pin.sym} 1060 7680 0 0 {name=l487 lab=vss}
-T {30 fin: folds the PMOS pair current} 1080 7720 0 0 0.2 0.2 {}
+T {30 fin: folds the PMOS pair current, stacked for twice the output resistance} 1080 7720 0 0 0.2 0.2 {}
 C {nfet.sym} 1460 7680 0 0 {name=NDBF2 model=nmos_lvt nfin=30}
 C {lab_pin.sym} 1480 7650 0 0 {name=l488 lab=dbf2}
 C {lab_pin.sym} 1440 7680 0 0 {name=l489 lab=dbf2}
-C {lab_pin.sym} 1480 7710 0 0 {name=l490 lab=vss}
+C {lab_pin.sym} 1480 7710 0 0 {name=l490 lab=dbs2}
 C {lab_pin.sym} 1480 7680 0 0 {name=l491 lab=vss}
 T {30 fin: folds the PMOS pair current} 1500 7720 0 0 0.2 0.2 {}
 C {nfet.sym} 1880 7680 0 0 {name=NDBF3 model=nmos_lvt nfin=30}
 C {lab_pin.sym} 1900 7650 0 0 {name=l492 lab=dbmir}
 C {lab_pin.sym} 1860 7680 0 0 {name=l493 lab=dbf1}
-C {lab_pin.sym} 1900 7710 0 0 {name=l494 lab=vss}
+C {lab_pin.sym} 1900 7710 0 0 {name=l494 lab=dbs3}
 C {lab_pin.sym} 1900 7680 0 0 {name=l495 lab=vss}
 T {30 fin: adds into the mirror diode} 1920 7720 0 0 0.2 0.2 {}
 C {nfet.sym} 2300 7680 0 0 {name=NDBF4 model=nmos_lvt nfin=30}
 C {lab_pin.sym} 2320 7650 0 0 {name=l496 lab=vdump}
 C {lab_pin.sym} 2280 7680 0 0 {name=l497 lab=dbf2}
-C {lab_pin.sym} 2320 7710 0 0 {name=l498 lab=vss}
+C {lab_pin.sym} 2320 7710 0 0 {name=l498 lab=dbs4}
 C {lab_pin.sym} 2320 7680 0 0 {name=l499 lab=vss}
 T {30 fin: adds into the output} 2340 7720 0 0 0.2 0.2 {}
 C {res.sym} 200 7980 0 0 {name=RF value=20k}
@@ -817,3 +829,39 @@ C {cap.sym} 620 7980 0 0 {name=CF value=100f}
 C {lab_pin.sym} 620 7950 0 0 {name=l502 lab=vflt}
 C {lab_pin.sym} 620 8010 0 0 {name=l503 lab=vss}
 T {100 fF: filter capacitor} 660 8020 0 0 0.2 0.2 {}
+C {pfet.sym} 200 8280 0 0 {name=NDBL1S model=pmos_lvt nfin=60}
+C {lab_pin.sym} 220 8250 0 0 {name=l504 lab=dbl1}
+C {lab_pin.sym} 180 8280 0 0 {name=l505 lab=dbmir}
+C {lab_pin.sym} 220 8310 0 0 {name=l506 lab=vdd}
+C {lab_pin.sym} 220 8280 0 0 {name=l507 lab=vdd}
+T {60 fin: lower half of the diode stack} 240 8320 0 0 0.2 0.2 {}
+C {pfet.sym} 620 8280 0 0 {name=NDBL2S model=pmos_lvt nfin=60}
+C {lab_pin.sym} 640 8250 0 0 {name=l508 lab=dbl2}
+C {lab_pin.sym} 600 8280 0 0 {name=l509 lab=dbmir}
+C {lab_pin.sym} 640 8310 0 0 {name=l510 lab=vdd}
+C {lab_pin.sym} 640 8280 0 0 {name=l511 lab=vdd}
+T {60 fin: lower half of the output stack} 660 8320 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 8280 0 0 {name=NDBF1S model=nmos_lvt nfin=30}
+C {lab_pin.sym} 1060 8250 0 0 {name=l512 lab=dbs1}
+C {lab_pin.sym} 1020 8280 0 0 {name=l513 lab=dbf1}
+C {lab_pin.sym} 1060 8310 0 0 {name=l514 lab=vss}
+C {lab_pin.sym} 1060 8280 0 0 {name=l515 lab=vss}
+T {30 fin: lower half of the fold diode} 1080 8320 0 0 0.2 0.2 {}
+C {nfet.sym} 1460 8280 0 0 {name=NDBF2S model=nmos_lvt nfin=30}
+C {lab_pin.sym} 1480 8250 0 0 {name=l516 lab=dbs2}
+C {lab_pin.sym} 1440 8280 0 0 {name=l517 lab=dbf2}
+C {lab_pin.sym} 1480 8310 0 0 {name=l518 lab=vss}
+C {lab_pin.sym} 1480 8280 0 0 {name=l519 lab=vss}
+T {30 fin: lower half of the fold diode} 1500 8320 0 0 0.2 0.2 {}
+C {nfet.sym} 1880 8280 0 0 {name=NDBF3S model=nmos_lvt nfin=30}
+C {lab_pin.sym} 1900 8250 0 0 {name=l520 lab=dbs3}
+C {lab_pin.sym} 1860 8280 0 0 {name=l521 lab=dbf1}
+C {lab_pin.sym} 1900 8310 0 0 {name=l522 lab=vss}
+C {lab_pin.sym} 1900 8280 0 0 {name=l523 lab=vss}
+T {30 fin: lower half of the fold output} 1920 8320 0 0 0.2 0.2 {}
+C {nfet.sym} 2300 8280 0 0 {name=NDBF4S model=nmos_lvt nfin=30}
+C {lab_pin.sym} 2320 8250 0 0 {name=l524 lab=dbs4}
+C {lab_pin.sym} 2280 8280 0 0 {name=l525 lab=dbf2}
+C {lab_pin.sym} 2320 8310 0 0 {name=l526 lab=vss}
+C {lab_pin.sym} 2320 8280 0 0 {name=l527 lab=vss}
+T {30 fin: lower half of the fold output} 2340 8320 0 0 0.2 0.2 {}
