@@ -18,6 +18,8 @@ ICP_DESIGN  = 40e-6           # Icp, R and C1 as designed, at k = 1
 R_DESIGN    = 1.2e3
 C1_DESIGN   = 102e-12
 OFFSETS_PS  = (1, 2, 5)       # phase offsets for the dead zone, both signs
+STEPS_PS    = (-300, -200, -100, -50, 0, 50, 100, 200, 300)   # fb offsets for the linearity
+STEPS_WARM  = 1               # periods at a block's first offset before the first one read
 SETTLE_TOL  = 1e-3            # C1 within 1 mV
 RESISTOR_DV = 10e-3           # drop forced across the filter resistor
 LEAK_STEPS  = 4               # sweep points each side of vmid for leakage
@@ -124,6 +126,37 @@ def dead_zone(offsets, early, late, zero, icp):
     while first > 0 and good[first - 1]:
         first -= 1
     return float(offsets[first])
+
+
+def incremental_currents(offsets, charges):
+    # charge difference over offset difference between consecutive offsets
+    offsets, charges = np.asarray(offsets, float), np.asarray(charges, float)
+    if offsets.shape != charges.shape or offsets.ndim != 1 or offsets.size < 2:
+        raise ValueError("offsets and charges must match, two or more")
+    if not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(charges)):
+        raise ValueError("non-finite offset or charge")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("offsets repeat")
+    return np.diff(charges) / np.diff(offsets)
+
+
+def linearity_pct(offsets, charges, current, side):
+    # Largest deviation of the incremental current from the DC leg current, in
+    # %, over the offsets of one side (up: ref ahead, offset >= 0; down: <= 0).
+    if side not in ("up", "down"):
+        raise ValueError(f"no side {side}")
+    if not np.isfinite(current) or current <= 0:
+        raise ValueError("DC leg current must be positive")
+    offsets, charges = np.asarray(offsets, float), np.asarray(charges, float)
+    if offsets.shape != charges.shape:
+        raise ValueError("offsets and charges differ in length")
+    inside = offsets >= 0 if side == "up" else offsets <= 0
+    if not np.any(offsets[inside] != 0):
+        raise ValueError(f"no {side} offset")
+    incremental = incremental_currents(offsets[inside], charges[inside])
+    return float(np.max(np.abs(incremental / current - 1)) * 100)
 
 
 def fundamental(t, v, start, period):
@@ -341,9 +374,18 @@ def driver(tag, source, out):
 
 
 def clocks(vdd, offset, periods):
+    # offset: one fb delay for every period, or a sequence of one a period
     edge, high = 15e-12, PERIOD / 2 - 15e-12
-    return (f"vr rs 0 pulse(0 {vdd} 1n {edge} {edge} {high} {PERIOD})\n"
-            f"vf fs 0 pulse(0 {vdd} {1e-9 + offset} {edge} {edge} {high} {PERIOD})\n"
+    if np.ndim(offset) == 0:
+        feedback = f"vf fs 0 pulse(0 {vdd} {1e-9 + offset} {edge} {edge} {high} {PERIOD})\n"
+    else:
+        points = ["0 0"]
+        for number, delay in enumerate(offset):
+            rise = 1e-9 + number * PERIOD + delay
+            points += [f"{rise:.6g} 0", f"{rise + edge:.6g} {vdd}", f"{rise + edge + high:.6g} {vdd}",
+                       f"{rise + 2 * edge + high:.6g} 0"]
+        feedback = f"vf fs 0 pwl({' '.join(points)})\n"
+    return (f"vr rs 0 pulse(0 {vdd} 1n {edge} {edge} {high} {PERIOD})\n" + feedback
             + driver("dr", "rs", "ref") + driver("df", "fs", "fb"))
 
 
@@ -401,17 +443,19 @@ wrdata unpark.txt v(vctrl) v(xcp.vrep) {" ".join(ups + downs)}
 # PFD and pump in time
 # -----------------------------------------------------------------------------
 
-def pfd_cp_deck(corner, offset, code, filtered=False, release=0.5e-9, stop=None):
+def pfd_cp_deck(corner, offset, code, filtered=False, release=0.5e-9, stop=None, level=None):
     vdd = corner.vdd
+    level = vdd / 2 if level is None else level
     if filtered:
         # the filter is preset to vmid for 0.3 ns, as at loop closing
         load = (f"xlf vddc vss vctrl vpre cal_en {rc_pins('')} lf\nvpre vpre 0 {vdd / 2}\n"
                 f"vcal cal_en 0 pwl(0 {vdd} 0.3n {vdd} 0.33n 0)\n{filter_nodeset('xlf', code, True, vdd)}\n")
         periods, probes = 6, "v(vctrl)"
     else:
-        load = f"vc vctrl 0 {vdd / 2}\n"
+        load = f"vc vctrl 0 {level}\n"
         periods, probes = 3, "i(vc) v(up) v(dn) i(vddp)"
-    return f"""* PFD and pump, fb offset {offset * 1e12:g} ps, {corner.name}
+    title = f"{offset * 1e12:g} ps" if np.ndim(offset) == 0 else "stepped each period"
+    return f"""* PFD and pump, fb offset {title}, {corner.name}
 {ngspice.includes(corner)}
 vddp vddp 0 {vdd}
 vddc vddc 0 {vdd}
@@ -434,24 +478,48 @@ wrdata pfd_cp.txt {probes}
 """
 
 
-def pfd_cp(corner, folder, code, icp):
+def step_blocks():
+    # fb offsets in ps, one a period: the dead-zone block, then the linearity block
+    zone = (0,) + OFFSETS_PS + tuple(-o for o in OFFSETS_PS)
+    sequence, blocks = [], {}
+    for name, block in (("zone", zone), ("linearity", STEPS_PS)):
+        sequence += [block[0]] * STEPS_WARM
+        blocks[name] = list(range(len(sequence), len(sequence) + len(block)))
+        sequence += list(block)
+    return sequence, blocks
+
+
+def step_charges(corner, folder, code, level=None, name="steps"):
+    # One run with the fb offset stepped each period. Each offset's charge is
+    # read over the period centred on its ref edge; the small offsets come
+    # first, so that no large pulse precedes the dead-zone periods.
+    sequence, blocks = step_blocks()
+    stop = 1e-9 + (len(sequence) - 0.5) * PERIOD
+    deck = pfd_cp_deck(corner, np.array(sequence) * 1e-12, code, stop=stop + RUN_TAIL, level=level)
+    ngspice.run(deck, folder, name)
+    (folder / "pfd_cp.txt").rename(folder / f"{name}.txt")
+    data = ngspice.table(folder / f"{name}.txt", stop=stop)
+    steps = {"data": data}
+    for block, periods in blocks.items():
+        centres = 1e-9 + PERIOD * np.array(periods)
+        charges = [charge(data["time"], data["i(vc)"], centre - PERIOD / 2, centre + PERIOD / 2) for centre in centres]
+        steps[block] = (np.array([sequence[k] for k in periods]) * 1e-12, np.array(charges), centres)
+    return steps
+
+
+def pfd_cp(corner, folder, code, icp, steps):
     vdd = corner.vdd
-    start = 1e-9 + 1.5 * PERIOD
-    stop = start + PERIOD
-    results = {}
-    for offset_ps in (0,) + OFFSETS_PS + tuple(-o for o in OFFSETS_PS):
-        name = f"pfd_cp_{offset_ps:+d}ps".replace("+", "p").replace("-", "m")
-        ngspice.run(pfd_cp_deck(corner, offset_ps * 1e-12, code, stop=stop + RUN_TAIL), folder, name)
-        (folder / "pfd_cp.txt").rename(folder / f"{name}.txt")
-        data = ngspice.table(folder / f"{name}.txt", stop=stop)
-        t = data["time"]
-        results[offset_ps] = charge(t, data["i(vc)"], start, stop)
-        if offset_ps == 0:
-            inside = t > start - PERIOD / 2
-            up = pulse_widths(t[inside], data["v(up)"][inside], vdd / 2)
-            dn = pulse_widths(t[inside], data["v(dn)"][inside], vdd / 2)
-            reset = (up[-1] + dn[-1]) / 2
-            power = -charge(t, data["i(vddp)"], start, stop) / PERIOD * vdd
+    offsets, charges, centres = steps["zone"]
+    results = dict(zip(np.round(offsets * 1e12).astype(int), charges))
+    data = steps["data"]
+    t = data["time"]
+    centre = centres[list(offsets).index(0)]
+    start, stop = centre - PERIOD / 2, centre + PERIOD / 2
+    inside = (t > start) & (t < stop)
+    up = pulse_widths(t[inside], data["v(up)"][inside], vdd / 2)
+    dn = pulse_widths(t[inside], data["v(dn)"][inside], vdd / 2)
+    reset = (up[-1] + dn[-1]) / 2
+    power = -charge(t, data["i(vddp)"], start, stop) / PERIOD * vdd
     zero = results[0]
     early = [results[o] for o in OFFSETS_PS]
     late = [results[-o] for o in OFFSETS_PS]
@@ -475,6 +543,15 @@ def pfd_cp(corner, folder, code, icp):
     ripple = fundamental(data["time"], data["v(vctrl)"], stop - PERIOD, PERIOD)
     return {"reset_ps": reset * 1e12, "deadzone_ps": zone * 1e12, "offset_ps": balance * 1e12,
             "ripple_uv": ripple * 1e6, "restart_stale": stale, "pfd_power_uw": power * 1e6}
+
+
+def linearity(steps, up, down):
+    offsets, charges, _ = steps["linearity"]
+    up_pct = linearity_pct(offsets, charges, up, "up")
+    down_pct = linearity_pct(offsets, charges, down, "down")
+    return {"icp_up_linearity_pct": up_pct, "icp_down_linearity_pct": down_pct,
+            "icp_linearity_pct": max(up_pct, down_pct)}
+
 
 # -----------------------------------------------------------------------------
 # Preset DAC into the filter
@@ -612,7 +689,9 @@ def main():
     figures["mismatch_pct"] = max(result["mismatch"] for result in pumps.values())
 
     figures.update(unpark(corner, folder, code))
-    figures.update(pfd_cp(corner, folder, code, icp))
+    steps = step_charges(corner, folder, code)
+    figures.update(pfd_cp(corner, folder, code, icp, steps))
+    figures.update(linearity(steps, icp, pumps[code]["down"]))
     figures.update(cp_power(corner, folder, code))
     figures.update(leakage(corner, folder, code))
     ngspice.report(figures)
