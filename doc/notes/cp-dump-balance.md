@@ -11,3 +11,7 @@ Between PFD pulses both main legs dump into the replica node, and the OTA holds 
 ## 3. Status
 
 No change was made. At the 100 ps phase error allowed at loop closing the shift would be 2.5 % in steady state, but the OTA reaches it only over several periods while the loop is removing the error. A larger replica or a dump node driven by a buffer from vctrl would reduce it.
+
+## 4. Later fix
+
+The main legs now dump into their own node, held at vctrl by a follower, and the replica node carries only the always-on replica legs (design note on the pump's pulse linearity). The OTA's balance no longer involves the pulse widths, and the unpark mismatch at tt fell from 1.15 % to 0.09 % (pump bench, schematic).
