@@ -49,6 +49,24 @@ The pump bench before (tree before this change; the linearity of the old pump fr
 
 Every row the bench feeds is met at all three corners. The unpark mismatch at ff_hot rose from 0.54 to 0.94 % and the parked mismatch to 1.05 %, because the parked and idle legs now dump at vdump, which the follower holds 5.4 mV above vctrl there, and the legs' current follows their drain voltage. Only the legs' current while dumping moves, since the switch node meets vctrl within a few picoseconds of a pulse's start. The pump's power rises by 52 uW at tt, 38 uW at ss_cold and 89 uW at ff_hot, almost all in the follower, whose tails follow the pump bias. The bench takes 276.6 CPU seconds at tt against 284.7 s before (user time of `signoff sim ... pump --corner tt` under `/usr/bin/time`), because the dead-zone offsets now share the stepped run, and 346.9 s at ss_cold and 188.7 s at ff_hot.
 
+The linearity over the rc codes and the control window was taken in a scratch folder with the bench's stepped run and DC sweep, vctrl held by a source at each level (up / down, %):
+
+| Corner  | rc code | vctrl 0.25 V | vctrl 0.35 V | vctrl 0.50 V |
+|---------|---------|--------------|--------------|--------------|
+| tt      | 0       | 1.09 / 0.47  | 0.58 / 0.50  | 0.47 / 0.95  |
+| tt      | 8       | 1.37 / 0.32  | 0.88 / 0.51  | 0.53 / 1.53  |
+| tt      | 15      | 1.62 / 0.33  | 1.19 / 0.65  | 0.61 / 1.90  |
+| ss_cold | 0       | 0.38 / 0.58  | 0.59 / 0.31  | 1.01 / 0.93  |
+| ss_cold | 8       | 0.61 / 0.38  | no run       | no run       |
+| ss_cold | 15      | 0.83 / 0.64  | 0.98 / 1.53  | 0.97 / 1.31  |
+| ff_hot  | 0       | 0.85 / 0.92  | 0.79 / 0.62  | 0.78 / 0.53  |
+| ff_hot  | 8       | 1.33 / 0.97  | 1.27 / 0.67  | 1.07 / 1.06  |
+| ff_hot  | 15      | 1.81 / 0.84  | 1.74 / 0.58  | 1.34 / 1.61  |
+
+Every case read is within 2 %, with the least margin at code 15 (1.90 % at tt, 1.81 % at ff_hot). At ss_cold and code 8 the run at 0.35 V found no transient operating point ("timestep too small" at the initial time point on the reference driver), and the run at 0.50 V was not reached. The largest step is again the first one on the up side, 0 to 50 ps, where the up pulse grows out of the reset overlap.
+
+With the loop filter in place of the source (the same stepped run, pump output through an ammeter into the filter, tt, code 8), vctrl moves by up to 2.6 mV within a period and the old pump's up increments rose to 62.4 uA, 57 % high. The new pump read 1.4 % low on the up side and 2.8 % low on the down side. The same pump without the 2 ns filter (20 kohm replaced by 1 ohm) read 4.1 % high on the up side and 1.9 % low on the down side. The filter thus removes the replica loop's answer to vctrl's ripple, and what is left on the down side is the switch nodes' charge shared with vctrl after vctrl has moved and vdump has not. These loaded figures exceed 2 % and are not a row, because the bench holds vctrl.
+
 The start-up deck of the design note on the pump's start-up was run on the new schematic from zero. The parked start now equals the unparked start, because the replica node no longer receives the main legs:
 
 | Corner  | vrep within 2 mV of vctrl, unparked before | parked before | after (either) | vbp within 2 mV | vdump within 2 mV of its final value |
