@@ -57,15 +57,17 @@ The linearity over the rc codes and the control window was taken in a scratch fo
 | tt      | 8       | 1.37 / 0.32  | 0.88 / 0.51  | 0.53 / 1.53  |
 | tt      | 15      | 1.62 / 0.33  | 1.19 / 0.65  | 0.61 / 1.90  |
 | ss_cold | 0       | 0.38 / 0.58  | 0.59 / 0.31  | 1.01 / 0.93  |
-| ss_cold | 8       | 0.61 / 0.38  | no run       | no run       |
+| ss_cold | 8       | 0.61 / 0.38  | see below    | 1.10 / 1.25  |
 | ss_cold | 15      | 0.83 / 0.64  | 0.98 / 1.53  | 0.97 / 1.31  |
 | ff_hot  | 0       | 0.85 / 0.92  | 0.79 / 0.62  | 0.78 / 0.53  |
 | ff_hot  | 8       | 1.33 / 0.97  | 1.27 / 0.67  | 1.07 / 1.06  |
 | ff_hot  | 15      | 1.81 / 0.84  | 1.74 / 0.58  | 1.34 / 1.61  |
 
-Every case read is within 2 %, with the least margin at code 15 (1.90 % at tt, 1.81 % at ff_hot). At ss_cold and code 8 the run at 0.35 V found no transient operating point ("timestep too small" at the initial time point on the reference driver), and the run at 0.50 V was not reached. The largest step is again the first one on the up side, 0 to 50 ps, where the up pulse grows out of the reset overlap.
+Every case read is within 2 %, with the least margin at code 15 (1.90 % at tt, 1.81 % at ff_hot). At ss_cold and code 8 the run at 0.35 V found no transient operating point ("timestep too small" at the initial time point on the reference driver), where the old pump's run did. At 0.36 V it read 1.17 / 1.14 %. The largest step is again the first one on the up side, 0 to 50 ps, where the up pulse grows out of the reset overlap.
 
 With the loop filter in place of the source (the same stepped run, pump output through an ammeter into the filter, tt, code 8), vctrl moves by up to 2.6 mV within a period and the old pump's up increments rose to 62.4 uA, 57 % high. The new pump read 1.4 % low on the up side and 2.8 % low on the down side. The same pump without the 2 ns filter (20 kohm replaced by 1 ohm) read 4.1 % high on the up side and 1.9 % low on the down side. The filter thus removes the replica loop's answer to vctrl's ripple, and what is left on the down side is the switch nodes' charge shared with vctrl after vctrl has moved and vdump has not. These loaded figures exceed 2 % and are not a row, because the bench holds vctrl.
+
+After ten periods at a fixed offset (tt, code 8, vctrl held), the old pump's average increment over 0 to 300 ps was 49.7 uA up and 41.2 uA down, and the new pump's 39.4 uA up and 39.5 uA down, against 39.67 uA. The slow balance of the replica node is gone.
 
 The start-up deck of the design note on the pump's start-up was run on the new schematic from zero. The parked start now equals the unparked start, because the replica node no longer receives the main legs:
 
@@ -96,6 +98,8 @@ The loop bench at tt (`signoff sim signoff/stravik.toml loop --corner tt`, settl
 | Reference spur (dBc) | -50.3  | -49.1 |
 | Power (mW)           | 6.35   | 6.40  |
 | Locked               | 1      | 1     |
+
+The same bench at ss_cold, on the committed ss_cold plant table (made on the old pump, whose DC currents are unchanged), gave a model agreement of 7.3 % (36.1 % before), settling after 363 ns, a spur of -45.5 dBc, 4.59 mW and lock. ff_hot was not run.
 
 ## 5. Capacitance
 
