@@ -25,9 +25,9 @@ In the closed loop vctrl itself ramps during a pulse (Icp over C2, about 7 mV/ns
 
 The dump node is now separate from the replica node. The main legs' dump switches (NSUD, NSDD) feed vdump, which carries 3 pF (CD) and is held at vctrl by a unity follower. The follower is a copy of the OTA's rail-to-rail folded stage at twice the current (24 uA tails) with its mirrors stacked two high. A 300 ps pulse at 40 uA dips vdump by 4 mV, about 0.4 % of the pulse's charge through px or nx, and the follower (0.85 mS, 45 MHz with CD) returns most of it within the period.
 
-vrep now carries only the quarter-size replica legs, which never switch. CR was lowered from 1 pF to 250 fF, which keeps the replica loop's crossover near 300 MHz with a fifth of the leg current on the node, and keeps the start-up time. The OTA and the follower take vctrl through 20 kohm and 100 fF (2 ns), so that neither chases vctrl's ripple within a pulse. Park still acts on the steering drive only and now sends both main legs into vdump. The replica loop no longer sees park at all.
+vrep now carries only the quarter-size replica legs, which never switch. CR was lowered from 1 pF to 250 fF, which keeps the replica loop's crossover near 300 MHz with a fifth of the leg current on the node, and keeps vrep's start-up near its old time. The OTA and the follower take vctrl through 20 kohm and 100 fF (2 ns), so that neither chases vctrl's ripple within a pulse. Park still acts on the steering drive only and now sends both main legs into vdump. The replica loop no longer sees park at all.
 
-The follower's first drawing with single mirror devices sat 7.6 mV above vctrl at tt and 13.9 mV at ff_hot (vmid, idle pump), because its output and its mirror diodes stand at different drain voltages. The parked legs then differed by 1.6 % at ff_hot, as they dump at that level. Two-high stacks halved the offset (3.8 mV at tt, 7.3 mV at ff_hot). The first drawing also stopped the pump bench at ss_cold with a singular-matrix warning in the first Newton step of the DC deck at rc code 0 (node xiref.vset), which the stacked drawing does not give.
+The follower's first drawing with single mirror devices sat 7.7 mV above vctrl at tt and 13.9 mV at ff_hot, with vctrl at 0.28 and 0.29 V (idle pump, DC sweep), because its output and its mirror diodes stand at different drain voltages. The parked legs then differed by 1.6 % at ff_hot (pump bench), as they dump at that level. Two-high stacks halved the offset (3.8 and 7.3 mV at the same points, 1.05 % parked at ff_hot). The first drawing also stopped the pump bench at ss_cold with a singular-matrix warning in the first Newton step of the DC deck at rc code 0 (node xiref.vset), which the stacked drawing does not give.
 
 ## 4. Results
 
