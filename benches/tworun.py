@@ -58,12 +58,11 @@ SETTLE_PS    = 1.0
 HOLD_CYCLES  = 10
 PPM_LIMIT    = 10.0
 
-# Start-up before the divider release. From zero and unparked, the pump's
-# replica OTA settles in 8, 13 and 18 ns at ff_hot, tt and ss_cold. Parked,
-# both legs dump into the replica node, which stays near the rail until the
-# OTA has slewed, and it settles in about 65, 96 and 142 ns.
+# Start-up before the divider release. From zero, parked or not, the pump's
+# replica node settles in 15, 18 and 15 ns and its dump node in 20, 27 and
+# 13 ns at tt, ss_cold and ff_hot.
 T_PUMP_START   = {"tt": 25e-9, "ss_cold": 30e-9, "ff_hot": 20e-9}
-T_PARKED_START = {"tt": 110e-9, "ss_cold": 160e-9, "ff_hot": 80e-9}
+T_PARKED_START = {"tt": 35e-9, "ss_cold": 45e-9, "ff_hot": 30e-9}
 
 # Ten-cycle run
 CYCLES       = 10

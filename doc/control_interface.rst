@@ -40,7 +40,7 @@ The table below lists the outputs of the logic.
      - Loop open. C1 and vctrl are held at ``vpre``.
    * - ``park``
      - 1
-     - Both pump legs steered into the replica node.
+     - Both pump legs steered into the pump's dump node.
    * - ``pfd_rst``
      - 1
      - PFD held reset.

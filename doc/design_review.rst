@@ -401,9 +401,10 @@ The table below lists the findings on the first loop.
        start-up mirror that charges it only while the up-leg bias is far
        from its level (62 nA of leakage at ff_hot in operation).
      - start-up deck and ``pump`` bench at every corner; ``loop`` bench
-     - fixed unparked: 12.7, 18.3 and 8.2 ns, pump_unpark 1.15, 1.11 and
-       0.54 %; parked the replica node still takes about 96, 142 and 65 ns,
-       so the settling run waits as before
+     - fixed: unparked 12.7, 18.3 and 8.2 ns with this pump; with the
+       separate dump node of B-12 the replica node settles in 15.2, 18.4
+       and 14.5 ns parked or not, and the settling run waits 35, 45 and
+       30 ns in place of 110, 160 and 80 ns
    * - B-11
      - The d_cosim closing of the settling run left dir, rc3 and fine bit 5
        undriven and held every logic output 1 ns after its clock edge (the
@@ -415,3 +416,65 @@ The table below lists the findings on the first loop.
      - ``loop`` bench prints closed_by_logic; ``tests/test_rtl_loop_close.py``
      - fixed: d_cosim costs about 6 % more CPU than the PWL closing over
        the first 200 ns at tt
+   * - B-12
+     - The main legs' dump switches fed the replica node, so an up pulse
+       took 40 uA out of its 1 pF and the replica OTA raised the up legs'
+       current within the pulse, from 40 to 58 uA over 300 ps at tt. The
+       settling run's pump gain read 44.4 uA against 39.6 uA, and
+       model_agreement read 36.8 and 36.1 % at tt and ss_cold.
+     - blocks model_agreement
+     - The dump switches feed their own node with 3 pF, held at vctrl by a
+       unity follower. The replica node carries only the replica legs
+       (250 fF), and the OTA and follower see vctrl through a 2 ns filter.
+     - ``pump`` bench row pump_linearity at every corner; ``loop`` bench
+     - fixed: incremental current within 0.88, 1.09 and 0.91 % of the DC
+       leg current (pump bench, tt, ss_cold, ff_hot); with B-13 the loop
+       bench agrees within 6.0, 8.2 and 2.8 % (500 ns window runs); the
+       follower leaves vdump 2.0 to 5.4 mV above vctrl (pending
+       pump_follower_offset)
+   * - B-13
+     - The model joined each band's five tuning points with straight lines.
+       At band 2, tt, the lock point came out 3.5 mV low, so the settling
+       run, started from the model's fine preset, closed 1.1 % slow and its
+       phase error swung from 177 to 302 ps.
+     - degrades model_agreement and the settling run's length
+     - Tuning curves are monotone cubics through the measured points.
+     - ``tests/test_plant.py``; ``model`` and ``loop`` benches
+     - fixed: the loop bench at tt closes 0.14 % fast and agrees within
+       8.8 % (old pump); settle reads 819.2, 998.4 and 838.4 ns at tt,
+       ss_cold and ff_hot (model bench), met at ss_cold by 1.6 ns
+   * - B-14
+     - The ten transistor cycles started at the fit's lock point, which the
+       oscillator bench reads 1.5 to 4.5 ns after the ring starts, before
+       the regulator has settled. At tt the ring ran 0.64 % slow and the
+       phase error grew from 64 to 224 ps over the ten cycles.
+     - degrades the spur and lock figures
+     - The cycles start at the lock point of two 30 ns oscillator runs
+       either side of the fitted vctrl, read from 10 to 30 ns.
+     - ``loop`` bench (cycle_error_first_ps, cycle_error_last_ps),
+       ``tests/test_tworun.py``
+     - fixed at tt (84 to 94 ps); at ss_cold the error still grows from 49
+       to 102 ps while vreg settles (pending cycles_start_settling); the
+       plant tables carry the same early reading (pending
+       osc_tuning_settle)
+   * - B-15
+     - The offset bench ran the whole compare path for each of its six trim
+       trials, 27.6 CPU minutes a corner.
+     - blocks CI
+     - A trial runs the path only when the comparator alone, with its
+       inputs floating, turns within 0.5 mV of the path's reading; the
+       rest take the comparator's decision.
+     - ``offset`` bench (trials_predicted, trials_simulated) at every
+       corner, ``tests/test_offset_guard.py``
+     - fixed: 19.8, 20.8 and 20.6 CPU minutes, every seed's trim decisions
+       equal to the full bench's at tt, ss_cold and ff_hot
+   * - B-16
+     - Loop decks from the DC operating point in place of a start from
+       zero: the whole core has no operating point by Newton, gmin or
+       source stepping, because of the comparator's latch, and d_cosim
+       holds the logic's pins at 0 V through it.
+     - CI cost
+     - none; both decks start from zero with uic
+     - none
+     - open (design note on the loop decks' start from the operating point)
+

@@ -68,6 +68,7 @@ The table below lists the rows with their figures at the three corners.
 | Logic outputs unknown after reset | 0 | 0 | | | RTL, Icarus, `logic` bench |
 | Divider margin over the fastest state (%) | at least 10 (project) | 133.4 | 133.4 | 81.7 | schematic, `divider` bench |
 | Pump up/down mismatch 10 ns after unpark (%) | at most 2 (project) | 1.15 | 1.11 | 0.54 | schematic, `pump` bench |
+| Pump incremental current against the DC leg (%) | at most 2 (project) | n/a | n/a | n/a | schematic, `pump` bench |
 | R*C1 left by the RC trim (%) | within 3 (project) | -0.10 | -2.73 | 0.00 | schematic, `rctrim` bench |
 | Offset residual at three sigma (% of period) | at most 0.3 (project) | 4.11 | 5.23 | 3.27 | schematic, `offset` bench, 20 seeds |
 | Largest fine-preset step settled (ns) | at most 25.6 (project) | 7.0 | 11.2 | 4.7 | schematic, `preset` bench |
@@ -110,8 +111,11 @@ Other figures of the same runs are listed in the table below.
 | Settling run: settled after release (ns) | 472 | 440 | 382 | settling run, `loop` bench |
 | Settling run: divided period error (ppm) | -6.7 | -4.4 | -3.2 | settling run, `loop` bench |
 | Settling run: phase error at closing (ps) | 177 | 259 | 170 | settling run, `loop` bench |
+| Settling run: frequency offset at closing (ppm) | n/a | n/a | n/a | settling run, `loop` bench |
+| Ten cycles: phase error first and last (ps) | n/a | n/a | n/a | ten transistor cycles, `loop` bench |
 | Settling run, CPU (min) | 25.6 | 26.5 | 24.9 | `loop` bench |
 | Ten-cycle run, CPU (min) | 13.9 | 14.7 | 12.6 | `loop` bench |
+| Offset bench, CPU (min) | n/a | n/a | n/a | `offset` bench |
 
 The whole transistor loop (`make loop`: every block as transistors, started
 parked from the same codes with the pump and its bias from zero, closed by

@@ -63,3 +63,19 @@ At ss_cold (same command) the settling run took 66,827 points and 31.1 CPU minut
 The step was checked against a reference run of the same settling deck at tt, at a 4 ps largest step with the default tolerances, over the parked start and 45 ns after the release (40,317 points, 11.5 CPU minutes). The phase errors of the 20 ps run differ from it by 0.22 ps at the first pair after the closing, growing to 0.46 ps at the thirteenth, above the 0.2 ps that the step must hold. With the initial values on vmid and the integrators the same pair of runs differed by 0.37 to 0.50 ps, and the earlier deck with the inverter pair by up to 0.68 ps (design note on the settling run's largest step). The settling run's accuracy is therefore still open.
 
 The aim of 30 CPU minutes a corner and 20 minutes of wall time is not met. The ten-cycle run alone takes 31 to 40 CPU minutes, and the settling run about 31. A supply ramp at the start of the decks, in place of the supply's initial value, was not tried. It would let the pump's compensation node follow the supply up, so that the OTA output starts near the supply and slews about half as far.
+
+## 5. Parked wait with the pump's own dump node
+
+The pump's main legs now dump into a node of their own (design note on the pump's pulse linearity), so parked, its replica node settles in 15.2, 18.4 and 14.5 ns and the dump node in 19.8, 26.8 and 13.2 ns at tt, ss_cold and ff_hot, as unparked. The settling run's parked wait is cut from 110, 160 and 80 ns to 35, 45 and 30 ns. The loop bench was run once at each corner with that wait and a window of 500 ns after the release in place of 600 ns (`signoff sim signoff/stravik.toml loop --corner C`, schematic, run folders /work/runs/me/loop_C, three benches side by side on 8 cores with two model benches).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Settling run, CPU (min) | 18.3 | 17.9 | 18.9 |
+| Ten-cycle run, CPU (min) | 12.0 | 12.5 | 10.8 |
+| Fits, CPU (min) | 1.66 | 1.65 | 1.63 |
+| Settled after the release (ns) | 420.7 | 388.7 | 318.3 |
+| Divided period error over the held part (ppm) | 14.8 | 8.2 | -2.5 |
+| Agreement with the model (%) | 6.0 | 8.2 | 2.8 |
+| Locked | 0 | 1 | 1 |
+
+At tt the 500 ns window left 79 ns after the settling, and the divided period over that part read 14.8 ppm against the 10 ppm that `locked` asks, because the phase error still drifts inside its 1 ps band. The window is therefore back at 600 ns, which left 128 ns of hold at tt and read -6.7 ppm before. The parked wait of 35, 45 and 30 ns stands. Every other figure of these runs is the bench's at 600 ns to within the last cycles of the window, except that the agreement takes its final value from the last ten cycles of the longer window.
