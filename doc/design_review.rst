@@ -97,11 +97,12 @@ The table below lists the findings of the first review.
        loop is ``make loop``.
      - ``loop`` bench, CPU minutes of each run in its output and in the
        README
-     - open: the settling run (600 ns window, closed by the logic under
-       d_cosim) takes 24.9 to 26.5 CPU minutes and the ten cycles 12.6 to
-       14.7 (clean-clone CI run, 3003 s of wall time); the whole transistor
-       loop takes 180 to 198 CPU minutes a corner (pending loop_bench_cost,
-       ci_wall_time, whole_loop_runs)
+     - open: the settling run (35 to 45 ns parked, 600 ns window, closed by
+       the logic under d_cosim) takes 26.2 to 27.0 CPU minutes and the ten
+       cycles 11.9 to 14.4 under CI's load (clean-clone CI run of 330a015,
+       2893 s of wall time); the whole transistor loop takes 180 to 198 CPU
+       minutes a corner (pending loop_bench_cost, ci_wall_time,
+       whole_loop_runs)
    * - DR-9
      - The jitter sum reached 3.3 to 3.9 ps with Kvco at 25 GHz/V.
      - degrades jitter

@@ -56,24 +56,24 @@ The table below lists the rows with their figures at the three corners.
 | Calibration sign errors | 0 | 0 | 0 | 0 | schematic, `detector` bench |
 | Calibration cases | at least 20 | 26 | 26 | 26 | schematic, `detector` bench |
 | Loop locked, N = 24 | 1 | 1 | 1 | 1 | settling run and ten transistor cycles, `loop` bench |
-| Reference spur (dBc) | at most -32 | -50.3 | -45.5 | -48.8 | ten transistor cycles, `loop` bench |
-| Power at 7.5 GHz (mW) | at most 20 | 6.35 | 4.56 | 10.37 | ten transistor cycles, `loop` bench (limit at tt) |
-| Model agreement (%) | at most 20 | 36.8 | 36.1 | 11.9 | settling run against the model, `loop` bench |
-| Bandwidth, least (MHz) | at least 4 | 6.17 | 5.83 | 5.55 | model, `model` bench |
-| Bandwidth, greatest (MHz) | at most 9 | 6.77 | 6.76 | 5.86 | model, `model` bench |
-| Phase margin, least (deg) | at least 55 | 59.1 | 58.3 | 58.6 | model, `model` bench |
-| Settling, worst N (ns) | at most 1000 | 777.6 | 851.2 | 921.6 | model and the logic's own sequence, `model` bench |
+| Reference spur (dBc) | at most -32 | -55.7 | -53.5 | -58.3 | ten transistor cycles, `loop` bench |
+| Power at 7.5 GHz (mW) | at most 20 | 6.42 | 4.57 | 10.46 | ten transistor cycles, `loop` bench (limit at tt) |
+| Model agreement (%) | at most 20 | 6.1 | 8.3 | 2.8 | settling run against the model, `loop` bench |
+| Bandwidth, least (MHz) | at least 4 | 6.71 | 5.24 | 5.92 | model, `model` bench |
+| Bandwidth, greatest (MHz) | at most 9 | 7.27 | 7.09 | 6.26 | model, `model` bench |
+| Phase margin, least (deg) | at least 55 | 59.4 | 57.5 | 59.0 | model, `model` bench |
+| Settling, worst N (ns) | at most 1000 | 819.2 | 998.4 | 838.4 | model and the logic's own sequence, `model` bench |
 | Calibration failures | 0 | 0 | 0 | 0 | model, `model` bench |
 | Logic bench failures | 0 | 0 | | | RTL and the model's plant, `logic` bench |
 | Logic outputs unknown after reset | 0 | 0 | | | RTL, Icarus, `logic` bench |
 | Divider margin over the fastest state (%) | at least 10 (project) | 133.4 | 133.4 | 81.7 | schematic, `divider` bench |
-| Pump up/down mismatch 10 ns after unpark (%) | at most 2 (project) | 1.15 | 1.11 | 0.54 | schematic, `pump` bench |
-| Pump incremental current against the DC leg (%) | at most 2 (project) | n/a | n/a | n/a | schematic, `pump` bench |
+| Pump up/down mismatch 10 ns after unpark (%) | at most 2 (project) | 0.09 | 0.05 | 0.94 | schematic, `pump` bench |
+| Pump incremental current against the DC leg (%) | at most 2 (project) | 0.88 | 1.09 | 0.91 | schematic, `pump` bench |
 | R*C1 left by the RC trim (%) | within 3 (project) | -0.10 | -2.73 | 0.00 | schematic, `rctrim` bench |
 | Offset residual at three sigma (% of period) | at most 0.3 (project) | 4.11 | 5.23 | 3.27 | schematic, `offset` bench, 20 seeds |
 | Largest fine-preset step settled (ns) | at most 25.6 (project) | 7.0 | 11.2 | 4.7 | schematic, `preset` bench |
 
-Every figure of the table is from the clean-clone CI run of this tree
+Every figure of the table is from the clean-clone CI run of 330a015
 (`signoff run signoff/stravik.toml`), which runs each bench named at each
 corner. The loop rows read the specification's two-run form, because the
 whole transistor loop takes over 30 CPU minutes a corner. The settling run
@@ -85,16 +85,19 @@ corner's plant table, with the pump, its bias, vmid and the integrators
 starting from zero. The control logic closes it under d_cosim in Icarus: the
 RTL holds the calibrated codes in its parked wait, releases the divider on a
 reference edge and the PFD and pump midway between edges. The reference
-reaches the core's `ref` pin through 200 ohm with 10 ps edges, and the run
-ends 600 ns after the release. The ten transistor cycles start in lock on the
-whole core and show the count and the sign of the correction, and give the
-spur and the power. `locked` is 1 only when the settling run has held within
+reaches the core's `ref` pin through 200 ohm with 10 ps edges. The parked
+wait is 35, 45 and 30 ns at tt, ss_cold and ff_hot, which covers the pump's
+start from zero, and the run ends 600 ns after the release. The ten
+transistor cycles start on the whole core at the lock point that two 30 ns
+oscillator runs read once the regulator has settled, show the count and the
+sign of the correction, and give the spur and the power. `locked` is 1 only when the settling run has held within
 1 ps for ten reference periods at a divided period within 10 ppm, and the
 ten cycles counted 24 output periods each with a correction of the right
 sign. The model rows take the oscillator tuning, the regulator step, the
 pump, the RC trim, the preset DAC, the detector and the divider from their
 benches at the corner, and the offset residual at its 0.3 % budget, since
-the `offset` bench measures it over that budget. Settling is taken from the
+the `offset` bench measures it over that budget. Each band's tuning is a
+monotone cubic through its five measured points. Settling is taken from the
 logic's own sequence (`tb/run.py settle`) over the fitted plant.
 
 Other figures of the same runs are listed in the table below.
@@ -107,21 +110,22 @@ Other figures of the same runs are listed in the table below.
 | RC-trim code | 8 | 15 | 0 | schematic, `rctrim` bench |
 | Icp*R at the trimmed code, from design (%) | -0.9 | -12.6 | 16.3 | schematic, `pump` bench |
 | Divider latency, ck edge to fb (ps) | 55.6 to 56.2 | 64.3 to 64.8 | 49.5 to 50.2 | schematic, `divider` bench |
-| Loop start codes: band, rc, fine (down) | 2, 8, 30 | 0, 15, 32 | 7, 0, 2 | model calibration on the plant table, `loop` bench |
-| Settling run: settled after release (ns) | 472 | 440 | 382 | settling run, `loop` bench |
-| Settling run: divided period error (ppm) | -6.7 | -4.4 | -3.2 | settling run, `loop` bench |
-| Settling run: phase error at closing (ps) | 177 | 259 | 170 | settling run, `loop` bench |
-| Settling run: frequency offset at closing (ppm) | n/a | n/a | n/a | settling run, `loop` bench |
-| Ten cycles: phase error first and last (ps) | n/a | n/a | n/a | ten transistor cycles, `loop` bench |
-| Settling run, CPU (min) | 25.6 | 26.5 | 24.9 | `loop` bench |
-| Ten-cycle run, CPU (min) | 13.9 | 14.7 | 12.6 | `loop` bench |
-| Offset bench, CPU (min) | n/a | n/a | n/a | `offset` bench |
+| Loop start codes: band, rc, fine (down) | 2, 8, 27 | 0, 15, 29 | 7, 0, 2 | model calibration on the plant table, `loop` bench |
+| Settling run: settled after release (ns) | 424 | 395 | 306 | settling run, `loop` bench |
+| Settling run: divided period error (ppm) | 4.2 | 3.7 | 0.6 | settling run, `loop` bench |
+| Settling run: phase error at closing (ps) | 173 | 180 | 210 | settling run, `loop` bench |
+| Settling run: frequency offset at closing (ppm) | 1497 | 1473 | -4529 | settling run, `loop` bench |
+| Ten cycles: phase error first and last (ps) | 115, 111 | 76, 129 | 64, 68 | ten transistor cycles, `loop` bench |
+| Settling run, CPU (min) | 26.2 | 26.6 | 27.0 | `loop` bench |
+| Ten-cycle run, CPU (min) | 13.9 | 14.4 | 11.9 | `loop` bench |
+| Offset bench, CPU (min) | 21.9 | 20.2 | 21.7 | `offset` bench |
 
 The whole transistor loop (`make loop`: every block as transistors, started
 parked from the same codes with the pump and its bias from zero, closed by
 PWL sources in the logic's timing) was run once at each corner outside CI,
-on the tree with C1 at 102 pF but before the pump's start-up change, the
-d_cosim closing and the start of vmid from zero. Its figures are listed in
+on the tree with C1 at 102 pF but before the pump's start-up change, its
+own dump node, the cubic tuning curves, the d_cosim closing and the start of
+vmid from zero. Its figures are listed in
 the table below (`signoff sim signoff/stravik.toml wholeloop --corner C`,
 800 ns window after the release, schematic). The bench computed its
 agreement against plant tables that still held C1 at 133 pF. The row below
@@ -140,14 +144,15 @@ new simulation.
 | Agreement with the model (%) | 23.3 | 22.3 | 10.6 |
 | CPU (min) | 190.4 | 198.3 | 179.5 |
 
-The CPU rows are each ngspice process's own CPU time in that CI run. The
-run (`.ci/run` on a clean clone of the tree before its last notes, 8 cores,
-no other jobs) took 3003 s of wall time, over the 45 minutes aimed at
-(pending ci_wall_time), and ended SIGNOFF FAIL only because model_agreement
-missed at tt and ss_cold without a line in `signoff/pending`. That row now
-stands there with its figures, and CI has not been run again since. The
-settling run is closed by the logic under d_cosim (`closed_by_logic = 1` at
-every corner).
+The CPU rows are each ngspice process's own CPU time in that CI run, with
+every bench side by side on 8 cores, so they read higher than on a quiet
+machine. The run (`.ci/run` on a clean clone of 330a015, the tree before
+these notes, 8 cores, no other jobs) took 2893 s of wall time, over the 45
+minutes aimed at (pending ci_wall_time), and ended SIGNOFF OPEN: 25 of 33
+spec items met, with jitter, the monitor rows, the flow rows and
+offset_residual in `signoff/pending`, and the planted logic fault caught.
+The settling run is closed by the logic under d_cosim (`closed_by_logic = 1`
+at every corner).
 
 Every row, block and check that is not met or not built stands in
 `signoff/pending` with its reason, and CI prints that list. The plot
