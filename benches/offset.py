@@ -291,6 +291,14 @@ class OutsideSpan(ValueError):
     pass
 
 
+def check_pass(point, split, end, vdd, stop, kind):
+    """A comparator pass ran to its end and regenerated fully."""
+    if end < stop * (1 - 1e-6):
+        raise ValueError(f"a {kind} pass ended at {end:.4g} s")
+    if abs(split) < 0.8 * vdd:
+        raise ValueError(f"the comparator did not regenerate at {point * 1e3:+.3f} mV")
+
+
 def bisection(text, vdd, stop=PASS_LENGTH, low=-TRIP_SPAN, high=TRIP_SPAN, count=TRIP_PASSES):
     """Trip point from the passes a trip run printed, each checked for a full decision."""
     passes = [(int(k), float(middle), float(split), float(end))
@@ -299,10 +307,7 @@ def bisection(text, vdd, stop=PASS_LENGTH, low=-TRIP_SPAN, high=TRIP_SPAN, count
         raise ValueError(f"the trip run printed {len(passes)} of {count} passes")
     start, finish = low, high
     for _, middle, split, end in passes:
-        if end < stop * (1 - 1e-6):
-            raise ValueError(f"a trip pass ended at {end:.4g} s")
-        if abs(split) < 0.8 * vdd:
-            raise ValueError(f"the comparator did not regenerate at {middle * 1e3:+.3f} mV")
+        check_pass(middle, split, end, vdd, stop, "trip")
         if not np.isclose(middle, (low + high) / 2, rtol=0, atol=1e-9):
             raise ValueError("the trip passes do not bisect")
         if split > 0:
@@ -370,10 +375,7 @@ def probe_passes(text, vdd, stop=PASS_LENGTH):
         raise ValueError(f"the probe run printed {len(found)} of 2 passes")
     passes = []
     for _, point, split, end in found:
-        if end < stop * (1 - 1e-6):
-            raise ValueError(f"a probe pass ended at {end:.4g} s")
-        if abs(split) < 0.8 * vdd:
-            raise ValueError(f"the comparator did not regenerate at {point * 1e3:+.3f} mV")
+        check_pass(point, split, end, vdd, stop, "probe")
         passes.append((point, int(split > 0)))
     return passes
 

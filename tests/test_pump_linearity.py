@@ -9,6 +9,7 @@ import pytest
 
 import ngspice
 import pump
+from test_pump import missing_kit_corner
 
 PS = 1e-12
 UP = 40e-6
@@ -117,16 +118,6 @@ def test_linearity_lengths_differ_fails():
 # Stepped run: deck and reading
 # -----------------------------------------------------------------------------
 
-def corner(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* nokit\n.include /nokit/models/none.pm\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
-    return ngspice.Corner(name="tt", process="tt", vdd=0.7, temp=25,
-                          params={"rscale": 1.0, "cscale": 1.0, "cw": 0.15e-15, "sigvt1": 0.034},
-                          header=header, netlist=netlist, folder=tmp_path / "run")
-
-
 def test_stepped_feedback_rises_at_each_offset():
     text = pump.clocks(0.7, np.array([-300, 0, 200]) * PS, 0)
     points = [float(value) for value in re.search(r"vf fs 0 pwl\(([^)]*)\)", text).group(1).split()]
@@ -181,7 +172,7 @@ def test_step_charges_read_each_period(tmp_path, monkeypatch):
     zone = np.array([0.2, 0.24, 0.28, 0.4, 0.16, 0.12, 0.01]) * 1e-15
     steps = np.array([-12, -8, -4, -2, 0.5, 2, 4, 8, 12]) * 1e-15
     monkeypatch.setattr(ngspice, "run", fake_steps(by_edge(zone, steps)))
-    c = corner(tmp_path)
+    c = missing_kit_corner(tmp_path)
     result = pump.step_charges(c, c.folder, 8)
     offsets, charges, centres = result["linearity"]
     assert offsets == pytest.approx(np.array(pump.STEPS_PS) * PS)
@@ -196,7 +187,7 @@ def test_linearity_figures_from_the_stepped_run(tmp_path, monkeypatch):
     offsets = np.array(pump.STEPS_PS) * PS
     steps = np.where(offsets > 0, 1.1, 1.0) * UP * offsets
     monkeypatch.setattr(ngspice, "run", fake_steps(by_edge(np.full(7, 0.1e-15), steps, warm=-12e-15), current=UP))
-    c = corner(tmp_path)
+    c = missing_kit_corner(tmp_path)
     figures = pump.linearity(pump.step_charges(c, c.folder, 8), UP, UP)
     assert figures["icp_up_linearity_pct"] == pytest.approx(10, rel=1e-4)
     assert figures["icp_down_linearity_pct"] == pytest.approx(0, abs=1e-4)
@@ -205,6 +196,6 @@ def test_linearity_figures_from_the_stepped_run(tmp_path, monkeypatch):
 
 def test_step_charges_short_record_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "run", fake_steps(np.zeros(4)))
-    c = corner(tmp_path)
+    c = missing_kit_corner(tmp_path)
     with pytest.raises(ngspice.SimulationError):
         pump.step_charges(c, c.folder, 8)
