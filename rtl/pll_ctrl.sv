@@ -270,7 +270,6 @@ module pll_ctrl #(
     // -------------------------------------------------------------------------
 
     logic ever_locked;
-    logic ref_toggle;
     logic [1:0] ref_lost_sync;
 
     lock_detect u_lock (
@@ -286,11 +285,9 @@ module pll_ctrl #(
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
-            ref_toggle    <= 1'b0;
             ref_lost_sync <= '0;
             ever_locked   <= 1'b0;
         end else begin
-            ref_toggle    <= !ref_toggle;
             ref_lost_sync <= {ref_lost_sync[0], ref_lost};
             if (!running)
                 ever_locked <= 1'b0;
@@ -303,11 +300,12 @@ module pll_ctrl #(
     assign ref_lost_event = ref_lost_sync[0] && !ref_lost_sync[1];
 
     ref_watchdog u_watchdog (
-        .fb         (fb),
-        .fb_rst_n   (fb_rst_n),
-        .ref_toggle (ref_toggle),
-        .armed      (running),
-        .ref_lost   (ref_lost)
+        .ref_clk   (ref_clk),
+        .ref_rst_n (ref_rst_n),
+        .fb        (fb),
+        .fb_rst_n  (fb_rst_n),
+        .armed     (running),
+        .ref_lost  (ref_lost)
     );
 
     monitor_sched u_monitor (
