@@ -3,9 +3,10 @@
 // =============================================================================
 
 module lock_detect #(
-    parameter int WINDOW_CYCLES  = 64,
-    parameter int LOCK_WINDOWS   = 4,
-    parameter int COUNT_BITS     = 8
+    parameter int WINDOW_CYCLES   = 64,
+    parameter int LOCK_WINDOWS    = 4,
+    parameter int ACQUIRE_WINDOWS = 8,
+    parameter int COUNT_BITS      = 8
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -18,7 +19,9 @@ module lock_detect #(
     output logic [COUNT_BITS-1:0] fb_seen
 );
 
-    localparam int WINDOW_BITS = $clog2(WINDOW_CYCLES);
+    localparam int WINDOW_BITS    = $clog2(WINDOW_CYCLES);
+    localparam int ACQUIRE_CYCLES = WINDOW_CYCLES * ACQUIRE_WINDOWS;
+    localparam int ACQUIRE_BITS   = $clog2(ACQUIRE_CYCLES);
 
     // Feedback count, Gray coded on fb and never cleared by a window
     logic [COUNT_BITS-1:0] fb_count;
@@ -58,14 +61,16 @@ module lock_detect #(
     end
 
     // Difference against the reference count
-    logic [COUNT_BITS-1:0] ref_count;
-    logic [COUNT_BITS-1:0] anchor;
-    logic [COUNT_BITS-1:0] difference;
-    logic [COUNT_BITS-1:0] moved;
-    logic [WINDOW_BITS-1:0] window_count;
-    logic [2:0]             windows;
-    logic                   moved_one;
-    logic                   moved_two;
+    logic [COUNT_BITS-1:0]   ref_count;
+    logic [COUNT_BITS-1:0]   anchor;
+    logic [COUNT_BITS-1:0]   difference;
+    logic [COUNT_BITS-1:0]   moved;
+    logic [WINDOW_BITS-1:0]  window_count;
+    logic [2:0]              windows;
+    logic [ACQUIRE_BITS-1:0] acquire_count;
+    logic                    acquiring;
+    logic                    moved_one;
+    logic                    moved_two;
 
     always_comb begin
         difference = fb_seen - ref_count;
@@ -76,12 +81,14 @@ module lock_detect #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            ref_count    <= '0;
-            anchor       <= '0;
-            window_count <= '0;
-            windows      <= '0;
-            locked       <= 1'b0;
-            lost         <= 1'b0;
+            ref_count     <= '0;
+            anchor        <= '0;
+            window_count  <= '0;
+            windows       <= '0;
+            acquire_count <= '0;
+            acquiring     <= 1'b0;
+            locked        <= 1'b0;
+            lost          <= 1'b0;
         end else begin
             ref_count <= ref_count + 1'b1;
             lost      <= 1'b0;
@@ -110,6 +117,23 @@ module lock_detect #(
                     windows <= windows + 3'd1;
                     if (windows == 3'(LOCK_WINDOWS - 1))
                         locked <= 1'b1;
+                end
+            end
+
+            // Acquisition timeout, reported as a loss. It runs once from
+            // each release, so a loop left unlocked after a loss of lock
+            // raises no second alarm.
+            if (!running) begin
+                acquire_count <= '0;
+                acquiring     <= 1'b1;
+            end else if (locked) begin
+                acquiring <= 1'b0;
+            end else if (acquiring) begin
+                if (acquire_count != ACQUIRE_BITS'(ACQUIRE_CYCLES - 1)) begin
+                    acquire_count <= acquire_count + 1'b1;
+                end else begin
+                    acquiring <= 1'b0;
+                    lost      <= 1'b1;
                 end
             end
         end
