@@ -61,6 +61,9 @@ class Harness:
         self.running = True
         self.stopped = False
         self.jitter_ps = None
+        self.fb_ratio = None
+        self.fb_offset = 0.0
+        self.stand_in_next = None
         self.out = None
         self.pins = None
         self.history = []
@@ -134,8 +137,8 @@ class Harness:
                 continue
             self.cycle += 1
             self.pins = pins
-            if self.jitter_ps is not None and not pins["pfd_rst"]:
-                # The jittered feedback stands in for the plant from the release
+            if self.stand_in and not pins["pfd_rst"]:
+                # The stand-in feedback replaces the plant from the release
                 self.out = dict(self.out, cmp_q=0, phase_error=None)
             else:
                 self.out = self.plant.step(self.plant_pins(pins))
@@ -171,6 +174,10 @@ class Harness:
     # Feedback edges
     # -------------------------------------------------------------------------
 
+    @property
+    def stand_in(self):
+        return self.jitter_ps is not None or self.fb_ratio is not None
+
     def feedback_period(self, pins, out):
         if not out["freq"]:
             return None
@@ -184,10 +191,10 @@ class Harness:
         and one predicted just before it may be reported again: both are
         caught against the last edge driven."""
         now = get_sim_time("fs") * 1e-15
-        if self.jitter_ps is not None and not pins["pfd_rst"]:
-            delay = PERIOD + self.rng.uniform(-self.jitter_ps, self.jitter_ps) * 1e-12
-            self.launch(delay, PERIOD / 2)
+        if self.stand_in and not pins["pfd_rst"]:
+            self.stand_in_feedback(now)
             return
+        self.stand_in_next = None
         delay = out["fb_delay"]
         if delay is None:
             self.last_edge = None
@@ -205,6 +212,20 @@ class Harness:
             self.launch(max(edge - now, 1e-15), period)
             self.last_edge = edge
             edge += period
+
+    def stand_in_feedback(self, now):
+        """Edges every fb_ratio reference periods from the first reference
+        edge after the release plus fb_offset, each moved by a uniform draw
+        within jitter_ps. They are launched one period ahead."""
+        ratio = self.fb_ratio or 1.0
+        jitter = (self.jitter_ps or 0) * 1e-12
+        self.last_edge = None
+        if self.stand_in_next is None:
+            self.stand_in_next = now + PERIOD + self.fb_offset
+        while self.stand_in_next < now + 2 * PERIOD:
+            delay = self.stand_in_next - now + self.rng.uniform(-jitter, jitter)
+            self.launch(delay, ratio * PERIOD / 2)
+            self.stand_in_next += ratio * PERIOD
 
     def launch(self, delay, period):
         cocotb.start_soon(self.pulse(fs(delay), fs(period * FB_WIDTH)))

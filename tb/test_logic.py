@@ -9,8 +9,8 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer, with_timeo
 from cocotb.utils import get_sim_time
 
 from harness import (ALARM, ALARM_BIT, ALARM_FAST, AUTO_CAL, BAND, CAL_DONE, CAL_FAIL, CTRL, ENABLE,
-                     ERR, FORCE_BAND, LOCKED, MONITOR_EN, MONPER, NDIV, PERIOD, PERIOD_FS, STATUS, TRIM,
-                     Harness, Plant, SequenceCheck, load_params)
+                     ERR, FORCE_BAND, LOCKED, MONITOR_EN, MONPER, NDIV, PERIOD, PERIOD_FS, REF_LOST,
+                     STATUS, TRIM, Harness, Plant, SequenceCheck, load_params)
 
 REFERENCE   = 312.5e6
 WINDOW      = 64
@@ -20,6 +20,8 @@ FREQ_TOL    = 1e-3            # locked frequency error
 LOST_LIMIT  = 400             # a 1 % error moves the count by two within this
 BAND_MARGIN = 5e-3            # a band this close to the target may read either way
 RESIDUAL    = 1e-2            # frequency error at the release, preset applied
+ACQUIRE     = 8 * WINDOW      # release to the acquisition timeout
+JITTER_SEEDS = range(1, 9)    # fixed seeds of the jittered-edge case
 MONITOR_PERIOD = 6            # MONPER of the monitor cases, 64 cycles
 QUIET_READINGS = 4            # comparisons watched within 0.5 %
 
@@ -164,6 +166,7 @@ async def lock(h, n_div, limit=LOCK_LIMIT):
     locked = await h.until(lambda: h.value("locked") == 1, limit)
     if not h.check(locked is not None, f"not locked within {limit} cycles of the release"):
         return None
+    h.dut._log.info("N = %d: locked %d cycles after the release", n_div, locked)
     closing.verify()
     status = await h.read(STATUS)
     h.check(status & CAL_DONE and status & LOCKED and not status & CAL_FAIL,
@@ -397,6 +400,120 @@ async def lock_with_jittered_edge(dut):
     h.check(locked is not None, "not locked within five windows with the edge within 20 ps")
     held = await h.until(lambda: h.value("locked") == 0, 4 * WINDOW)
     h.check(held is None, "lock dropped with the edge within 20 ps")
+    h.finish()
+
+
+class ReleaseWatch:
+    """First cycle after the release of ref_lost, of the alarm pin, of the
+    park pin, and of locked falling once set."""
+
+    def __init__(self):
+        self.release = None
+        self.ever_locked = False
+        self.first = {}
+
+    def cycle(self, harness, pins, out):
+        if self.release is None:
+            if pins["pfd_rst"]:
+                return
+            self.release = harness.cycle
+        locked = harness.value("locked")
+        self.ever_locked = self.ever_locked or locked == 1
+        events = {"ref_lost": harness.hier("u_watchdog.ref_lost") != 0,
+                  "alarm": harness.value("alarm") != 0,
+                  "park": pins["park"] != 0,
+                  "unlocked": self.ever_locked and locked != 1}
+        for name, seen in events.items():
+            if seen and name not in self.first:
+                self.first[name] = harness.cycle
+
+    def since_release(self, name):
+        cycle = self.first.get(name)
+        return None if cycle is None else cycle - self.release
+
+    def finish(self, harness):
+        pass
+
+
+@cocotb.test()
+@cocotb.parametrize(seed=JITTER_SEEDS)
+async def jittered_edge_held(dut, seed):
+    """Lock held for eight windows with the edge within 20 ps, no watchdog trip."""
+    n_div = 20
+    h = harness(dut, n_div, seed=seed)
+    h.jitter_ps = 20
+    watch = ReleaseWatch()
+    h.checks.append(watch)
+    await h.start(n_div)
+    released = await calibrate(h)
+    h.check(released is not None and h.value("pfd_rst") == 0, "loop not released")
+    locked = await h.until(lambda: h.value("locked") == 1, 5 * WINDOW)
+    h.check(locked is not None, "not locked within five windows with the edge within 20 ps")
+    await h.cycles(8 * WINDOW)
+    for name in ("ref_lost", "alarm", "park", "unlocked"):
+        h.check(name not in watch.first,
+                f"{name} {watch.since_release(name)} cycles after the release, seed {seed}")
+    status = await h.read(STATUS)
+    h.check(status & LOCKED and not status & (REF_LOST | ALARM_BIT), f"STATUS {status:#x}, seed {seed}")
+    h.finish()
+
+
+@cocotb.test()
+async def feedback_at_half_rate(dut):
+    """A running reference with the feedback period twice its own, a quarter
+    period after the reference edge: never read as lost. The loop cannot lock,
+    so the acquisition timeout raises the alarm and, without auto_cal, the
+    loop stays closed."""
+    n_div = 20
+    h = harness(dut, n_div)
+    h.fb_ratio = 2.0
+    h.fb_offset = PERIOD / 4
+    watch = ReleaseWatch()
+    h.checks.append(watch)
+    await h.start(n_div, ctrl=ENABLE)
+    released = await calibrate(h)
+    h.check(released is not None and h.value("pfd_rst") == 0, "loop not released")
+    await h.cycles(12 * WINDOW)
+    h.check("ref_lost" not in watch.first,
+            f"ref_lost {watch.since_release('ref_lost')} cycles after the release")
+    h.check("park" not in watch.first, f"pump parked {watch.since_release('park')} cycles after the release")
+    alarm = watch.since_release("alarm")
+    h.check(alarm is not None and ACQUIRE - 2 <= alarm <= ACQUIRE + 4,
+            f"alarm {alarm} cycles after the release, timeout at {ACQUIRE}")
+    h.check(h.value("cal_en") == 0, "loop reopened without auto_cal")
+    status = await h.read(STATUS)
+    h.check(status & ALARM_BIT and status & CAL_DONE and not status & (REF_LOST | LOCKED),
+            f"STATUS {status:#x}")
+    h.finish()
+
+
+# -----------------------------------------------------------------------------
+# Acquisition timeout
+# -----------------------------------------------------------------------------
+
+@cocotb.test()
+async def acquisition_timeout(dut):
+    """The divided period held 3 % long from the release: the alarm at eight
+    windows, a recalibration with auto_cal, and lock once the error is gone."""
+    n_div = 24
+    h = harness(dut, n_div)
+    watch = ReleaseWatch()
+    h.checks.append(watch)
+    await h.start(n_div)
+    released = await calibrate(h)
+    h.check(released is not None and h.value("pfd_rst") == 0, "loop not released")
+    h.plant.disturb(freq_error=0.03)
+    raised = await h.until(lambda: h.value("alarm") == 1, ACQUIRE + 8)
+    h.check(raised is not None, f"no alarm within {ACQUIRE + 8} cycles of the release")
+    alarm = watch.since_release("alarm")
+    h.check(alarm is not None and ACQUIRE - 2 <= alarm <= ACQUIRE + 4,
+            f"alarm {alarm} cycles after the release, timeout at {ACQUIRE}")
+    h.check(not watch.ever_locked, "locked with the period held 3 % long")
+    reopened = await h.until(lambda: h.value("cal_en") == 1, 10)
+    h.check(reopened is not None, "no recalibration with auto_cal")
+    h.plant.disturb(None)
+    await lock(h, n_div)
+    h.check(await h.read(ALARM) & 1, "sticky alarm not kept through the recalibration")
     h.finish()
 
 
