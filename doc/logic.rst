@@ -159,10 +159,10 @@ The registers are listed in the table below.
      - 0
      - [0] sticky alarm, [1] alarm_fast. Writing 1 to bit 0 clears both.
 
-The sticky alarm is set by a loss of lock, by ``cal_fail``, by a missing
-reference and by the monitor. ``alarm_fast`` takes the sign of a monitor
-alarm (1 for a fast oscillator). The ``alarm`` output is the sticky alarm or
-the watchdog's ``ref_lost``.
+The sticky alarm is set by a loss of lock, by the acquisition timeout, by
+``cal_fail``, by a missing reference and by the monitor. ``alarm_fast``
+takes the sign of a monitor alarm (1 for a fast oscillator). The ``alarm``
+output is the sticky alarm or the watchdog's ``ref_lost``.
 
 4. Comparison step
 ==================
@@ -267,7 +267,8 @@ the modules named.
    * - Lock
      - 256
      - ``locked`` after four windows of 64 cycles with the count difference
-       unchanged.
+       unchanged. A loop still unlocked 512 cycles after the release is
+       handled as a loss of lock.
 
 From the start of the band search to the release the sequence takes 102
 cycles (326.4 ns), and 120 cycles (384 ns) after an end-band check. Each
@@ -290,12 +291,33 @@ when the difference moves by two either way. The loss raises the alarm and,
 with ``auto_cal``, starts a recalibration. Without ``auto_cal`` the loop
 stays closed and the detector starts counting windows again.
 
-The watchdog samples a reference-divided-by-two toggle on ``fb`` through two
-flops. After 8 feedback cycles with no change while the loop is closed it
-sets ``ref_lost``, which parks the pump, clears ``locked`` and drives
-``alarm`` without the reference. When the reference returns, ``ref_lost``
-clears after 4 seen toggles, the sticky alarm is set and the loop is
+A loop that has not locked eight windows (512 cycles, 1638.4 ns) after its
+release is handled in the same way (acquisition timeout). The count starts
+again only at the next release, so a loop left unlocked without
+``auto_cal`` raises the alarm once. In the logic bench (RTL around the
+model's plant) every locking case locks 258 cycles (825.6 ns) after the
+release at the three plant corners.
+
+The watchdog keeps a 3-bit Gray count of the reference, advanced on the
+falling edge, and samples it on ``fb`` through two flops. In lock the
+feedback edge sits at the rising reference edge, half a period from any
+change of the count. A change is seen within eight samples at every
+feedback-to-reference period ratio from 0.15 to 7.5, which holds the 0.24
+to 5.2 that the bands of the plant tables reach at the ends of vctrl for
+N = 16 to 24. A single toggle would stand still at a ratio of 2. After 8
+feedback cycles with no change while the loop is closed the watchdog sets
+``ref_lost``, which parks the pump, clears ``locked`` and drives ``alarm``
+without the reference. When the reference returns, ``ref_lost`` clears
+after 4 samples with a change, the sticky alarm is set and the loop is
 recalibrated.
+
+``tests/test_rtl_watchdog.py`` runs the watchdog alone in Icarus
+(``tests/cases/watchdog_drive.sv``) with the feedback edge jittered by
++-20 ps. It requires no ``ref_lost`` at ratios from 0.15 to 7.5, at the
+rising edge, a quarter period after it and at the falling edge, and
+``ref_lost`` 9 to 12 feedback cycles after a stop of the reference at
+ratios 0.5 to 5.5. A copy that samples a toggle made on the rising edge
+must fail the same sweep.
 
 The monitor runs while ``monitor_en`` is set, the loop is closed and it has
 locked once since the last calibration, whether or not it is still locked.
@@ -323,7 +345,9 @@ on that edge. The ``fb`` edges are driven at the plant's delays, with any more
 that the divided period puts inside the same period. An edge that the plant
 predicted just past the reference edge can fire inside its step and never be
 reported, and one predicted just before can be reported twice, so each edge
-is checked against the last one driven. The plant takes a threshold leg as a
+is checked against the last one driven. The jittered-edge and half-rate
+cases replace the plant from the release with feedback edges of a set
+period ratio, offset and uniform jitter. The plant takes a threshold leg as a
 level at the strobe, while the logic turns it on for exactly one period
 inside the window (the threshold's whole charge), so the legs seen since the
 restart are passed to the plant in the strobe period. Every case also checks
@@ -369,6 +393,18 @@ ff_hot.
    * - ``lock_with_jittered_edge``
      - Feedback edge within 20 ps of the reference edge, uniform jitter:
        locked within five windows and held
+   * - ``jittered_edge_held``
+     - The same at seeds 1 to 8, held for eight windows: from the release no
+       ``ref_lost``, no alarm and no park, ``locked`` never cleared once set
+   * - ``feedback_at_half_rate``
+     - Feedback period twice the reference period, a quarter period after
+       the reference edge, ``auto_cal`` off: no ``ref_lost`` and no park for
+       12 windows, the alarm 510 to 516 cycles after the release, loop kept
+       closed
+   * - ``acquisition_timeout``
+     - Divided period held 3 % long from the release: no lock, the alarm 510
+       to 516 cycles after the release, recalibration, and lock once the
+       error is removed
    * - ``monitor_drift_slow/fast``
      - Lock, then a lasting +3 % or -3 % error with ``auto_cal`` off. After
        the loss the alarm is cleared by writing 1. The monitor raises it
@@ -396,10 +432,10 @@ commands are listed below.
     make logic                                 # the same
     python3 benches/logic.py [FOLDER]          # in $SIGNOFF_DIR, or FOLDER, or build/logic
 
-The output ends with ``cases = 60``, ``failures = N`` and
+The output ends with ``cases = 90``, ``failures = N`` and
 ``reset_unknowns = N``. The bench exits non-zero when Icarus, cocotb or a
 plant table is missing, or when a simulation does not finish. It takes about
-100 CPU seconds, most of it in the plant.
+180 CPU seconds, most of it in the plant.
 
 8. Settling run for the model
 =============================

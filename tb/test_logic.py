@@ -478,6 +478,7 @@ async def feedback_at_half_rate(dut):
             f"ref_lost {watch.since_release('ref_lost')} cycles after the release")
     h.check("park" not in watch.first, f"pump parked {watch.since_release('park')} cycles after the release")
     alarm = watch.since_release("alarm")
+    dut._log.info("alarm %s cycles after the release", alarm)
     h.check(alarm is not None and ACQUIRE - 2 <= alarm <= ACQUIRE + 4,
             f"alarm {alarm} cycles after the release, timeout at {ACQUIRE}")
     h.check(h.value("cal_en") == 0, "loop reopened without auto_cal")
@@ -506,6 +507,7 @@ async def acquisition_timeout(dut):
     raised = await h.until(lambda: h.value("alarm") == 1, ACQUIRE + 8)
     h.check(raised is not None, f"no alarm within {ACQUIRE + 8} cycles of the release")
     alarm = watch.since_release("alarm")
+    dut._log.info("alarm %s cycles after the release", alarm)
     h.check(alarm is not None and ACQUIRE - 2 <= alarm <= ACQUIRE + 4,
             f"alarm {alarm} cycles after the release, timeout at {ACQUIRE}")
     h.check(not watch.ever_locked, "locked with the period held 3 % long")

@@ -14,7 +14,7 @@ ROOT  = Path(__file__).resolve().parent.parent
 DRIVE = ROOT / "tests" / "cases" / "watchdog_drive.sv"
 
 # Feedback-to-reference period ratios, beyond the plant's reach at both ends
-RATIOS = (0.2, 0.25, 0.5, 0.75, 1.0, 1.5, 1.9, 2.0, 2.1, 3.0, 4.0, 5.5)
+RATIOS = (0.15, 0.2, 0.25, 0.5, 0.75, 1.0, 1.5, 1.9, 2.0, 2.1, 3.0, 4.0, 5.5, 7.5)
 PHASES = (0.0, 0.25, 0.5)
 CYCLES = 2000
 JITTER = 20.0                 # ps, uniform
