@@ -15,18 +15,23 @@ import ngspice
 BANDS       = 16
 WINDOW      = (0.2, 0.8)       # control window as a share of vdd
 GRID_POINTS = 5                # vctrl points across the window, vmid included
-T_SETTLE    = 1.5e-9           # regulator settled after the ring starts
-T_STOP      = 4.5e-9
-T_LONG      = 12e-9            # slow points with under two edges in the first pass
+T_STOP      = 6e-9             # read from T_STOP / 2 in two equal windows
+T_LONG      = 12e-9            # slow or unsettled points
 MAX_STEP    = 2.5e-12
-MIN_EDGES   = 4
+MIN_EDGES   = 3                # rising edges in each read window
 PERIOD_SPAN = 0.03             # largest period deviation from the mean
+SETTLED_PCT = 0.05             # largest change between the two read windows
+HELD_EXCESS = 0.43             # share of the held ring's current that the running ring does not draw
 R_SOURCE    = 1e3              # vctrl source impedance
 C_CK        = 3e-15            # prescaler gates and output buffer input
 TARGET_GHZ  = 7.5
 
 
 class MeasurementError(ValueError):
+    pass
+
+
+class NotSettled(MeasurementError):
     pass
 
 
@@ -71,9 +76,16 @@ rsrc vc_src vctrl {R_SOURCE:g}
 
 xiref vdd vss ib_cp ib_ldo ib_pre ib_mpm ib_mpr vmid vb iref
 xldo  vdd_ldo vss vctrl vmid vb ib_ldo vreg ldo
-xring vreg vss b0 b1 b2 b3 osc ring
-xlr   vdd vss vreg osc ck lvlrest
+vload vreg vload 0
+xring vload vss b0 b1 b2 b3 osc ring
+xlr   vdd vss vload osc ck lvlrest
 cck   ck 0 {C_CK:g}
+
+* Regulator started under the running load. At the operating point the
+* ring, one node held low, draws about 1.75 times its running current from
+* vreg, and the regulator rings for some 10 ns after that load step. This
+* source carries the excess at the operating point and is off 10 ps later.
+bstart vss vreg i = {HELD_EXCESS} * i(vload) * max(0, 1 - time / 10p)
 
 * Bias consumers stand in as their diode inputs
 nd_cp  ib_cp  ib_cp  vss vss nmos_lvt nfin=2 l=20n
@@ -102,12 +114,13 @@ save v(ck) v(vreg) i(vldo) i(vaux)
 # Waveform measurements
 # -----------------------------------------------------------------------------
 
-def frequency(time, clock, level, start=T_SETTLE):
-    """Mean frequency (Hz) of the rising edges after start."""
+def frequency(time, clock, level, start, stop):
+    """Mean frequency (Hz) of the rising edges between start and stop."""
     rises = ngspice.crossings(time, clock, level, "rise")
-    rises = rises[rises >= start]
+    rises = rises[(rises >= start) & (rises <= stop)]
     if rises.size < MIN_EDGES:
-        raise MeasurementError(f"{rises.size} rising edges after {start * 1e9:.1f} ns, {MIN_EDGES} needed")
+        raise MeasurementError(f"{rises.size} rising edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns, "
+                               f"{MIN_EDGES} needed")
     periods = np.diff(rises)
     mean = (rises[-1] - rises[0]) / (rises.size - 1)
     if np.max(np.abs(periods - mean)) > PERIOD_SPAN * mean:
@@ -115,59 +128,95 @@ def frequency(time, clock, level, start=T_SETTLE):
     return 1.0 / mean
 
 
-def window_mean(time, value, start=T_SETTLE):
-    keep = time >= start
+def read_windows(stop):
+    """Earlier and later read windows of a run that ends at stop."""
+    return (stop / 2, 3 * stop / 4), (3 * stop / 4, stop)
+
+
+def settled_frequency(time, clock, level, stop):
+    """Frequency (Hz) of the later read window, its change (%) from the
+    earlier one, and the whole periods that the later window spans.
+
+    A change beyond SETTLED_PCT means the point has not settled."""
+    time = np.asarray(time, float)
+    if time.size < 2 or not time[-1] >= stop * (1 - 1e-6):
+        raise MeasurementError(f"waveform ends before {stop * 1e9:.2f} ns")
+    (start, middle), (_, end) = read_windows(stop)
+    early = frequency(time, clock, level, start, middle)
+    late = frequency(time, clock, level, middle, end)
+    change = 100.0 * (late - early) / late
+    if not abs(change) <= SETTLED_PCT:
+        raise NotSettled(f"frequency moved {change:+.3f} % from {start * 1e9:.2f}-{middle * 1e9:.2f} ns "
+                         f"to {middle * 1e9:.2f}-{end * 1e9:.2f} ns, {SETTLED_PCT} % allowed")
+    rises = ngspice.crossings(time, clock, level, "rise")
+    rises = rises[(rises >= middle) & (rises <= end)]
+    return late, change, (rises[0], rises[-1])
+
+
+def window_mean(time, value, start, stop):
+    keep = (time >= start) & (time <= stop)
     if np.count_nonzero(keep) < 2:
-        raise MeasurementError("no samples after the settling time")
+        raise MeasurementError(f"no samples from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
     return np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0])
 
 
-def slow_stop(time, clock, level):
-    """Stop time long enough for MIN_EDGES edges after T_SETTLE."""
+def long_stop(time, clock, level):
+    """Stop time of the second run: each read window holds MIN_EDGES periods."""
     rises = ngspice.crossings(time, clock, level, "rise")
     if rises.size < 2:
         return T_LONG
     period = np.mean(np.diff(rises))
-    stop = min(T_LONG, T_SETTLE + 1.2 * (MIN_EDGES + 1) * period)
+    stop = min(T_LONG, max(1.5 * T_STOP, 4 * 1.2 * MIN_EDGES * period))
     return np.ceil(stop / 1e-10) * 1e-10
 
 
-def tuning(corner, bands=range(BANDS), grid=None):
-    """Frequency table freq[band][point] in GHz over the vctrl grid (V)."""
+def tuning(corner, bands=range(BANDS), grid=None, reads=None):
+    """Frequency table freq[band][point] in GHz over the vctrl grid (V).
+
+    reads, a dict when given, receives the change between the read windows
+    (%) and the stop time of every point by (band, index)."""
     grid = vctrl_grid(corner.vdd) if grid is None else np.asarray(grid, float)
     bands = list(bands)
     level = corner.vdd / 2
     points = [(band, index, vctrl) for band in bands for index, vctrl in enumerate(grid)]
 
-    # First pass at T_STOP; points too slow for it are run again, longer
+    # First pass to T_STOP
     runs = [(band, vctrl, T_STOP, f"osc_b{band:02d}_v{index}.txt") for band, index, vctrl in points]
     ngspice.run(deck(corner, runs), corner.folder, "osc")
-    waves, slow = {}, []
+    waves, again = {}, []
     for (band, index, vctrl), (_, _, stop, record) in zip(points, runs):
         wave = ngspice.table(corner.folder / record, stop=stop)
         try:
-            frequency(wave["time"], wave["v(ck)"], level)
-            waves[(band, index)] = wave
+            settled_frequency(wave["time"], wave["v(ck)"], level, stop)
+            waves[(band, index)] = (wave, stop)
+        except NotSettled:
+            again.append(((band, index, vctrl), (band, vctrl, T_LONG, f"osc_b{band:02d}_v{index}_long.txt")))
         except MeasurementError:
-            longer = slow_stop(wave["time"], wave["v(ck)"], level)
-            slow.append(((band, index, vctrl), (band, vctrl, longer, f"osc_b{band:02d}_v{index}_long.txt")))
-    if slow:
-        ngspice.run(deck(corner, [run for _, run in slow]), corner.folder, "osc_long")
-        for (band, index, _), (_, _, stop, record) in slow:
-            waves[(band, index)] = ngspice.table(corner.folder / record, stop=stop)
+            longer = long_stop(wave["time"], wave["v(ck)"], level)
+            again.append(((band, index, vctrl), (band, vctrl, longer, f"osc_b{band:02d}_v{index}_long.txt")))
+
+    # Slow or unsettled points once more, longer
+    if again:
+        ngspice.run(deck(corner, [run for _, run in again]), corner.folder, "osc_long")
+        for (band, index, _), (_, _, stop, record) in again:
+            waves[(band, index)] = (ngspice.table(corner.folder / record, stop=stop), stop)
 
     freq = np.zeros((len(bands), grid.size))
     power = {}
     for band, index, vctrl in points:
-        wave = waves[(band, index)]
+        wave, stop = waves[(band, index)]
         try:
-            freq[bands.index(band), index] = frequency(wave["time"], wave["v(ck)"], level) / 1e9
+            hertz, change, (first, last) = settled_frequency(wave["time"], wave["v(ck)"], level, stop)
         except MeasurementError as error:
             raise ngspice.SimulationError(f"band {band}, vctrl {vctrl:.3f} V: {error}") from None
-        vreg = window_mean(wave["time"], wave["v(vreg)"])
-        ring_current = -window_mean(wave["time"], wave["i(vldo)"])
-        aux_current = -window_mean(wave["time"], wave["i(vaux)"])
+        freq[bands.index(band), index] = hertz / 1e9
+        time = wave["time"]
+        vreg = window_mean(time, wave["v(vreg)"], first, last)
+        ring_current = -window_mean(time, wave["i(vldo)"], first, last)
+        aux_current = -window_mean(time, wave["i(vaux)"], first, last)
         power[(band, index)] = (vreg, ring_current, aux_current)
+        if reads is not None:
+            reads[(band, index)] = (change, stop)
     return grid, freq, power
 
 
@@ -294,7 +343,8 @@ def main():
     vdd, vmid = corner.vdd, corner.vdd / 2
     low, high = WINDOW[0] * vdd, WINDOW[1] * vdd
 
-    grid, freq, power = tuning(corner)
+    reads = {}
+    grid, freq, power = tuning(corner, reads=reads)
     plot(corner.folder / "tuning.png", grid, freq, vdd, corner.name)
 
     cover_low, cover_high = cover(grid, freq, low, high)
@@ -304,6 +354,13 @@ def main():
         "overlap_min_pct": overlap_min(grid, freq, low, high),
         "monotonic": monotonic(grid, freq, vmid),
     }
+
+    # Settling margin of the reads, and the points that needed the longer run
+    changes = np.array([change for change, _ in reads.values()])
+    figures.update({
+        "settle_change_max_pct": float(np.max(np.abs(changes))),
+        "points_run_long": sum(stop > T_STOP for _, stop in reads.values()),
+    })
 
     # Band 0 and band 15 at vmid, where the band search decides
     at_vmid = at_vctrl(grid, freq, vmid)

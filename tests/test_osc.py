@@ -3,6 +3,7 @@
 # =============================================================================
 
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -185,55 +186,173 @@ def test_band_bits_for_an_odd_code_stay_at_vdd():
 # -----------------------------------------------------------------------------
 
 def clock(period, stop, duty=0.5, step=1e-12, start=0.0):
-    time = np.arange(0.0, stop, step)
+    time = np.arange(0.0, stop + step / 2, step)
     phase = ((time - start) / period) % 1.0
     return time, np.where(phase < duty, 0.7, 0.0)
+
+
+def swept_clock(frequency_at, stop, step=1e-12):
+    """Square wave whose frequency (Hz) follows frequency_at(time)."""
+    time = np.arange(0.0, stop + step / 2, step)
+    phase = np.concatenate(([0.0], np.cumsum(frequency_at(time[:-1]) * step)))
+    return time, np.where(phase % 1.0 < 0.5, 0.7, 0.0)
+
+
+def stepped_clock(first, second, change_at, stop, step=1e-12):
+    """Clock at period first up to change_at and at period second after it."""
+    return swept_clock(lambda t: np.where(t < change_at, 1 / first, 1 / second), stop, step)
 
 
 def test_frequency_of_a_sine():
     time = np.arange(0.0, 4.5e-9, 1e-12)
     wave = 0.35 + 0.35 * np.sin(2 * np.pi * time / 133.3e-12)
-    assert osc.frequency(time, wave, 0.35) == pytest.approx(1 / 133.3e-12, rel=1e-5)
+    assert osc.frequency(time, wave, 0.35, 1.5e-9, 4.5e-9) == pytest.approx(1 / 133.3e-12, rel=1e-5)
 
 
 def test_frequency_of_a_square_wave_with_short_pulses():
     time, wave = clock(150e-12, 4.5e-9, duty=0.3)
-    assert osc.frequency(time, wave, 0.35) == pytest.approx(1 / 150e-12, rel=1e-3)
+    assert osc.frequency(time, wave, 0.35, 1.5e-9, 4.5e-9) == pytest.approx(1 / 150e-12, rel=1e-3)
 
 
-def test_frequency_ignores_the_start_up():
-    time, wave = clock(150e-12, 4.5e-9)
-    early = time < osc.T_SETTLE
-    wave[early] = np.where(((time[early] / 400e-12) % 1) < 0.5, 0.7, 0.0)
-    assert osc.frequency(time, wave, 0.35) == pytest.approx(1 / 150e-12, rel=1e-3)
+def test_frequency_reads_only_its_window():
+    time, wave = stepped_clock(400e-12, 150e-12, 1.5e-9, 4.5e-9)
+    assert osc.frequency(time, wave, 0.35, 1.6e-9, 4.5e-9) == pytest.approx(1 / 150e-12, rel=1e-3)
+    assert osc.frequency(time, wave, 0.35, 0.0, 1.45e-9) == pytest.approx(1 / 400e-12, rel=1e-3)
 
 
 def test_frequency_with_too_few_edges_raises():
     time, wave = clock(1e-9, 4.5e-9)
     with pytest.raises(osc.MeasurementError):
-        osc.frequency(time, wave, 0.35)
+        osc.frequency(time, wave, 0.35, 2.5e-9, 4.5e-9)
 
 
 def test_frequency_with_a_missing_pulse_raises():
     time, wave = clock(150e-12, 4.5e-9)
     wave[(time > 3.0e-9) & (time < 3.16e-9)] = 0.0
     with pytest.raises(osc.MeasurementError):
-        osc.frequency(time, wave, 0.35)
+        osc.frequency(time, wave, 0.35, 1.5e-9, 4.5e-9)
 
 
 def test_frequency_of_a_flat_line_raises():
     time = np.arange(0.0, 4.5e-9, 1e-12)
     with pytest.raises(osc.MeasurementError):
-        osc.frequency(time, np.full_like(time, 0.7), 0.35)
+        osc.frequency(time, np.full_like(time, 0.7), 0.35, 1.5e-9, 4.5e-9)
 
 
-def test_slow_stop_leaves_room_for_enough_edges():
-    time, wave = clock(1e-9, 4.5e-9)
-    stop = osc.slow_stop(time, wave, 0.35)
-    assert stop == pytest.approx(osc.T_SETTLE + 1.2 * (osc.MIN_EDGES + 1) * 1e-9, abs=0.1e-9)
+# -----------------------------------------------------------------------------
+# Settling check
+# -----------------------------------------------------------------------------
+
+def test_read_windows_split_the_second_half():
+    early, late = osc.read_windows(6e-9)
+    assert early == pytest.approx((3e-9, 4.5e-9)) and late == pytest.approx((4.5e-9, 6e-9))
+    (start, middle), (_, stop) = osc.read_windows(osc.T_STOP)
+    assert stop == osc.T_STOP and middle - start == pytest.approx(stop - middle)
+
+
+def test_settled_clock_known_answer():
+    time, wave = clock(133.3e-12, osc.T_STOP, step=0.1e-12)
+    hertz, change, (first, last) = osc.settled_frequency(time, wave, 0.35, osc.T_STOP)
+    assert hertz == pytest.approx(1 / 133.3e-12, rel=1e-4)
+    assert abs(change) < 0.01
+    assert 4.5e-9 <= first < 4.5e-9 + 133.3e-12
+    assert osc.T_STOP - 133.3e-12 < last <= osc.T_STOP
+
+
+def test_settled_reads_the_later_window():
+    # 0.03 % between the windows passes, and the later period is the answer
+    time, wave = stepped_clock(150.045e-12, 150e-12, 4.5e-9, osc.T_STOP, step=0.25e-12)
+    hertz, change, _ = osc.settled_frequency(time, wave, 0.35, osc.T_STOP)
+    assert hertz == pytest.approx(1 / 150e-12, rel=5e-5)
+    assert change == pytest.approx(0.03, abs=0.01)
+
+
+@pytest.mark.parametrize("earlier, later", [(150e-12, 150.3e-12), (150.3e-12, 150e-12)])
+def test_a_step_of_0p2_percent_has_not_settled_either_way(earlier, later):
+    time, wave = stepped_clock(earlier, later, 4.5e-9, osc.T_STOP, step=0.25e-12)
+    with pytest.raises(osc.NotSettled):
+        osc.settled_frequency(time, wave, 0.35, osc.T_STOP)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_regulator_start_up_has_not_settled(sign):
+    # 8.38 GHz with a 0.6 % ringing of 8 ns period decaying in 4 ns, the shape
+    # of a start from the held operating point
+    def frequency_at(time):
+        return 8.38e9 * (1 + sign * 0.006 * np.exp(-time / 4e-9) * np.cos(2 * np.pi * time / 8e-9))
+    time, wave = swept_clock(frequency_at, osc.T_STOP, step=0.25e-12)
+    with pytest.raises(osc.NotSettled):
+        osc.settled_frequency(time, wave, 0.35, osc.T_STOP)
+    time, wave = swept_clock(frequency_at, 40e-9, step=0.5e-12)
+    hertz, _, _ = osc.settled_frequency(time, wave, 0.35, 40e-9)
+    assert hertz == pytest.approx(8.38e9, rel=2e-4)
+
+
+def test_settled_with_a_waveform_ending_early_raises():
+    time, wave = clock(150e-12, 5.0e-9)
+    with pytest.raises(osc.MeasurementError):
+        osc.settled_frequency(time, wave, 0.35, osc.T_STOP)
+
+
+def test_settled_with_too_few_edges_in_a_window_raises():
+    time, wave = clock(0.8e-9, osc.T_STOP)
+    with pytest.raises(osc.MeasurementError) as raised:
+        osc.settled_frequency(time, wave, 0.35, osc.T_STOP)
+    assert not isinstance(raised.value, osc.NotSettled)
+
+
+def test_settled_with_no_clock_in_the_later_window_raises():
+    time, wave = clock(150e-12, osc.T_STOP)
+    wave[time > 4.6e-9] = 0.7
+    with pytest.raises(osc.MeasurementError):
+        osc.settled_frequency(time, wave, 0.35, osc.T_STOP)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "empty"])
+def test_settled_with_garbled_input_raises(garble):
+    time, wave = clock(150e-12, osc.T_STOP)
+    if garble == "nan":
+        wave = np.full_like(wave, np.nan)
+    elif garble == "short":
+        wave = wave[:-10]
+    else:
+        time, wave = time[:0], wave[:0]
+    with pytest.raises(ValueError):
+        osc.settled_frequency(time, wave, 0.35, osc.T_STOP)
+
+
+def test_long_stop_gives_each_window_enough_periods():
+    time, wave = clock(0.7e-9, osc.T_STOP)
+    stop = osc.long_stop(time, wave, 0.35)
+    assert stop == pytest.approx(4 * 1.2 * osc.MIN_EDGES * 0.7e-9, abs=0.1e-9)
     assert stop == pytest.approx(round(stop / 1e-10) * 1e-10, abs=1e-15)
+    time, wave = clock(0.7e-9, stop)
+    hertz, _, _ = osc.settled_frequency(time, wave, 0.35, stop)
+    assert hertz == pytest.approx(1 / 0.7e-9, rel=1e-3)
 
 
-def test_slow_stop_without_two_edges_runs_long():
-    time = np.arange(0.0, 4.5e-9, 1e-12)
-    assert osc.slow_stop(time, np.where(time > 3e-9, 0.7, 0.0), 0.35) == osc.T_LONG
+def test_long_stop_is_capped_and_runs_long_without_edges():
+    time, wave = clock(2e-9, osc.T_STOP)
+    assert osc.long_stop(time, wave, 0.35) == osc.T_LONG
+    time = np.arange(0.0, osc.T_STOP, 1e-12)
+    assert osc.long_stop(time, np.where(time > 3e-9, 0.7, 0.0), 0.35) == osc.T_LONG
+
+
+# -----------------------------------------------------------------------------
+# Start under the running load
+# -----------------------------------------------------------------------------
+
+def start_source(text):
+    line = next(line for line in text.splitlines() if line.startswith("bstart"))
+    return line.split()[1:3], line.split("=", 1)[1]
+
+
+def test_start_source_carries_the_excess_only_at_the_start():
+    corner = SimpleNamespace(vdd=0.7, header="header.spice", netlist="cells.spice")
+    nodes, expression = start_source(osc.deck(corner, [(2, 0.35, osc.T_STOP, "a.txt")]))
+    assert nodes == ["vss", "vreg"]
+    expression = expression.replace("i(vload)", "load").replace("10p", "10e-12")
+    value = lambda time: eval(expression, {"max": max, "time": time, "load": 14e-3})
+    assert value(0.0) == pytest.approx(osc.HELD_EXCESS * 14e-3)
+    assert value(5e-12) == pytest.approx(osc.HELD_EXCESS * 7e-3)
+    assert value(10e-12) == 0.0 and value(1e-9) == 0.0
