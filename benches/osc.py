@@ -18,7 +18,7 @@ GRID_POINTS = 5                # vctrl points across the window, vmid included
 T_STOP      = 6e-9             # read from T_STOP / 2 in two equal windows
 T_LONG      = 12e-9            # slow or unsettled points
 MAX_STEP    = 2.5e-12
-MIN_EDGES   = 3                # rising edges in each read window
+MIN_EDGES   = 2                # rising edges in each read window
 PERIOD_SPAN = 0.03             # largest period deviation from the mean
 SETTLED_PCT = 0.05             # largest change between the two read windows
 HELD_EXCESS = 0.43             # share of the held ring's current that the running ring does not draw
@@ -161,7 +161,7 @@ def window_mean(time, value, start, stop):
 
 
 def long_stop(time, clock, level):
-    """Stop time of the second run: each read window holds MIN_EDGES periods."""
+    """Stop time of the second run, with MIN_EDGES rising edges or more in each read window."""
     rises = ngspice.crossings(time, clock, level, "rise")
     if rises.size < 2:
         return T_LONG

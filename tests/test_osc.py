@@ -222,8 +222,9 @@ def test_frequency_reads_only_its_window():
 
 def test_frequency_with_too_few_edges_raises():
     time, wave = clock(1e-9, 4.5e-9)
+    assert osc.frequency(time, wave, 0.35, 2.5e-9, 4.5e-9) == pytest.approx(1e9, rel=1e-3)
     with pytest.raises(osc.MeasurementError):
-        osc.frequency(time, wave, 0.35, 2.5e-9, 4.5e-9)
+        osc.frequency(time, wave, 0.35, 2.5e-9, 3.4e-9)
 
 
 def test_frequency_with_a_missing_pulse_raises():
@@ -295,7 +296,7 @@ def test_settled_with_a_waveform_ending_early_raises():
 
 
 def test_settled_with_too_few_edges_in_a_window_raises():
-    time, wave = clock(0.8e-9, osc.T_STOP)
+    time, wave = clock(1.6e-9, osc.T_STOP)
     with pytest.raises(osc.MeasurementError) as raised:
         osc.settled_frequency(time, wave, 0.35, osc.T_STOP)
     assert not isinstance(raised.value, osc.NotSettled)
@@ -322,13 +323,13 @@ def test_settled_with_garbled_input_raises(garble):
 
 
 def test_long_stop_gives_each_window_enough_periods():
-    time, wave = clock(0.7e-9, osc.T_STOP)
+    time, wave = clock(1e-9, osc.T_STOP)
     stop = osc.long_stop(time, wave, 0.35)
-    assert stop == pytest.approx(4 * 1.2 * osc.MIN_EDGES * 0.7e-9, abs=0.1e-9)
+    assert stop == pytest.approx(4 * 1.2 * osc.MIN_EDGES * 1e-9, abs=0.1e-9)
     assert stop == pytest.approx(round(stop / 1e-10) * 1e-10, abs=1e-15)
-    time, wave = clock(0.7e-9, stop)
+    time, wave = clock(1e-9, stop)
     hertz, _, _ = osc.settled_frequency(time, wave, 0.35, stop)
-    assert hertz == pytest.approx(1 / 0.7e-9, rel=1e-3)
+    assert hertz == pytest.approx(1e9, rel=1e-3)
 
 
 def test_long_stop_is_capped_and_runs_long_without_edges():
@@ -356,3 +357,12 @@ def test_start_source_carries_the_excess_only_at_the_start():
     assert value(0.0) == pytest.approx(osc.HELD_EXCESS * 14e-3)
     assert value(5e-12) == pytest.approx(osc.HELD_EXCESS * 7e-3)
     assert value(10e-12) == 0.0 and value(1e-9) == 0.0
+
+
+def test_regulator_step_bench_starts_the_same_way():
+    import ldo
+    corner = SimpleNamespace(vdd=0.7, header="header.spice", netlist="cells.spice")
+    oscillator = start_source(osc.deck(corner, [(3, 0.35, osc.T_STOP, "a.txt")]))
+    regulator = start_source(ldo.deck(corner, 3, 0.35, "b.txt"))
+    assert regulator == oscillator
+    assert ldo.T_STEP >= osc.T_STOP / 2
