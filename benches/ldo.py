@@ -41,9 +41,11 @@ rsrc vc_src vctrl {R_SOURCE}
 
 xiref vdd vss ib_cp ib_ldo ib_pre ib_mpm ib_mpr vmid vb iref
 xldo  vdd_ldo vss vctrl vmid vb ib_ldo vreg ldo
-xring vreg vss b0 b1 b2 b3 osc ring
-xlr   vdd vss vreg osc ck lvlrest
+vload vreg vload 0
+xring vload vss b0 b1 b2 b3 osc ring
+xlr   vdd vss vload osc ck lvlrest
 cck   ck 0 {osc.C_CK:g}
+bstart vss vreg i = {osc.HELD_EXCESS} * i(vload) * max(0, 1 - time / 10p)
 
 * Bias consumers stand in as their diode inputs
 nd_cp  ib_cp  ib_cp  vss vss nmos_lvt nfin=2 l=20n
@@ -51,7 +53,7 @@ nd_pre ib_pre ib_pre vss vss nmos_lvt nfin=2 l=20n
 nd_mpm ib_mpm ib_mpm vss vss nmos_lvt nfin=2 l=20n
 nd_mpr ib_mpr ib_mpr vss vss nmos_lvt nfin=2 l=20n
 
-* Ring start and operating point as in the oscillator bench
+* Ring start, regulator start and operating point as in the oscillator bench
 .ic v(xring.n1)=0.05
 .option method=trap rshunt=1e12 gminsteps=0
 .control
