@@ -151,3 +151,23 @@ the same figures as final_tt and final_ff_hot, and those two took 323.5 s and
 The added cost is a third of the testbench, 2.9 CPU minutes over the three
 corners in these runs, and comes from the longer runs (6 ns against 4.5 ns a
 point). The regulator step testbench's run is as long as before.
+
+The model bench was run once with both changes at tt (`PLL_JOBS=1 signoff sim
+signoff/stravik.toml model --corner tt`, run folder /work/runs/osc/model_tt,
+model on the schematic's measured blocks, 17.0 CPU minutes). Its fresh plant
+table differs from the committed `model/plant_tt.json` by -0.48 to -0.63 % in
+every tuning point and by +4.5 % in the regulator pole. The table gives its
+figures beside those of the clean-clone CI run of 330a015.
+
+| Figure                   | tt, before | tt, after |
+|--------------------------|------------|-----------|
+| bw_min_mhz               | 6.71       | 6.59      |
+| bw_max_mhz               | 7.27       | 7.27      |
+| pm_min_deg               | 59.4       | 59.4      |
+| settle_ns (worst N)      | 819.2 (17) | 809.6 (19)|
+| cal_failures             | 0          | 0         |
+| regulator_pole_mhz       | 169.8      | 177.4     |
+
+The model bench was not run at ss_cold or ff_hot, and the committed plant
+tables, the loop bench and the whole transistor loop were not run again with
+these testbenches.
