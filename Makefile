@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 export HOME ?= /tmp
 
-.PHONY: all netlists test check osc detector offset rctrim rctrim-crossings loop wholeloop tworun pump divider preset model plant logic signoff pending clean
+.PHONY: all netlists test check osc detector rctrim rctrim-crossings loop wholeloop tworun pump divider preset model plant logic signoff pending clean
 
 all: netlists
 
@@ -42,7 +42,7 @@ check: netlists
 	echo "----- signoff/pending -----"; cat signoff/pending; exit $$status
 
 # Benches at one corner
-osc detector offset rctrim pump divider preset model: netlists
+osc detector rctrim pump divider preset model: netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # RC trim with the passives against the transistors, both runs whatever the first gives
@@ -53,7 +53,8 @@ rctrim-crossings: netlists
 	exit $$status
 
 # Plant tables of the three corners from the model bench. signoff sim exits
-# non-zero on a missed row, so a table is taken whenever the bench printed its
+# non-zero on a missed row, and the bench itself on a committed table that
+# differs from its own, so a table is taken whenever the bench printed its
 # last figure. PLL_JOBS=1 in the environment keeps the bench to one ngspice.
 PLANT_CORNERS ?= tt ss_cold ff_hot
 

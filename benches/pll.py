@@ -4,6 +4,7 @@
 # =============================================================================
 
 import concurrent.futures
+import dataclasses
 import json
 import math
 import os
@@ -18,10 +19,12 @@ import detector as detector_bench
 import divider as divider_bench
 import ldo
 import ngspice
+import offset as offset_bench
 import osc
 import preset as preset_bench
 import pump as pump_bench
 import rctrim
+import tworun
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
@@ -56,6 +59,11 @@ PRESET_DWELL  = 6e-9                  # each level, DAC unloaded
 PRESET_WINDOW = 8 * parameters.T_REF  # each MSB step at most, the logic's wait
 PRESET_FIRST  = 20e-9                 # each MSB step in the first run
 PRESET_LEAD   = 5e-9
+
+# Figures of the seed run that the plant takes or the bench must print
+SEED_FIGURES  = ("residual_3sigma_pct", "offset_sigma_mv", "trim_step_mv", "trim_step_pct",
+                 "trim_failures", "seeds")
+SAME_POINT    = 1e-3                  # vctrl of two calibrations that share their Kvco runs, V
 
 
 class FitError(ValueError):
@@ -362,11 +370,126 @@ def divider(corner, grid, freq, power, measured, notes):
 
 
 # -----------------------------------------------------------------------------
+# Offset seed run
+# -----------------------------------------------------------------------------
+
+def seed_fit(figures):
+    """Three-sigma residual, comparator sigma and trim step of the seed run, plant units."""
+    missing = [name for name in SEED_FIGURES if name not in figures]
+    if missing:
+        raise FitError(f"the seed run gave no {', '.join(missing)}")
+    values = {}
+    for name in SEED_FIGURES:
+        try:
+            values[name] = float(figures[name])
+        except (TypeError, ValueError):
+            raise FitError(f"seed run figure {name} = {figures[name]!r} is not a number") from None
+        if not np.isfinite(values[name]):
+            raise FitError(f"seed run figure {name} is not finite")
+    if values["seeds"] < len(offset_bench.SEEDS):
+        raise FitError(f"the seed run covers {values['seeds']:.0f} of {len(offset_bench.SEEDS)} seeds")
+    for name in ("residual_3sigma_pct", "offset_sigma_mv", "trim_step_mv"):
+        if not values[name] > 0:
+            raise FitError(f"seed run figure {name} = {values[name]:g} is not positive")
+    return {"residual_3sigma": values["residual_3sigma_pct"] / 100,
+            "comparator_sigma_v": values["offset_sigma_mv"] / 1e3,
+            "trim_step_v": values["trim_step_mv"] / 1e3}
+
+
+def seed_run(corner):
+    """The offset bench's seed run at the corner, in a folder of its own."""
+    # The seed run starts its own threads, one ngspice each
+    offset_bench.PARALLEL = JOBS
+    return offset_bench.measure(dataclasses.replace(corner, folder=corner.folder / "offset"))
+
+
+def seed_store(figures, measured, notes):
+    try:
+        measured |= seed_fit(figures)
+    except FitError as error:
+        raise ngspice.SimulationError(f"offset seed run: {error}") from None
+    notes.append(f"offset residual, comparator sigma and trim step: offset.measure, "
+                 f"{figures['seeds']:.0f} seeds")
+
+
+# -----------------------------------------------------------------------------
+# Oscillator gain at the calibrated points
+# -----------------------------------------------------------------------------
+# Two oscillator runs either side of each calibrated point, read once the
+# regulator has settled, as the loop bench reads its lock point. The tuning
+# table's points are read before the regulator settles and lie 105 mV apart.
+
+def gain_points(results, vdd):
+    """(N, band, vctrl) of every calibration closed inside the control window,
+    one for calibrations that share a point."""
+    points = []
+    for n, _, result in results:
+        if result.cal_fail:
+            continue
+        if not np.isfinite(result.vctrl):
+            raise FitError(f"the calibration at N = {n} has no vctrl")
+        if not in_window(result.vctrl, vdd):
+            continue
+        if not any(n == other and result.band == band and abs(result.vctrl - vctrl) <= SAME_POINT
+                   for other, band, vctrl in points):
+            points.append((n, result.band, float(result.vctrl)))
+    return points
+
+
+def secant(points, frequencies):
+    """Oscillator gain (Hz/V) between two settled runs."""
+    (low, high), (f_low, f_high) = points, frequencies
+    if not (np.isfinite(f_low) and np.isfinite(f_high)) or not high > low:
+        raise FitError(f"no gain from {f_low!r} Hz at {low!r} V and {f_high!r} Hz at {high!r} V")
+    gain = (f_high - f_low) / (high - low)
+    if not gain > 0:
+        raise FitError(f"settled frequency does not rise with vctrl ({f_low:.6g}, {f_high:.6g} Hz)")
+    return float(gain)
+
+
+def settled_gain(corner, n, band, vctrl):
+    """Kvco (Hz/V) and CPU seconds of the two runs at one calibrated point."""
+    folder = corner.folder / "kvco" / f"n{n}_b{band:02d}_{vctrl * 1e3:.0f}mv"
+    points = (vctrl - tworun.SETTLED_SPAN, vctrl + tworun.SETTLED_SPAN)
+    runs = [(band, point, tworun.SETTLED_STOP, f"settled_{index}.txt") for index, point in enumerate(points)]
+    _, seconds = ngspice.run_timed(osc.deck(dataclasses.replace(corner, folder=folder), runs), folder, "settled")
+    try:
+        frequencies = [tworun.settled_frequency(wave["time"], wave["v(ck)"], corner.vdd) for wave in
+                       (ngspice.table(folder / run[3], stop=tworun.SETTLED_STOP) for run in runs)]
+        return secant(points, frequencies), seconds
+    except ValueError as error:
+        raise ngspice.SimulationError(f"Kvco at N = {n}, band {band}, {vctrl:.4f} V: {error}") from None
+
+
+def oscillator_gains(corner, points):
+    """Kvco of every calibrated point and the CPU seconds of its runs, in JOBS lanes."""
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        jobs = [pool.submit(settled_gain, corner, *point) for point in points]
+        try:
+            done = [job.result() for job in jobs]
+        except BaseException:
+            for job in jobs:
+                job.cancel()
+            raise
+    return {point: gain for point, (gain, _) in zip(points, done)}, sum(seconds for _, seconds in done)
+
+
+def gain_at(gains, n, band, vctrl):
+    """Measured Kvco of the calibrated point nearest vctrl at N and band."""
+    near = [(abs(vctrl - point[2]), gain) for point, gain in gains.items()
+            if point[0] == n and point[1] == band and abs(vctrl - point[2]) <= SAME_POINT]
+    if not near:
+        raise FitError(f"no Kvco was measured at N = {n}, band {band}, {vctrl:.4f} V")
+    return min(near)[1]
+
+
+# -----------------------------------------------------------------------------
 # All blocks
 # -----------------------------------------------------------------------------
 
 def measure_blocks(corner):
-    """Every block's fit at the corner, in two lanes of serial ngspice runs."""
+    """Every block's fit at the corner, in two lanes of serial ngspice runs,
+    then the offset seed run in JOBS threads of its own."""
     measured, notes = {}, {}
     found = {}
 
@@ -395,16 +518,19 @@ def measure_blocks(corner):
                 job.cancel()
             raise
     detector_store([job.result() for job in jobs[2:]], measured, notes.setdefault("c", []))
-    return measured, notes["a"] + notes["b"] + notes["c"], found["regulation"]
+    seeds = seed_run(corner)
+    seed_store(seeds, measured, notes["c"])
+    return measured, notes["a"] + notes["b"] + notes["c"], found["regulation"], seeds
 
 
 # -----------------------------------------------------------------------------
 # Model figures
 # -----------------------------------------------------------------------------
 
-def loop_at(params, rc, band, vctrl, n, regulation=None):
-    """Linear loop at a calibrated point: Kvco is the band's slope at vctrl."""
-    curve = plant.Tuning(params["tuning_v"], params["tuning_hz"])
+def loop_at(params, rc, band, vctrl, n, regulation=None, kvco=None):
+    """Linear loop at a calibrated point: Kvco as measured there, else the band's slope at vctrl."""
+    if kvco is None:
+        kvco = plant.Tuning(params["tuning_v"], params["tuning_hz"]).gain(band, vctrl)
     k = parameters.rc_factor(rc)
     natural, damping = params["regulator_pole_hz"], None
     if regulation is not None:
@@ -414,7 +540,7 @@ def loop_at(params, rc, band, vctrl, n, regulation=None):
         r=params["r_ohm"] * params["rscale"] / k,
         c1=params["c1_f"] * params["cscale"],
         c2=params["c2_f"] * params["cscale"],
-        kvco=float(curve.gain(band, vctrl)),
+        kvco=float(kvco),
         n=n, f_reg=natural, reg_damping=damping, f_ref=params["f_ref"])
 
 
@@ -510,13 +636,21 @@ def worst(values, key):
     return max(values, key=lambda value: value[key])
 
 
+def in_window(vctrl, vdd):
+    return 0.2 * vdd <= vctrl <= 0.8 * vdd
+
+
 def calibration_failed(result, vdd):
     if result.cal_fail or result.settle is None:
         return True
-    return not 0.2 * vdd <= result.vctrl <= 0.8 * vdd
+    return not in_window(result.vctrl, vdd)
 
 
-def model_figures(params, regulation, results, log):
+def model_figures(params, regulation, results, log, gains=None):
+    """Loop figures of every calibration; gains: measured Kvco by (N, band, vctrl).
+
+    A calibration that leaves vctrl outside the control window is counted as
+    failed and gets no loop figures, because no Kvco run is made there."""
     vdd = params["vdd"]
     rows, failures = [], 0
     for n, sign, result in results:
@@ -525,18 +659,25 @@ def model_figures(params, regulation, results, log):
         row = {"n": n, "sign": sign, "band": result.band, "rc": result.rc, "fine": result.fine,
                "dir": result.direction, "trim": result.trim, "vctrl": result.vctrl, "failed": failed}
         if not result.cal_fail:
-            loop = loop_at(params, result.rc, result.band, result.vctrl, n, regulation)
+            row["settle"] = float("inf") if result.settle is None else result.settle
+        if not result.cal_fail and in_window(result.vctrl, vdd):
+            kvco = None if gains is None else gain_at(gains, n, result.band, result.vctrl)
+            loop = loop_at(params, result.rc, result.band, result.vctrl, n, regulation, kvco)
             cross, margin, bandwidth = loopgain.margins(loop)
-            row |= {"kvco": loop.kvco, "cross": cross, "pm": margin, "bw": bandwidth,
-                    "settle": float("inf") if result.settle is None else result.settle}
+            row |= {"kvco": loop.kvco, "cross": cross, "pm": margin, "bw": bandwidth}
         rows.append(row)
+        if "bw" in row:
+            outcome = (f"Kvco {row['kvco'] / 1e9:.2f} GHz/V bw {row['bw'] / 1e6:.2f} MHz "
+                       f"pm {row['pm']:.1f} deg settle {row['settle'] * 1e9:.0f} ns")
+        elif "settle" in row:
+            outcome = f"vctrl outside the control window, no loop figures, settle {row['settle'] * 1e9:.0f} ns"
+        else:
+            outcome = "calibration failed"
         log(f"# N = {n} residual {sign:+d}: band {result.band} rc {result.rc} trim {result.trim} "
-            f"fine {result.fine} dir {result.direction} vctrl {result.vctrl:.4f} V "
-            + (f"Kvco {row['kvco'] / 1e9:.2f} GHz/V bw {row['bw'] / 1e6:.2f} MHz pm {row['pm']:.1f} deg "
-               f"settle {row['settle'] * 1e9:.0f} ns" if "bw" in row else "calibration failed"))
+            f"fine {result.fine} dir {result.direction} vctrl {result.vctrl:.4f} V " + outcome)
     closed = [row for row in rows if "bw" in row]
     if not closed:
-        raise FitError("calibration failed at every N")
+        raise FitError("no calibration closed inside the control window at any N")
     figures = {
         "bw_min_mhz": min(row["bw"] for row in closed) / 1e6,
         "bw_max_mhz": max(row["bw"] for row in closed) / 1e6,
@@ -545,7 +686,7 @@ def model_figures(params, regulation, results, log):
         "kvco_min_ghz_per_v": min(row["kvco"] for row in closed) / 1e9,
         "kvco_max_ghz_per_v": max(row["kvco"] for row in closed) / 1e9,
     }
-    slowest = worst(closed, "settle")
+    slowest = worst([row for row in rows if "settle" in row], "settle")
     figures["settle_worst_n"] = slowest["n"]
     figures["settle_ns"] = slowest["settle"] * 1e9
     return figures, rows
@@ -559,12 +700,49 @@ def log(text):
     print(text, file=sys.stderr)
 
 
+class StaleTable(ngspice.SimulationError):
+    pass
+
+
+def seed_report(seeds):
+    """The seed run's per-seed lines and figures, beside the model's."""
+    for seed in seeds.get("per_seed", []):
+        print(f"# seed {seed['seed']:2d}: comparator {seed['before'] * 1e3:+.2f} mV, "
+              f"trim code {seed['code']}, residual {seed['residual'] * 100:+.3f} %")
+    shown = {name: value for name, value in seeds.items() if name != "per_seed"}
+    for name in SEED_FIGURES:
+        if name not in shown:
+            raise ngspice.SimulationError(f"the seed run gave no {name}")
+    ngspice.report(shown)
+
+
+def gain_report(params, gains):
+    """Measured Kvco of each calibrated point against the tuning cubic's slope, by N."""
+    curve = plant.Tuning(params["tuning_v"], params["tuning_hz"])
+    for n, band, vctrl in sorted(gains):
+        measured = gains[(n, band, vctrl)]
+        cubic = curve.gain(band, vctrl)
+        print(f"# Kvco N = {n}, band {band}, vctrl {vctrl:.4f} V: {measured / 1e9:.3f} GHz/V "
+              f"from the settled runs, {cubic / 1e9:.3f} GHz/V from the tuning cubic")
+
+
+def table_check(params, committed):
+    """Fails when the committed plant table differs from the fresh one past its tolerance."""
+    differences = parameters.table_differences(params, committed)
+    if differences:
+        print(f"plant table {committed.name} differs from this run's table (make plant rewrites it):")
+        for line in differences:
+            print(f"  {line}")
+        raise StaleTable(f"{committed.name} is stale in {len(differences)} parameters")
+    print(f"plant table {committed.name} agrees with this run's table within its tolerances")
+
+
 def main():
     corner = ngspice.corner()
     if corner.name not in parameters.CORNERS:
         raise ngspice.SimulationError(f"no passive scale for corner {corner.name}")
     start = cpu_seconds()
-    measured, notes, regulation = measure_blocks(corner)
+    measured, notes, regulation, seeds = measure_blocks(corner)
     blocks = cpu_seconds()
     setting = {"vdd": corner.vdd, "rscale": corner.params["rscale"], "cscale": corner.params["cscale"]}
     params = parameters.assemble(corner.name, measured, setting=setting,
@@ -575,6 +753,8 @@ def main():
     for key in params["not_measured"]:
         value = params.get(key, "the plan's tuning")
         print(f"not measured: {key} = {value} (first-cut value)")
+    print(f"fine-preset residual at three sigma: {params['residual_3sigma'] * 100:.3f} % of period, "
+          f"from the offset seed run at {corner.name}")
 
     # The logic's own sequence gives the calibrated points where its bench is
     # in the tree; the model's Python sequence would only repeat them.
@@ -587,20 +767,33 @@ def main():
         print("settle_ns and cal_failures from the logic's own sequence (tb/run.py settle), "
               "and the loop figures at its calibrated points")
         results = logic_cases(runs)
-    figures, rows = model_figures(params, regulation, results, log)
+    calibrated = cpu_seconds()
+
+    # Kvco of every calibrated point
+    gains, gain_seconds = oscillator_gains(corner, gain_points(results, params["vdd"]))
+    gain_report(params, gains)
+    figures, rows = model_figures(params, regulation, results, log, gains)
     if runs is not None:
         figures.update(logic_figures(params, corner.folder, runs))
     if not np.isfinite(figures["settle_ns"]):
         print("settle_ns: a run did not settle within its record; printed as the model's run "
               f"length, {sequence.RUN_PERIODS} periods, which is a lower bound")
         figures["settle_ns"] = sequence.RUN_PERIODS * parameters.T_REF * 1e9
+    figures["residual_used_pct"] = params["residual_3sigma"] * 100
+    figures["kvco_points"] = len(gains)
     figures["regulator_pole_mhz"] = regulation["regulator_pole_hz"] / 1e6
     figures["regulator_damping"] = regulation["regulator_damping"]
     figures["regulator_gain"] = regulation["regulator_gain"]
     end = cpu_seconds()
-    log(f"# cpu: block runs {(blocks - start) / 60:.2f} min, model and logic {(end - blocks) / 60:.2f} min")
+    seed_seconds = sum(seconds for _, seconds in offset_bench.CPU.values())
+    log(f"# cpu: block runs and seed run {(blocks - start) / 60:.2f} min (seed run {seed_seconds / 60:.2f}), "
+        f"logic {(calibrated - blocks) / 60:.2f} min, Kvco runs {gain_seconds / 60:.2f} min")
+    figures["seed_cpu_minutes"] = seed_seconds / 60
+    figures["kvco_cpu_minutes"] = gain_seconds / 60
     figures["cpu_minutes"] = (end - start) / 60
+    seed_report(seeds)
     ngspice.report(figures)
+    table_check(params, ROOT / "model" / f"plant_{corner.name}.json")
 
 
 if __name__ == "__main__":

@@ -125,3 +125,105 @@ def load(path):
     if missing:
         raise ValueError(f"{path}: plant parameters missing: {' '.join(missing)}")
     return params
+
+
+# -----------------------------------------------------------------------------
+# Committed tables
+# -----------------------------------------------------------------------------
+# Largest difference at which a committed table still stands for a fresh one,
+# by key: a share of the fresh value, an absolute value in the key's unit, or
+# exact. A repeated run on this machine gives the same table, so each
+# tolerance is set well below the change that moves a model row. Tuning
+# tolerances apply to every point of the table.
+
+TOLERANCE = {
+    "corner":                 ("exact",    None),
+    "vdd":                    ("absolute", 1e-6),
+    "f_ref":                  ("relative", 1e-9),
+    "rscale":                 ("absolute", 1e-9),
+    "cscale":                 ("absolute", 1e-9),
+    "icp_unit_a":             ("relative", 0.01),
+    "pump_mismatch":          ("absolute", 0.002),
+    "pfd_reset_s":            ("absolute", 1e-12),
+    "r_ohm":                  ("relative", 0.01),
+    "c1_f":                   ("relative", 0.01),
+    "c2_f":                   ("relative", 0.01),
+    "regulator_pole_hz":      ("relative", 0.05),
+    "band_tau_s":             ("relative", 0.05),
+    "dac_step_down_v":        ("relative", 0.01),
+    "dac_step_up_v":          ("relative", 0.01),
+    "dac_tau_s":              ("relative", 0.05),
+    "rc_code":                ("exact",    None),
+    "gain_cal_v_per_s":       ("relative", 0.02),
+    "gain_mon_v_per_s":       ("relative", 0.02),
+    "integrator_swing_v":     ("absolute", 1e-3),
+    "detector_offset":        ("absolute", 2e-4),
+    "detector_offset_per_s":  ("absolute", 2e6),
+    "comparator_sigma_v":     ("absolute", 0.1e-3),
+    "trim_step_v":            ("relative", 0.02),
+    "measure_mismatch_sigma": ("absolute", 2e-4),
+    "copy_latency_sigma_s":   ("absolute", 0.5e-12),
+    "latency_s":              ("absolute", 2e-12),
+    "theta_monitor":          ("relative", 1e-6),
+    "theta_band":             ("relative", 1e-6),
+    "rc_ramp_periods":        ("exact",    None),
+    "residual_3sigma":        ("absolute", 2e-4),
+    "tuning_v":               ("absolute", 0.1e-3),
+    "tuning_hz":              ("relative", 1e-3),
+    "sign_map":               ("exact",    None),
+    "not_measured":           ("exact",    None),
+}
+
+UNCOMPARED = ("generator",)
+
+
+def value_difference(key, fresh, committed):
+    """Why two values of one key differ past its tolerance, or None."""
+    kind, tolerance = TOLERANCE[key]
+    if kind == "exact":
+        return None if fresh == committed else f"{key}: {committed!r} committed, {fresh!r} fresh (exact)"
+    try:
+        new = np.asarray(fresh, float)
+        old = np.asarray(committed, float)
+    except (TypeError, ValueError):
+        return f"{key}: {committed!r} committed, {fresh!r} fresh, not numbers"
+    if new.shape != old.shape:
+        return f"{key}: shape {old.shape} committed, {new.shape} fresh"
+    if new.size == 0 or not (np.all(np.isfinite(new)) and np.all(np.isfinite(old))):
+        return f"{key}: a value is missing or not finite"
+    excess = np.abs(new - old)
+    if kind == "relative":
+        excess = excess / np.maximum(np.abs(new), np.finfo(float).tiny)
+    worst = int(np.argmax(excess))
+    if excess.flat[worst] <= tolerance:
+        return None
+    where = "" if new.ndim == 0 else f" at {tuple(int(i) for i in np.unravel_index(worst, new.shape))}"
+    unit = " of the fresh value" if kind == "relative" else ""
+    return (f"{key}{where}: {old.flat[worst]:.6g} committed, {new.flat[worst]:.6g} fresh, "
+            f"{kind} tolerance {tolerance:g}{unit}")
+
+
+def table_differences(fresh, path):
+    """Lines naming every parameter in which the table at path differs from fresh
+    past its tolerance; a missing or garbled table is one line."""
+    try:
+        committed = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        return [f"{Path(path).name} cannot be read: {error}"]
+    if not isinstance(committed, dict):
+        return [f"{Path(path).name} is not a table of parameters"]
+    lines = []
+    for key in sorted(set(fresh) | set(committed)):
+        if key in UNCOMPARED:
+            continue
+        if key not in TOLERANCE:
+            lines.append(f"{key}: no tolerance is stated for it")
+        elif key not in committed:
+            lines.append(f"{key}: missing from the committed table")
+        elif key not in fresh:
+            lines.append(f"{key}: in the committed table only")
+        else:
+            line = value_difference(key, fresh[key], committed[key])
+            if line:
+                lines.append(line)
+    return lines

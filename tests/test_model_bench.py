@@ -409,7 +409,20 @@ def test_regulated_voltage_between_points():
 # Bench entry
 # -----------------------------------------------------------------------------
 
-def entry(tmp_path, monkeypatch):
+SEEDS = {"residual_3sigma_pct": 5.23, "offset_sigma_mv": 2.87, "trim_step_mv": 0.42, "trim_step_pct": 0.15,
+         "trim_failures": 5, "seeds": 20, "gain_mv_per_pct": 2.8,
+         "per_seed": [{"seed": 1, "before": 2e-3, "code": 30, "residual": 0.012}]}
+
+
+def cubic_gains(corner, points):
+    """Kvco runs that read the tuning cubic's slope, for the bench entry."""
+    import json
+    table = json.loads((corner.folder / "plant.json").read_text())
+    curve = pll.plant.Tuning(table["tuning_v"], table["tuning_hz"])
+    return {point: curve.gain(point[1], point[2]) for point in points}, 12.0
+
+
+def entry(tmp_path, monkeypatch, gains=cubic_gains):
     import json
     import types
 
@@ -417,30 +430,82 @@ def entry(tmp_path, monkeypatch):
     table = json.loads((Path(__file__).resolve().parent.parent / "model" / "plant_tt.json").read_text())
     measured = {key: table[key] for key in parameters.FIRST_CUT if key not in table["not_measured"]}
     measured |= {"tuning_v": table["tuning_v"], "tuning_hz": table["tuning_hz"]}
+    measured |= pll.seed_fit(SEEDS)
     regulation = {"regulator_pole_hz": 170e6, "regulator_natural_hz": 132e6,
                   "regulator_damping": 0.39, "regulator_gain": 0.33}
     corner = types.SimpleNamespace(name="tt", vdd=0.7, folder=tmp_path,
                                    params={"rscale": 1.0, "cscale": 1.0})
     monkeypatch.setattr(pll.ngspice, "corner", lambda: corner)
-    monkeypatch.setattr(pll, "measure_blocks", lambda c: (measured, [], regulation))
+    monkeypatch.setattr(pll, "measure_blocks", lambda c: (measured, [], regulation, dict(SEEDS)))
+    monkeypatch.setattr(pll, "oscillator_gains", gains)
     monkeypatch.setattr(pll, "N_RANGE", range(24, 25))
     monkeypatch.setattr(pll, "ROOT", tmp_path)
 
 
+def commit_table(tmp_path):
+    (tmp_path / "model").mkdir(exist_ok=True)
+    (tmp_path / "model" / "plant_tt.json").write_text((tmp_path / "plant.json").read_text())
+
+
 def figures_of(out):
     return {name: float(value) for name, value in
-            (line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("not"))}
+            (line.split(" = ") for line in out.splitlines()
+             if " = " in line and not line.startswith(("not", "#", " ")))}
 
 
 def test_entry_reports_model_figures(tmp_path, monkeypatch, capsys):
     import json
     entry(tmp_path, monkeypatch)
-    pll.main()
+    with pytest.raises(pll.StaleTable):
+        pll.main()
     out = capsys.readouterr().out
     assert "bw_min_mhz = " in out and "pm_min_deg = " in out and "cpu_minutes = " in out
     assert "model's own Python sequence" in out
+    assert "plant_tt.json cannot be read" in out
     saved = json.loads((tmp_path / "plant.json").read_text())
     assert saved["generator"].startswith("benches/pll.py model at tt")
+
+    commit_table(tmp_path)
+    pll.main()
+    assert "agrees with this run's table" in capsys.readouterr().out
+
+
+def test_entry_takes_the_residual_from_the_seed_run(tmp_path, monkeypatch, capsys):
+    import json
+    entry(tmp_path, monkeypatch)
+    with pytest.raises(pll.StaleTable):
+        pll.main()
+    out = capsys.readouterr().out
+    figures = figures_of(out)
+    saved = json.loads((tmp_path / "plant.json").read_text())
+    assert saved["residual_3sigma"] == pytest.approx(0.0523)
+    assert saved["comparator_sigma_v"] == pytest.approx(2.87e-3) and saved["trim_step_v"] == pytest.approx(0.42e-3)
+    assert figures["residual_used_pct"] == pytest.approx(5.23) and figures["residual_3sigma_pct"] == pytest.approx(5.23)
+    for name in ("offset_sigma_mv", "trim_failures", "trim_step_pct", "seeds", "gain_mv_per_pct"):
+        assert figures[name] == pytest.approx(SEEDS[name])
+    assert "not measured: residual_3sigma" not in out and "not measured: trim_step_v" not in out
+    assert "not measured: comparator_sigma_v" not in out and "not measured: pfd_reset_s" in out
+
+
+def test_entry_takes_kvco_from_the_settled_runs(tmp_path, monkeypatch, capsys):
+    entry(tmp_path, monkeypatch)
+    with pytest.raises(pll.StaleTable):
+        pll.main()
+    cubic = figures_of(capsys.readouterr().out)
+
+    def doubled(corner, points):
+        gains, seconds = cubic_gains(corner, points)
+        return {point: 2 * gain for point, gain in gains.items()}, seconds
+
+    entry(tmp_path, monkeypatch, doubled)
+    with pytest.raises(pll.StaleTable):
+        pll.main()
+    out = capsys.readouterr().out
+    measured = figures_of(out)
+    assert measured["kvco_min_ghz_per_v"] == pytest.approx(2 * cubic["kvco_min_ghz_per_v"])
+    assert measured["bw_min_mhz"] > 1.3 * cubic["bw_min_mhz"]
+    assert measured["kvco_cpu_minutes"] == pytest.approx(0.2)
+    assert "# Kvco N = 24" in out
 
 
 LOGIC_RUNNER = """\
@@ -448,8 +513,9 @@ import json, sys
 args = sys.argv[1:]
 out = args[args.index("--out") + 1]
 table = json.load(open(args[args.index("--plant") + 1]))
-runs = {"24": {"n": 24, "cal_fail": False, "band": BAND, "rc": 8, "trim": 31, "fine": 5, "dir": 0,
-               "settle_ns": 700.0 if table["residual"] > 0 else 800.0, "vctrl": VCTRL}}
+plus = table["residual"] > 0
+runs = {"24": {"n": 24, "cal_fail": False, "band": BAND[plus], "rc": RC[plus], "trim": 31, "fine": 5, "dir": 0,
+               "settle_ns": 700.0 if plus else 800.0, "vctrl": VCTRL[plus]}}
 json.dump({"runs": runs}, open(out, "w"))
 """
 
@@ -457,14 +523,20 @@ json.dump({"runs": runs}, open(out, "w"))
 def test_entry_takes_calibration_from_the_logic(tmp_path, monkeypatch, capsys):
     # the Python sequence at the same N gives the loop figures to compare
     entry(tmp_path, monkeypatch)
-    pll.main()
+    with pytest.raises(pll.StaleTable):
+        pll.main()
     own = figures_of(capsys.readouterr().out)
+    commit_table(tmp_path)
     import json
     table = json.loads((tmp_path / "plant.json").read_text())
-    result, _ = sequence.calibrate(table, 24, seed=1, residual=table["residual_3sigma"])
+    plus, _ = sequence.calibrate(table, 24, seed=1, residual=table["residual_3sigma"])
+    minus, _ = sequence.calibrate(table, 24, seed=1, residual=-table["residual_3sigma"])
 
     (tmp_path / "tb").mkdir()
-    runner = LOGIC_RUNNER.replace("BAND", str(result.band)).replace("VCTRL", repr(float(result.vctrl)))
+    runner = LOGIC_RUNNER
+    for name, value in (("BAND", (minus.band, plus.band)), ("RC", (minus.rc, plus.rc)),
+                        ("VCTRL", (float(minus.vctrl), float(plus.vctrl)))):
+        runner = runner.replace(name, repr(value))
     (tmp_path / "tb" / "run.py").write_text(runner)
 
     def refuse(*args, **kwargs):
@@ -529,6 +601,7 @@ def fake_blocks(monkeypatch, fail=None):
     monkeypatch.setattr(pll, "capacitors", run("capacitors"))
     monkeypatch.setattr(pll, "preset", run("preset"))
     monkeypatch.setattr(pll, "detector_case", run("detector_case", lambda c, i, e, l: by_case[(e, l)]))
+    monkeypatch.setattr(pll, "seed_run", run("seed_run", lambda c: dict(SEEDS)))
     return state
 
 
@@ -536,16 +609,18 @@ def fake_blocks(monkeypatch, fail=None):
 def test_lanes_keep_to_the_job_count(monkeypatch, jobs):
     state = fake_blocks(monkeypatch)
     monkeypatch.setattr(pll, "JOBS", jobs)
-    measured, notes, regulation = pll.measure_blocks(None)
+    measured, notes, regulation, seeds = pll.measure_blocks(None)
     assert state["most"] <= jobs
     assert state["calls"].count("detector_case") == 15
-    assert regulation == {"regulator_pole_hz": 1.7e8}
+    assert state["calls"][-1] == "seed_run" and state["calls"].count("seed_run") == 1
+    assert regulation == {"regulator_pole_hz": 1.7e8} and seeds["seeds"] == 20
+    assert measured["residual_3sigma"] == pytest.approx(0.0523)
     assert measured["detector_offset"] == pytest.approx(-0.002) and len(measured["sign_map"]) == 13
     assert state["calls"].index("tuning") < state["calls"].index("regulator") < state["calls"].index("divider")
     assert state["calls"].index("rc_trim") < state["calls"].index("pump") < state["calls"].index("preset")
 
 
-@pytest.mark.parametrize("fail", ["divider", "preset", "detector_case"])
+@pytest.mark.parametrize("fail", ["divider", "preset", "detector_case", "seed_run"])
 def test_lanes_fail_when_a_run_fails(monkeypatch, fail):
     fake_blocks(monkeypatch, fail)
     with pytest.raises(ngspice.SimulationError):
@@ -568,3 +643,197 @@ def test_divider_runs_at_the_lock_band_vreg(monkeypatch):
     assert calls == [(24, 7.5e9, pytest.approx(0.42 + 0.10), pll.divider_bench.LOCK_CAP)]
     assert measured["latency_s"] == pytest.approx(52e-12)
     assert "band 2" in notes[0]
+
+
+# -----------------------------------------------------------------------------
+# Offset seed run
+# -----------------------------------------------------------------------------
+
+def test_seed_fit_known_values():
+    fit = pll.seed_fit(SEEDS)
+    assert fit == {"residual_3sigma": pytest.approx(0.0523), "comparator_sigma_v": pytest.approx(2.87e-3),
+                   "trim_step_v": pytest.approx(0.42e-3)}
+
+
+@pytest.mark.parametrize("change", [
+    {"residual_3sigma_pct": None}, {"offset_sigma_mv": "x"}, {"trim_step_mv": float("nan")},
+    {"residual_3sigma_pct": -4.1}, {"offset_sigma_mv": 0.0}, {"seeds": 12}])
+def test_seed_fit_refuses_garbled_figures(change):
+    with pytest.raises(pll.FitError):
+        pll.seed_fit(SEEDS | change)
+
+
+@pytest.mark.parametrize("name", pll.SEED_FIGURES)
+def test_seed_fit_refuses_a_missing_figure(name):
+    figures = dict(SEEDS)
+    del figures[name]
+    with pytest.raises(pll.FitError):
+        pll.seed_fit(figures)
+
+
+def test_seed_run_keeps_to_the_job_count(monkeypatch, tmp_path):
+    seen = {}
+
+    def measure(corner):
+        seen["parallel"], seen["folder"] = pll.offset_bench.PARALLEL, corner.folder
+        return dict(SEEDS)
+
+    monkeypatch.setattr(pll.offset_bench, "measure", measure)
+    monkeypatch.setattr(pll.offset_bench, "PARALLEL", 2)
+    monkeypatch.setattr(pll, "JOBS", 1)
+    pll.seed_run(settled_corner(tmp_path))
+    assert seen == {"parallel": 1, "folder": tmp_path / "offset"}
+
+
+def test_seed_store_fails_as_a_simulation():
+    with pytest.raises(ngspice.SimulationError):
+        pll.seed_store({"seeds": 20}, {}, [])
+
+
+# -----------------------------------------------------------------------------
+# Oscillator gain at the calibrated points
+# -----------------------------------------------------------------------------
+
+def test_secant_known_gain():
+    assert pll.secant((0.296, 0.304), (7.00e9, 7.08e9)) == pytest.approx(10e9)
+    assert pll.secant((0.296, 0.304), (7.00e9, 7.16e9)) == pytest.approx(20e9)
+
+
+@pytest.mark.parametrize("points, frequencies", [
+    ((0.296, 0.304), (7.08e9, 7.00e9)), ((0.304, 0.296), (7.00e9, 7.08e9)),
+    ((0.296, 0.296), (7.00e9, 7.08e9)), ((0.296, 0.304), (float("nan"), 7.08e9))])
+def test_secant_refuses_falling_or_garbled_runs(points, frequencies):
+    with pytest.raises(pll.FitError):
+        pll.secant(points, frequencies)
+
+
+def calibration(n, sign, band, vctrl, failed=False):
+    return (n, sign, sequence.Result(band=band, rc=8, vctrl=vctrl, settle=5e-7, cal_fail=failed))
+
+
+def test_gain_points_share_runs_at_one_point():
+    results = [calibration(22, +1, 1, 0.3000), calibration(22, -1, 1, 0.3004),
+               calibration(22, +1, 0, 0.2110), calibration(23, -1, 1, 0.2500),
+               calibration(24, +1, 3, 0.4, failed=True), calibration(24, -1, 3, 0.13)]
+    assert pll.gain_points(results, 0.665) == [(22, 1, 0.3), (22, 0, 0.211), (23, 1, 0.25)]
+
+
+def test_gain_points_refuse_a_missing_vctrl():
+    with pytest.raises(pll.FitError):
+        pll.gain_points([calibration(22, +1, 1, float("nan"))], 0.665)
+
+
+def test_gain_at_nearest_point_and_missing_point():
+    gains = {(22, 1, 0.3000): 9e9, (22, 1, 0.3009): 11e9, (22, 0, 0.3): 13e9}
+    assert pll.gain_at(gains, 22, 1, 0.3003) == 9e9
+    assert pll.gain_at(gains, 22, 1, 0.3007) == 11e9
+    for n, band, vctrl in ((23, 1, 0.3), (22, 2, 0.3), (22, 1, 0.31)):
+        with pytest.raises(pll.FitError):
+            pll.gain_at(gains, n, band, vctrl)
+
+
+def settled_corner(tmp_path):
+    return ngspice.Corner(name="ss_cold", process="ss", vdd=0.665, temp=-40, params={"cw": 0.15e-15},
+                          header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path)
+
+
+def fake_settled(monkeypatch, gain, calls=None):
+    """Settled oscillator runs at 6.5 GHz + gain (vctrl - 0.25), each deck 30 CPU seconds."""
+    import re
+
+    def run(deck, folder, name):
+        if calls is not None:
+            calls.append(folder)
+        for index, vctrl in enumerate(re.findall(r"alterparam vc=(\S+)", deck)):
+            time = np.arange(0, pll.tworun.SETTLED_STOP + 2e-12, 1e-12)
+            wave = 0.665 * (np.sin(2 * np.pi * (6.5e9 + gain * (float(vctrl) - 0.25)) * time) > 0)
+            np.savetxt(folder / f"settled_{index}.txt", np.column_stack([time, wave]),
+                       header="time v(ck)", comments="")
+        return "", 30.0
+
+    monkeypatch.setattr(pll.ngspice, "run_timed", run)
+
+
+@pytest.mark.parametrize("gain", [8e9, 16e9])
+def test_settled_gain_known_answer(monkeypatch, tmp_path, gain):
+    fake_settled(monkeypatch, gain)
+    (tmp_path / "kvco" / "n22_b00_211mv").mkdir(parents=True)
+    kvco, seconds = pll.settled_gain(settled_corner(tmp_path), 22, 0, 0.211)
+    assert kvco == pytest.approx(gain, rel=0.02) and seconds == 30.0
+
+
+def test_settled_gain_falling_or_missing_run_fails(monkeypatch, tmp_path):
+    (tmp_path / "kvco" / "n22_b00_211mv").mkdir(parents=True)
+    fake_settled(monkeypatch, -8e9)
+    with pytest.raises(ngspice.SimulationError):
+        pll.settled_gain(settled_corner(tmp_path), 22, 0, 0.211)
+    monkeypatch.setattr(pll.ngspice, "run_timed", lambda deck, folder, name: ("", 1.0))
+    (tmp_path / "kvco" / "n23_b00_211mv").mkdir(parents=True)
+    with pytest.raises(ngspice.SimulationError):
+        pll.settled_gain(settled_corner(tmp_path), 23, 0, 0.211)
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_oscillator_gains_keep_to_the_job_count(monkeypatch, tmp_path, jobs):
+    import threading
+    import time
+    state, lock = {"running": 0, "most": 0}, threading.Lock()
+
+    def gain(corner, n, band, vctrl):
+        with lock:
+            state["running"] += 1
+            state["most"] = max(state["most"], state["running"])
+        time.sleep(0.01)
+        with lock:
+            state["running"] -= 1
+        return 1e9 * n, 60.0
+
+    monkeypatch.setattr(pll, "settled_gain", gain)
+    monkeypatch.setattr(pll, "JOBS", jobs)
+    points = [(n, 1, 0.3) for n in range(16, 25)]
+    gains, seconds = pll.oscillator_gains(None, points)
+    assert state["most"] <= jobs and seconds == 540.0
+    assert gains == {(n, 1, 0.3): 1e9 * n for n in range(16, 25)}
+
+
+def test_oscillator_gains_fail_when_a_run_fails(monkeypatch):
+    def gain(corner, n, band, vctrl):
+        if n == 20:
+            raise ngspice.SimulationError("no edges")
+        return 1e9, 1.0
+
+    monkeypatch.setattr(pll, "settled_gain", gain)
+    with pytest.raises(ngspice.SimulationError):
+        pll.oscillator_gains(None, [(n, 1, 0.3) for n in range(16, 25)])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_model_figures_take_the_measured_kvco_in_either_order(order):
+    import parameters
+    params = parameters.assemble("tt")
+    cases = [calibration(16, +1, 2, 0.35), calibration(24, +1, 0, 0.33)]
+    gains = {(16, 2, 0.35): 6e9, (24, 0, 0.33): 15e9}
+    figures, rows = pll.model_figures(params, None, [cases[i] for i in order], lambda text: None, gains)
+    assert figures["kvco_min_ghz_per_v"] == pytest.approx(6.0)
+    assert figures["kvco_max_ghz_per_v"] == pytest.approx(15.0)
+    slow = next(row for row in rows if row["n"] == 16)
+    fast = next(row for row in rows if row["n"] == 24)
+    assert slow["kvco"] == 6e9 and fast["kvco"] == 15e9
+    assert figures["bw_min_mhz"] == pytest.approx(slow["bw"] / 1e6)
+
+
+def test_model_figures_outside_the_window_count_as_failures():
+    import parameters
+    cases = [calibration(16, +1, 2, 0.35), calibration(16, -1, 2, 0.12)]
+    cases[1][2].settle = 9e-7
+    figures, rows = pll.model_figures(parameters.assemble("tt"), None, cases, lambda text: None,
+                                      {(16, 2, 0.35): 6e9})
+    assert figures["cal_failures"] == 1 and "bw" not in rows[1]
+    assert figures["settle_ns"] == pytest.approx(900.0)
+
+
+def test_model_figures_without_a_measured_point_fail():
+    import parameters
+    with pytest.raises(pll.FitError):
+        pll.model_figures(parameters.assemble("tt"), None, [calibration(16, +1, 2, 0.35)],
+                          lambda text: None, {(17, 2, 0.35): 6e9})

@@ -273,3 +273,91 @@ def test_tuning_refuses_a_garbled_table():
     freq[4, 2] = np.nan
     with pytest.raises(ValueError):
         plant.Tuning(grid, freq)
+
+
+# -----------------------------------------------------------------------------
+# Committed tables
+# -----------------------------------------------------------------------------
+
+def committed(tmp_path, table):
+    import json
+    path = tmp_path / "plant_tt.json"
+    path.write_text(json.dumps(table))
+    return path
+
+
+def fresh_table():
+    return parameters.assemble("tt", {"residual_3sigma": 0.0411, "rc_code": 8,
+                                      "sign_map": [[0.01, 0], [-0.01, 1]]})
+
+
+def test_every_table_key_has_a_tolerance():
+    assert set(fresh_table()) - set(parameters.UNCOMPARED) <= set(parameters.TOLERANCE)
+
+
+def test_same_table_passes(tmp_path):
+    table = fresh_table()
+    assert parameters.table_differences(table, committed(tmp_path, table)) == []
+    assert parameters.table_differences(table, committed(tmp_path, dict(table, generator="other"))) == []
+
+
+@pytest.mark.parametrize("key, inside, outside", [
+    ("c1_f", 102e-12 * 1.009, 102e-12 * 1.011),
+    ("residual_3sigma", 0.0411 - 1.5e-4, 0.0411 - 2.5e-4),
+    ("latency_s", 0.2e-9 + 1.5e-12, 0.2e-9 - 2.5e-12)])
+def test_one_parameter_past_its_tolerance_fails(tmp_path, key, inside, outside):
+    table = fresh_table()
+    assert parameters.table_differences(table, committed(tmp_path, dict(table, **{key: inside}))) == []
+    lines = parameters.table_differences(table, committed(tmp_path, dict(table, **{key: outside})))
+    assert len(lines) == 1 and lines[0].startswith(f"{key}:")
+    assert parameters.table_differences(dict(table, **{key: outside}), committed(tmp_path, table))
+
+
+def test_a_tuning_point_past_its_tolerance_is_named(tmp_path):
+    table = fresh_table()
+    moved = [list(row) for row in table["tuning_hz"]]
+    moved[3][2] *= 1.002
+    lines = parameters.table_differences(table, committed(tmp_path, dict(table, tuning_hz=moved)))
+    assert len(lines) == 1 and lines[0].startswith("tuning_hz at (3, 2):")
+    short = [row[:4] for row in table["tuning_hz"]]
+    assert parameters.table_differences(table, committed(tmp_path, dict(table, tuning_hz=short)))
+
+
+@pytest.mark.parametrize("key, value", [("rc_code", 9), ("sign_map", [[0.01, 1], [-0.01, 1]]),
+                                        ("not_measured", ["pfd_reset_s"]), ("corner", "ss_cold")])
+def test_an_exact_parameter_that_differs_fails(tmp_path, key, value):
+    table = fresh_table()
+    lines = parameters.table_differences(table, committed(tmp_path, dict(table, **{key: value})))
+    assert len(lines) == 1 and lines[0].startswith(f"{key}:")
+
+
+def test_a_missing_key_fails_either_way(tmp_path):
+    table = fresh_table()
+    short = dict(table)
+    del short["trim_step_v"]
+    assert parameters.table_differences(table, committed(tmp_path, short)) == \
+        ["trim_step_v: missing from the committed table"]
+    assert parameters.table_differences(short, committed(tmp_path, table)) == \
+        ["trim_step_v: in the committed table only"]
+
+
+def test_a_key_without_tolerance_fails(tmp_path):
+    table = dict(fresh_table(), kvco_hz_per_v=9e9)
+    lines = parameters.table_differences(table, committed(tmp_path, table))
+    assert lines == ["kvco_hz_per_v: no tolerance is stated for it"]
+
+
+@pytest.mark.parametrize("text", ['{"corner": "tt", "vdd": 0.7', "[1, 2]", ""])
+def test_a_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "plant_tt.json"
+    path.write_text(text)
+    assert len(parameters.table_differences(fresh_table(), path)) == 1
+
+
+def test_a_missing_table_or_value_fails(tmp_path):
+    table = fresh_table()
+    assert parameters.table_differences(table, tmp_path / "plant_absent.json")
+    lines = parameters.table_differences(table, committed(tmp_path, dict(table, c1_f="102p")))
+    assert lines and lines[0].startswith("c1_f:")
+    lines = parameters.table_differences(table, committed(tmp_path, dict(table, c1_f=None)))
+    assert lines and lines[0].startswith("c1_f:")

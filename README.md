@@ -176,7 +176,7 @@ make check              # own tests beside signoff run on signoff/stravik.toml, 
 
 `.ci/run` installs the Python packages, builds every netlist from its
 schematic, calls `make check` and prints its own wall time. The other benches
-run at one corner with `make BENCH` (`osc`, `detector`, `offset`, `rctrim`,
+run at one corner with `make BENCH` (`osc`, `detector`, `rctrim`,
 `pump`, `preset`, `divider`, `model`), `make tworun` runs the `loop` bench's two runs, with
 `CORNER=ss_cold` or `CORNER=ff_hot` for the others. `make logic` runs the
 logic bench, `make plant` rewrites the model's plant tables and `make
