@@ -2,30 +2,36 @@
 
 **Seen.** The model bench now forces the fine preset's decision to the
 three-sigma residual of its own offset seed run, in place of the 0.3 %
-budget. At ss_cold (`signoff sim signoff/stravik.toml model --corner ss_cold`,
-schematic and model, run folder /work/runs/model/ss_cold) the seed run gave
-5.23 % of period, and the logic's own sequence at every N with the residual
-at plus and minus that value gave the figures below, beside those of the
-clean-clone CI run of 330a015 at the 0.3 % budget.
+budget. The bench was run at ss_cold and tt (`signoff sim
+signoff/stravik.toml model --corner C`, schematic and model, run folders
+/work/runs/model/ss_cold and /work/runs/model/tt). The seed run gave 5.23 %
+and 4.11 % of period, and the logic's own sequence at every N with the
+residual at plus and minus that value gave the figures below, beside those
+of the clean-clone CI run of 330a015 at the 0.3 % budget. Bandwidth and
+phase margin take Kvco from the settled oscillator runs in the new runs and
+from the tuning cubic in 330a015.
 
-| Figure | 0.3 % budget (330a015) | 5.23 %, seed run | Limit |
-|---|---|---|---|
-| settle_ns (worst N) | 998.4 (23) | 1401.6 (22) | at most 1000 |
-| pm_min_deg | 57.5 | 54.86 | at least 55 |
-| bw_min_mhz | 5.24 | 4.11 | at least 4 |
-| bw_max_mhz | 7.09 | 6.65 | at most 9 |
-| cal_failures | 0 | 0 | 0 |
+| Figure | ss_cold, 0.3 % | ss_cold, 5.23 % | tt, 0.3 % | tt, 4.11 % | Limit |
+|---|---|---|---|---|---|
+| settle_ns (worst N) | 998.4 (23) | 1401.6 (22) | 819.2 (17) | 988.8 (20) | at most 1000 |
+| pm_min_deg | 57.5 | 54.86 | 59.4 | 59.26 | at least 55 |
+| bw_min_mhz | 5.24 | 4.11 | 6.71 | 6.35 | at least 4 |
+| bw_max_mhz | 7.09 | 6.65 | 7.27 | 6.83 | at most 9 |
+| cal_failures | 0 | 0 | 0 | 0 | 0 |
 
-The worst case is N = 22 with the residual on the slow side. The band search
-then ends in band 0 in place of band 1, and the loop locks at 0.211 V, near
-the bottom of the control window, where Kvco is 8.36 GHz/V (settled
+At tt every row of the model is met at the measured residual, with the
+settle row 11.2 ns inside its limit (N = 20, residual at +3 sigma, band 3
+at 0.263 V). At ss_cold the worst case is N = 22 with the residual at
++3 sigma, where the decisions read the oscillator slower than it is. The
+band search then ends in band 0, the faster band, in place of band 1, and
+the loop locks at 0.211 V, near the bottom of the control window, where Kvco is 8.36 GHz/V (settled
 oscillator runs), the bandwidth 4.11 MHz and the phase margin 54.9 degrees.
 The same happens at N = 18 (band 1 at 0.213 V, 1334.4 ns, 4.26 MHz,
-55.3 degrees). N = 23 with the slow residual (1059.2 ns) and N = 24 with
+55.3 degrees). N = 23 at +3 sigma (1059.2 ns) and N = 24 with
 either sign (1020.8 and 1017.6 ns) also settle late. The other 13 of the 18
 cases settle within 1000 ns.
 
-**Cause.** A residual of several percent moves the search into the slower
+**Cause.** A residual of several percent moves the search into the faster
 band whenever the target lies near a band edge, and the loop then locks in
 the bend at the bottom of that band's curve, where the gain is low. The
 residual itself comes from the up/down mismatch of the measure pumps (design

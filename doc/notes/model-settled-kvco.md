@@ -39,6 +39,9 @@ The table gives the ss_cold points of the model bench run in
 | 23 | 1 | 0.3486 | 13.467 | 12.905 | +4.4 % |
 | 24 | 0 | 0.2695 | 14.313 | 14.966 | -4.4 % |
 
+At tt (/work/runs/model/tt) the 17 points lie between -5.9 % and +5.4 %
+of the cubic's slope, and took 11.53 CPU minutes of the bench's 34.0.
+
 Note that only the bandwidth and phase margin take the measured gain. The
 plant that the logic's sequence closes still runs on the tuning cubic, so
 the settle row carries the cubic's slope, up to 8.3 % off at ss_cold.
