@@ -837,3 +837,24 @@ def test_model_figures_without_a_measured_point_fail():
     with pytest.raises(pll.FitError):
         pll.model_figures(parameters.assemble("tt"), None, [calibration(16, +1, 2, 0.35)],
                           lambda text: None, {(17, 2, 0.35): 6e9})
+
+
+# -----------------------------------------------------------------------------
+# Committed plant table
+# -----------------------------------------------------------------------------
+
+def test_table_check_prints_every_difference_and_fails(tmp_path, capsys):
+    import json
+
+    import parameters
+    fresh = parameters.assemble("tt", {"residual_3sigma": 0.0411})
+    path = tmp_path / "plant_tt.json"
+    path.write_text(json.dumps(fresh))
+    pll.table_check(fresh, path)
+    assert "agrees" in capsys.readouterr().out
+
+    path.write_text(json.dumps(dict(fresh, residual_3sigma=0.003, c1_f=133e-12)))
+    with pytest.raises(pll.StaleTable):
+        pll.table_check(fresh, path)
+    lines = [line.strip() for line in capsys.readouterr().out.splitlines() if line.startswith("  ")]
+    assert [line.split(":")[0] for line in lines] == ["c1_f", "residual_3sigma"]
