@@ -50,8 +50,9 @@ the offset seed run. At ss_cold (run folder /work/runs/model/ss_cold,
 schematic) the bench failed on exactly those four entries: `residual_3sigma`
 (0.003 committed, 0.0523 fresh), `comparator_sigma_v` (3.70 and 2.87 mV),
 `trim_step_v` (0.347 and 0.275 mV) and `not_measured`. Every other entry,
-the tuning table included, agreed within its tolerance. At tt
-(/work/runs/model/tt) the same four entries differed, the trim step by
-2.6 % (0.347 and 0.356 mV), and nothing else. The tables must be
+the tuning table included, agreed within its tolerance. At tt and ff_hot
+(/work/runs/model/tt and ff_hot) the same four entries differed, and
+nothing else. The trim step differed by 2.6 % at tt (0.347 and 0.356 mV)
+and by 26 % at ff_hot (0.469 mV). The tables must be
 regenerated with `make plant` once the bench changes that feed them are in
 the tree.

@@ -40,7 +40,9 @@ The table gives the ss_cold points of the model bench run in
 | 24 | 0 | 0.2695 | 14.313 | 14.966 | -4.4 % |
 
 At tt (/work/runs/model/tt) the 17 points lie between -5.9 % and +5.4 %
-of the cubic's slope, and took 11.53 CPU minutes of the bench's 34.0.
+of the cubic's slope, and took 11.53 CPU minutes of the bench's 34.0. At
+ff_hot (/work/runs/model/ff_hot) the 18 points lie between -3.7 % and
++3.0 %, and took 10.14 CPU minutes of 47.1.
 
 Note that only the bandwidth and phase margin take the measured gain. The
 plant that the logic's sequence closes still runs on the tuning cubic, so
