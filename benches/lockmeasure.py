@@ -36,6 +36,23 @@ def phase_errors(reference, feedback, period):
     return nearest[inside], errors[inside]
 
 
+def closing_offset(times, errors, period, spacing=0.01):
+    """Fractional frequency offset over the first divided period, positive when fast.
+
+    times are the reference edges of the first two pairs and errors their
+    phase errors. The pairs must be one reference period apart."""
+    times = checked_edges("times", times)
+    errors = np.asarray(errors, float)
+    if errors.shape != times.shape or not np.all(np.isfinite(errors)):
+        raise MeasureError("errors must match times and be finite")
+    if not period > 0:
+        raise MeasureError("reference period must be positive")
+    gap = times[1] - times[0]
+    if abs(gap / period - 1) > spacing:
+        raise MeasureError(f"first two pairs are {gap * 1e9:.3f} ns apart, not one reference period")
+    return float(-(errors[1] - errors[0]) / gap)
+
+
 def settling(times, errors, tolerance, hold):
     """Time from which every error stays within tolerance of the final value.
 

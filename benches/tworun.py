@@ -11,7 +11,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy import signal
 
 import divider
 import lockmeasure
@@ -83,7 +82,7 @@ RUN_NAMES = {
     "fit":    "behavioural fit: oscillator and divider benches at the corner, transistors",
     "settle": "settling run: phase-domain ring, level restore and dividers, other blocks transistors",
     "cycles": "ten-cycle run: whole pll_core on transistors, started in lock",
-    "model":  "agreement: settling run against the linear model of the plant table with the fitted Kvco",
+    "model":  "agreement: settling run against the linear model of the plant table with the fitted Kvco, from the run's own closing offset",
     "both":   "lock: settling run settled and ten-cycle run counted and corrected right",
 }
 
@@ -525,31 +524,21 @@ def model_loop(params, rc, kvco):
                          kvco=kvco, n=N_DIV, f_reg=params["regulator_pole_hz"], f_ref=params["f_ref"])
 
 
-def ramp_response(loop, times):
-    """Phase error after a unit ramp of reference phase (seconds per second) from t = 0."""
-    numerator, denominator = loopgain.open_loop(loop)
-    closed = np.polyadd(denominator, numerator)
-    error = signal.lti(denominator, np.polymul(closed, [1.0, 0.0]))
-    _, values = signal.step(error, T=np.asarray(times, float))
-    return values
-
-
-def agreement(times, errors, loop, offset=0.0):
+def agreement(times, errors, loop):
     """Largest difference from the model's response, percent of the phase step.
 
-    The model starts from the same phase step and from the oscillator's
-    fractional frequency offset at the first pair (positive when fast), which
-    the parked preset leaves."""
+    The model starts from the run's phase step and from the frequency offset
+    of the run's own first divided period. Returns the figure, the model's
+    errors and that offset."""
     times, errors = np.asarray(times, float), np.asarray(errors, float)
-    if not np.isfinite(offset):
-        raise lockmeasure.MeasureError("frequency offset at closing is not finite")
+    offset = lockmeasure.closing_offset(times[:2], errors[:2], T_REF)
     final = errors[-HOLD_CYCLES:].mean()
     step = errors[0] - final
     if abs(step) < 1e-12:
         raise lockmeasure.MeasureError("the phase step is under 1 ps; no response to compare")
     since = times - times[0]
-    model = loopgain.phase_step(loop, since, step) - offset * ramp_response(loop, since) + final
-    return float(100 * np.max(np.abs(errors - model)) / abs(step)), model
+    model = loopgain.phase_step(loop, since, step) - offset * loopgain.phase_ramp(loop, since) + final
+    return float(100 * np.max(np.abs(errors - model)) / abs(step)), model, offset
 
 
 def settling_figures(wave, closing, supply):
@@ -642,11 +631,11 @@ def cycles_run(corner, fitted, calibration, vctrl):
 
 
 def model_agreement(fitted, calibration, values, times, errors):
-    """Agreement with the corner's model from the closing's frequency offset; adds that offset to values."""
+    """Agreement with the corner's model; adds the run's closing frequency offset to values."""
     loop = model_loop(calibration["params"], calibration["rc"], fitted["kvco"])
-    offset = fitted["kvco"] * (values["vctrl_closing"] - values["vctrl_final"]) / F_OUT
+    agree, model, offset = agreement(times, errors, loop)
     values["closing_offset_ppm"] = offset * 1e6
-    return agreement(times, errors, loop, offset)
+    return agree, model
 
 
 def run(corner, fitted, calibration):

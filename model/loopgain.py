@@ -65,13 +65,37 @@ def margins(loop):
 
 
 # -----------------------------------------------------------------------------
-# Phase step
+# Time-domain responses
 # -----------------------------------------------------------------------------
-#   E(s) = 1 / (1 + L(s)) for a step of reference phase
+#   E(s) = 1 / (1 + L(s) D(s)) for a step of reference phase
+#   D(s) = (1 - s tau/2 + (s tau)^2/12) / (1 + s tau/2 + (s tau)^2/12),  tau = 1 / (2 f_ref)
+#
+# The half-period sampling delay enters as a second-order Pade term, which
+# keeps the response a rational lti. The loop's bandwidth is near 5 MHz, so
+# at tau = 1.6 ns the term is within 0.01 % of the step of the exact delay.
+
+def delayed_loop(loop):
+    """Open loop with the reference sampling delay, as numerator and denominator."""
+    numerator, denominator = open_loop(loop)
+    tau = 1 / (2 * loop.f_ref)
+    first, second = tau / 2, tau ** 2 / 12
+    return np.polymul(numerator, [second, -first, 1.0]), np.polymul(denominator, [second, first, 1.0])
+
+
+def error_response(loop, times, ramp):
+    numerator, denominator = delayed_loop(loop)
+    closed = np.polyadd(denominator, numerator)
+    if ramp:
+        closed = np.polymul(closed, [1.0, 0.0])
+    _, values = signal.step(signal.lti(denominator, closed), T=np.asarray(times, float))
+    return values
+
 
 def phase_step(loop, times, initial):
     """Phase error after a step of `initial` seconds at t = 0."""
-    numerator, denominator = open_loop(loop)
-    error = signal.lti(denominator, np.polyadd(denominator, numerator))
-    _, values = signal.step(error, T=np.asarray(times, float))
-    return initial * values
+    return initial * error_response(loop, times, ramp=False)
+
+
+def phase_ramp(loop, times):
+    """Phase error after a unit ramp of reference phase (seconds per second) from t = 0."""
+    return error_response(loop, times, ramp=True)
