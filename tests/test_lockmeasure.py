@@ -69,6 +69,37 @@ def test_period_error_from_slope():
     assert abs(lm.period_error_ppm(times, -drift, PERIOD) + 10) < 1e-6
 
 
+# Closing frequency offset
+def divided_edges(offset, start=210e-12, count=6):
+    """Feedback edges of an oscillator running `offset` fast, first edge `start` behind the reference."""
+    return PERIOD + start + np.arange(count) * PERIOD / (1 + offset)
+
+
+@pytest.mark.parametrize("offset", [-4529e-6, 1497e-6])
+def test_closing_offset_of_a_free_oscillator(offset):
+    times, errors = lm.phase_errors(reference(10), divided_edges(offset), PERIOD)
+    assert lm.closing_offset(times[:2], errors[:2], PERIOD) == pytest.approx(offset, rel=0.01)
+
+
+def test_closing_offset_reads_the_first_period_only():
+    fb = divided_edges(-4529e-6)
+    fb[2:] += 40e-12
+    times, errors = lm.phase_errors(reference(10), fb, PERIOD)
+    assert lm.closing_offset(times[:2], errors[:2], PERIOD) == pytest.approx(-4529e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("times, errors", [
+    ([PERIOD], [50e-12]),
+    ([PERIOD, 2 * PERIOD], [50e-12]),
+    ([PERIOD, 2 * PERIOD], [50e-12, np.nan]),
+    ([2 * PERIOD, PERIOD], [50e-12, 60e-12]),
+    ([PERIOD, 3 * PERIOD], [50e-12, 60e-12]),
+])
+def test_closing_offset_garbled_fails(times, errors):
+    with pytest.raises(lm.MeasureError):
+        lm.closing_offset(times, errors, PERIOD)
+
+
 # Spur
 def sideband_edges(amplitude, ratio=24, cycles=20, harmonic=1):
     period = PERIOD / ratio

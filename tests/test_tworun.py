@@ -236,27 +236,66 @@ def test_settling_core_without_ring_fails():
 
 # Agreement with the model
 def model():
-    return loopgain.Loop(icp=40e-6, r=1.2e3, c1=133e-12, c2=5.6e-12, kvco=12e9, n=24)
+    return loopgain.Loop(icp=40e-6, r=1.2e3, c1=133e-12, c2=5.6e-12, kvco=12e9, n=24, f_reg=170e6)
 
 
-def test_agreement_of_the_model_itself_is_zero():
-    times = np.arange(200) * PERIOD
-    errors = loopgain.phase_step(model(), times, 300e-12) - 5e-12
-    agree, _ = tworun.agreement(times, errors, model())
-    assert agree < 0.5
+def test_agreement_of_the_model_itself_is_small():
+    # The loop's own correction inside the first divided period is read as
+    # closing offset, about 2 % of the step with this regulator pole
+    times = np.arange(1, 201) * PERIOD
+    errors = loopgain.phase_step(model(), times - times[0], 300e-12) - 5e-12
+    agree, _, offset = tworun.agreement(times, errors, model())
+    assert agree < 3
+    assert abs(offset) < 200e-6
 
 
 def test_agreement_sees_a_doubled_gain():
     times = np.arange(200) * PERIOD
-    fast = loopgain.Loop(icp=80e-6, r=1.2e3, c1=133e-12, c2=5.6e-12, kvco=12e9, n=24)
+    fast = loopgain.Loop(**{**model().__dict__, "icp": 80e-6})
     errors = loopgain.phase_step(fast, times, 300e-12)
-    agree, _ = tworun.agreement(times, errors, model())
+    agree, _, _ = tworun.agreement(times, errors, model())
     assert agree > 20
 
 
 def test_agreement_without_step_fails():
     with pytest.raises(lm.MeasureError):
         tworun.agreement(np.arange(50) * PERIOD, np.zeros(50), model())
+
+
+def test_agreement_without_the_first_period_fails():
+    times = np.delete(np.arange(200) * PERIOD, 1)
+    errors = loopgain.phase_step(model(), times, 300e-12)
+    with pytest.raises(lm.MeasureError):
+        tworun.agreement(times, errors, model())
+
+
+# Runs with a closing frequency offset, from loops like the corners' at N = 24
+FF_HOT = loopgain.Loop(icp=37.2e-6, r=1.5e3, c1=81.6e-12, c2=4.48e-12, kvco=9.6e9, n=24, f_reg=175.6e6)
+TT = loopgain.Loop(icp=39.7e-6, r=1.2e3, c1=102e-12, c2=5.6e-12, kvco=12.8e9, n=24, f_reg=169.8e6)
+
+
+def offset_run(loop, step, offset):
+    times = np.arange(1, 191) * PERIOD
+    since = times - times[0]
+    return times, loopgain.phase_step(loop, since, step) - offset * loopgain.phase_ramp(loop, since) + 2e-12
+
+
+@pytest.mark.parametrize("loop, step, offset", [(FF_HOT, 210e-12, -4529e-6), (TT, 173e-12, 1497e-6)])
+def test_agreement_reads_the_closing_offset_from_the_run(loop, step, offset):
+    times, errors = offset_run(loop, step, offset)
+    agree, _, measured = tworun.agreement(times, errors, loop)
+    assert agree < 3
+    assert measured == pytest.approx(offset, rel=0.1)
+
+
+@pytest.mark.parametrize("loop, step, offset", [(FF_HOT, 210e-12, -4529e-6), (TT, 173e-12, 1497e-6)])
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_agreement_sees_a_wrong_oscillator_gain_with_an_offset(loop, step, offset, scale):
+    times, errors = offset_run(loop, step, offset)
+    right, _, _ = tworun.agreement(times, errors, loop)
+    wrong, _, measured = tworun.agreement(times, errors, loopgain.Loop(**{**loop.__dict__, "kvco": scale * loop.kvco}))
+    assert right < 20 < wrong
+    assert measured == pytest.approx(tworun.agreement(times, errors, loop)[2])
 
 
 # Behavioural ring and divider in ngspice
@@ -365,25 +404,6 @@ def test_logic_image_absent_gives_none(tmp_path, monkeypatch):
     assert tworun.logic_image(tmp_path / "run") is None
 
 
-def test_agreement_with_a_frequency_offset():
-    times = np.arange(200) * PERIOD
-    since = times - times[0]
-    errors = loopgain.phase_step(model(), since, 100e-12) - 1e-3 * tworun.ramp_response(model(), since)
-    agree, _ = tworun.agreement(times, errors, model(), 1e-3)
-    assert agree < 1
-    wrong, _ = tworun.agreement(times, errors, model(), -1e-3)
-    assert wrong > 20
-    plain, _ = tworun.agreement(times, errors, model())
-    assert plain > 10
-
-
-def test_ramp_response_settles_to_zero():
-    times = np.arange(400) * PERIOD
-    values = tworun.ramp_response(model(), times)
-    assert values[0] == pytest.approx(0, abs=1e-15)
-    assert abs(values[-1]) < 1e-3 * np.max(np.abs(values))
-
-
 # Lock from both runs and the printed groups
 def fake_runs(monkeypatch, settled, wrong, right):
     times = np.arange(200) * PERIOD
@@ -415,7 +435,7 @@ def test_locked_needs_both_runs(monkeypatch, settled, wrong, right, locked):
     groups = tworun.run(Folder(), {"kvco": 12e9, "vctrl_lock": 0.3, "vctrl_settled": 0.303}, {"params": {}, "rc": 8})
     assert groups[tworun.RUN_NAMES["both"]]["locked"] == locked
     assert groups[tworun.RUN_NAMES["cycles"]]["spur_dbc"] == -40.0
-    assert groups[tworun.RUN_NAMES["model"]]["agree_pct"] < 1
+    assert groups[tworun.RUN_NAMES["model"]]["agree_pct"] < 3
 
     # Ten cycles from the settled lock point, not the short-window one
     assert groups[tworun.RUN_NAMES["cycles"]]["started_at"] == 0.303
