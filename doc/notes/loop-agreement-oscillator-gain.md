@@ -23,7 +23,7 @@ The model's phase-step response also left out the half-period sampling delay, wh
 
 The closing offset is read from the run's own first divided period, as the change of phase error between the first two feedback edges over one reference period (`lockmeasure.closing_offset`). It is positive when the oscillator is fast. The first two pairs must be one reference period apart within 1 %, and a missing or unpaired edge fails the measurement. The model's Kvco no longer enters the offset, so a wrong gain shows as a wrong excursion.
 
-The loop's own correction inside the first period is read as offset. In the linear model this reads -4423 ppm for -4529 ppm at ff_hot and +1593 ppm for +1497 ppm at tt, and leaves 1.7 to 1.9 % in the row at the right gain. The PFD delivers its charge as a pulse at the first pair, while the model averages it over the period, so the transistor run's first period can hold more of the correction than the model's.
+The loop's own correction inside the first period is read as offset. In the linear model this reads -4423 ppm for -4529 ppm at ff_hot and +1593 ppm for +1497 ppm at tt, and leaves 1.7 to 1.9 % in the row at the right gain. The PFD delivers its charge as a pulse at the first pair, while the model averages it over the period, so the transistor pump's first period holds more of the correction than the model's (design note on the model agreement from the first divided period).
 
 The delay is placed in `loopgain.phase_step` and `loopgain.phase_ramp` as a second-order Pade term in tau = 1/(2 f_ref). This keeps each response a rational lti, and near the loop's bandwidth (about 5 MHz, tau = 1.6 ns) the term is far more accurate than the comparison needs. Against a feedback delay line stepped at tau/256, the step response of the ff_hot loop differs by 4.4e-5 of the step and the ramp response by 4.6e-5 of its peak. `loopgain.margins` is unchanged.
 
