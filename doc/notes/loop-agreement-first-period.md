@@ -2,29 +2,39 @@
 
 ## 1. Observation
 
-With the closing offset read from the run's first divided period and the sampling delay in the model's step and ramp responses, the `loop` bench at ff_hot (`signoff sim signoff/stravik.toml loop --corner ff_hot`, schematic, settling run) locked and settled 305.5 ns after the release, but `agree_pct` read 22.0 % against the limit of 20. The run closed at 210.0 ps of phase error and read a closing offset of -3163 ppm. The same run, compared with the model in the bench's earlier form (offset from the fitted Kvco and the move of vctrl, -4529 ppm, and no delay), gives 2.8 %.
+With the closing offset read from the run's first divided period and the sampling delay in the model's step and ramp responses, the `loop` bench locked at ff_hot and tt, but `agree_pct` missed the limit of 20 % at both (`signoff sim signoff/stravik.toml loop --corner C`, schematic, settling run). The figures are listed in the table below.
+
+| Figure | tt | ff_hot |
+|---|---|---|
+| Settled after the release (ns) | 423.9 | 305.5 |
+| Phase error at closing (ps) | 173.3 | 210.0 |
+| Closing offset, first divided period (ppm) | +2727 | -3163 |
+| `agree_pct` (%) | 20.9 | 22.0 |
+| `agree_pct` of the bench's earlier form on the same run (%) | 5.9 | 2.8 |
+
+The earlier form took the offset as the fitted Kvco times the move of vctrl from the closing to the end of the run (+1509 and -4529 ppm) and had no delay in the model.
 
 ## 2. Cause
 
-The first divided period is not free-running. The first PFD pulse (210 ps wide) comes at the first pair, and the charge lands on C2, so vctrl rises 1.3 mV and the regulator follows within that period. The behavioural ring's own fitted curve, read at the run's vreg, gives the frequency offsets below (computed from the run's saved waveform, no new simulation).
+The first divided period is not free-running. The first PFD pulse comes at the first pair, and its charge lands on C2, so vctrl rises within that period (1.3 mV at ff_hot) and the regulator follows. The behavioural ring's own fitted curve, read at the run's vreg, gives the frequency offsets below (computed from the runs' saved waveforms, no new simulation).
 
-| Instant or span | Ring offset from vreg (ppm) | Read from the feedback edges (ppm) |
-|---|---|---|
-| PFD release | -4381 | |
-| First divided period, mean | -3121 | -3163 |
-| Second divided period, mean | -1504 | -1523 |
+| Instant or span | tt, ring (ppm) | tt, edges (ppm) | ff_hot, ring (ppm) | ff_hot, edges (ppm) |
+|---|---|---|---|---|
+| PFD release | +1816 | | -4381 | |
+| First divided period, mean | +2767 | +2727 | -3121 | -3163 |
+| Second divided period, mean | +4244 | +4211 | -1504 | -1523 |
 
-The edges read the ring correctly, but the first period already holds the loop's first correction, about 1260 ppm. In the linear model with the delay the same correction is about 100 ppm, because the model spreads the pump's charge over the period and delays it by half a period. The model is therefore started 1220 ppm too fast, and its excursion falls short of the run's (86 ps against 132 ps, 80 ns after the release).
+The edges read the ring correctly, but the first period already holds the loop's first correction, about 950 ppm at tt and 1260 ppm at ff_hot. In the linear model with the delay the same correction is about 100 ppm, because the model spreads the pump's charge over the period and delays it by half a period. The model is therefore started about 910 ppm (tt) and 1220 ppm (ff_hot) off in the direction of the correction, and its excursion misses the run's (at ff_hot 86 ps against 132 ps, 80 ns after the release).
 
-The same saved run was compared with the model for other offsets and delays (no new simulation). The table below lists the figure.
+The same saved runs were compared with the model for other offsets and delays (no new simulation). The table below lists the figure.
 
-| Model start | No delay (%) | Half-period delay (%) |
-|---|---|---|
-| Offset of the first divided period, -3163 ppm | 21.5 | 22.0 |
-| Ring offset at the release, -4381 ppm | 3.1 | 5.4 |
-| Fitted Kvco times the move of vctrl, -4529 ppm | 2.8 | 6.5 |
+| Model start | tt, no delay (%) | tt, delay (%) | ff_hot, no delay (%) | ff_hot, delay (%) |
+|---|---|---|---|---|
+| Offset of the first divided period | 18.6 | 20.9 | 21.5 | 22.0 |
+| Ring offset at the release | 3.5 | 5.3 | 3.1 | 5.4 |
+| Fitted Kvco times the move of vctrl | 5.9 | 8.1 | 2.8 | 6.5 |
 
-At either offset near the ring's own, the model without the delay is the closer one. The pump delivers its charge as a pulse at each pair rather than holding it over the period, so this run does not show the half-period delay as a systematic term of the step response.
+At every offset the model without the delay is the closer one, by 0.5 to 3.7 points. The pump delivers its charge as a pulse at each pair rather than holding it over the period, so these runs do not show the half-period delay as a systematic term of the step response. With the bench's first-period offset, the model's Kvco halved and doubled reads 66.4 and 40.0 % at tt, and 41.1 and 70.0 % at ff_hot.
 
 ## 3. Fix
 
