@@ -20,6 +20,9 @@ C1_DESIGN   = 102e-12
 OFFSETS_PS  = (1, 2, 5)       # phase offsets for the dead zone, both signs
 STEPS_PS    = (-300, -200, -100, -50, 0, 50, 100, 200, 300)   # fb offsets for the linearity
 STEPS_WARM  = 1               # periods at a block's first offset before the first one read
+PRESET_OPEN = 0.3e-9          # the filter's preset switch opens, before the first ref edge
+STORED_SHARE = 0.03           # C1 and C2 charge against the meter's: 3 % of the period's charge
+STORED_FLOOR = 0.15e-15       #   plus 0.15 fC
 SETTLE_TOL  = 1e-3            # C1 within 1 mV
 RESISTOR_DV = 10e-3           # drop forced across the filter resistor
 LEAK_STEPS  = 4               # sweep points each side of vmid for leakage
@@ -105,6 +108,25 @@ def charge(t, i, start, stop):
     ts = np.concatenate(([start], t[inside], [stop]))
     cs = np.concatenate(([np.interp(start, t, i)], i[inside], [np.interp(stop, t, i)]))
     return float(np.sum((cs[1:] + cs[:-1]) * np.diff(ts)) / 2)
+
+
+def stored_charge(t, levels, capacitances, start, stop):
+    # charge gained by the filter over the window: each capacitor's value times
+    # the change of its node voltage
+    t = np.asarray(t, float)
+    if len(levels) != len(capacitances) or len(levels) == 0:
+        raise ValueError("one node voltage a capacitor")
+    if not inside_record(t, start, stop):
+        raise ValueError(f"window {start:.3g} to {stop:.3g} s outside the record")
+    total = 0.0
+    for level, capacitance in zip(levels, capacitances):
+        level = np.asarray(level, float)
+        if level.shape != t.shape or not np.all(np.isfinite(level)):
+            raise ValueError("node voltage garbled or not on the time axis")
+        if not np.isfinite(capacitance) or capacitance <= 0:
+            raise ValueError(f"capacitance {capacitance} is not positive")
+        total += capacitance * (np.interp(stop, t, level) - np.interp(start, t, level))
+    return float(total)
 
 
 def dead_zone(offsets, early, late, zero, icp):
@@ -299,7 +321,8 @@ def pump_dc(corner, folder, codes, points=31, name="pump_dc"):
         down = data[f"i(vmdown{code})"]
         idn = value_at(vctrl, down, vdd / 2)
         results[code] = {"up": idn + value_at(vctrl, both, vdd / 2), "down": idn,
-                         "mismatch": mismatch_pct(vctrl, both, down, low, high)}
+                         "mismatch": mismatch_pct(vctrl, both, down, low, high),
+                         "sweep": (vctrl, down + both, down)}
     return results
 
 
@@ -443,16 +466,15 @@ wrdata unpark.txt v(vctrl) v(xcp.vrep) {" ".join(ups + downs)}
 # PFD and pump in time
 # -----------------------------------------------------------------------------
 
-def pfd_cp_deck(corner, offset, code, filtered=False, release=0.5e-9, stop=None, level=None):
+def pfd_cp_deck(corner, offset, code, filtered=False, release=0.5e-9, stop=None):
     vdd = corner.vdd
-    level = vdd / 2 if level is None else level
     if filtered:
         # the filter is preset to vmid for 0.3 ns, as at loop closing
         load = (f"xlf vddc vss vctrl vpre cal_en {rc_pins('')} lf\nvpre vpre 0 {vdd / 2}\n"
                 f"vcal cal_en 0 pwl(0 {vdd} 0.3n {vdd} 0.33n 0)\n{filter_nodeset('xlf', code, True, vdd)}\n")
         periods, probes = 6, "v(vctrl)"
     else:
-        load = f"vc vctrl 0 {level}\n"
+        load = f"vc vctrl 0 {vdd / 2}\n"
         periods, probes = 3, "i(vc) v(up) v(dn) i(vddp)"
     title = f"{offset * 1e12:g} ps" if np.ndim(offset) == 0 else "stepped each period"
     return f"""* PFD and pump, fb offset {title}, {corner.name}
@@ -489,21 +511,98 @@ def step_blocks():
     return sequence, blocks
 
 
-def step_charges(corner, folder, code, level=None, name="steps"):
-    # One run with the fb offset stepped each period. Each offset's charge is
-    # read over the period centred on its ref edge; the small offsets come
-    # first, so that no large pulse precedes the dead-zone periods.
+def stepped_deck(corner, offsets, code, stop, name):
+    # The filter is preset to vmid through its own switch by the preset DAC at
+    # fine code 0, as in the core, and the switch opens before the first ref
+    # edge. The pump reaches vctrl through a 0 V meter, which sets no level.
+    vdd = corner.vdd
+    fine = " ".join(f"f{bit}" for bit in range(6))
+    codes = "".join(logic(f"f{bit}", f"f{bit}", 0, vdd) for bit in range(6)) + logic("dir", "dir", 0, vdd)
+    probes = "v(vctrl) v(xlf.c1top) i(vmeter) v(up) v(dn) i(vddp)"
+    return f"""* PFD and pump into the loop filter, fb offset stepped each period, {corner.name}
+{ngspice.includes(corner)}
+vddp vddp 0 {vdd}
+vddc vddc 0 {vdd}
+vddd vddd 0 {vdd}
+vdds vdds 0 {vdd}
+vss vss 0 0
+{clocks(vdd, offsets, 0)}vrst rst 0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0)
+vcal cal_en 0 pwl(0 {vdd} {PRESET_OPEN:.6g} {vdd} {PRESET_OPEN + 30e-12:.6g} 0)
+xpfd vddp vss ref fb rst up upb dn dnb pfd
+{bias('', 'vddc')}{rc_sources('', code, vdd)}{codes}vpark park 0 0
+xcp vddc vss up upb dn dnb {rc_pins('')} park ib out cp
+vmeter out vctrl 0
+xlf vddc vss vctrl vpre cal_en {rc_pins('')} lf
+xdac vddd vss vmid {fine} dir ib_pre vpre presetdac
+{filter_nodeset('xlf', code, True, vdd)}
+{SHUNT}
+.option method=trap
+.tran 1p {stop:.6g} 0 {MAX_STEP}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+save {probes}
+run
+let filter_c1 = @c.xlf.c1[capacitance]
+let filter_c2 = @c.xlf.c2[capacitance]
+print filter_c1 filter_c2
+wrdata {name}.txt {probes}
+.endc
+.end
+"""
+
+
+def filter_capacitances(log):
+    values = ngspice.measures(log)
+    found = [values.get(name) for name in ("filter_c1", "filter_c2")]
+    if None in found:
+        raise ngspice.SimulationError("filter capacitances not printed")
+    return found
+
+
+def charge_gap(metered, stored):
+    # The filter's switches hold about 1 % of the charge and C1 and C2 drift
+    # by about 0.06 fC a period after the preset opens, so C1 and C2 only
+    # confirm the meter within a share of the charge and a floor. A reversed
+    # or disconnected meter exceeds both.
+    metered, stored = np.asarray(metered, float), np.asarray(stored, float)
+    if metered.shape != stored.shape or metered.size == 0:
+        raise ValueError("meter and filter charges differ in length")
+    if not np.all(np.isfinite(metered)) or not np.all(np.isfinite(stored)):
+        raise ValueError("non-finite charge")
+    gap = np.abs(stored - metered)
+    if np.any(gap > STORED_SHARE * np.abs(metered) + STORED_FLOOR):
+        worst = int(np.argmax(gap - STORED_SHARE * np.abs(metered)))
+        raise ValueError(f"C1 and C2 gained {stored[worst] * 1e15:.4f} fC where the meter read "
+                         f"{metered[worst] * 1e15:.4f} fC")
+    return float(np.max(gap))
+
+
+def step_charges(corner, folder, code, name="steps"):
+    # One run with the fb offset stepped each period, the pump driving the
+    # loop filter. Each offset's charge is read over the period centred on its
+    # ref edge; the small offsets come first, so that no large pulse precedes
+    # the dead-zone periods.
     sequence, blocks = step_blocks()
     stop = 1e-9 + (len(sequence) - 0.5) * PERIOD
-    deck = pfd_cp_deck(corner, np.array(sequence) * 1e-12, code, stop=stop + RUN_TAIL, level=level)
-    ngspice.run(deck, folder, name)
-    (folder / "pfd_cp.txt").rename(folder / f"{name}.txt")
+    log = ngspice.run(stepped_deck(corner, np.array(sequence) * 1e-12, code, stop + RUN_TAIL, name), folder, name)
+    capacitances = filter_capacitances(log)
     data = ngspice.table(folder / f"{name}.txt", stop=stop)
-    steps = {"data": data}
+    t = data["time"]
+    levels = (data["v(xlf.c1top)"], data["v(vctrl)"])
+    steps = {"data": data, "gap": 0.0}
     for block, periods in blocks.items():
         centres = 1e-9 + PERIOD * np.array(periods)
-        charges = [charge(data["time"], data["i(vc)"], centre - PERIOD / 2, centre + PERIOD / 2) for centre in centres]
-        steps[block] = (np.array([sequence[k] for k in periods]) * 1e-12, np.array(charges), centres)
+        windows = [(centre - PERIOD / 2, centre + PERIOD / 2) for centre in centres]
+        metered = np.array([charge(t, data["i(vmeter)"], *window) for window in windows])
+        stored = np.array([stored_charge(t, levels, capacitances, *window) for window in windows])
+        steps["gap"] = max(steps["gap"], charge_gap(metered, stored))
+        steps[block] = (np.array([sequence[k] for k in periods]) * 1e-12, metered, centres)
+    first = steps["linearity"][2][0] - PERIOD / 2
+    last = steps["linearity"][2][-1] + PERIOD / 2
+    # time average of vctrl over the linearity block
+    steps["level"] = charge(t, data["v(vctrl)"], first, last) / (last - first)
     return steps
 
 
@@ -545,12 +644,16 @@ def pfd_cp(corner, folder, code, icp, steps):
             "ripple_uv": ripple * 1e6, "restart_stale": stale, "pfd_power_uw": power * 1e6}
 
 
-def linearity(steps, up, down):
+def linearity(steps, sweep):
+    # DC leg currents from the sweep at the stepped run's own vctrl
+    vctrl, up, down = sweep
+    level = steps["level"]
     offsets, charges, _ = steps["linearity"]
-    up_pct = linearity_pct(offsets, charges, up, "up")
-    down_pct = linearity_pct(offsets, charges, down, "down")
+    up_pct = linearity_pct(offsets, charges, value_at(vctrl, up, level), "up")
+    down_pct = linearity_pct(offsets, charges, value_at(vctrl, down, level), "down")
     return {"icp_up_linearity_pct": up_pct, "icp_down_linearity_pct": down_pct,
-            "icp_linearity_pct": max(up_pct, down_pct)}
+            "icp_linearity_pct": max(up_pct, down_pct), "linearity_vctrl_v": level,
+            "filter_charge_gap_fc": steps["gap"] * 1e15}
 
 
 # -----------------------------------------------------------------------------
@@ -691,7 +794,7 @@ def main():
     figures.update(unpark(corner, folder, code))
     steps = step_charges(corner, folder, code)
     figures.update(pfd_cp(corner, folder, code, icp, steps))
-    figures.update(linearity(steps, icp, pumps[code]["down"]))
+    figures.update(linearity(steps, pumps[code]["sweep"]))
     figures.update(cp_power(corner, folder, code))
     figures.update(leakage(corner, folder, code))
     ngspice.report(figures)
