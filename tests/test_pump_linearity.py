@@ -379,6 +379,8 @@ def test_stepped_deck_drives_the_core_filter(tmp_path):
     assert "xlf vddc vss vctrl vpre cal_en rc0 rc1 rc2 rc3 lf" in lines
     assert "xdac vddd vss vmid f0 f1 f2 f3 f4 f5 dir ib_pre vpre presetdac" in lines
     assert "xcp vddc vss up upb dn dnb rc0 rc1 rc2 rc3 park ib out cp" in lines
+    for name in ("ldo", "mpm", "mpr"):
+        assert any(line.split()[1:3] == [f"ib_{name}", f"ib_{name}"] for line in lines if line.startswith("nd_"))
     # no source sets vctrl; the meter lies in series with the pump's output
     sources = [line.split() for line in lines if line[:1].lower() in "ve" and "vctrl" in line.split()[1:3]]
     assert sources == [["vmeter", "out", "vctrl", "0"]]
