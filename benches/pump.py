@@ -512,32 +512,27 @@ def step_blocks():
 
 
 def stepped_deck(corner, offsets, code, stop, name):
-    # The filter is preset to vmid through its own switch by the preset DAC at
-    # fine code 0, as in the core, and the switch opens before the first ref
-    # edge. The pump reaches vctrl through a 0 V meter, which sets no level.
-    # With the DAC in the deck the operating point at ss_cold failed every gmin
-    # and source step until the reference's other current outputs were loaded
-    # by diodes, as their blocks load them in the core.
+    # The filter is preset to the reference's vmid through its own switch,
+    # which opens before the first ref edge. The pump reaches vctrl through a
+    # 0 V meter, which sets no level. The preset DAC is left out: with it the
+    # operating point at ss_cold failed every gmin and source step, also with
+    # the reference's other outputs loaded. At fine code 0 it only buffers
+    # vmid, and the open switch isolates it while the charge is read.
     vdd = corner.vdd
-    fine = " ".join(f"f{bit}" for bit in range(6))
-    codes = "".join(logic(f"f{bit}", f"f{bit}", 0, vdd) for bit in range(6)) + logic("dir", "dir", 0, vdd)
-    loads = "".join(f"nd_{name} ib_{name} ib_{name} vss vss nmos_lvt nfin=2 l=20n\n" for name in ("ldo", "mpm", "mpr"))
     probes = "v(vctrl) v(xlf.c1top) i(vmeter) v(up) v(dn) i(vddp)"
     return f"""* PFD and pump into the loop filter, fb offset stepped each period, {corner.name}
 {ngspice.includes(corner)}
 vddp vddp 0 {vdd}
 vddc vddc 0 {vdd}
-vddd vddd 0 {vdd}
 vdds vdds 0 {vdd}
 vss vss 0 0
 {clocks(vdd, offsets, 0)}vrst rst 0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0)
 vcal cal_en 0 pwl(0 {vdd} {PRESET_OPEN:.6g} {vdd} {PRESET_OPEN + 30e-12:.6g} 0)
 xpfd vddp vss ref fb rst up upb dn dnb pfd
-{bias('', 'vddc')}{loads}{rc_sources('', code, vdd)}{codes}vpark park 0 0
+{bias('', 'vddc')}{rc_sources('', code, vdd)}vpark park 0 0
 xcp vddc vss up upb dn dnb {rc_pins('')} park ib out cp
 vmeter out vctrl 0
-xlf vddc vss vctrl vpre cal_en {rc_pins('')} lf
-xdac vddd vss vmid {fine} dir ib_pre vpre presetdac
+xlf vddc vss vctrl vmid cal_en {rc_pins('')} lf
 {filter_nodeset('xlf', code, True, vdd)}
 {SHUNT}
 .option method=trap

@@ -376,14 +376,12 @@ def test_stepped_deck_drives_the_core_filter(tmp_path):
     corner = missing_kit_corner(tmp_path)
     deck = pump.stepped_deck(corner, np.array([0, 50, -50]) * PS, 8, 12e-9, "steps")
     lines = deck.splitlines()
-    assert "xlf vddc vss vctrl vpre cal_en rc0 rc1 rc2 rc3 lf" in lines
-    assert "xdac vddd vss vmid f0 f1 f2 f3 f4 f5 dir ib_pre vpre presetdac" in lines
+    assert "xlf vddc vss vctrl vmid cal_en rc0 rc1 rc2 rc3 lf" in lines
+    assert "xiref vddc vss ib ib_ldo ib_pre ib_mpm ib_mpr vmid vb iref" in lines
     assert "xcp vddc vss up upb dn dnb rc0 rc1 rc2 rc3 park ib out cp" in lines
-    for name in ("ldo", "mpm", "mpr"):
-        assert any(line.split()[1:3] == [f"ib_{name}", f"ib_{name}"] for line in lines if line.startswith("nd_"))
-    # no source sets vctrl; the meter lies in series with the pump's output
-    sources = [line.split() for line in lines if line[:1].lower() in "ve" and "vctrl" in line.split()[1:3]]
-    assert sources == [["vmeter", "out", "vctrl", "0"]]
+    # no source sets vctrl or the preset level; the meter lies in series with the pump's output
+    driven = [line.split() for line in lines if line[:1].lower() in "ve" and {"vctrl", "vmid"} & set(line.split()[1:3])]
+    assert driven == [["vmeter", "out", "vctrl", "0"]]
     opens = float(re.search(r"vcal cal_en 0 pwl\(0 \S+ (\S+) ", deck).group(1))
     assert 0 < opens < 1e-9
     for bit in range(4):
