@@ -65,7 +65,7 @@ The linearity over the rc codes and the control window was taken in a scratch fo
 
 Every case read is within 2 %, with the least margin at code 15 (1.90 % at tt, 1.81 % at ff_hot). At ss_cold and code 8 the run at 0.35 V found no transient operating point ("timestep too small" at the initial time point on the reference driver), where the old pump's run did. At 0.36 V it read 1.17 / 1.14 %. The largest step is again the first one on the up side, 0 to 50 ps, where the up pulse grows out of the reset overlap.
 
-With the loop filter in place of the source (the same stepped run, pump output through an ammeter into the filter, tt, code 8), vctrl moves by up to 2.6 mV within a period and the old pump's up increments rose to 62.4 uA, 57 % high. The new pump read 1.4 % low on the up side and 2.8 % low on the down side. The same pump without the 2 ns filter (20 kohm replaced by 1 ohm) read 4.1 % high on the up side and 1.9 % low on the down side. The filter thus removes the replica loop's answer to vctrl's ripple, and what is left on the down side is the switch nodes' charge shared with vctrl after vctrl has moved and vdump has not. These loaded figures exceed 2 % and are not a row, because the bench holds vctrl.
+With the loop filter in place of the source (the same stepped run, pump output through an ammeter into the filter, tt, code 8), vctrl moves by up to 2.6 mV within a period and the old pump's up increments rose to 62.4 uA, 57 % high. The new pump read 1.4 % low on the up side and 2.8 % low on the down side. The same pump without the 2 ns filter (20 kohm replaced by 1 ohm) read 4.1 % high on the up side and 1.9 % low on the down side. The filter thus removes the replica loop's answer to vctrl's ripple, and what is left on the down side is the switch nodes' charge shared with vctrl after vctrl has moved and vdump has not. These loaded figures exceed 2 %. The bench then held vctrl for the row, and it now reads the row from the stepped run into the filter (design note on the pump's linearity into the loop filter).
 
 After ten periods at a fixed offset (tt, code 8, vctrl held), the old pump's average increment over 0 to 300 ps was 49.7 uA up and 41.2 uA down, and the new pump's 39.4 uA up and 39.5 uA down, against 39.67 uA. The slow balance of the replica node is gone.
 
