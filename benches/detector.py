@@ -3,7 +3,9 @@
 # =============================================================================
 
 import concurrent.futures
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -17,7 +19,7 @@ PERIOD    = 3.2e-9
 ERRORS    = (+0.01, -0.01, +0.02, -0.02, +0.10, -0.10, +0.30, -0.30, +0.45, -0.45)
 EXTREMES  = (+1.50, -0.50, -0.70)
 LATENCIES = (0.05e-9, 0.6e-9)
-SETTLE    = 1.5e-9
+SETTLE    = 15e-9       # iref starts in 12 ns at ss_cold
 RELEASE   = 50e-12
 EDGE      = 15e-12
 TAIL      = 0.2e-9
@@ -114,6 +116,69 @@ def gain_and_offset(results, latency):
 
 
 # -----------------------------------------------------------------------------
+# Bias
+# -----------------------------------------------------------------------------
+
+# The measure pumps take their bias from iref's two legs, as in the core.
+# iref's other outputs go into 2-fin diodes and a gate, as in the RC-trim
+# bench, and its own vmid tap stays apart from the bench's string.
+IREF_LINE      = "xiref  vdd 0 ib_cp ib_ldo ib_pre ib_m ib_r vmid_bias vb iref\n"
+IREF_PORTS     = IREF_LINE.split()[1:-1]
+IREF_SCHEMATIC = Path(__file__).resolve().parent.parent / "build" / "iref.spice"
+IREF_SUBCKT    = re.compile(r"^\s*\.subckt\s+iref\s", re.IGNORECASE | re.MULTILINE)
+BIAS_NODES     = ("ib_m", "ib_r")
+BIAS_SPAN      = 1e-9
+BIAS_DRIFT     = 0.1e-3         # about 0.15 % of the leg current at ss_cold
+
+BIAS_LOADS = """\
+ndcp   ib_cp  ib_cp  0 0 nmos_lvt nfin=2 l=20n
+ndldo  ib_ldo ib_ldo 0 0 nmos_lvt nfin=2 l=20n
+ndpre  ib_pre ib_pre 0 0 nmos_lvt nfin=2 l=20n
+ngvb   0      vb     0 0 nmos_lvt nfin=2 l=20n
+"""
+
+
+def iref_source(corner):
+    """File that defines iref: the corner's netlist, else iref's own netlisted schematic."""
+    if IREF_SUBCKT.search(Path(corner.netlist).read_text()):
+        return Path(corner.netlist)
+    if not IREF_SCHEMATIC.is_file() or not IREF_SUBCKT.search(IREF_SCHEMATIC.read_text()):
+        raise ngspice.SimulationError(f"no iref in {corner.netlist} nor in {IREF_SCHEMATIC}")
+    return IREF_SCHEMATIC
+
+
+def bias_instance(corner):
+    """iref as one instance, with an include where the corner's netlist leaves it out."""
+    source = iref_source(corner)
+    include = "" if source == Path(corner.netlist) else f'.include "{source}"\n'
+    return include + IREF_LINE
+
+
+def bias_drift(wave, release, span=BIAS_SPAN):
+    """Largest move of the pump bias nodes over `span` before the release."""
+    time = wave["time"]
+    if not time[0] <= release - span or not release <= time[-1]:
+        raise ValueError(f"the run does not cover {span * 1e9:g} ns before the release")
+    drift = 0.0
+    for node in BIAS_NODES:
+        level = wave[f"v({node})"]
+        if not np.all(np.isfinite(level)):
+            raise ValueError(f"{node} is not finite")
+        start, end = np.interp([release - span, release], time, level)
+        drift = max(drift, abs(end - start))
+    return float(drift)
+
+
+def check_bias(wave, release):
+    """The pump bias has settled by the release."""
+    drift = bias_drift(wave, release)
+    if drift > BIAS_DRIFT:
+        raise ValueError(f"the pump bias still moved {drift * 1e3:.3f} mV in the last "
+                         f"{BIAS_SPAN * 1e9:g} ns before the release")
+    return drift
+
+
+# -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
 
@@ -150,12 +215,14 @@ def compare_instance(code=32):
     return f"xfc vdd 0 ref fb det_rst det_en ofs_en 0 0 0 0 det_rst cmp_clk vmid ib_m ib_r 0 0 0 vdd {bits} cmp_q freq_compare\n"
 
 
-def case_deck(corner, error, latency, code=32, offset_trim=False, circuit=None, probes=None):
+def case_deck(corner, error, latency, code=32, offset_trim=False, circuit=None, probes=None,
+              bias=None):
     # The deck skips the operating point, which did not converge at -40 C. It
     # starts from zero on every node but vmid and the integrators, and holds
-    # det_rst while the bias settles. The supply ramps over 100 ps and the
-    # first step is 0.2 ps, because mismatch seeds stopped in the first 15 ps
-    # with "timestep too small" at vmid.
+    # det_rst for 15 ns while iref starts and the pump bias settles (12 ns at
+    # ss_cold, where pbias slews down from vdd). The supply ramps over 100 ps
+    # and the first step is 0.2 ps, because mismatch seeds stopped in the
+    # first 15 ps with "timestep too small" at vmid.
     # The restart edge lies one period before the first counted reference
     # edge, ahead of the release: with the flops held in reset it only sets
     # the feedback timing.
@@ -169,6 +236,7 @@ def case_deck(corner, error, latency, code=32, offset_trim=False, circuit=None, 
     first = SETTLE + first_edge(error, latency)
     circuit = compare_instance() if circuit is None else circuit
     probes = PROBES if probes is None else probes
+    bias = bias_instance(corner) if bias is None else bias
     levels = "".join(f"vt{bit}    t{bit}   0 {{vdd*{level}}}\n"
                      for bit, level in enumerate(trim_levels(code)))
     if offset_trim:
@@ -186,16 +254,16 @@ def case_deck(corner, error, latency, code=32, offset_trim=False, circuit=None, 
     return f"""* detector bench: error {error:+.2f}, latency {latency * 1e9:.2f} ns
 {ngspice.includes(corner)}
 {DRIVER}
-* Supply, vmid string, bias currents. The string is stiffer than the
-* reference's own (near 9 kohm) so that the integrators, kicked as the gates
-* settle from zero, are back at vmid within the hold; they are off the string
-* through the measurement.
+* Supply and vmid string. The string is stiffer than the reference's own
+* (near 9 kohm) so that the integrators, kicked as the gates settle from
+* zero, are back at vmid within the hold; they are off the string through
+* the measurement.
 vsup   vdd  0 pwl(0 0 {RAMP:.3g} {{vdd}})
 rtop   vdd  vmid 2k
 rbot   vmid 0    2k
-iibm   vdd  ib_m 10u
-iibr   vdd  ib_r 10u
 
+* Pump bias from iref's two legs, other outputs into loads
+{bias}{BIAS_LOADS}
 * Reference and feedback, logic outputs
 vrefs  refs 0 pulse(0 {{vdd}} {first:.6g} {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})
 {feedback_source}
@@ -223,7 +291,7 @@ rcomb  comb 0 1k
 run
 set wr_singlescale
 set wr_vecnames
-wrdata case.txt {" ".join(f"v({probes[name]})" for name in PROBE_ORDER)}
+wrdata case.txt {" ".join(f"v({probes[name]})" for name in PROBE_ORDER)} {" ".join(f"v({node})" for node in BIAS_NODES)}
 .endc
 .end
 """, clock, stop
@@ -263,6 +331,7 @@ def run_case(corner, index, error, latency):
     deck, clock, stop = case_deck(corner, error, latency)
     ngspice.run(deck, folder, "case")
     wave = ngspice.table(folder / "case.txt", stop=stop)
+    check_bias(wave, SETTLE + RELEASE)
     vm, vr, bit = read_case(wave, clock, corner.vdd)
     return {"error": error, "latency": latency, "vm": vm, "vr": vr,
             "difference": vm - vr, "bit": bit}
@@ -310,6 +379,7 @@ def measure(corner):
 
 def main():
     corner = ngspice.corner()
+    print(f"# iref from {iref_source(corner)}", file=sys.stderr)
     figures = measure(corner)
     for result in figures["results"]:
         print(f"# error {result['error']:+.2f} latency {result['latency'] * 1e9:.2f} ns: "

@@ -37,6 +37,7 @@ FLOAT_R       = 1e12          # DC path only, the probe's integrators float
 PRINTED       = 1e-7          # ngspice echoes a probe's vm - vr to six digits
 PARALLEL      = 2
 TOP           = "xfc_"
+BIAS_TOP      = "xiref_"
 
 NODES = {"n": 4, "c": 2, "r": 2, "v": 2, "i": 2}
 
@@ -445,16 +446,35 @@ def check_trail(trail, guard=GUARD):
 # Runs of the whole compare path
 # -----------------------------------------------------------------------------
 
-def compare_run(corner, elements, seed, code, folder, error=0.0, latency=0.0, offset_trim=True):
-    circuit = element_lines(elements, seed, corner.params["sigvt1"])
+def split_bias(elements):
+    """iref's elements and the compare path's, apart; a deck without iref has no pump bias."""
+    bias = [element for element in elements if element[1].startswith(BIAS_TOP)]
+    path = [element for element in elements if not element[1].startswith(BIAS_TOP)]
+    if not bias or not path:
+        raise ValueError(f"the compare deck needs iref and the path, not {len(bias)} and {len(path)} elements")
+    return bias, path
+
+
+def compare_deck(corner, elements, seed, code, error=0.0, latency=0.0, offset_trim=True):
+    """Flat compare deck with every fin device of the path and of iref drawn from the seed."""
+    sigvt1 = corner.params["sigvt1"]
+    bias, path = split_bias(elements)
     window_latency = COPY_ALLOW if offset_trim else latency
     deck, clock, stop = detector.case_deck(corner, error, window_latency, code=code,
-                                           offset_trim=offset_trim, circuit=circuit,
-                                           probes=FLAT_PROBES)
+                                           offset_trim=offset_trim,
+                                           circuit=element_lines(path, seed, sigvt1),
+                                           probes=FLAT_PROBES,
+                                           bias=element_lines(bias, seed, sigvt1))
     if offset_trim:
         deck = deck.replace("wrdata case.txt", f"wrdata case.txt v(ref) v({COPY_NODE})")
+    return deck, clock, stop
+
+
+def compare_run(corner, elements, seed, code, folder, error=0.0, latency=0.0, offset_trim=True):
+    deck, clock, stop = compare_deck(corner, elements, seed, code, error, latency, offset_trim)
     timed_run(deck, folder, "case", "path")
     wave = ngspice.table(folder / "case.txt", stop=stop)
+    detector.check_bias(wave, detector.SETTLE + detector.RELEASE)
     vm, vr, bit = detector.read_case(wave, clock, corner.vdd, FLAT_PROBES)
     result = {"difference": vm - vr, "bit": bit}
     if offset_trim:
@@ -578,9 +598,13 @@ def measure(corner):
     """Offset before trim, residual after it and the detector gain; raises SimulationError."""
     try:
         cells = subcircuits(corner.netlist.read_text())
+        source = detector.iref_source(corner)
+        if source != corner.netlist:
+            cells |= subcircuits(source.read_text())
         ports = ("vdd 0 ref fb det_rst det_en ofs_en 0 0 0 0 det_rst cmp_clk vmid ib_m ib_r "
                  "0 0 0 vdd t0 t1 t2 t3 t4 t5 cmp_q").split()
-        elements = flatten(cells, "freq_compare", ports, TOP)
+        elements = (flatten(cells, "freq_compare", ports, TOP)
+                    + flatten(cells, "iref", detector.IREF_PORTS, BIAS_TOP))
         comparator = flatten(cells, "comparator", "vdd 0 vm vr cmp_clk t0 t1 t2 t3 t4 t5 cmp_q".split(),
                              TOP + "xcmp_")
 
@@ -636,6 +660,7 @@ def measure(corner):
 
 def main():
     corner = ngspice.corner()
+    print(f"# iref from {detector.iref_source(corner)}", file=sys.stderr)
     figures = measure(corner)
     for seed in figures["per_seed"]:
         trail = " ".join(f"{code}:{bit}" for code, bit, *_ in seed["trail"])
