@@ -446,6 +446,16 @@ def check_trail(trail, guard=GUARD):
 # Runs of the whole compare path
 # -----------------------------------------------------------------------------
 
+COMPARE_PORTS = ("vdd 0 ref fb det_rst det_en ofs_en 0 0 0 0 det_rst cmp_clk vmid ib_m ib_r "
+                 "0 0 0 vdd t0 t1 t2 t3 t4 t5 cmp_q").split()
+
+
+def compare_elements(cells):
+    """Flat elements of the compare path and of iref, which biases its pumps."""
+    return (flatten(cells, "freq_compare", COMPARE_PORTS, TOP)
+            + flatten(cells, "iref", detector.IREF_PORTS, BIAS_TOP))
+
+
 def split_bias(elements):
     """iref's elements and the compare path's, apart; a deck without iref has no pump bias."""
     bias = [element for element in elements if element[1].startswith(BIAS_TOP)]
@@ -601,10 +611,7 @@ def measure(corner):
         source = detector.iref_source(corner)
         if source != corner.netlist:
             cells |= subcircuits(source.read_text())
-        ports = ("vdd 0 ref fb det_rst det_en ofs_en 0 0 0 0 det_rst cmp_clk vmid ib_m ib_r "
-                 "0 0 0 vdd t0 t1 t2 t3 t4 t5 cmp_q").split()
-        elements = (flatten(cells, "freq_compare", ports, TOP)
-                    + flatten(cells, "iref", detector.IREF_PORTS, BIAS_TOP))
+        elements = compare_elements(cells)
         comparator = flatten(cells, "comparator", "vdd 0 vm vr cmp_clk t0 t1 t2 t3 t4 t5 cmp_q".split(),
                              TOP + "xcmp_")
 

@@ -6,6 +6,7 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import detector
@@ -15,11 +16,26 @@ CASES = Path(__file__).resolve().parent / "cases"
 T = detector.PERIOD
 
 
-def corner():
+IREF = """\
+.subckt iref vdd vss ib_cp ib_ldo ib_pre ib_mpm ib_mpr vmid vb
+NO4 ib_mpm pbias vdd vdd pmos_lvt nfin=4 l=20n
+.ends
+"""
+
+
+def corner(netlist=Path("cells.spice")):
     return ngspice.Corner(name="tt", process="tt", vdd=0.7, temp=25.0,
                           params={"rscale": 1.0, "cscale": 1.0, "cw": 1.5e-16, "sigvt1": 0.034},
-                          header=Path("header.spice"), netlist=Path("cells.spice"),
+                          header=Path("header.spice"), netlist=Path(netlist),
                           folder=Path("run"))
+
+
+@pytest.fixture
+def cells(tmp_path):
+    """A corner netlist that defines iref."""
+    path = tmp_path / "cells.spice"
+    path.write_text(IREF)
+    return path
 
 
 # -----------------------------------------------------------------------------
@@ -36,13 +52,13 @@ def test_case_list_covers_both_signs_at_both_latencies():
                                 + [1.50, -0.50, -0.70])
 
 
-def test_extreme_cases_fit_their_window():
+def test_extreme_cases_fit_their_window(cells):
     # +150 %: the falling pair ends 4 T plus the latency after the first edge
     assert detector.window_end(+1.50, 0.6e-9) == pytest.approx(4 * T + 0.6e-9)
     # -70 %: both feedback edges come before the second reference edge
     assert detector.window_end(-0.70, 0.05e-9) == pytest.approx(T)
     assert detector.first_edge(-0.70, 0.05e-9) == pytest.approx(150e-12 + 0.70 * T - 0.05e-9)
-    deck, clock, stop = detector.case_deck(corner(), +1.50, 0.6e-9)
+    deck, clock, stop = detector.case_deck(corner(cells), +1.50, 0.6e-9)
     first = detector.SETTLE + detector.first_edge(+1.50, 0.6e-9)
     assert clock == pytest.approx(first + 4 * T + 0.6e-9 + detector.TAIL)
 
@@ -71,8 +87,8 @@ def test_first_edge_leads_the_earlier_divided_clock():
     assert detector.first_edge(+0.10, 0.6e-9) == pytest.approx(150e-12)
 
 
-def test_case_deck_times_feedback_from_the_restart():
-    deck, clock, stop = detector.case_deck(corner(), -0.10, 0.6e-9)
+def test_case_deck_times_feedback_from_the_restart(cells):
+    deck, clock, stop = detector.case_deck(corner(cells), -0.10, 0.6e-9)
     first = detector.SETTLE + detector.first_edge(-0.10, 0.6e-9)
     reference = re.search(r"^vrefs\s+refs 0 pulse\(0 \{vdd\} (\S+) \S+ \S+ (\S+) (\S+)\)", deck, re.M)
     feedback = re.search(r"^vfbs\s+fbs\s+0 pulse\(0 \{vdd\} (\S+) \S+ \S+ (\S+) (\S+)\)", deck, re.M)
@@ -89,13 +105,92 @@ def test_case_deck_times_feedback_from_the_restart():
     assert "xfc vdd 0 ref fb det_rst det_en ofs_en 0 0 0 0 det_rst cmp_clk vmid ib_m ib_r 0 0 0 vdd t0 t1 t2 t3 t4 t5 cmp_q freq_compare" in deck
 
 
-def test_case_deck_steps_finely_through_the_decision():
-    deck, clock, stop = detector.case_deck(corner(), +0.30, 0.05e-9)
+def test_case_deck_steps_finely_through_the_decision(cells):
+    deck, clock, stop = detector.case_deck(corner(cells), +0.30, 0.05e-9)
     comb = re.search(r"^vcomb\s+comb 0 pwl\((.*)\)$", deck, re.M).group(1).split()
     times = [float(value) for value in comb[2::2]]
     assert times[0] < clock and times[-1] >= stop - 1e-15
     assert max(b - a for a, b in zip(times, times[1:])) == pytest.approx(detector.FINE_STEP)
     assert re.search(r"^\.tran .* uic$", deck, re.M)
+
+
+# -----------------------------------------------------------------------------
+# Pump bias
+# -----------------------------------------------------------------------------
+
+def test_case_deck_biases_both_pumps_from_iref(cells):
+    deck, _, _ = detector.case_deck(corner(cells), +0.01, 0.05e-9)
+    assert "xiref  vdd 0 ib_cp ib_ldo ib_pre ib_m ib_r vmid_bias vb iref" in deck
+    assert not re.search(r"^i\w*\s+vdd\s+ib_", deck, re.M | re.I)
+    # the other outputs are loaded, and iref's vmid tap stays off the bench's string
+    for load in ("ndcp   ib_cp  ib_cp  0 0", "ndldo  ib_ldo ib_ldo 0 0",
+                 "ndpre  ib_pre ib_pre 0 0", "ngvb   0      vb     0 0"):
+        assert load in deck
+    assert "rtop   vdd  vmid 2k" in deck and "rbot   vmid 0    2k" in deck
+    assert re.search(r"^wrdata case\.txt .* v\(ib_m\) v\(ib_r\)$", deck, re.M)
+    # no second definition of iref beside the corner's own
+    assert deck.count(".include") == 2
+
+
+def test_release_follows_the_start_of_iref(cells):
+    deck, _, _ = detector.case_deck(corner(cells), -0.70, 0.05e-9)
+    release = float(re.search(r"^vrsts\s+rsts 0 pwl\(0 \{vdd\} (\S+)", deck, re.M).group(1))
+    first = float(re.search(r"^vrefs\s+refs 0 pulse\(0 \{vdd\} (\S+)", deck, re.M).group(1))
+    assert release == pytest.approx(15.05e-9)
+    assert release < first
+
+
+def test_iref_comes_from_its_schematic_when_the_netlist_lacks_it(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt freq_compare a\n.ends\n")
+    schematic = tmp_path / "iref.spice"
+    schematic.write_text(IREF)
+    monkeypatch.setattr(detector, "IREF_SCHEMATIC", schematic)
+    assert detector.iref_source(corner(netlist)) == schematic
+    deck, _, _ = detector.case_deck(corner(netlist), +0.01, 0.05e-9)
+    assert f'.include "{schematic}"\nxiref  vdd 0 ib_cp' in deck
+    monkeypatch.setattr(detector, "IREF_SCHEMATIC", tmp_path / "missing.spice")
+    with pytest.raises(ngspice.SimulationError):
+        detector.iref_source(corner(netlist))
+    with pytest.raises(FileNotFoundError):
+        detector.iref_source(corner(tmp_path / "none.spice"))
+
+
+def bias_wave(slope_m, slope_r, stop=16e-9):
+    # bias nodes flat, then ramping by the given V/s over the last ns before the release
+    time = np.linspace(0, stop, 3201)
+    release = detector.SETTLE + detector.RELEASE
+    ramp = np.clip(time - (release - 1e-9), 0, None)
+    return {"time": time, "v(ib_m)": 0.30 + slope_m * ramp, "v(ib_r)": 0.31 + slope_r * ramp}, release
+
+
+def test_bias_drift_takes_the_larger_leg_in_either_order():
+    wave, release = bias_wave(0.05e-3 / 1e-9, -0.2e-3 / 1e-9)
+    assert detector.bias_drift(wave, release) == pytest.approx(0.2e-3, rel=1e-3)
+    wave, release = bias_wave(-0.2e-3 / 1e-9, 0.05e-3 / 1e-9)
+    assert detector.bias_drift(wave, release) == pytest.approx(0.2e-3, rel=1e-3)
+    # over half the span, half the drift
+    assert detector.bias_drift(wave, release, span=0.5e-9) == pytest.approx(0.1e-3, rel=1e-3)
+
+
+def test_check_bias_refuses_a_bias_still_moving():
+    wave, release = bias_wave(0.05e-3 / 1e-9, 0.0)
+    assert detector.check_bias(wave, release) == pytest.approx(0.05e-3, rel=1e-3)
+    wave, release = bias_wave(0.0, 0.15e-3 / 1e-9)
+    with pytest.raises(ValueError, match="still moved"):
+        detector.check_bias(wave, release)
+
+
+def test_bias_drift_refuses_a_missing_garbled_or_short_run():
+    wave, release = bias_wave(0.0, 0.0)
+    with pytest.raises(KeyError):
+        detector.bias_drift({name: wave[name] for name in ("time", "v(ib_m)")}, release)
+    garbled = dict(wave, **{"v(ib_r)": np.full_like(wave["time"], np.nan)})
+    with pytest.raises(ValueError):
+        detector.bias_drift(garbled, release)
+    short = {name: values[wave["time"] < 10e-9] for name, values in wave.items()}
+    with pytest.raises(ValueError):
+        detector.bias_drift(short, release)
 
 
 # -----------------------------------------------------------------------------

@@ -28,10 +28,19 @@ xi2 y x
 """
 
 
-def corner():
+COMPARE = """\
+.subckt freq_compare vdd vss ref fb det_rst det_en ofs_en mode0 mode1 thr0 thr1
++ int_rst cmp_clk vmid ib_m ib_r rc0 rc1 rc2 rc3 t0 t1 t2 t3 t4 t5 cmp_q
+N1 ib_m ib_m vss vss nmos_lvt nfin=6 l=20n
+N2 ib_r ib_r vss vss nmos_lvt nfin=6 l=20n
+.ends
+"""
+
+
+def corner(netlist=Path("cells.spice")):
     return ngspice.Corner(name="tt", process="tt", vdd=0.7, temp=25.0,
                           params={"rscale": 1.0, "cscale": 1.0, "cw": 1.5e-16, "sigvt1": 0.034},
-                          header=Path("header.spice"), netlist=Path("cells.spice"),
+                          header=Path("header.spice"), netlist=Path(netlist),
                           folder=Path("run"))
 
 
@@ -272,15 +281,17 @@ def test_trip_deck_bisects_around_its_comparator():
     assert "while pass < 6" in narrow
 
 
-def test_trim_deck_feeds_both_inputs_from_the_reference():
+def test_trim_deck_feeds_both_inputs_from_the_reference(tmp_path):
     deck, clock, stop = detector.case_deck(corner(), 0.0, offset.COPY_ALLOW, code=17,
                                            offset_trim=True, circuit="* body\n",
-                                           probes=offset.FLAT_PROBES)
+                                           probes=offset.FLAT_PROBES, bias="* bias\n")
     assert "vofs   ofs_en 0 {vdd}" in deck
     assert "vfbs   fbs  0 {vdd}" in deck
     assert ".ic v(vmid)={vdd/2} v(xfc_vm)={vdd/2} v(xfc_vr)={vdd/2}" in deck
     assert "vt0    t0   0 {vdd*1}" in deck and "vt5    t5   0 {vdd*0}" in deck
-    calibration, _, _ = detector.case_deck(corner(), 0.003, 0.3e-9)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt iref vdd vss ib_cp ib_ldo ib_pre ib_mpm ib_mpr vmid vb\n.ends\n")
+    calibration, _, _ = detector.case_deck(corner(netlist), 0.003, 0.3e-9)
     assert "vofs   ofs_en 0 0" in calibration
     assert "vt5    t5   0 {vdd*1}" in calibration
 
@@ -316,3 +327,42 @@ def test_trim_reach_in_sigmas_of_the_whole_offset():
     for bad in ((0.0, total), (0.36e-3, [0.001]), (0.36e-3, [0.001, math.nan])):
         with pytest.raises(ValueError):
             offset.trim_reach(*bad)
+
+
+def test_compare_deck_seeds_every_device_of_iref():
+    # iref as netlisted from its schematic by make netlists
+    cells = offset.subcircuits(COMPARE + detector.IREF_SCHEMATIC.read_text())
+    elements = offset.compare_elements(cells)
+    devices = [words for words in cells["iref"][1] if words[0][0].lower() == "n"]
+    assert len(devices) >= 12
+
+    draws = {}
+    for seed in (1, 2):
+        deck, _, _ = offset.compare_deck(corner(), elements, seed, 32)
+        lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("Nxiref_")}
+        assert len(lines) == len(devices)
+        for words in devices:
+            key = offset.BIAS_TOP + words[0]
+            line = lines["N" + key]
+            shift = offset.threshold_shift(seed, key, offset.fins(words[5:]), 0.034)
+            assert line.endswith(f" delvtrand={shift:.6g}") and shift != 0
+            draws[seed, words[0]] = shift
+        # both legs feed the pumps, one each
+        assert lines["Nxiref_NO4"].startswith("Nxiref_NO4 ib_m xiref_pbias vdd vdd pmos_lvt nfin=4")
+        assert lines["Nxiref_NO5"].startswith("Nxiref_NO5 ib_r xiref_pbias vdd vdd pmos_lvt nfin=4")
+        assert "\nNxfc_N1 ib_m ib_m 0 0 nmos_lvt nfin=6 l=20n delvtrand=" in deck
+    for leg in ("NO4", "NO5"):
+        assert draws[1, leg] != draws[2, leg]
+
+    nominal, _, _ = offset.compare_deck(corner(), elements, None, 32)
+    assert sum(line.startswith("Nxiref_") and line.endswith(" delvtrand=0")
+               for line in nominal.splitlines()) == len(devices)
+
+
+def test_compare_deck_refuses_a_path_without_iref():
+    cells = offset.subcircuits(COMPARE)
+    path = offset.flatten(cells, "freq_compare", offset.COMPARE_PORTS, offset.TOP)
+    with pytest.raises(ValueError, match="iref"):
+        offset.compare_deck(corner(), path, 1, 32)
+    with pytest.raises(ValueError):
+        offset.compare_elements(cells)
