@@ -38,18 +38,18 @@ The sign-off configuration names freq_compare as the only cell of the detector a
 
 ## 4. Figures
 
-The figures below are from `signoff sim signoff/stravik.toml BENCH --corner CORNER` on the schematic. The detector testbench gave the figures in the table below. The tt column before the change is a run of the tree before it, and the ss_cold column before is from the design note on the measure pump's calibration matching.
+The figures below are from `signoff sim signoff/stravik.toml BENCH --corner CORNER` on the schematic. The detector testbench gave the figures in the table below. The tt column before the change is a run of the tree before it, and the ss_cold column before is from the design note on the measure pump's calibration matching. No figure of the tree before the change at ff_hot was at hand. Every case kept its sign at every corner, and the least margin fell to 0.82 mV at ff_hot.
 
-| Figure | tt before | tt iref | ss_cold before | ss_cold iref |
-|---|---|---|---|---|
-| sign_errors | 0 | 0 | 0 | 0 |
-| cases | 26 | 26 | 26 | 26 |
-| undecided | 0 | 0 | | 0 |
-| worst_margin_mv | 1.660 | 1.622 | 1.79 | 1.384 |
-| gain_mv_per_pct | 3.568 | 3.654 | | 2.282 |
-| offset_pct_least_latency | 0.0075 | 0.0122 | | 0.0501 |
-| offset_pct_greatest_latency | -0.477 | -0.499 | -0.30 | -0.316 |
-| CPU (min), ngspice and Python | 4.1 | 10.5 | | 13.7 |
+| Figure | tt before | tt iref | ss_cold before | ss_cold iref | ff_hot iref |
+|---|---|---|---|---|---|
+| sign_errors | 0 | 0 | 0 | 0 | 0 |
+| cases | 26 | 26 | 26 | 26 | 26 |
+| undecided | 0 | 0 | | 0 | 0 |
+| worst_margin_mv | 1.660 | 1.622 | 1.79 | 1.384 | 0.820 |
+| gain_mv_per_pct | 3.568 | 3.654 | | 2.282 | 6.427 |
+| offset_pct_least_latency | 0.0075 | 0.0122 | | 0.0501 | -0.0004 |
+| offset_pct_greatest_latency | -0.477 | -0.499 | -0.30 | -0.316 | -0.858 |
+| CPU (min), ngspice and Python | 4.1 | 10.5 | | 13.7 | 14.9 |
 
 The offset testbench (20 seeds) gave the figures in the table below. The tt column before the change is from the design note on the offset bench's CPU time (sign-off run, with the path figures of its guarded run) and the clean-clone CI run of 330a015. The ss_cold column before is a run of the tree before the change at ss_cold.
 
@@ -77,13 +77,35 @@ The offset testbench (20 seeds) gave the figures in the table below. The tt colu
 | trials_simulated | 63 | 52 | 52 | 60 |
 | CPU (min) | 21.9 | 26.8 | 13.9 | 41.9 |
 
-The residual is worse at both corners and stays far over its 0.3 % limit. The comparator-alone figures (offset_sigma_mv, trim_step_mv) did not move, since those decks hold no pump. Taken in vm - vr, the residual at three sigma is 13.4 mV before and 14.1 mV with iref at tt, and 13.7 and 13.1 mV at ss_cold. At ss_cold the rise in percent of period therefore comes from the lower gain (legs at 7.82 uA, 2.10 against 2.61 mV per %), not from the legs' mismatch. The runs do not separate the mismatch from the integrators' start at vmid.
+The offset testbench was also run with the change at ff_hot. The table below sets its figures beside those of the tree before it, from the clean-clone CI run of 330a015 and the design note on the offset bench's CPU time (guarded run). Figures that neither source gives are left empty.
+
+| Figure | ff_hot before | ff_hot iref |
+|---|---|---|
+| offset_sigma_mv | 3.37 | 3.375 |
+| path_offset_sigma_mv | 5.760 | 6.821 |
+| total_offset_sigma_mv | 6.580 | 7.507 |
+| total_offset_mean_mv | 0.137 | -0.285 |
+| trim_range_sigma | 2.259 | 1.960 |
+| gain_mv_per_pct | | 5.738 |
+| residual_mean_pct | | -0.266 |
+| residual_3sigma_pct | 3.27 | 2.949 |
+| residual_worst_pct | | 1.667 |
+| latency_term_pct | | -0.110 |
+| trim_residual_3sigma_pct | 0.750 | 0.553 |
+| trip_disagreements | | 0 |
+| decision_errors | | 7 |
+| trim_failures | 0 | 3 |
+| trials_predicted | 57 | 62 |
+| trials_simulated | 63 | 58 |
+| CPU (min) | 21.7 | 43.2 |
+
+The residual is worse at tt and ss_cold and stays far over its 0.3 % limit at every corner. At ff_hot it reads lower than before. The legs run there at 13.89 uA, 39 % above the ideal sources, which raises the gain, but neither source gives the gain before the change, so the share of that was not found. Three seeds (12, 13 and 15) now run out of the trim range at ff_hot, where none did before. The comparator-alone figures (offset_sigma_mv, trim_step_mv) did not move, since those decks hold no pump. Taken in vm - vr, the residual at three sigma is 13.4 mV before and 14.1 mV with iref at tt, and 13.7 and 13.1 mV at ss_cold. At ss_cold the rise in percent of period therefore comes from the lower gain (legs at 7.82 uA, 2.10 against 2.61 mV per %), not from the legs' mismatch. The runs do not separate the mismatch from the integrators' start at vmid.
 
 trim_residual_3sigma_pct grew at tt from 0.35 to 0.91 %. The three seeds out of the trim range (12, 13 and 15) account for part of it, and the 17 seeds inside it give 0.74 %. The path offsets moved seed by seed, and some now fall where the trim has a wide step. Seed 7 at tt reads +7.36 mV on the path (+9.40 mV before). The comparator alone turns above +7.86 mV at code 8 and below +6.86 mV at code 16 (guarded probes), and at +9.35 mV at code 15 (trip search), so no code turns within 1.5 mV of the reading. This wide step of seed 7's trim at the carry into bit 4 was not looked into further. The comparator-alone decks are those of the tree before the change, and only the path offset moved onto the step (design note on the residual of the trim comparison).
 
 ## 5. Guard of the trim decisions
 
-The guarded trim decisions rest on a largest disagreement between the path's decision and the floating comparator alone of 0.36 mV, measured on the tree before this change (design note on the offset bench's CPU time, section 4.1). The change leaves the comparator-alone decks as they were but changes every path run. trip_disagreements stayed at 1 at tt and at 0 at ss_cold.
+The guarded trim decisions rest on a largest disagreement between the path's decision and the floating comparator alone of 0.36 mV, measured on the tree before this change (design note on the offset bench's CPU time, section 4.1). The change leaves the comparator-alone decks as they were but changes every path run. trip_disagreements stayed at 1 at tt and at 0 at ss_cold, and read 0 at ff_hot.
 
 The comparison of section 4.1 was repeated on the trials that ran the path in the runs above. The comparator alone was searched with floating inputs (six passes of 0.1 mV around the path's reading) at each such trial with the seed's own devices. The table gives the largest disagreement and the trials compared (those whose turn lay outside the ±3.2 mV span, all at code 32, are left out).
 
@@ -91,9 +113,10 @@ The comparison of section 4.1 was repeated on the trials that ran the path in th
 |---|---|---|---|
 | tt      | 52 | 38 | 0.355 mV (seed 6, code 58) |
 | ss_cold | 60 | 48 | 0.172 mV (seed 9, code 42) |
+| ff_hot  | 58 | 43 | 0.405 mV (seed 1, code 22) |
 
-Both stay inside the 0.5 mV guard, but 0.355 mV at tt is larger than the 0.24 mV found at tt before. The trials that the guard predicted were not run on the path, so a disagreement beyond the guard at one of them cannot be seen here. The repeat is therefore not the whole comparison of section 4.1, which ran every trial.
+All three stay inside the 0.5 mV guard, but the change does move them. At tt the largest is 0.355 mV against 0.24 mV before, and at ff_hot 0.405 mV against 0.23 mV, so the guard covers the largest disagreement found by 1.23 times in place of 1.4. The trials that the guard predicted were not run on the path, so a disagreement beyond the guard at one of them cannot be seen here. The repeat is therefore not the whole comparison of section 4.1, which ran every trial.
 
 ## 6. Not run
 
-The offset and detector testbenches were not run at ff_hot with this change.
+The model bench, whose detector cases now carry iref and the longer hold, was not run with this change.
