@@ -30,7 +30,7 @@ iref starts with pbias at vdd and slews it down through its 0.25 pF (design note
 
 The hold of det_rst at the start of every deck is therefore 15 ns in place of 1.5 ns. Each run checks that ib_m and ib_r moved less than 0.1 mV (about 0.15 % of the leg current at ss_cold) over the last nanosecond before the release, and fails otherwise. The largest move in the runs below was 0.026 mV (offset bench at ss_cold, 83 path runs).
 
-Note that the longer hold also brings the integrators back to vmid before the release. In the ±1 % cases at tt vr reads 0.3496 to 0.3498 V before the clock, against 0.3585 to 0.3588 V with the 1.5 ns hold, which left part of the start-up kick. The hold costs CPU time: a path run of the offset bench takes 19.8 s at tt and 28.2 s at ss_cold, against 11.5 s and 8.8 s before, and the bench 26.8 and 41.9 CPU minutes a corner (table in section 4).
+Note that the longer hold also brings the integrators back to vmid before the release. In the ±1 % cases at tt vr reads 0.3496 to 0.3498 V before the clock, against 0.3585 to 0.3588 V with the 1.5 ns hold, which left part of the start-up kick. The hold costs CPU time: a path run of the offset bench takes 19.8 s at tt and 28.2 s at ss_cold, against 11.5 s (design note on the offset bench's CPU time) and 8.8 s (run of the tree before) without iref, and the bench 26.8 and 41.9 CPU minutes a corner (table in section 4).
 
 ## 3. Netlist of iref
 
