@@ -283,9 +283,11 @@ The table below lists the findings on the first loop.
      - 6-bit comparator trim beside the input pair; during the trim the
        detector's feedback input takes the reference through a copy of the
        divider's ck-to-fb path.
-     - project row offset_residual (``offset`` bench, 20 seeds)
-     - built; not met: 4.11, 5.23 and 3.27 % at three sigma (CI run), set by the
-       measure pumps' mismatch (pending)
+     - project row offset_residual (seed run of the ``model`` bench, 20
+       seeds)
+     - built; not met: 4.24, 6.23 and 2.95 % at three sigma with the pumps
+       biased by ``iref`` (model bench), set by the measure pumps' mismatch
+       (pending)
    * - R3-6
      - The lock count changed inside the synchroniser's aperture in lock.
      - degrades lock detection
@@ -479,3 +481,164 @@ The table below lists the findings on the first loop.
      - none
      - open (design note on the loop decks' start from the operating point)
 
+
+4. Findings on the calibrated loop
+==================================
+
+The calibrated loop (logic, fitted model, two-run loop rows at every corner)
+was reviewed by reading its schematics, benches, RTL and model, by running
+the logic on cases that its own bench did not name, and by recomputing the
+model's figures. The findings below carry the same columns. Where a finding
+is repaired by the revised frequency comparison (swapped comparisons,
+matched pump bias, fast acquisition), its status says so and the part stands
+in ``signoff/pending``. Figures are from the schematic unless marked as the
+model, and name their bench.
+
+The table below lists the findings on the calibrated loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 20 12
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R4-1
+     - The settle row took the fine preset's residual at its 0.3 % budget
+       while the offset bench measured 4.11 to 5.23 % at three sigma. At
+       the measured residual ss_cold N = 22 settled in 1401.6 ns.
+     - blocks settle, bandwidth and phase margin
+     - The model bench makes the offset seed run itself and takes the
+       residual, the comparator sigma and the trim step from it. The offset
+       bench is folded into the model bench.
+     - ``model`` bench prints ``residual_used_pct`` beside ``settle_ns``;
+       ``tests/test_model_bench.py``
+     - built; settle, bandwidth_low and phase_margin not met at ss_cold
+       (2041.6 ns, 2.72 MHz, 47.4 deg at N = 21, residual 6.23 %, model
+       bench); met at tt and ff_hot (pending)
+   * - R4-2
+     - Each measure pump's up and down currents differ by about 25 % one
+       sigma, and that charge scales with the common pulse width, so the
+       trimmed decision is 14 times off its budget and the monitor cannot
+       meet its row.
+     - blocks settle and the monitor rows
+     - Swapped comparisons, A B B A on four divided periods from one
+       restart, an enlarged pump bias chain, a four-window monitor
+       comparison at a quarter current.
+     - ``offset_residual`` from the model bench's seed run; monitor bench
+     - open: the revised frequency comparison is the next repair
+       (pending swapped_comparison, monitor_abba)
+   * - R4-3
+     - The detector and offset benches fed each measure pump an ideal
+       10 uA, while the IP takes them from two 4-fin legs of ``iref``.
+     - hides mismatch, blocks the monitor
+     - Every deck that holds a measure pump instantiates ``iref`` and the
+       seed run draws ``iref``'s devices. One matched pair of legs for
+       both pumps is the circuit part.
+     - ``tests/test_offset.py`` (every ``iref`` device seeded),
+       ``tests/test_detector.py``; model bench seed run
+     - bench part fixed: residual 4.24, 6.23 and 2.95 % at tt, ss_cold and
+       ff_hot, 0 sign errors in 26 cases at every corner (``detector``
+       bench); the matched pair is open (pending matched_pump_bias)
+   * - R4-4
+     - ``pump_linearity`` was read with vctrl held by an ideal source.
+     - bench honesty
+     - The stepped run drives the IP's loop filter, preset through its own
+       switch, and reads the charge at the filter's pin.
+     - project row pump_linearity (``pump`` bench)
+     - bench fixed; not met: 2.72, 2.12 and 2.95 % at tt, ss_cold and
+       ff_hot, down side (pending pump_linearity)
+   * - R4-5
+     - The agreement row built the model's closing offset from the model's
+       own Kvco, so a gain doubled or halved still agreed within 20 % at
+       ff_hot, and the model's step response had no sampling delay.
+     - bench honesty
+     - The closing offset is read from the settling run's first divided
+       period; the model's step and ramp carry the half-period delay as a
+       Pade term.
+     - ``tests/test_tworun.py`` (gain doubled and halved under a closing
+       offset reads over 20 %), ``tests/test_loopgain.py``
+     - fixed; model_agreement now misses at tt and ff_hot because the first
+       divided period already holds the pump's first correction (pending
+       model_agreement)
+   * - R4-6
+     - Kvco at each lock point was the slope of a cubic through points read
+       before the regulator settled.
+     - degrades bandwidth figures
+     - The oscillator bench starts the regulator under the running load and
+       checks each point settled in two read windows; the model bench takes
+       Kvco at every calibrated point from two settled runs either side.
+     - ``osc`` bench (``settle_change_max_pct``), ``tests/test_osc.py``;
+       model bench per-N Kvco lines
+     - fixed for bandwidth and phase margin; the logic's sequence still
+       runs on the tuning cubic (pending model_settle_gain)
+   * - R4-7
+     - The loop and logic benches read committed plant tables that nothing
+       compared with the model bench's fit.
+     - stale-data hazard
+     - The model bench compares its fresh table with the committed one
+       within a stated tolerance a parameter and fails past it.
+     - ``model`` bench at every corner, ``tests/test_plant.py``
+     - fixed; the tables were regenerated with ``make plant``
+   * - R4-8
+     - The watchdog sampled a toggle of the rising reference edge on the
+       rising feedback edge, so a jittered lock raised ``ref_lost`` in four
+       of eight seeds.
+     - false alarm in lock
+     - It samples a Gray count of the reference made on the falling edge,
+       seen at every period ratio from 0.15 to 7.5.
+     - logic bench cases jittered_edge_held (eight seeds) and
+       feedback_at_half_rate; ``tests/test_rtl_watchdog.py``
+     - fixed (``logic`` bench)
+   * - R4-9
+     - A closed loop that never locks stayed silent.
+     - loses the alarm
+     - Acquisition timeout of eight windows from the release, handled as a
+       loss of lock.
+     - logic bench case acquisition_timeout
+     - fixed (``logic`` bench; every honest lock comes 258 cycles after
+       the release, against 512)
+   * - R4-10
+     - The settling run closes at 173 to 210 ps of phase error against the
+       100 ps of the budget.
+     - degrades settle
+     - Fast acquisition after the release.
+     - ``loop`` bench closing figures; settle row
+     - open: next repair (pending fast_acquisition)
+   * - R4-11
+     - A swapped comparison from two restarts does not cancel the pump
+       term.
+     - blocks the residual
+     - A B B A on four consecutive divided periods from one restart.
+     - seed run in swapped comparisons
+     - open: next repair (pending swapped_comparison)
+   * - R4-12
+     - The monitor's A B B A fails at -3 % when the common width changes
+       sign inside the four windows.
+     - blocks monitor_detect
+     - Each comparison starts on the side of the error it flags.
+     - monitor bench at +-3 % and +-0.5 %
+     - open: next repair (pending monitor_abba, monitor)
+   * - R4-13
+     - The last search step is a fine decision made in one window.
+     - blocks the residual and settle
+     - A swapped plain comparison at vmid after every search.
+     - model calibration over the seed run's errors
+     - open: next repair (pending swapped_comparison)
+   * - R4-14
+     - A boost returned at 10 ps leaves most of the settling to the locked
+       loop.
+     - blocks the settling budget
+     - Hold the boost until the boosted loop settles within 1 ps, return
+       it between PFD pulses under 0.3 fC.
+     - pump and filter bench at the return; model settle
+     - open: next repair (pending fast_acquisition)
+   * - R4-15
+     - The settle budget left out the end check and one preset DAC code.
+     - degrades settle
+     - The budget is stated at ss_cold, N = 23, with both.
+     - model settle at the worst N of each corner
+     - open: next repair (pending settle_budget_dac)
