@@ -49,89 +49,121 @@ The table below lists the rows with their figures at the three corners.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| Band cover, low end (GHz) | at most 5.0 | 2.13 | 1.44 | 3.54 | schematic, `osc` bench |
-| Band cover, high end (GHz) | at least 7.5 | 15.24 | 10.96 | 21.08 | schematic, `osc` bench |
-| Least band overlap (%) | at least 1 | 37.1 | 34.1 | 32.4 | schematic, `osc` bench |
+| Band cover, low end (GHz) | at most 5.0 | 2.11 | 1.43 | 3.52 | schematic, `osc` bench |
+| Band cover, high end (GHz) | at least 7.5 | 15.17 | 10.95 | 20.99 | schematic, `osc` bench |
+| Least band overlap (%) | at least 1 | 37.2 | 34.5 | 32.4 | schematic, `osc` bench |
 | Bands monotonic | 1 | 1 | 1 | 1 | schematic, `osc` bench |
 | Calibration sign errors | 0 | 0 | 0 | 0 | schematic, `detector` bench |
 | Calibration cases | at least 20 | 26 | 26 | 26 | schematic, `detector` bench |
 | Loop locked, N = 24 | 1 | 1 | 1 | 1 | settling run and ten transistor cycles, `loop` bench |
-| Reference spur (dBc) | at most -32 | -55.7 | -53.5 | -58.3 | ten transistor cycles, `loop` bench |
+| Reference spur (dBc) | at most -32 | -55.3 | -52.8 | -61.2 | ten transistor cycles, `loop` bench |
 | Power at 7.5 GHz (mW) | at most 20 | 6.42 | 4.57 | 10.46 | ten transistor cycles, `loop` bench (limit at tt) |
-| Model agreement (%) | at most 20 | 6.1 | 8.3 | 2.8 | settling run against the model, `loop` bench |
-| Bandwidth, least (MHz) | at least 4 | 6.71 | 5.24 | 5.92 | model, `model` bench |
-| Bandwidth, greatest (MHz) | at most 9 | 7.27 | 7.09 | 6.26 | model, `model` bench |
-| Phase margin, least (deg) | at least 55 | 59.4 | 57.5 | 59.0 | model, `model` bench |
-| Settling, worst N (ns) | at most 1000 | 819.2 | 998.4 | 838.4 | model and the logic's own sequence, `model` bench |
+| Model agreement (%) | at most 20 | 22.6 (missed) | 19.5 | 22.4 (missed) | settling run against the model, `loop` bench |
+| Bandwidth, least (MHz) | at least 4 | 6.39 | 2.72 (missed) | 5.95 | model, `model` bench |
+| Bandwidth, greatest (MHz) | at most 9 | 6.86 | 6.67 | 6.12 | model, `model` bench |
+| Phase margin, least (deg) | at least 55 | 59.3 | 47.4 (missed) | 59.1 | model, `model` bench |
+| Settling, worst N (ns) | at most 1000 | 976.0 | 2041.6 (missed) | 969.6 | model and the logic's own sequence, `model` bench |
 | Calibration failures | 0 | 0 | 0 | 0 | model, `model` bench |
 | Logic bench failures | 0 | 0 | | | RTL and the model's plant, `logic` bench |
 | Logic outputs unknown after reset | 0 | 0 | | | RTL, Icarus, `logic` bench |
 | Divider margin over the fastest state (%) | at least 10 (project) | 133.4 | 133.4 | 81.7 | schematic, `divider` bench |
 | Pump up/down mismatch 10 ns after unpark (%) | at most 2 (project) | 0.09 | 0.05 | 0.94 | schematic, `pump` bench |
-| Pump incremental current against the DC leg (%) | at most 2 (project) | 0.88 | 1.09 | 0.91 | schematic, `pump` bench |
+| Pump incremental current into the loop filter (%) | at most 2 (project) | 2.72 (missed) | 2.12 (missed) | 2.95 (missed) | schematic, `pump` bench |
 | R*C1 left by the RC trim (%) | within 3 (project) | -0.10 | -2.73 | 0.00 | schematic, `rctrim` bench |
-| Offset residual at three sigma (% of period) | at most 0.3 (project) | 4.11 | 5.23 | 3.27 | schematic, `offset` bench, 20 seeds |
+| Offset residual at three sigma (% of period) | at most 0.3 (project) | 4.24 (missed) | 6.23 (missed) | 2.95 (missed) | schematic, seed run of the `model` bench, 20 seeds |
 | Largest fine-preset step settled (ns) | at most 25.6 (project) | 7.0 | 11.2 | 4.7 | schematic, `preset` bench |
 
-Every figure of the table is from the clean-clone CI run of 330a015
+Every figure of the table is from the clean-clone CI run of 08e66ca
 (`signoff run signoff/stravik.toml`), which runs each bench named at each
-corner. The loop rows read the specification's two-run form, because the
-whole transistor loop takes over 30 CPU minutes a corner. The settling run
-keeps every block as transistors except the ring, level restore and
-dividers, which are reduced to the oscillator's phase and fitted to the
-oscillator and divider benches at the corner. It starts parked from the
-band, RC code and fine preset that the model's calibration finds on the
-corner's plant table, with the pump, its bias, vmid and the integrators
-starting from zero. The control logic closes it under d_cosim in Icarus: the
-RTL holds the calibrated codes in its parked wait, releases the divider on a
-reference edge and the PFD and pump midway between edges. The reference
-reaches the core's `ref` pin through 200 ohm with 10 ps edges. The parked
-wait is 35, 45 and 30 ns at tt, ss_cold and ff_hot, which covers the pump's
-start from zero, and the run ends 600 ns after the release. The ten
-transistor cycles start on the whole core at the lock point that two 30 ns
-oscillator runs read once the regulator has settled, show the count and the
-sign of the correction, and give the spur and the power. `locked` is 1 only when the settling run has held within
-1 ps for ten reference periods at a divided period within 10 ppm, and the
-ten cycles counted 24 output periods each with a correction of the right
-sign. The model rows take the oscillator tuning, the regulator step, the
-pump, the RC trim, the preset DAC, the detector and the divider from their
-benches at the corner, and the offset residual at its 0.3 % budget, since
-the `offset` bench measures it over that budget. Each band's tuning is a
-monotone cubic through its five measured points. Settling is taken from the
-logic's own sequence (`tb/run.py settle`) over the fitted plant.
+corner and ended SIGNOFF OPEN with 20 of 33 spec items met. Every missed row
+stands in `signoff/pending` with its cause.
 
-Other figures of the same runs are listed in the table below.
+The model rows take every input from block runs that the same bench makes at
+the corner: the oscillator tuning (each point read with the regulator
+settled), the regulator step, the pump, the RC trim, the preset DAC, the
+detector and the divider. The fine preset's three-sigma residual, the
+comparator's offset sigma and the trim step come from the bench's own seed
+run: the offset trim and a calibration decision on transistors over 20 fixed
+seeds, with the measure pumps biased by `iref` and every device of the path
+and of `iref` given its seeded threshold offset. Bandwidth and phase margin
+take Kvco at every calibrated point from two settled oscillator runs 4 mV
+either side of it. Settling comes from the logic's own sequence
+(`tb/run.py settle`) over the fitted plant at plus and minus three sigma of
+the residual, whose tuning is a monotone cubic through each band's five
+points. At ss_cold the residual is 6.23 %, so at N = 21 the search ends in
+band 0 at 0.172 V, where the gain is 4.72 GHz/V, and the loop there misses
+settle, bandwidth and phase margin. The bench fails when its fresh plant
+table differs from the committed `model/plant_CORNER.json` past a stated
+tolerance, so the loop and logic benches, which read those tables, run on
+the plant that the same CI run fitted.
+
+The loop rows read the specification's two-run form, because the whole
+transistor loop takes over 30 CPU minutes a corner. The settling run keeps
+every block as transistors except the ring, level restore and dividers,
+which are reduced to the oscillator's phase and fitted to the oscillator and
+divider benches at the corner. It starts parked from the band, RC code and
+fine preset that the model's calibration finds on the corner's plant table,
+with the pump, its bias, vmid and the integrators starting from zero. The
+control logic closes it under d_cosim in Icarus: the RTL holds the codes in
+its parked wait, releases the divider on a reference edge and the PFD and
+pump midway between edges. The reference reaches the core's `ref` pin
+through 200 ohm with 10 ps edges, and the run ends 600 ns after the release.
+The ten transistor cycles start on the whole core at the lock point that two
+30 ns oscillator runs read once the regulator has settled, show the count
+and the sign of the correction, and give the spur and the power. `locked`
+is 1 only when the settling run has held within 1 ps for ten reference
+periods at a divided period within 10 ppm, and the ten cycles counted 24
+output periods each with a correction of the right sign. The agreement
+compares the settling run's phase error with the linear model, which starts
+from the run's phase error at closing and from the frequency offset of the
+run's own first divided period, and carries the half-period sampling delay.
+That first period already holds the pump's first correction, which the
+model spreads over the period, so the model starts about 1000 ppm off and
+the row misses at tt and ff_hot (design note on the model agreement from the
+first divided period).
+
+Other figures of the same CI run are listed in the table below.
 
 | Figure | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|
-| Kvco at the 7.5 GHz point (GHz/V) | 12.8 | 12.4 | 9.6 | schematic, `osc` bench |
-| Regulator equivalent pole (MHz) | 169.8 | 135.6 | 175.6 | schematic, `model` bench |
-| Comparator offset sigma before trim (mV) | 3.04 | 2.87 | 3.37 | schematic, `offset` bench |
+| Kvco at the 7.5 GHz point (GHz/V) | 12.7 | 12.5 | 9.6 | schematic, `osc` bench |
+| Kvco over the calibrated points (GHz/V) | 8.7 to 13.7 | 4.7 to 14.5 | 7.1 to 10.6 | schematic, settled runs of the `model` bench |
+| Regulator equivalent pole (MHz) | 177.4 | 139.4 | 184.4 | schematic, `model` bench |
+| Comparator offset sigma before trim (mV) | 3.04 | 2.87 | 3.37 | schematic, seed run of the `model` bench |
+| Path offset sigma, iref included (mV) | 6.25 | 6.30 | 6.82 | schematic, seed run of the `model` bench |
+| Seeds out of the trim range (of 20) | 3 | 5 | 3 | schematic, seed run of the `model` bench |
 | RC-trim code | 8 | 15 | 0 | schematic, `rctrim` bench |
 | Icp*R at the trimmed code, from design (%) | -0.9 | -12.6 | 16.3 | schematic, `pump` bench |
 | Divider latency, ck edge to fb (ps) | 55.6 to 56.2 | 64.3 to 64.8 | 49.5 to 50.2 | schematic, `divider` bench |
-| Loop start codes: band, rc, fine (down) | 2, 8, 27 | 0, 15, 29 | 7, 0, 2 | model calibration on the plant table, `loop` bench |
-| Settling run: settled after release (ns) | 424 | 395 | 306 | settling run, `loop` bench |
-| Settling run: divided period error (ppm) | 4.2 | 3.7 | 0.6 | settling run, `loop` bench |
-| Settling run: phase error at closing (ps) | 173 | 180 | 210 | settling run, `loop` bench |
-| Settling run: frequency offset at closing (ppm) | 1497 | 1473 | -4529 | settling run, `loop` bench |
-| Ten cycles: phase error first and last (ps) | 115, 111 | 76, 129 | 64, 68 | ten transistor cycles, `loop` bench |
-| Settling run, CPU (min) | 26.2 | 26.6 | 27.0 | `loop` bench |
-| Ten-cycle run, CPU (min) | 13.9 | 14.4 | 11.9 | `loop` bench |
-| Offset bench, CPU (min) | 21.9 | 20.2 | 21.7 | `offset` bench |
+| Loop start codes: band, rc, fine (down) | 2, 8, 26 | 0, 15, 28 | 7, 0, 1 | model calibration on the plant table, `loop` bench |
+| Settling run: settled after release (ns) | 430 | 414 | 306 | settling run, `loop` bench |
+| Settling run: divided period error (ppm) | 3.0 | 2.1 | -0.7 | settling run, `loop` bench |
+| Settling run: phase error at closing (ps) | 126 | 215 | 145 | settling run, `loop` bench |
+| Settling run: first divided period's offset (ppm) | +5269 | +6846 | -2259 | settling run, `loop` bench |
+| Ten cycles: phase error first and last (ps) | 111, 109 | 70, 126 | 61, 68 | ten transistor cycles, `loop` bench |
+| Settling run, CPU (min) | 22.0 | 21.3 | 21.3 | `loop` bench |
+| Ten-cycle run, CPU (min) | 11.7 | 12.8 | 11.2 | `loop` bench |
+| Model bench, CPU (min): whole, seed run, Kvco runs | 62.7, 35.3, 7.5 | 66.0, 38.9, 7.4 | 62.5, 36.4, 7.1 | `model` bench |
+
+The CPU rows are each ngspice process's own CPU time in that CI run, with
+every bench side by side on 8 cores, so they read higher than on a quiet
+machine. The run (`.ci/run` on a clean clone of 08e66ca, 8 cores, no other
+jobs) took 3589 s of wall time, over the 45 minutes aimed at (pending
+ci_wall_time): the sign-off took 3423 s, the planted logic fault 156 s, and
+the model bench with its seed run ended last. 702 tests passed.
 
 The whole transistor loop (`make loop`: every block as transistors, started
-parked from the same codes with the pump and its bias from zero, closed by
+parked from the model's codes with the pump and its bias from zero, closed by
 PWL sources in the logic's timing) was run once at each corner outside CI,
-on the tree with C1 at 102 pF but before the pump's start-up change, its
-own dump node, the cubic tuning curves, the d_cosim closing and the start of
-vmid from zero. Its figures are listed in
-the table below (`signoff sim signoff/stravik.toml wholeloop --corner C`,
-800 ns window after the release, schematic). The bench computed its
-agreement against plant tables that still held C1 at 133 pF. The row below
-is computed again from the runs' saved waveforms against the current tables
-(C1 at 102 pF) with the Kvco of the `loop` bench's fit at the corner, with no
-new simulation.
+on an older tree: C1 at 102 pF, but before the pump's start-up change, its
+own dump node, the cubic tuning curves, the d_cosim closing, the start of
+vmid from zero and the settled tuning tables. Its figures are listed in the
+table below (`signoff sim signoff/stravik.toml wholeloop --corner C`, 800 ns
+window after the release, schematic). The agreement row was computed from
+the runs' saved waveforms with the closing offset from the fitted Kvco, the
+form that the `loop` bench has since dropped, so it is not comparable with
+the table above. The present tree has not been run whole (pending
+whole_loop_runs).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -141,23 +173,14 @@ new simulation.
 | Phase error at closing (ps) | 172 | 265 | 216 |
 | Reference spur (dBc) | -64.8 | -58.5 | -63.5 |
 | Power at 7.5 GHz (mW) | 6.33 | 4.49 | 10.32 |
-| Agreement with the model (%) | 23.3 | 22.3 | 10.6 |
+| Agreement with the model, older form (%) | 23.3 | 22.3 | 10.6 |
 | CPU (min) | 190.4 | 198.3 | 179.5 |
-
-The CPU rows are each ngspice process's own CPU time in that CI run, with
-every bench side by side on 8 cores, so they read higher than on a quiet
-machine. The run (`.ci/run` on a clean clone of 330a015, the tree before
-these notes, 8 cores, no other jobs) took 2893 s of wall time, over the 45
-minutes aimed at (pending ci_wall_time), and ended SIGNOFF OPEN: 25 of 33
-spec items met, with jitter, the monitor rows, the flow rows and
-offset_residual in `signoff/pending`, and the planted logic fault caught.
-The settling run is closed by the logic under d_cosim (`closed_by_logic = 1`
-at every corner).
 
 Every row, block and check that is not met or not built stands in
 `signoff/pending` with its reason, and CI prints that list. The plot
 `doc/plots/lock_tt.png` is written by the `loop` bench at tt (settling run
-against the linear model).
+against the linear model), and `doc/plots/tuning_tt.png` by the `osc` bench
+at tt.
 
 ## 3. Running it
 
