@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 export HOME ?= /tmp
 
-.PHONY: all netlists test check osc detector rctrim rctrim-crossings loop wholeloop tworun pump divider preset model plant logic signoff pending clean
+.PHONY: all netlists test check osc detector rctrim rctrim-crossings loop wholeloop tworun pump divider preset model plant logic jitter signoff pending clean
 
 all: netlists
 
@@ -71,6 +71,11 @@ plant: netlists
 # loop rows read
 loop wholeloop: netlists
 	signoff sim $(CONFIG) wholeloop --corner $(CORNER)
+
+# Phase noise by source at the committed table's N = 24 point; the model
+# bench makes the same estimate for the jitter row
+jitter: netlists
+	signoff sim $(CONFIG) jitter --corner $(CORNER)
 
 tworun: netlists
 	signoff sim $(CONFIG) loop --corner $(CORNER)

@@ -17,6 +17,7 @@ import numpy as np
 
 import detector as detector_bench
 import divider as divider_bench
+import jitter as jitter_bench
 import ldo
 import ngspice
 import offset as offset_bench
@@ -64,6 +65,7 @@ PRESET_LEAD   = 5e-9
 SEED_FIGURES  = ("residual_3sigma_pct", "offset_sigma_mv", "trim_step_mv", "trim_step_pct",
                  "trim_failures", "seeds")
 SAME_POINT    = 1e-3                  # vctrl of two calibrations that share their Kvco runs, V
+JITTER_CORNERS = ("tt",)              # corners of the jitter row
 
 
 class FitError(ValueError):
@@ -693,6 +695,38 @@ def model_figures(params, regulation, results, log, gains=None):
 
 
 # -----------------------------------------------------------------------------
+# Jitter at 7.5 GHz
+# -----------------------------------------------------------------------------
+
+def jitter_point(results, vdd, n=jitter_bench.N_DIV):
+    """Calibrated point at N = 24: the +3 sigma case, else the -3 sigma one."""
+    for sign in (+1, -1):
+        for other, case, result in results:
+            if other == n and case == sign and not calibration_failed(result, vdd):
+                return result, sign
+    raise FitError(f"no calibration at N = {n} closed inside the control window")
+
+
+def jitter_figures(corner, params, regulation, results):
+    """Phase noise by source and integrated jitter at the calibrated N = 24 point."""
+    result, sign = jitter_point(results, params["vdd"])
+    print(f"jitter: N = {jitter_bench.N_DIV} point of the residual {sign:+d} case, band {result.band}, "
+          f"vctrl {result.vctrl:.4f} V, rc {result.rc}")
+
+    def loop_for(kvco):
+        return loop_at(params, result.rc, result.band, result.vctrl, jitter_bench.N_DIV, regulation, kvco)
+
+    try:
+        figures, data = jitter_bench.estimate(corner, result.band, result.vctrl, result.rc, loop_for,
+                                              jobs=JOBS + 1)
+    except ValueError as error:
+        raise ngspice.SimulationError(f"jitter: {error}") from None
+    jitter_bench.plot(corner.folder / "phase_noise.png", data,
+                      f"phase noise by source, {corner.name}, N = {jitter_bench.N_DIV}")
+    return figures
+
+
+# -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
@@ -784,10 +818,14 @@ def main():
     figures["regulator_pole_mhz"] = regulation["regulator_pole_hz"] / 1e6
     figures["regulator_damping"] = regulation["regulator_damping"]
     figures["regulator_gain"] = regulation["regulator_gain"]
-    end = cpu_seconds()
     seed_seconds = sum(seconds for _, seconds in offset_bench.CPU.values())
     log(f"# cpu: block runs and seed run {(blocks - start) / 60:.2f} min (seed run {seed_seconds / 60:.2f}), "
         f"logic {(calibrated - blocks) / 60:.2f} min, Kvco runs {gain_seconds / 60:.2f} min")
+    if corner.name in JITTER_CORNERS:
+        figures.update(jitter_figures(corner, params, regulation, results))
+    else:
+        print(f"jitter: estimated at {', '.join(JITTER_CORNERS)} only, as its row")
+    end = cpu_seconds()
     figures["seed_cpu_minutes"] = seed_seconds / 60
     figures["kvco_cpu_minutes"] = gain_seconds / 60
     figures["cpu_minutes"] = (end - start) / 60
