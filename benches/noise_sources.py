@@ -620,8 +620,13 @@ wrdata edges.txt {probes}
 def ring_transient(corner, band, vctrl, probes, folder):
     # The ring starts as in the oscillator bench: one node held low at the
     # operating point by source stepping, and a start-up current that carries
-    # the held ring's excess for 10 ps.
+    # the held ring's excess for 10 ps. The prescaler's dynamic nodes start
+    # at zero as in the divider bench; at ss_cold its floating nodes otherwise
+    # left the operating point not a number.
     vdd = corner.vdd
+    ports, body = subckts(Path(corner.netlist).read_text())["prescaler"]
+    inner = sorted({n for line in body if (e := element(line)) for n in e.nodes} - set(ports) - {"0"})
+    start = " ".join(["v(xring.n1)=0.05"] + [f"v(xpre.{node})=0" for node in inner])
     bits = "\n".join(f"vb{i} b{i} 0 {((band >> i) & 1) * vdd}" for i in range(4))
     deck = f"""* ring, level restore and output buffer, band {band}, vctrl {vctrl:.4f} V, {corner.name}
 {ngspice.includes(corner)}
@@ -645,7 +650,7 @@ nd_cp ib_cp ib_cp vss vss nmos_lvt nfin=2 l=20n
 nd_pre ib_pre ib_pre vss vss nmos_lvt nfin=2 l=20n
 nd_mpm ib_mpm ib_mpm vss vss nmos_lvt nfin=2 l=20n
 nd_mpr ib_mpr ib_mpr vss vss nmos_lvt nfin=2 l=20n
-.ic v(xring.n1)=0.05
+.ic {start}
 .option method=trap rshunt=1e12 gminsteps=0
 .tran {STEP_EDGE:.3g} {RING_STOP:.6e} 0 {STEP_EDGE:.3g}
 .control
@@ -697,10 +702,15 @@ def read_edges(corner, builder, stages, paths, folder, name, **settings):
     return cuts, found, supplies, data, cpu
 
 
-# A load device with drain and source on fixed levels can leave its unused
-# thermal node singular, so the stage decks add gmin and more Newton steps as
-# the pump bench does. One deck a stage: with every stage of a block in one
-# deck, the pump's down-switch driver went singular and its sweep diverged.
+# A load device that conducts between two held levels (the pump's 16-fin
+# down switch under gd) left its thermal node singular, and at ss_cold the
+# first sweep point of gd came out at -2400 V. A 1 Tohm shunt on every node
+# resolves it; its noise current is four orders below any device's. One deck
+# a stage, because with every stage of a block in one deck the same sweep
+# diverged even with the shunt.
+STAGE_OPTIONS = pump.SHUNT + " rshunt=1e12"
+
+
 def stage_noise(corner, part, found, supplies, folder):
     """Noise of one stage at mid-rail.
 
@@ -719,7 +729,7 @@ def stage_noise(corner, part, found, supplies, folder):
         if stage.dynamic:
             body += [f"r{tag}_sense {out} {tag}_mid {SENSE_OHM} noisy=0", f"v{tag}_mid {tag}_mid 0 dc {vdd / 2} ac 1"]
         return "\n".join([f"* {stage.name} stage noise at mid-rail, {corner.name}", ngspice.includes(corner)] + body
-                         + [pump.SHUNT, ".control", "set wr_singlescale", "set wr_vecnames"]
+                         + [STAGE_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames"]
                          + control + [".endc", ".end"]) + "\n"
 
     cpu = 0.0
