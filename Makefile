@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 export HOME ?= /tmp
 
-.PHONY: all netlists test check osc detector rctrim rctrim-crossings loop wholeloop tworun pump divider preset model plant logic signoff pending clean
+.PHONY: all netlists test check osc detector rctrim rctrim-crossings loop wholeloop ring-jitter tworun pump divider preset model plant logic signoff pending clean
 
 all: netlists
 
@@ -74,6 +74,10 @@ loop wholeloop: netlists
 
 tworun: netlists
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Ring phase noise from seeded drain-noise sources, a cross-check at tt
+ring-jitter: netlists
+	signoff sim $(CONFIG) ring_jitter --corner tt
 
 # Control logic around the model's plant, and its reset test; no corners
 logic:
