@@ -296,16 +296,41 @@ def checked_edges(edge_sets, k_max):
     return sets
 
 
-def accumulated_jitter(edge_sets, k_max):
-    """sigma(k) of the k-cycle delay for k = 1 .. k_max, variance averaged over the runs.
+def delay_spread(edges, k_max):
+    """sigma(k) of the k-cycle delay over the start edges of one run, k = 1 .. k_max.
 
-    Within a run the variance is taken over every start edge."""
+    A drift of the run's frequency adds to this spread, so it serves as the
+    noiseless floor and as a raw reading, not as the random jitter."""
+    (edges,) = checked_edges([edges], k_max)
+    return np.sqrt([np.var(edges[k:] - edges[:-k]) for k in range(1, k_max + 1)])
+
+
+def aligned(edge_sets, k_max):
+    """Runs of one deck cut to a common length, edge i of every run being the same edge."""
     sets = checked_edges(edge_sets, k_max)
-    variance = np.zeros(k_max)
-    for edges in sets:
-        for k in range(1, k_max + 1):
-            variance[k - 1] += np.var(edges[k:] - edges[:-k])
-    return np.sqrt(variance / len(sets))
+    if len(sets) < 2:
+        raise JitterError("the spread between seeds needs two runs or more")
+    count = min(edges.size for edges in sets)
+    stack = np.array([edges[:count] for edges in sets])
+    period = (stack[0, -1] - stack[0, 0]) / (count - 1)
+    if np.max(np.abs(stack - stack.mean(axis=0))) > period / 4:
+        raise JitterError("the runs' edges do not line up to within a quarter period")
+    return stack
+
+
+def accumulated_jitter(edge_sets, k_max):
+    """sigma(k) of the k-cycle delay for k = 1 .. k_max, from the spread between seeds.
+
+    For every start edge the variance of the delay is taken over the seeds,
+    then averaged over the start edges. Timing common to every seed, such as
+    the regulator's drift, drops out."""
+    stack = aligned(edge_sets, k_max)
+    return np.sqrt([np.mean(np.var(stack[:, k:] - stack[:, :-k], axis=0, ddof=1))
+                    for k in range(1, k_max + 1)])
+
+
+def period_of(edges):
+    return (edges[-1] - edges[0]) / (edges.size - 1)
 
 
 def mean_period(edge_sets):
@@ -362,8 +387,7 @@ def run_transient(args):
     corner, deck_text, name, record, stop = args
     _, cpu = ngspice.run_timed(deck_text, corner.folder, name)
     wave = ngspice.table(corner.folder / record, stop=stop)
-    edges = rising_edges(wave["time"], wave["v(ck)"], corner.vdd / 2, T_SETTLE)
-    return edges, cpu
+    return rising_edges(wave["time"], wave["v(ck)"], corner.vdd / 2, 0.0), cpu
 
 
 def main():
@@ -425,30 +449,35 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         results = list(pool.map(run_transient, jobs))
     (quiet, cpu_quiet), noisy = results[0], results[1:]
-    edge_sets = [edges for edges, _ in noisy]
     cpu_runs = [cpu for _, cpu in noisy]
 
+    # Edges from the settled part, the same edges in every run
+    first = int(np.searchsorted(quiet, T_SETTLE))
+    stack = aligned([quiet] + [edges for edges, _ in noisy], CYCLES // 2)[:, first:]
+    quiet, edge_sets = stack[0], list(stack[1:])
+
     # Figures
+    k_max = max(SIGMA_AT)
     period = mean_period(edge_sets)
-    sigma = accumulated_jitter(edge_sets, max(SIGMA_AT))
-    floor = accumulated_jitter([quiet], max(SIGMA_AT))
+    sigma = accumulated_jitter(edge_sets, k_max)
+    raw = np.mean([delay_spread(edges, k_max) ** 2 for edges in edge_sets], axis=0) ** 0.5
+    floor = delay_spread(quiet, k_max)
     c_t, intercept = jitter_slope(sigma[:K_MAX], period)
-    c_quiet, _ = jitter_slope(floor[:K_MAX], period)
     figures = {
         "band": band, "vctrl_v": vctrl, "freq_ghz": 1e-9 / period,
-        "step_ps": step * 1e12, "hold_ps": hold * 1e12, "cycles": min(e.size for e in edge_sets) - 1,
+        "step_ps": step * 1e12, "hold_ps": hold * 1e12, "cycles": quiet.size - 1,
         "seeds": len(SEEDS),
         "sigma_cycle_fs": 1e15 * np.sqrt(c_t * period),
         "c_t_s": c_t, "intercept_fs2": intercept * 1e30,
         "l_1mhz_dbc": phase_noise_dbc(c_t, 1 / period, OFFSET),
-        "quiet_sigma1_fs": floor[0] * 1e15,
-        "quiet_c_t_s": c_quiet,
+        "quiet_period_drift_ppm": 1e6 * (period_of(quiet[quiet.size // 2:]) / period_of(quiet[:quiet.size // 2 + 1]) - 1),
         "noise_flatness_pct": 100 * flatness,
         "cpu_bias_min": cpu_bias / 60, "cpu_noise_min": cpu_noise / 60,
         "cpu_quiet_min": cpu_quiet / 60, "cpu_seed_max_min": max(cpu_runs) / 60,
     }
     for k in SIGMA_AT:
         figures[f"sigma_{k}_fs"] = sigma[k - 1] * 1e15
+        figures[f"raw_sigma_{k}_fs"] = raw[k - 1] * 1e15
         figures[f"quiet_sigma_{k}_fs"] = floor[k - 1] * 1e15
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_min"] = (usage.ru_utime + usage.ru_stime) / 60

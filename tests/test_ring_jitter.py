@@ -64,6 +64,34 @@ def test_quiet_train_far_below():
     assert np.all(quiet < 0.1 * noisy)
 
 
+def test_common_drift_removed():
+    # A frequency ramp shared by every seed leaves the spread between seeds alone
+    rng = np.random.default_rng(9)
+    sigma = 30e-15
+    drift = 1e-6 * PERIOD * np.arange(301) ** 2
+    sets = [edges + drift for edges in walk(8, 301, sigma, rng)]
+    c_t, _ = rj.jitter_slope(rj.accumulated_jitter(sets, 60), rj.mean_period(sets))
+    assert c_t == pytest.approx(sigma ** 2 / PERIOD, rel=0.1)
+    assert rj.delay_spread(sets[0], 60)[59] > 3 * np.sqrt(60) * sigma
+
+
+def test_delay_spread_of_one_run():
+    edges = np.arange(301) * PERIOD + np.where(np.arange(301) % 2, 10e-15, -10e-15)
+    spread = rj.delay_spread(edges, 10)
+    assert spread[0] == pytest.approx(20e-15, rel=1e-3)
+    assert spread[1] == pytest.approx(0.0, abs=1e-20)
+
+
+def test_runs_out_of_line_fail():
+    rng = np.random.default_rng(10)
+    sets = walk(4, 301, 30e-15, rng)
+    sets[2] = sets[2][1:]
+    with pytest.raises(rj.JitterError):
+        rj.accumulated_jitter(sets, 60)
+    with pytest.raises(rj.JitterError):
+        rj.accumulated_jitter(sets[:1], 60)
+
+
 def test_rising_edges_read():
     # The random walk is on the rising edges alone; the falling edges are regular.
     rng = np.random.default_rng(4)
@@ -73,8 +101,7 @@ def test_rising_edges_read():
     time, value = clock(rises, falls)
     edges = rj.rising_edges(time, value, SUPPLY / 2, 0.0)
     np.testing.assert_allclose(edges, rises, atol=1e-18)
-    jitter = rj.accumulated_jitter([edges], 60)
-    assert jitter[0] == pytest.approx(sigma, rel=0.2)
+    assert rj.delay_spread(edges, 60)[0] == pytest.approx(sigma, rel=0.2)
 
 
 def test_slope_sign_and_scale():
@@ -123,6 +150,8 @@ def test_too_short_fails():
         rj.accumulated_jitter(walk(2, 100, 30e-15, rng), 60)
     with pytest.raises(rj.JitterError):
         rj.accumulated_jitter([], 10)
+    with pytest.raises(rj.JitterError):
+        rj.delay_spread(np.arange(15) * PERIOD, 10)
 
 
 def test_garbled_edges_fail():
@@ -130,7 +159,9 @@ def test_garbled_edges_fail():
     edges = walk(1, 301, 30e-15, rng)[0]
     for bad in (np.where(np.arange(301) == 50, np.nan, edges), edges[::-1]):
         with pytest.raises(rj.JitterError):
-            rj.accumulated_jitter([bad], 10)
+            rj.accumulated_jitter([edges, bad], 10)
+        with pytest.raises(rj.JitterError):
+            rj.delay_spread(bad, 10)
 
 
 def test_garbled_waveform_fails():
