@@ -63,7 +63,7 @@ def inverter_devices(lines):
     devices = []
     for line in lines[1:]:
         words = line.split()
-        if len(words) < 6 or not words[0][0] in "Nn":
+        if len(words) < 6 or words[0][0] not in "Nn":
             continue
         name, drain, gate, source, bulk = words[:5]
         if gate in ports or drain in ports or source not in supplies:

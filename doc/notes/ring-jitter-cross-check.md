@@ -27,7 +27,7 @@ The transient settings are listed below. CPU times are those of each ngspice pro
 
 ## 3. Results
 
-The accumulated jitter sigma(k) is the spread of the k-cycle delay between the eight seeds at each start edge, averaged over the start edges. Timing common to every seed drops out of it. The slope is a fit of sigma^2(k) = a + c_t k T over k = 1 to 60, weighted by 1/k, and the single-sideband phase noise is L(f) = f0^2 c_t / f^2.
+The accumulated jitter sigma(k) is the spread of the k-cycle delay between the eight seeds at each start edge, averaged over the start edges. Timing common to every seed drops out of it. The slope is a fit of sigma^2(k) = a + c_t k T over k = 1 to 60, each residual scaled by 1/k, and the single-sideband phase noise is L(f) = f0^2 c_t / f^2.
 
 The table below gives the figures of the run on commit f8d20dd (schematic, pre-layout).
 
@@ -58,4 +58,4 @@ At one cycle the noiseless floor is 133 times below the noisy variance. It grows
 
 The cross-check covers the white (thermal) drain current noise of the six stage devices, cyclostationary over the cycle, on the schematic at tt. Flicker noise is left out because `trrandom` is white, so the figures are the ring's thermal part only and lie below the ring's whole phase noise at 1 MHz. The band-switch devices and band capacitors, the output inverter, the level restore, the regulator and the reference are noiseless in these runs. Each device's noise is independent of the others, and the noise induced at the gate is not included.
 
-The time step was not varied, so the effect of the 0.667 ps step on the slope has not been checked. With eight seeds of 300 cycles the statistical error of c_t is of order 10 %.
+The time step was not varied, so the effect of the 0.667 ps step on the slope has not been checked. A synthetic random walk with the same eight runs of 300 cycles gives c_t back within 10 % in the bench's tests, so the statistical error of this c_t is of that order.
