@@ -410,7 +410,7 @@ def plot(path, data, title):
     grid = data["grid"]
     for name, values in data["sources"].items():
         axes.semilogx(grid, 10 * np.log10(values / 2), label=name)
-    axes.semilogx(grid, 10 * np.log10(data["total"] / 2), "k", linewidth=2, label="total")
+    axes.semilogx(grid, 10 * np.log10(data["total"] / 2), "k--", linewidth=1.5, label="total")
     axes.set_xlabel("offset from 7.5 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(title)
