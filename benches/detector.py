@@ -130,6 +130,13 @@ BIAS_NODES     = ("ib_m", "ib_r")
 BIAS_SPAN      = 1e-9
 BIAS_DRIFT     = 0.1e-3         # about 0.15 % of the leg current at ss_cold
 
+# Nominal ib_m and ib_r at the release are 0.292, 0.316 and 0.333 V at ff_hot,
+# tt and ss_cold. The window adds 0.1 V either side, about four times the
+# spread that the seeded thresholds of the pump diode and iref's leg should
+# give (an estimate, not a seed run), and still refuses an iref that never
+# started, whose flat 0 V has no drift.
+BIAS_LEVEL     = (0.19, 0.435)
+
 BIAS_LOADS = """\
 ndcp   ib_cp  ib_cp  0 0 nmos_lvt nfin=2 l=20n
 ndldo  ib_ldo ib_ldo 0 0 nmos_lvt nfin=2 l=20n
@@ -169,8 +176,27 @@ def bias_drift(wave, release, span=BIAS_SPAN):
     return float(drift)
 
 
+def bias_levels(wave, release):
+    """Level of each pump bias node at the release."""
+    time = wave["time"]
+    if not time[0] <= release <= time[-1]:
+        raise ValueError("the run does not reach the release")
+    levels = {}
+    for node in BIAS_NODES:
+        level = float(np.interp(release, time, wave[f"v({node})"]))
+        if not np.isfinite(level):
+            raise ValueError(f"{node} is not finite")
+        levels[node] = level
+    return levels
+
+
 def check_bias(wave, release):
-    """The pump bias has settled by the release."""
+    """The pump bias has started and settled by the release."""
+    low, high = BIAS_LEVEL
+    for node, level in bias_levels(wave, release).items():
+        if not low <= level <= high:
+            raise ValueError(f"{node} is at {level * 1e3:.1f} mV at the release, outside "
+                             f"{low * 1e3:.0f} to {high * 1e3:.0f} mV, so iref has not started or is far off")
     drift = bias_drift(wave, release)
     if drift > BIAS_DRIFT:
         raise ValueError(f"the pump bias still moved {drift * 1e3:.3f} mV in the last "

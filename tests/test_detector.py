@@ -181,6 +181,31 @@ def test_check_bias_refuses_a_bias_still_moving():
         detector.check_bias(wave, release)
 
 
+def test_check_bias_refuses_an_iref_that_never_started():
+    wave, release = bias_wave(0.0, 0.0)
+    flat = dict(wave, **{"v(ib_m)": np.zeros_like(wave["time"]), "v(ib_r)": np.zeros_like(wave["time"])})
+    with pytest.raises(ValueError, match="not started"):
+        detector.check_bias(flat, release)
+    # one leg at zero is enough, in either order
+    for node in ("v(ib_m)", "v(ib_r)"):
+        with pytest.raises(ValueError, match=node[2:-1]):
+            detector.check_bias(dict(wave, **{node: np.zeros_like(wave["time"])}), release)
+
+
+@pytest.mark.parametrize("level", [0.10, 0.60])
+def test_check_bias_refuses_a_level_far_off(level):
+    wave, release = bias_wave(0.0, 0.0)
+    with pytest.raises(ValueError, match="far off"):
+        detector.check_bias(dict(wave, **{"v(ib_r)": np.full_like(wave["time"], level)}), release)
+
+
+@pytest.mark.parametrize("level", [0.292, 0.316, 0.333])
+def test_check_bias_passes_the_nominal_levels(level):
+    wave, release = bias_wave(0.0, 0.0)
+    steady = {name: (np.full_like(values, level) if name != "time" else values) for name, values in wave.items()}
+    assert detector.check_bias(steady, release) == pytest.approx(0.0, abs=1e-12)
+
+
 def test_bias_drift_refuses_a_missing_garbled_or_short_run():
     wave, release = bias_wave(0.0, 0.0)
     with pytest.raises(KeyError):
