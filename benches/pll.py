@@ -143,6 +143,7 @@ def pump(corner, measured, notes):
     measured["icp_unit_a"] = pick(result, ("up_current", "icp_a"), "pump.measure") / k
     measured["pump_mismatch"] = pick(result, ("mismatch_pct",), "pump.measure") / 100
     measured["r_ohm"] = pick(result, ("resistance", "r_ohm"), "pump.measure") * k / corner.params["rscale"]
+    measured["pfd_reset_s"] = pick(result, ("reset_ps",), "pump.measure") * 1e-12
     notes.append(f"pump: pump.measure at rc code {code}")
 
 

@@ -79,6 +79,16 @@ def pulse_widths(t, v, level):
     return np.array(widths)
 
 
+def reset_width(t, up, dn, level, start, stop):
+    """Mean width of the last up and the last down pulse between start and stop."""
+    t = np.asarray(t, float)
+    if not inside_record(t, start, stop):
+        raise ValueError("reset window outside the record")
+    inside = (t > start) & (t < stop)
+    widths = [pulse_widths(t[inside], np.asarray(wave, float)[inside], level)[-1] for wave in (up, dn)]
+    return float(sum(widths) / 2)
+
+
 def inside_record(t, start, stop):
     slack = 1e-6 * (t[-1] - t[0])
     return t[0] - slack <= start < stop <= t[-1] + slack
@@ -370,18 +380,31 @@ def filter_resistance(corner, folder, codes, sweep=True, name="lf_dc"):
 # Model interface
 # -----------------------------------------------------------------------------
 
+def reset_run(corner, folder, code):
+    """PFD reset width (s) at zero phase offset, read at the third reference edge
+    with vctrl held at vmid."""
+    ngspice.run(pfd_cp_deck(corner, 0.0, code), folder, "measure_reset")
+    data = ngspice.table(folder / "pfd_cp.txt")
+    (folder / "pfd_cp.txt").rename(folder / "measure_reset.txt")
+    centre = 1e-9 + 2 * PERIOD
+    return reset_width(data["time"], data["v(up)"], data["v(dn)"], corner.vdd / 2,
+                       centre - PERIOD / 2, centre + PERIOD / 2)
+
+
 def measure(corner, code):
-    """Up current at vmid (A), worst up/dn mismatch over the control window (%)
-    and the filter R at vmid (ohm), all at rc code `code` on the corner's
-    schematics."""
+    """Up current at vmid (A), worst up/dn mismatch over the control window (%),
+    the filter R at vmid (ohm) and the PFD reset width (ps), all at rc code
+    `code` on the corner's schematics."""
     trim_factor(code)
     folder = corner.folder / f"measure_{code}"
     try:
         pump = pump_dc(corner, folder, (code,), points=MEASURE_POINTS, name="measure_pump")[code]
         resistance = filter_resistance(corner, folder, (code,), sweep=False, name="measure_lf")[code]
+        reset = reset_run(corner, folder, code)
     except ValueError as error:
         raise ngspice.SimulationError(f"measure at code {code}: {error}") from None
-    return {"up_current": pump["up"], "mismatch_pct": pump["mismatch"], "resistance": resistance["ohm"]}
+    return {"up_current": pump["up"], "mismatch_pct": pump["mismatch"], "resistance": resistance["ohm"],
+            "reset_ps": reset * 1e12}
 
 
 # -----------------------------------------------------------------------------
@@ -613,10 +636,7 @@ def pfd_cp(corner, folder, code, icp, steps):
     t = data["time"]
     centre = centres[list(offsets).index(0)]
     start, stop = centre - PERIOD / 2, centre + PERIOD / 2
-    inside = (t > start) & (t < stop)
-    up = pulse_widths(t[inside], data["v(up)"][inside], vdd / 2)
-    dn = pulse_widths(t[inside], data["v(dn)"][inside], vdd / 2)
-    reset = (up[-1] + dn[-1]) / 2
+    reset = reset_width(t, data["v(up)"], data["v(dn)"], vdd / 2, start, stop)
     power = -charge(t, data["i(vddp)"], start, stop) / PERIOD * vdd
     zero = results[0]
     early = [results[o] for o in OFFSETS_PS]

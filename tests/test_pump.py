@@ -294,6 +294,53 @@ def test_measure_failed_run_raises(tmp_path, monkeypatch):
         pump.measure(missing_kit_corner(tmp_path), 8)
 
 
+def pulses(t, starts, width, vdd=0.7):
+    wave = np.zeros_like(t)
+    for start in starts:
+        wave[(t >= start) & (t < start + width)] = vdd
+    return wave
+
+
+def test_reset_width_is_the_mean_of_the_last_pulses_in_the_window():
+    t = np.arange(0, 10e-9, 0.5 * PS)
+    up = pulses(t, (1e-9, 4.2e-9, 7.4e-9), 44 * PS)
+    dn = pulses(t, (1e-9, 4.2e-9, 7.4e-9), 40 * PS)
+    # a wide earlier pulse outside the window is not read
+    up = np.maximum(up, pulses(t, (2e-9,), 300 * PS))
+    width = pump.reset_width(t, up, dn, 0.35, 5.8e-9, 9e-9)
+    assert width == pytest.approx(42 * PS, abs=1 * PS)
+    # in the other order of up and down the mean is the same
+    assert pump.reset_width(t, dn, up, 0.35, 5.8e-9, 9e-9) == pytest.approx(width)
+
+
+def test_reset_width_fails_without_a_pulse_or_outside_the_record():
+    t = np.arange(0, 10e-9, 0.5 * PS)
+    up = pulses(t, (7.4e-9,), 40 * PS)
+    with pytest.raises(ValueError):
+        pump.reset_width(t, up, np.zeros_like(t), 0.35, 5.8e-9, 9e-9)
+    with pytest.raises(ValueError):
+        pump.reset_width(t, up, up, 0.35, 8e-9, 12e-9)
+
+
+def test_measure_returns_the_reset_width(tmp_path, monkeypatch):
+    monkeypatch.setattr(pump, "pump_dc", lambda *a, **k: {8: {"up": 40e-6, "mismatch": 0.5}})
+    monkeypatch.setattr(pump, "filter_resistance", lambda *a, **k: {8: {"ohm": 1.2e3}})
+    t = np.arange(0, 10e-9, 0.5 * PS)
+    edges = [1e-9 + k * pump.PERIOD for k in range(3)]
+
+    def run(deck, folder, name):
+        assert "fb offset 0 ps" in deck and name == "measure_reset"
+        folder.mkdir(parents=True, exist_ok=True)
+        rows = np.column_stack([t, np.zeros_like(t), pulses(t, edges, 38 * PS), pulses(t, edges, 42 * PS),
+                                np.zeros_like(t)])
+        np.savetxt(folder / "pfd_cp.txt", rows, header="time i(vc) v(up) v(dn) i(vddp)", comments="")
+        return ""
+    monkeypatch.setattr(pump.ngspice, "run", run)
+    result = pump.measure(missing_kit_corner(tmp_path), 8)
+    assert result["reset_ps"] == pytest.approx(40.0, abs=1.0)
+    assert result["up_current"] == 40e-6 and result["resistance"] == 1.2e3
+
+
 def test_measure_code_outside_range_fails(tmp_path):
     with pytest.raises(ValueError):
         pump.measure(missing_kit_corner(tmp_path), 16)
