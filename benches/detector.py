@@ -29,9 +29,27 @@ RAMP      = 100e-12
 FINE_STEP = 5e-12
 PARALLEL  = 2
 
+# Threshold cases: mode, leg and the error of the leg-on case, each near the
+# turn the drawn leg should give (thr1 one band step of the calibration pump,
+# thr0 I/57 of the monitor pump), at the least latency. The monitor mode has
+# its own plain +-1 % cases for its gain and offset.
+MODE_CALIBRATION = 0
+MODE_MONITOR     = 1
+THRESHOLDS = {
+    "band":    (MODE_CALIBRATION, "thr1", -0.08),
+    "monitor": (MODE_MONITOR,     "thr0", -0.02),
+}
+
 
 def case_list():
     return [(error, latency) for latency in LATENCIES for error in ERRORS + EXTREMES]
+
+
+def threshold_cases():
+    """(error, latency, mode, leg) of the runs that the threshold fits read
+    beside the plain calibration cases at the least latency."""
+    cases = [(error, LATENCIES[0], MODE_MONITOR, None) for error in (+0.01, -0.01)]
+    return cases + [(error, LATENCIES[0], mode, leg) for mode, leg, error in THRESHOLDS.values()]
 
 
 def expected_bit(error):
@@ -103,16 +121,48 @@ def worst_margin(differences):
     return float(np.min(np.abs(values)))
 
 
-def gain_and_offset(results, latency):
+def plain(result, mode=MODE_CALIBRATION):
+    """A case run in the mode with both threshold legs low."""
+    return result.get("mode", MODE_CALIBRATION) == mode and result.get("leg") is None
+
+
+def gain_and_offset(results, latency, mode=MODE_CALIBRATION):
     """Slope of vm - vr in V per unit error, and the error where it crosses zero, from +-1 %."""
     by_error = {result["error"]: result["difference"]
-                for result in results if result["latency"] == latency}
+                for result in results if result["latency"] == latency and plain(result, mode)}
     if +0.01 not in by_error or -0.01 not in by_error:
-        raise ValueError(f"the +-1 % cases at latency {latency} are missing")
+        raise ValueError(f"the +-1 % cases at latency {latency} in mode {mode} are missing")
     slope = (by_error[+0.01] - by_error[-0.01]) / 0.02
     if slope >= 0:
         raise ValueError(f"vm - vr does not fall with the period error (slope {slope})")
     return slope, -(by_error[+0.01] + by_error[-0.01]) / 2 / slope
+
+
+def threshold(results, mode, leg, latency=LATENCIES[0]):
+    """Shift of the decision's turn by an asserted leg, as a fraction of the
+    period; positive when the leg raises vr, so the oscillator must be fast by
+    that much more to read fast."""
+    slope, turn_plain = gain_and_offset(results, latency, mode)
+    legged = [result for result in results if result["latency"] == latency
+              and result.get("mode", MODE_CALIBRATION) == mode and result.get("leg") == leg]
+    if len(legged) != 1:
+        raise ValueError(f"{len(legged)} cases with {leg} asserted in mode {mode} at latency {latency}, "
+                         "one expected")
+    case = legged[0]
+    if not np.isfinite(case["difference"]):
+        raise ValueError(f"vm - vr with {leg} asserted is not finite")
+    turn = case["error"] - case["difference"] / slope
+    shift = turn_plain - turn
+    if shift <= 0:
+        raise ValueError(f"{leg} moves the turn by {shift * 100:+.3f} % of period; the leg only raises vr")
+    return float(shift)
+
+
+def thresholds(results):
+    """theta_band and theta_monitor in the plant's unit, and the monitor gain in V per unit error."""
+    figures = {f"theta_{name}": threshold(results, mode, leg) for name, (mode, leg, _) in THRESHOLDS.items()}
+    figures["monitor_slope"], _ = gain_and_offset(results, LATENCIES[0], MODE_MONITOR)
+    return figures
 
 
 # -----------------------------------------------------------------------------
@@ -223,6 +273,10 @@ Nn2 out mid 0   0   nmos_lvt nfin=4 l=20n
 """
 
 
+def case_title(mode, leg):
+    return ("" if mode == MODE_CALIBRATION else ", monitor mode") + ("" if leg is None else f", {leg} asserted")
+
+
 def clock_time(error, latency):
     """Deck time of the comparator clock: settling, lead-in, window and tail."""
     return SETTLE + first_edge(error, latency) + window_end(error, latency) + TAIL
@@ -235,14 +289,35 @@ def trim_levels(code):
     return [(int(code) >> bit) & 1 for bit in range(6)]
 
 
-def compare_instance(code=32):
-    """The freq_compare instance of the bench, with its trim bits."""
+LEGS = ("thr0", "thr1")
+
+
+def compare_instance(code=32, mode=MODE_CALIBRATION, leg=None):
+    """The freq_compare instance of the bench, with its trim bits, mode0 and one threshold leg."""
+    if mode not in (MODE_CALIBRATION, MODE_MONITOR) or leg not in (None,) + LEGS:
+        raise ValueError(f"mode {mode!r} with leg {leg!r} is not a detector case")
     bits = " ".join(f"t{bit}" for bit in range(6))
-    return f"xfc vdd 0 ref fb det_rst det_en ofs_en 0 0 0 0 det_rst cmp_clk vmid ib_m ib_r 0 0 0 vdd {bits} cmp_q freq_compare\n"
+    mode0 = "mode0" if mode == MODE_MONITOR else "0"
+    legs = " ".join(name if name == leg else "0" for name in LEGS)
+    return (f"xfc vdd 0 ref fb det_rst det_en ofs_en {mode0} 0 {legs} det_rst cmp_clk vmid ib_m ib_r "
+            f"0 0 0 vdd {bits} cmp_q freq_compare\n")
+
+
+def leg_sources(first, mode=MODE_CALIBRATION, leg=None):
+    """mode0 held, and the leg asserted for the reference period from the first counted edge."""
+    lines = ""
+    if mode == MODE_MONITOR:
+        lines += "vmode  mode0 0 {vdd}\n"
+    if leg is not None:
+        end = first + PERIOD
+        lines += (f"vlegs  legs 0 pwl(0 0 {first:.6g} 0 {first + EDGE:.6g} {{vdd}} "
+                  f"{end:.6g} {{vdd}} {end + EDGE:.6g} 0)\n"
+                  f"xdleg  legs {leg} vdd driver\n")
+    return lines
 
 
 def case_deck(corner, error, latency, code=32, offset_trim=False, circuit=None, probes=None,
-              bias=None):
+              bias=None, mode=MODE_CALIBRATION, leg=None):
     # The deck skips the operating point, which did not converge at -40 C. It
     # starts from zero on every node but vmid and the integrators, and holds
     # det_rst for 15 ns while iref starts and the pump bias settles (12 ns at
@@ -258,9 +333,14 @@ def case_deck(corner, error, latency, code=32, offset_trim=False, circuit=None, 
     # With offset_trim the reference reaches the fb side of the detector
     # through its own copy of the divider path, so the latency given only
     # sets how long the window is allowed to run.
+    # A threshold leg is asserted for the one reference period that the logic
+    # gives it, from the first counted reference edge, because the leg sources
+    # for as long as it is held.
     feedback = PERIOD * (1 + error)
     first = SETTLE + first_edge(error, latency)
-    circuit = compare_instance() if circuit is None else circuit
+    if circuit is not None and (mode != MODE_CALIBRATION or leg is not None):
+        raise ValueError("a given circuit carries no mode or threshold pins")
+    circuit = compare_instance(code, mode, leg) if circuit is None else circuit
     probes = PROBES if probes is None else probes
     bias = bias_instance(corner) if bias is None else bias
     levels = "".join(f"vt{bit}    t{bit}   0 {{vdd*{level}}}\n"
@@ -277,7 +357,7 @@ def case_deck(corner, error, latency, code=32, offset_trim=False, circuit=None, 
     stop = clock + DECISION
     count = int(round((DECISION + 5 * FINE_STEP) / FINE_STEP))
     comb = " ".join(f"{clock - 5 * FINE_STEP + k * FINE_STEP:.6g} {k % 2}m" for k in range(count + 1))
-    return f"""* detector bench: error {error:+.2f}, latency {latency * 1e9:.2f} ns
+    return f"""* detector bench: error {error:+.2f}, latency {latency * 1e9:.2f} ns{case_title(mode, leg)}
 {ngspice.includes(corner)}
 {DRIVER}
 * Supply and vmid string. The string is stiffer than the reference's own
@@ -302,9 +382,9 @@ xdrst  rsts det_rst vdd driver
 xden   ens  det_en  vdd driver
 xdck   cks  cmp_clk vdd driver
 
-* Calibration mode, thresholds off, integrators released with the detector
+* Mode, threshold legs, integrators released with the detector
 vofs   ofs_en 0 {ofs_level}
-{levels}{circuit}
+{leg_sources(first, mode, leg)}{levels}{circuit}
 
 .ic v(vmid)={{vdd/2}} v({probes["vm"]})={{vdd/2}} v({probes["vr"]})={{vdd/2}}
 
@@ -352,14 +432,14 @@ def read_case(wave, clock, vdd, probes=None):
     return vm, vr, bit
 
 
-def run_case(corner, index, error, latency):
+def run_case(corner, index, error, latency, mode=MODE_CALIBRATION, leg=None):
     folder = corner.folder / f"case{index:02d}"
-    deck, clock, stop = case_deck(corner, error, latency)
+    deck, clock, stop = case_deck(corner, error, latency, mode=mode, leg=leg)
     ngspice.run(deck, folder, "case")
     wave = ngspice.table(folder / "case.txt", stop=stop)
     check_bias(wave, SETTLE + RELEASE)
     vm, vr, bit = read_case(wave, clock, corner.vdd)
-    return {"error": error, "latency": latency, "vm": vm, "vr": vr,
+    return {"error": error, "latency": latency, "mode": mode, "leg": leg, "vm": vm, "vr": vr,
             "difference": vm - vr, "bit": bit}
 
 
@@ -370,10 +450,9 @@ def sign_map(results):
 
 def measure(corner):
     """Detector gain, crossings and sign map at a corner; raises SimulationError on a failed run."""
-    cases = case_list()
+    cases = [case + (MODE_CALIBRATION, None) for case in case_list()] + threshold_cases()
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
-        jobs = [pool.submit(run_case, corner, index, error, latency)
-                for index, (error, latency) in enumerate(cases)]
+        jobs = [pool.submit(run_case, corner, index, *case) for index, case in enumerate(cases)]
         try:
             results = [job.result() for job in jobs]
         except ValueError as failure:
@@ -388,18 +467,23 @@ def measure(corner):
     try:
         slope, offset_least = gain_and_offset(results, LATENCIES[0])
         _, offset_greatest = gain_and_offset(results, LATENCIES[-1])
+        legs = thresholds(results)
     except ValueError as failure:
         raise ngspice.SimulationError(str(failure)) from None
+    calibration = [result for result in results if plain(result)]
     return {
         "results":                     results,
-        "sign_map":                    sign_map(results),
-        "sign_errors":                 sign_errors(results),
-        "cases":                       len(results),
-        "undecided":                   sum(result["bit"] is None for result in results),
-        "worst_margin_mv":             worst_margin([result["difference"] for result in results]) * 1e3,
+        "sign_map":                    sign_map(calibration),
+        "sign_errors":                 sign_errors(calibration),
+        "cases":                       len(calibration),
+        "undecided":                   sum(result["bit"] is None for result in calibration),
+        "worst_margin_mv":             worst_margin([result["difference"] for result in calibration]) * 1e3,
         "gain_mv_per_pct":             -slope * 1e3 / 100,
         "offset_pct_least_latency":    offset_least * 100,
         "offset_pct_greatest_latency": offset_greatest * 100,
+        "theta_band_pct":              legs["theta_band"] * 100,
+        "theta_monitor_pct":           legs["theta_monitor"] * 100,
+        "monitor_gain_mv_per_pct":     -legs["monitor_slope"] * 1e3 / 100,
     }
 
 
@@ -408,10 +492,11 @@ def main():
     print(f"# iref from {iref_source(corner)}", file=sys.stderr)
     figures = measure(corner)
     for result in figures["results"]:
-        print(f"# error {result['error']:+.2f} latency {result['latency'] * 1e9:.2f} ns: "
+        print(f"# error {result['error']:+.2f} latency {result['latency'] * 1e9:.2f} ns"
+              f"{case_title(result['mode'], result['leg'])}: "
               f"vm {result['vm']:.4f} vr {result['vr']:.4f} "
               f"vm-vr {result['difference'] * 1e3:+.2f} mV bit {result['bit']} "
-              f"expected {expected_bit(result['error'])}", file=sys.stderr)
+              f"expected {expected_bit(result['error']) if plain(result) else '-'}", file=sys.stderr)
 
     ngspice.report({name: value for name, value in figures.items()
                     if name not in ("results", "sign_map")})

@@ -288,13 +288,21 @@ def preset(corner, measured, notes):
 # Detector
 # -----------------------------------------------------------------------------
 # The fit reads the gain and offset at the least and greatest latency (the
-# +-1 % cases) and the sign map at the greatest latency, which is the one the
-# plant's decisions use. The detector bench keeps the rest of the case table.
+# +-1 % cases), the sign map at the greatest latency, which is the one the
+# plant's decisions use, and the threshold legs' shifts with the monitor's gain
+# from the bench's threshold cases. The detector bench keeps the rest of the
+# case table.
 
 def detector_cases():
     least, greatest = detector_bench.LATENCIES[0], detector_bench.LATENCIES[-1]
     cases = [(error, greatest) for error in detector_bench.ERRORS + detector_bench.EXTREMES]
     return cases + [(error, least) for error in (+0.01, -0.01)]
+
+
+def detector_runs():
+    """(error, latency, mode, leg) of every detector run the model bench makes."""
+    plain = [case + (detector_bench.MODE_CALIBRATION, None) for case in detector_cases()]
+    return plain + detector_bench.threshold_cases()
 
 
 def detector_fit(results, period=parameters.T_REF):
@@ -303,29 +311,35 @@ def detector_fit(results, period=parameters.T_REF):
     try:
         slope, offset_least = detector_bench.gain_and_offset(results, least)
         _, offset_greatest = detector_bench.gain_and_offset(results, greatest)
+        legs = detector_bench.thresholds(results)
     except ValueError as error:
         raise FitError(str(error)) from None
+    plain = [result for result in results if detector_bench.plain(result)]
     wanted = {error for error, latency in detector_cases() if latency == greatest}
-    found = {result["error"] for result in results if result["latency"] == greatest}
+    found = {result["error"] for result in plain if result["latency"] == greatest}
     if wanted - found:
         raise FitError(f"sign map cases missing: {sorted(wanted - found)}")
-    sign_map = [[float(result["error"]), int(result["bit"])] for result in results
+    sign_map = [[float(result["error"]), int(result["bit"])] for result in plain
                 if result["latency"] == greatest and result["bit"] is not None]
     # The bench gives the error at which vm - vr crosses zero; the plant's
     # offset is the error that the detector adds, so the sign turns.
     return {
         "gain_cal_v_per_s": -slope / period,
+        "gain_mon_v_per_s": -legs["monitor_slope"] / period,
         "detector_offset": -offset_least,
         "detector_offset_per_s": -(offset_greatest - offset_least) / (greatest - least),
+        "theta_band": legs["theta_band"],
+        "theta_monitor": legs["theta_monitor"],
         "sign_map": sign_map,
     }
 
 
-def detector_case(corner, index, error, latency):
+def detector_case(corner, index, error, latency, mode=detector_bench.MODE_CALIBRATION, leg=None):
     try:
-        return detector_bench.run_case(corner, index, error, latency)
+        return detector_bench.run_case(corner, index, error, latency, mode, leg)
     except ValueError as failure:
-        raise ngspice.SimulationError(f"detector case {error:+.2f} at {latency * 1e9:.2f} ns: {failure}") from None
+        raise ngspice.SimulationError(f"detector case {error:+.2f} at {latency * 1e9:.2f} ns"
+                                      f"{detector_bench.case_title(mode, leg)}: {failure}") from None
 
 
 def detector_store(results, measured, notes):
@@ -509,8 +523,8 @@ def measure_blocks(corner):
 
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         jobs = [pool.submit(oscillator_lane), pool.submit(trim_lane)]
-        jobs += [pool.submit(detector_case, corner, index, error, latency)
-                 for index, (error, latency) in enumerate(detector_cases())]
+        jobs += [pool.submit(detector_case, corner, index, *case)
+                 for index, case in enumerate(detector_runs())]
         try:
             for job in jobs:
                 job.result()

@@ -465,8 +465,11 @@ class Plant:
         vm = self.integrate(pulses, gain, swing)
 
         # Thresholds, offsets and the trim
+        # thr_neg is ignored: the drawn legs only source into vr, so an
+        # asserted leg always asks the oscillator to be fast by theta. Turn
+        # the sign here once a sinking leg or a sign input is drawn.
         theta = params["theta_monitor"] * (pins["thr"] & 1) + params["theta_band"] * (pins["thr"] >> 1 & 1)
-        level = -gain * self.period * theta * (1 if pins["thr_neg"] == 0 else -1)
+        level = -gain * self.period * theta
         systematic = gain * self.period * self.trimmed_offset
         if not pins["ofs_en"]:
             systematic += gain * self.period * self.untrimmed

@@ -331,3 +331,94 @@ def test_garbled_short_or_partial_tables_fail():
     wave = ngspice.table(CASES / "detector_case_short.txt")
     with pytest.raises(KeyError):
         detector.integrators_at(wave, 0.5e-9, 0.7)
+
+
+# -----------------------------------------------------------------------------
+# Threshold legs
+# -----------------------------------------------------------------------------
+
+def legged_results(gain=0.36, offset=0.0012, band=0.085, monitor_gain=4.4, monitor_offset=-0.0026, watch=0.0138):
+    """vm - vr on straight lines in V per unit error, each leg moving the turn
+    towards fast by its threshold."""
+    results = []
+    for error, latency in detector.case_list():
+        results.append({"error": error, "latency": latency, "difference": -gain * (error - offset)})
+    for error, latency, mode, leg in detector.threshold_cases():
+        slope, turn = (monitor_gain, monitor_offset) if mode == detector.MODE_MONITOR else (gain, offset)
+        turn -= {None: 0.0, "thr0": watch, "thr1": band}[leg]
+        results.append({"error": error, "latency": latency, "mode": mode, "leg": leg,
+                        "difference": -slope * (error - turn)})
+    return results
+
+
+def test_threshold_cases_assert_each_leg_once_near_its_turn():
+    cases = detector.threshold_cases()
+    assert len(cases) == len(set(cases)) == 4
+    assert (-0.08, detector.LATENCIES[0], 0, "thr1") in cases
+    assert (-0.02, detector.LATENCIES[0], 1, "thr0") in cases
+    assert {(+0.01, 1, None), (-0.01, 1, None)} <= {(e, m, leg) for e, _, m, leg in cases}
+
+
+def test_thresholds_known_shifts_and_monitor_gain():
+    legs = detector.thresholds(legged_results())
+    assert legs["theta_band"] == pytest.approx(0.085)
+    assert legs["theta_monitor"] == pytest.approx(0.0138)
+    assert legs["monitor_slope"] == pytest.approx(-4.4)
+    # unequal thresholds in the other order stay with their own legs
+    legs = detector.thresholds(legged_results(band=0.0138, watch=0.085))
+    assert (legs["theta_band"], legs["theta_monitor"]) == pytest.approx((0.0138, 0.085))
+
+
+def test_threshold_is_the_shift_from_the_plain_turn_not_the_turn():
+    # a large plain offset must not enter the threshold
+    legs = detector.thresholds(legged_results(offset=0.02, monitor_offset=-0.01))
+    assert legs["theta_band"] == pytest.approx(0.085)
+    assert legs["theta_monitor"] == pytest.approx(0.0138)
+
+
+def test_threshold_refuses_a_leg_that_lowers_vr():
+    with pytest.raises(ValueError, match="only raises vr"):
+        detector.thresholds(legged_results(band=-0.02))
+
+
+@pytest.mark.parametrize("drop", [
+    lambda r: r.get("leg") == "thr1",
+    lambda r: r.get("leg") == "thr0",
+    lambda r: r.get("mode") == 1 and r.get("leg") is None and r["error"] < 0,
+    lambda r: r.get("mode", 0) == 0 and r.get("leg") is None and r["error"] == +0.01
+              and r["latency"] == detector.LATENCIES[0],
+])
+def test_thresholds_refuse_a_missing_case(drop):
+    with pytest.raises(ValueError):
+        detector.thresholds([result for result in legged_results() if not drop(result)])
+
+
+def test_thresholds_refuse_a_repeated_or_garbled_leg_case():
+    results = legged_results()
+    repeated = results + [dict(next(r for r in results if r.get("leg") == "thr1"), error=-0.05)]
+    with pytest.raises(ValueError, match="one expected"):
+        detector.thresholds(repeated)
+    garbled = [dict(r, difference=math.nan) if r.get("leg") == "thr0" else r for r in results]
+    with pytest.raises(ValueError):
+        detector.thresholds(garbled)
+
+
+def test_leg_case_deck_asserts_the_leg_for_one_period(cells):
+    deck, clock, _ = detector.case_deck(corner(cells), -0.02, 0.05e-9, mode=1, leg="thr0")
+    first = detector.SETTLE + detector.first_edge(-0.02, 0.05e-9)
+    points = re.search(r"^vlegs\s+legs 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    times = [float(value) for value in points[0::2]]
+    assert times[1] == pytest.approx(first)
+    assert times[3] - times[1] == pytest.approx(T)
+    assert times[-1] < clock
+    assert "xdleg  legs thr0 vdd driver" in deck and "vmode  mode0 0 {vdd}" in deck
+    assert "ofs_en mode0 0 thr0 0 det_rst" in deck
+    deck, _, _ = detector.case_deck(corner(cells), -0.08, 0.05e-9, leg="thr1")
+    assert "ofs_en 0 0 0 thr1 det_rst" in deck and "vmode" not in deck
+
+
+def test_leg_case_deck_refuses_a_given_circuit_or_unknown_leg(cells):
+    with pytest.raises(ValueError):
+        detector.case_deck(corner(cells), -0.08, 0.05e-9, circuit="xfc a b freq_compare\n", leg="thr1")
+    with pytest.raises(ValueError):
+        detector.case_deck(corner(cells), -0.08, 0.05e-9, leg="thr2")

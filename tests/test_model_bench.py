@@ -96,6 +96,35 @@ def test_capacitors_from_netlist(tmp_path):
     assert measured == {"c1_f": pytest.approx(133e-12), "c2_f": pytest.approx(5.6e-12)}
 
 
+def test_pump_stores_the_measured_reset_width(monkeypatch):
+    import types
+    corner = types.SimpleNamespace(params={"rscale": 1.0})
+    result = {"up_current": 40e-6, "mismatch_pct": 0.5, "resistance": 1.2e3, "reset_ps": 43.5}
+    monkeypatch.setattr(pll.pump_bench, "measure", lambda c, code: dict(result))
+    measured, notes = {"rc_code": 8}, []
+    pll.pump(corner, measured, notes)
+    assert measured["pfd_reset_s"] == pytest.approx(43.5e-12)
+    monkeypatch.setattr(pll.pump_bench, "measure",
+                        lambda c, code: {k: v for k, v in result.items() if k != "reset_ps"})
+    with pytest.raises(ngspice.SimulationError, match="reset_ps"):
+        pll.pump(corner, {"rc_code": 8}, [])
+
+
+def test_plant_table_takes_the_measured_reset_thresholds_and_monitor_gain():
+    import parameters
+    fit = pll.detector_fit(detector_results())
+    measured = {key: fit[key] for key in ("theta_band", "theta_monitor", "gain_mon_v_per_s")}
+    measured["pfd_reset_s"] = 43.5e-12
+    table = parameters.assemble("tt", measured)
+    assert table["theta_band"] == pytest.approx(0.083) and table["theta_monitor"] == pytest.approx(0.0175)
+    assert table["pfd_reset_s"] == pytest.approx(43.5e-12)
+    assert table["gain_mon_v_per_s"] == pytest.approx(60e-3 * 100 / 3.2e-9)
+    for key in measured:
+        assert key not in table["not_measured"] and key in parameters.TOLERANCE
+    first = parameters.assemble("tt")
+    assert {"theta_band", "theta_monitor", "pfd_reset_s"} <= set(first["not_measured"])
+
+
 def test_capacitors_missing_fail(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST.replace("C2 vctrl", "CX vctrl"))
@@ -232,20 +261,29 @@ def test_logic_cases_missing_key_fails():
 LEAST, GREATEST = detector.LATENCIES[0], detector.LATENCIES[-1]
 
 
-def detector_results(gain=8e-3, crossing=(0.002, -0.004), flip=None):
-    """vm - vr = -gain * (error - crossing) in V per percent, bits by the sign."""
+def detector_results(gain=8e-3, crossing=(0.002, -0.004), flip=None, monitor=(60e-3, 0.001),
+                     band=0.083, watch=0.0175):
+    """vm - vr = -gain * (error - crossing) in V per percent, bits by the sign;
+    the monitor mode at its own gain and crossing, and each asserted leg moving
+    the crossing by its threshold towards fast."""
     results = []
-    for (error, latency) in pll.detector_cases():
-        zero = crossing[0] if latency == LEAST else crossing[1]
-        difference = -gain * 100 * (error - zero)
-        bit = int(error < 0) if error != flip else int(error > 0)
-        results.append({"error": error, "latency": latency, "difference": difference, "bit": bit})
+    for (error, latency, mode, leg) in pll.detector_runs():
+        slope, zero = (monitor if mode == detector.MODE_MONITOR
+                       else (gain, crossing[0] if latency == LEAST else crossing[1]))
+        zero -= {None: 0.0, "thr1": band, "thr0": watch}[leg]
+        difference = -slope * 100 * (error - zero)
+        bit = int(error < zero) if error != flip else int(error > zero)
+        results.append({"error": error, "latency": latency, "mode": mode, "leg": leg,
+                        "difference": difference, "bit": bit})
     return results
 
 
 def test_detector_cases_are_what_the_fit_reads():
     cases = pll.detector_cases()
     assert len(cases) == len(set(cases)) == 15
+    runs = pll.detector_runs()
+    assert len(runs) == len(set(runs)) == 19
+    assert {(error, latency) for error, latency, mode, leg in runs if mode == 0 and leg is None} == set(cases)
     assert {(+0.01, LEAST), (-0.01, LEAST), (+0.01, GREATEST), (-0.01, GREATEST)} <= set(cases)
     assert {error for error, latency in cases if latency == GREATEST} == set(detector.ERRORS + detector.EXTREMES)
 
@@ -257,6 +295,25 @@ def test_detector_fit_known_gain_and_offset():
     assert fit["detector_offset_per_s"] == pytest.approx(0.006 / (GREATEST - LEAST))
     assert len(fit["sign_map"]) == 13
     assert all(bit == int(error < 0) for error, bit in fit["sign_map"])
+
+
+def test_detector_fit_takes_the_measured_thresholds_and_monitor_gain():
+    fit = pll.detector_fit(detector_results())
+    assert fit["theta_band"] == pytest.approx(0.083)
+    assert fit["theta_monitor"] == pytest.approx(0.0175)
+    assert fit["gain_mon_v_per_s"] == pytest.approx(60e-3 * 100 / 3.2e-9)
+    # unequal thresholds the other way round stay with their own legs
+    swapped = pll.detector_fit(detector_results(band=0.0175, watch=0.083))
+    assert (swapped["theta_band"], swapped["theta_monitor"]) == pytest.approx((0.0175, 0.083))
+
+
+def test_detector_fit_refuses_a_missing_threshold_case():
+    results = detector_results()
+    for leg in ("thr0", "thr1"):
+        with pytest.raises(pll.FitError, match=leg):
+            pll.detector_fit([r for r in results if r["leg"] != leg])
+    with pytest.raises(pll.FitError, match="mode 1"):
+        pll.detector_fit([r for r in results if not (r["mode"] == 1 and r["leg"] is None and r["error"] > 0)])
 
 
 def test_detector_fit_keeps_a_wrong_sign_in_the_map():
@@ -592,7 +649,7 @@ def fake_blocks(monkeypatch, fail=None):
         return call
 
     results = detector_results()
-    by_case = {(r["error"], r["latency"]): r for r in results}
+    by_case = {(r["error"], r["latency"], r["mode"], r["leg"]): r for r in results}
     monkeypatch.setattr(pll, "tuning", run("tuning", lambda c, m, n: (GRID, np.array(FREQ), {})))
     monkeypatch.setattr(pll, "regulator", run("regulator", lambda *a: {"regulator_pole_hz": 1.7e8}))
     monkeypatch.setattr(pll, "divider", run("divider"))
@@ -600,7 +657,7 @@ def fake_blocks(monkeypatch, fail=None):
     monkeypatch.setattr(pll, "pump", run("pump"))
     monkeypatch.setattr(pll, "capacitors", run("capacitors"))
     monkeypatch.setattr(pll, "preset", run("preset"))
-    monkeypatch.setattr(pll, "detector_case", run("detector_case", lambda c, i, e, l: by_case[(e, l)]))
+    monkeypatch.setattr(pll, "detector_case", run("detector_case", lambda c, i, *case: by_case[case]))
     monkeypatch.setattr(pll, "seed_run", run("seed_run", lambda c: dict(SEEDS)))
     return state
 
@@ -611,11 +668,12 @@ def test_lanes_keep_to_the_job_count(monkeypatch, jobs):
     monkeypatch.setattr(pll, "JOBS", jobs)
     measured, notes, regulation, seeds = pll.measure_blocks(None)
     assert state["most"] <= jobs
-    assert state["calls"].count("detector_case") == 15
+    assert state["calls"].count("detector_case") == 19
     assert state["calls"][-1] == "seed_run" and state["calls"].count("seed_run") == 1
     assert regulation == {"regulator_pole_hz": 1.7e8} and seeds["seeds"] == 20
     assert measured["residual_3sigma"] == pytest.approx(0.0523)
     assert measured["detector_offset"] == pytest.approx(-0.002) and len(measured["sign_map"]) == 13
+    assert measured["theta_band"] == pytest.approx(0.083) and measured["theta_monitor"] == pytest.approx(0.0175)
     assert state["calls"].index("tuning") < state["calls"].index("regulator") < state["calls"].index("divider")
     assert state["calls"].index("rc_trim") < state["calls"].index("pump") < state["calls"].index("preset")
 

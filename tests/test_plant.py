@@ -68,10 +68,17 @@ def test_comparator_offset_moves_the_boundary_by_hand(error, expected):
 
 
 @pytest.mark.parametrize("error, thr_neg, expected", [
-    (-0.01, 0, 0), (-0.03, 0, 1), (+0.01, 1, 1), (+0.03, 1, 0)])
-def test_monitor_threshold_legs(error, thr_neg, expected):
+    (-0.01, 0, 0), (-0.03, 0, 1), (+0.01, 1, 0), (-0.01, 1, 0), (-0.03, 1, 1)])
+def test_monitor_threshold_legs_only_raise_vr(error, thr_neg, expected):
+    # the drawn legs only source, so thr_neg changes nothing
     driver = Driver(flat_params(), error=error)
     assert driver.compare(thr=1, thr_neg=thr_neg) == (expected, 1)
+
+
+@pytest.mark.parametrize("error, expected", [(-0.080, 0), (-0.090, 1)])
+def test_band_threshold_turns_at_its_measured_value(error, expected):
+    driver = Driver(flat_params(theta_band=0.085), error=error)
+    assert driver.compare(thr=2, thr_neg=1) == (expected, 1)
 
 
 def test_higher_trim_reads_fast():
