@@ -642,3 +642,66 @@ The table below lists the findings on the calibrated loop.
      - The budget is stated at ss_cold, N = 23, with both.
      - model settle at the worst N of each corner
      - open: next repair (pending settle_budget_dac)
+
+
+5. Findings on the honest-figures landing
+=========================================
+
+The changes that made every model figure rest on block runs at the corner
+were reviewed by reading their benches, model, RTL, configuration and
+pending list. The rows below carry the same columns and name the bench of
+each figure, all from the schematic unless marked as the model.
+
+The table below lists the findings on the honest-figures landing that have
+been repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 20 12
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R5-6
+     - The plant took ``theta_band`` at its first-cut 20 % and turned it
+       round on ``thr_neg``, which the drawn comparison has no pin for; its
+       leg only raises vr. At ss_cold, N = 24, a search ending in band 0 at
+       -11.3 % keeps 3.0 % of margin on the drawn leg against a 6.23 %
+       three-sigma residual, while the model passed with 20 %.
+     - blocks calibration
+     - The detector bench and the model bench's detector runs measure
+       both thresholds with their legs asserted for one reference period
+       (``thr1`` in the calibration mode, ``thr0`` in the monitor mode),
+       as the shift of the turn from the plain +-1 % fit in the same mode.
+       The plant takes them and ignores ``thr_neg``.
+     - ``detector`` bench (``theta_band_pct``, ``theta_monitor_pct``);
+       ``tests/test_detector.py``, ``tests/test_model_bench.py``,
+       ``tests/test_plant.py``
+     - fixed in the benches and the plant: 8.51 and 1.38 % of period at tt
+       (``detector`` bench); the model bench has not been run with them
+       (pending threshold_sign, model_inputs)
+   * - R5-7
+     - Nine plant keys were first-cut while the README called every model
+       input measured, and ``model_inputs`` named seven.
+     - report honesty, degrades settle
+     - ``pump.measure`` returns the PFD reset width and the model bench
+       stores it as ``pfd_reset_s``; the thresholds and the monitor gain
+       come from the detector runs. The README and ``model_inputs`` name
+       the five inputs still first-cut.
+     - ``tests/test_pump.py``, ``tests/test_model_bench.py``
+     - fixed: reset 36.5 ps at tt from ``pump.measure`` and from the
+       ``pump`` bench; five inputs still first-cut (pending model_inputs)
+   * - R5-9
+     - The pump-bias check read only the drift of ``ib_m`` and ``ib_r``, so
+       a seed whose ``iref`` never started (a flat 0 V) passed, and its
+       residual came out falsely small.
+     - bench honesty
+     - The check also bounds both levels at the release to 0.19 to
+       0.435 V, 0.1 V beyond the nominal 0.292 to 0.333 V of the three
+       corners.
+     - ``tests/test_detector.py`` (flat 0 V, 0.10 and 0.60 V fail, the
+       three nominal levels pass); detector and offset benches
+     - fixed (design note on the pump-bias check's level)

@@ -78,14 +78,28 @@ Every figure of the table is from the clean-clone CI run of 08e66ca
 corner and ended SIGNOFF OPEN with 20 of 33 spec items met. Every missed row
 stands in `signoff/pending` with its cause.
 
-The model rows take every input from block runs that the same bench makes at
-the corner: the oscillator tuning (each point read with the regulator
-settled), the regulator step, the pump, the RC trim, the preset DAC, the
-detector and the divider. The fine preset's three-sigma residual, the
-comparator's offset sigma and the trim step come from the bench's own seed
-run: the offset trim and a calibration decision on transistors over 20 fixed
-seeds, with the measure pumps biased by `iref` and every device of the path
-and of `iref` given its seeded threshold offset. Bandwidth and phase margin
+The model rows take most of their inputs from block runs that the same bench
+makes at the corner: the oscillator tuning (each point read with the
+regulator settled), the regulator step, the pump and the PFD's reset width,
+the RC trim, the preset DAC, the detector and the divider. The detector runs
+give the calibration and monitor gains, the offset, the sign map and the
+band and monitor thresholds, each threshold read with its leg asserted for
+one reference period as the logic drives it. The drawn legs only raise `vr`,
+so the plant ignores `thr_neg` (pending threshold_sign). The fine preset's
+three-sigma residual, the comparator's offset sigma and the trim step come
+from the bench's own seed run: the offset trim and a calibration decision on
+transistors over 20 fixed seeds, with the measure pumps biased by `iref` and
+every device of the path and of `iref` given its seeded threshold offset.
+Five plant inputs are still first-cut values of the plan, and the model bench
+prints each as a `not measured:` line: the band switch's time constant
+(`band_tau_s`), the integrators' swing (`integrator_swing_v`), the mismatch
+between the measure pumps (`measure_mismatch_sigma`), the sigma of the copy
+path's latency (`copy_latency_sigma_s`) and the RC ramp's length
+(`rc_ramp_periods`). The model figures in the table above come from plant
+tables fitted before the reset width, both thresholds and the monitor gain
+were measured, so those four inputs were first-cut in them too. The
+committed tables still hold those values, and the model bench's table check
+fails until they are fitted again (`make plant`). Bandwidth and phase margin
 take Kvco at every calibrated point from two settled oscillator runs 4 mV
 either side of it. Settling comes from the logic's own sequence
 (`tb/run.py settle`) over the fitted plant at plus and minus three sigma of
