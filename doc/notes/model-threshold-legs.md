@@ -17,3 +17,7 @@ The figures measured at tt are listed in the table below (`detector` bench, sche
 | Monitor gain (mV per %) | 43.7 | 32 |
 
 The monitor's plain cases read -55.0 and +32.4 mV at +1 and -1 %, so its line is drawn through two points only, and the -2 % case lies on it by assumption. ss_cold and ff_hot have not been run, and the model bench has not been run with the measured values.
+
+## 3. Logic bench on the drawn legs
+
+With `thr_neg` ignored, the logic bench (`signoff sim signoff/stravik.toml logic`, on the committed plant tables) fails 20 of its 90 cases. At every corner the end check at band 0, the slow band-0 preset and both quiet monitor cases fail, because the logic asks for a threshold towards slow that the drawn legs cannot give. At ss_cold the search at N = 24 ends in band 0 fast by less than the tables' first-cut band threshold of 20 %, so every case that locks at N = 24 fails there as well. The committed tables take the measured thresholds only when they are fitted again. A sinking leg or a sign input is the circuit's repair (pending threshold_sign).
