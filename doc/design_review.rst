@@ -681,8 +681,9 @@ been repaired.
        ``tests/test_detector.py``, ``tests/test_model_bench.py``,
        ``tests/test_plant.py``
      - fixed in the benches and the plant: 8.51 and 1.38 % of period at tt
-       (``detector`` bench); the model bench has not been run with them
-       (pending threshold_sign, model_inputs)
+       (``detector`` bench); the model bench has not been run with them,
+       and the logic bench misses 20 of 90 cases on the drawn legs
+       (pending threshold_sign, model_inputs, logic_bench)
    * - R5-7
      - Nine plant keys were first-cut while the README called every model
        input measured, and ``model_inputs`` named seven.
