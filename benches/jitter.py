@@ -319,13 +319,14 @@ def output_sources(grid, loop, ring, vreg, sources):
     pump_gated = duty * pump_white + duty ** 2 * flicker
     filter_psd = noise.loglog(grid, sources["filter"]["frequency"], sources["filter"]["vctrl_psd"])
     edges = sources["edges"]
-    reference = sum(noise.edges(grid, edges[name], reference_rate) for name in ("pfd", "divider", "reference"))
+    reference = sum(noise.edges(grid, edges[name], reference_rate)
+                    for name in ("pfd", "divider", "reference", "pump_switch"))
     return {
         "ring":      ring * transfer["oscillator"],
         "regulator": vreg * transfer["oscillator"],
         "filter":    filter_psd * transfer["control"],
         "pump":      pump_gated * transfer["pump"],
-        "reference, PFD and divider": reference * transfer["reference"],
+        "edges at the PFD": reference * transfer["reference"],
         "level restore": noise.edges(grid, edges["lvlrest"], CARRIER) * transfer["oscillator"],
         "output buffer": noise.edges(grid, edges["outbuf"], CARRIER) * transfer["output"],
     }
