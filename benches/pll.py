@@ -725,7 +725,7 @@ def jitter_point(results, vdd, n=jitter_bench.N_DIV):
 def jitter_figures(corner, params, regulation, results):
     """Phase noise by source and integrated jitter at the calibrated N = 24 point."""
     result, sign = jitter_point(results, params["vdd"])
-    print(f"jitter: N = {jitter_bench.N_DIV} point of the residual {sign:+d} case, band {result.band}, "
+    print(f"# jitter at the N = {jitter_bench.N_DIV} point of the residual {sign:+d} case, band {result.band}, "
           f"vctrl {result.vctrl:.4f} V, rc {result.rc}")
 
     def loop_for(kvco):
@@ -839,7 +839,7 @@ def main():
     if corner.name in JITTER_CORNERS:
         figures.update(jitter_figures(corner, params, regulation, results))
     else:
-        print(f"jitter: estimated at {', '.join(JITTER_CORNERS)} only, as its row")
+        print(f"# jitter: estimated at {', '.join(JITTER_CORNERS)} only, as its row")
     end = cpu_seconds()
     figures["seed_cpu_minutes"] = seed_seconds / 60
     figures["kvco_cpu_minutes"] = gain_seconds / 60

@@ -30,8 +30,8 @@ def runner(folder, rtl=ROOT / "rtl"):
     return icarus
 
 
-def run_module(icarus, folder, module, name, env):
-    """One cocotb module; returns (tests, failed) from its results file."""
+def run_module(icarus, folder, module, name, env, cases=None):
+    """One cocotb module, or the named cases of it; returns (tests, failed) from its results file."""
     results = folder / f"{name}.xml"
     if results.exists():
         results.unlink()
@@ -39,7 +39,7 @@ def run_module(icarus, folder, module, name, env):
                    "PLANT_DIR": str(MODEL)}
     environment.update(env)
     icarus.test(test_module=module, hdl_toplevel="pll_ctrl", test_dir=folder,
-                build_dir=folder / "sim_build", results_xml=results, extra_env=environment,
+                build_dir=folder / "sim_build", results_xml=results, extra_env=environment, testcase=cases,
                 log_file=folder / f"{name}.log")
     return read_results(results)
 
@@ -91,6 +91,22 @@ def bench(folder):
     return failures, len(unknown)
 
 
+def cases(folder, corner, names):
+    """Named cases of the logic bench at one plant corner; the failed ones."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    icarus = runner(folder)
+    tests, failed, failed_names = run_module(icarus, folder, "test_logic", f"cases_{corner}",
+                                             {"PLANT_FILE": str(plant_file(corner))}, cases=list(names))
+    if tests != len(names):
+        raise RuntimeError(f"{tests} of {len(names)} named cases ran")
+    for name in failed_names:
+        print(f"failed: {corner} {name}")
+    print(f"cases = {tests}")
+    print(f"failures = {failed}")
+    return failed
+
+
 def reset_unknowns(icarus, folder):
     """Outputs still X or Z in or after reset, from the Icarus reset test."""
     report = folder / "reset_unknowns.json"
@@ -131,10 +147,16 @@ def main(argv=None):
     run_settle.add_argument("--n", default="16,20,24", help="comma-separated N values")
     run_settle.add_argument("--out", required=True, help="result file (JSON)")
     run_settle.add_argument("--dir", default="build/logic_settle")
+    run_cases = commands.add_parser("cases", help="named closed-loop cases at one plant corner")
+    run_cases.add_argument("--corner", choices=CORNERS, default="tt")
+    run_cases.add_argument("--dir", default="build/logic_cases")
+    run_cases.add_argument("names", nargs="+", help="case names of tb/test_logic.py")
     args = parser.parse_args(argv)
 
     if args.command == "bench":
         bench(args.dir)
+    elif args.command == "cases":
+        return 1 if cases(args.dir, args.corner, args.names) else 0
     else:
         n_values = [int(value) for value in args.n.split(",")]
         for n_div in n_values:

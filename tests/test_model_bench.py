@@ -497,6 +497,48 @@ def entry(tmp_path, monkeypatch, gains=cubic_gains):
     monkeypatch.setattr(pll, "oscillator_gains", gains)
     monkeypatch.setattr(pll, "N_RANGE", range(24, 25))
     monkeypatch.setattr(pll, "ROOT", tmp_path)
+    monkeypatch.setattr(pll.jitter_bench, "estimate", fake_jitter)
+    monkeypatch.setattr(pll.jitter_bench, "plot", lambda *args: None)
+
+
+JITTER_CALLS = []
+
+
+def fake_jitter(corner, band, vctrl, rc, loop_for, jobs=2):
+    loop = loop_for(13e9)
+    JITTER_CALLS.append((corner.name, band, vctrl, rc, loop.n, loop.kvco))
+    return {"jitter_ps": 2.5, "jitter_cpu_minutes": 1.0}, {}
+
+
+def test_entry_reports_jitter_at_tt_only(tmp_path, monkeypatch, capsys):
+    JITTER_CALLS.clear()
+    entry(tmp_path, monkeypatch)
+    with pytest.raises(pll.StaleTable):
+        pll.main()
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["jitter_ps"] == pytest.approx(2.5)
+    assert len(JITTER_CALLS) == 1 and JITTER_CALLS[0][4] == 24 and JITTER_CALLS[0][5] == 13e9
+
+
+def test_entry_makes_no_jitter_run_off_its_corners(tmp_path, monkeypatch, capsys):
+    JITTER_CALLS.clear()
+    entry(tmp_path, monkeypatch)
+    monkeypatch.setattr(pll, "JITTER_CORNERS", ("ff_hot",))
+    with pytest.raises(pll.StaleTable):
+        pll.main()
+    out = capsys.readouterr().out
+    assert not JITTER_CALLS and "jitter_ps" not in out and "estimated at ff_hot only" in out
+
+
+def test_jitter_point_takes_the_n24_calibration():
+    import sequence
+    good = sequence.Result(band=2, rc=8, trim=30, fine=26, direction=0, cal_fail=False, vctrl=0.29, settle=7e-7)
+    failed = sequence.Result(band=0, rc=8, trim=30, fine=0, direction=0, cal_fail=True, vctrl=0.0, settle=None)
+    other = sequence.Result(band=5, rc=8, trim=30, fine=3, direction=1, cal_fail=False, vctrl=0.35, settle=7e-7)
+    assert pll.jitter_point([(24, +1, good), (24, -1, other), (23, +1, other)], 0.7) == (good, +1)
+    assert pll.jitter_point([(24, +1, failed), (24, -1, other)], 0.7) == (other, -1)
+    with pytest.raises(pll.FitError):
+        pll.jitter_point([(24, +1, failed), (23, -1, other)], 0.7)
 
 
 def commit_table(tmp_path):

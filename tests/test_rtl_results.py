@@ -51,3 +51,11 @@ def test_missing_plant_table_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "MODEL", tmp_path)
     with pytest.raises(FileNotFoundError):
         run.plant_file("tt")
+
+
+def test_named_cases_must_all_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "runner", lambda folder: None)
+    monkeypatch.setattr(run, "run_module", lambda *args, **kwargs: (1, 1, ["cold_start_n16"]))
+    assert run.cases(tmp_path, "tt", ["cold_start_n16"]) == 1
+    with pytest.raises(RuntimeError):
+        run.cases(tmp_path, "tt", ["cold_start_n16", "no_such_case"])
