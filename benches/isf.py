@@ -86,33 +86,9 @@ def deck(corner, band, runs, kicks=(), step=None, period=None):
 {ngspice.includes(corner)}
 .param band={band} vc={vdd / 2:.6f} kick=0
 
-vldo vdd_ldo 0 {vdd}
-vaux vdd 0 {vdd}
-vss vss 0 0
-
-{osc.band_bits(vdd)}
-vc vc_src 0 {{vc}}
-rsrc vc_src vctrl {osc.R_SOURCE:g}
-
-xiref vdd vss ib_cp ib_ldo ib_pre ib_mpm ib_mpr vmid vb iref
-xldo  vdd_ldo vss vctrl vmid vb ib_ldo vreg ldo
-vload vreg vload 0
-xring vload vss b0 b1 b2 b3 osc ring
-xlr   vdd vss vload osc ck lvlrest
-cck   ck 0 {osc.C_CK:g}
-
-* Start under the running load, as the oscillator bench
-bstart vss vreg i = {osc.HELD_EXCESS} * i(vload) * max(0, 1 - time / 10p)
-
-nd_cp  ib_cp  ib_cp  vss vss nmos_lvt nfin=2 l=20n
-nd_pre ib_pre ib_pre vss vss nmos_lvt nfin=2 l=20n
-nd_mpm ib_mpm ib_mpm vss vss nmos_lvt nfin=2 l=20n
-nd_mpr ib_mpr ib_mpr vss vss nmos_lvt nfin=2 l=20n
-
+{osc.circuit(vdd)}
 {kick_lines(kicks)}
 
-.ic v(xring.n1)=0.05
-.option method=trap rshunt=1e12 gminsteps=0
 .control
 set wr_singlescale
 set wr_vecnames

@@ -51,33 +51,21 @@ def band_bits(vdd):
         for i in range(4))
 
 
-def deck(corner, runs):
-    """runs: list of (band, vctrl, stop time, record file)."""
-    vdd = corner.vdd
-    bits = band_bits(vdd)
-    steps = []
-    for band, vctrl, stop, record in runs:
-        steps.append(f"alterparam band={band}\nalterparam vc={vctrl:.6f}\nreset\n"
-                     f"tran {MAX_STEP:.3e} {stop:.3e} 0 {MAX_STEP:.3e}\n"
-                     f"wrdata {record} v(ck) v(vreg) i(vldo) i(vaux)")
-    control = "\n".join(steps)
-    return f"""* osc bench: iref, ldo, ring and lvlrest over bands and vctrl
-{ngspice.includes(corner)}
-.param band=0 vc={vdd / 2:.6f}
-
-* Supplies: the regulator's own, so its current is the ring's
+def circuit(vdd, ring="ring"):
+    """Regulated ring with its reference and level restore, vctrl from parameter vc."""
+    return f"""* Supplies: the regulator's own, so its current is the ring's
 vldo vdd_ldo 0 {vdd}
 vaux vdd 0 {vdd}
 vss vss 0 0
 
-{bits}
+{band_bits(vdd)}
 vc vc_src 0 {{vc}}
 rsrc vc_src vctrl {R_SOURCE:g}
 
 xiref vdd vss ib_cp ib_ldo ib_pre ib_mpm ib_mpr vmid vb iref
 xldo  vdd_ldo vss vctrl vmid vb ib_ldo vreg ldo
 vload vreg vload 0
-xring vload vss b0 b1 b2 b3 osc ring
+xring vload vss b0 b1 b2 b3 osc {ring}
 xlr   vdd vss vload osc ck lvlrest
 cck   ck 0 {C_CK:g}
 
@@ -100,7 +88,23 @@ nd_mpr ib_mpr ib_mpr vss vss nmos_lvt nfin=2 l=20n
 .ic v(xring.n1)=0.05
 
 .option method=trap rshunt=1e12 gminsteps=0
-.control
+"""
+
+
+def deck(corner, runs):
+    """runs: list of (band, vctrl, stop time, record file)."""
+    vdd = corner.vdd
+    steps = []
+    for band, vctrl, stop, record in runs:
+        steps.append(f"alterparam band={band}\nalterparam vc={vctrl:.6f}\nreset\n"
+                     f"tran {MAX_STEP:.3e} {stop:.3e} 0 {MAX_STEP:.3e}\n"
+                     f"wrdata {record} v(ck) v(vreg) i(vldo) i(vaux)")
+    control = "\n".join(steps)
+    return f"""* osc bench: iref, ldo, ring and lvlrest over bands and vctrl
+{ngspice.includes(corner)}
+.param band=0 vc={vdd / 2:.6f}
+
+{circuit(vdd)}.control
 set wr_singlescale
 set wr_vecnames
 save v(ck) v(vreg) i(vldo) i(vaux)

@@ -229,33 +229,7 @@ def transient_deck(corner, band, vctrl, stop, step, seed, record, ring_text="", 
 {ring_text}
 .param band={band} vc={vctrl:.6f} noise_on={noise_on}
 
-* Supplies
-vldo vdd_ldo 0 {vdd}
-vaux vdd 0 {vdd}
-vss vss 0 0
-
-{osc.band_bits(vdd)}
-vc vc_src 0 {{vc}}
-rsrc vc_src vctrl {osc.R_SOURCE:g}
-
-xiref vdd vss ib_cp ib_ldo ib_pre ib_mpm ib_mpr vmid vb iref
-xldo  vdd_ldo vss vctrl vmid vb ib_ldo vreg ldo
-vload vreg vload 0
-xring vload vss b0 b1 b2 b3 osc {cell}
-xlr   vdd vss vload osc ck lvlrest
-cck   ck 0 {osc.C_CK:g}
-bstart vss vreg i = {osc.HELD_EXCESS} * i(vload) * max(0, 1 - time / 10p)
-
-* Bias consumers
-nd_cp  ib_cp  ib_cp  vss vss nmos_lvt nfin=2 l=20n
-nd_pre ib_pre ib_pre vss vss nmos_lvt nfin=2 l=20n
-nd_mpm ib_mpm ib_mpm vss vss nmos_lvt nfin=2 l=20n
-nd_mpr ib_mpr ib_mpr vss vss nmos_lvt nfin=2 l=20n
-
-* Start as the osc bench does
-.ic v(xring.n1)=0.05
-.option method=trap rshunt=1e12 gminsteps=0
-
+{osc.circuit(vdd, cell)}
 .control
 set wr_singlescale
 set wr_vecnames
