@@ -97,9 +97,7 @@ between the measure pumps (`measure_mismatch_sigma`), the sigma of the copy
 path's latency (`copy_latency_sigma_s`) and the RC ramp's length
 (`rc_ramp_periods`). The model figures in the table above come from plant
 tables fitted before the reset width, both thresholds and the monitor gain
-were measured, so those four inputs were first-cut in them too. The
-committed tables still hold those values, and the model bench's table check
-fails until they are fitted again (`make plant`). Bandwidth and phase margin
+were measured, so those four inputs were first-cut in them too. Bandwidth and phase margin
 take Kvco at every calibrated point from two settled oscillator runs 4 mV
 either side of it. Settling comes from the logic's own sequence
 (`tb/run.py settle`) over the fitted plant at plus and minus three sigma of
