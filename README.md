@@ -35,8 +35,7 @@ holds the loop, the output buffer and the idle frequency-compare path, and
 comparator. The control logic is in `rtl/` and is described in
 `doc/logic.rst`, and its pins to the analog core in
 `doc/control_interface.rst`. The phase-domain model is in `model/`. The
-frequency monitor's transistor bench and the noise part of the model are not
-built yet.
+frequency monitor's transistor bench is not built yet.
 
 ## 2. Results
 
@@ -164,6 +163,51 @@ jobs) took 3589 s of wall time, over the 45 minutes aimed at (pending
 ci_wall_time): the sign-off took 3423 s, the planted logic fault 156 s, and
 the model bench with its seed run ended last. 702 tests passed.
 
+The jitter row is an estimate from simulated sensitivities and device noise,
+never a measured jitter: ngspice has no periodic noise analysis and its
+devices are silent in a transient. At tt the model bench takes the N = 24
+point of its own calibration (band 2, vctrl 0.291 V) and runs the ring with
+its regulator three times with 48 charge kicks of 5 fC, 16 a ring node at
+phases spread over the cycle, once unkicked and once with each sign. The
+odd part of each kick's edge delay gives the node's phase shift per coulomb,
+fitted as a Fourier series over the cycle. Each ring device is then held at
+32 bias points of the cycle and its drain noise current is read by `.noise`,
+so its thermal and flicker noise enter the ring's phase noise through the
+sensitivity at the same phase. The regulator's noise at vreg comes from
+`.noise` of the reference block and the regulator with the ring as its
+incremental load, through the ring's measured gain from vreg. The pump (with
+both legs on for the PFD's reset overlap), the loop filter, the edges at the
+PFD (reference input, PFD, divider, pump switch drivers), the level restore
+and the output buffer come from `.noise` of their own stages
+(`benches/noise_sources.py`; the edge figures are a first-order upper
+estimate from each stage held at mid-rail). Every source goes through its
+own closed-loop transfer of the model at tt (`model/noise.py`). The table
+below lists the sources (schematic inputs, model combination).
+
+| Source at 7.5 GHz, tt, 10 kHz to 100 MHz | Jitter (ps rms) | Share (%) |
+|---|---|---|
+| Regulator (reference block and regulator at vreg) | JREG | SREG |
+| Loop filter | JFIL | SFIL |
+| Ring devices | JRING | SRING |
+| Pump | JPUMP | SPUMP |
+| Edges at the PFD | JEDGE | SEDGE |
+| Level restore and output buffer | JBUF | SBUF |
+| Total | JTOT | 100 |
+
+The row misses by a factor of about seven, and the regulator sets it. The
+noise at vreg is about 50 nV/sqrt(Hz) at 1 MHz, led by the reference block's
+unfiltered vb leg, and the ring's gain from vreg is 39.8 GHz/V. Three
+attempts on the regulator's noise deck alone (a low-pass on vb, quartered
+feedback resistors, a doubled OTA) bring the regulator's share to 7.7, 5.0
+and 4.5 ps, and none of them is drawn yet (design note on the regulator's
+noise at vreg). The ring's own phase noise is -93.1 dBc/Hz at 1 MHz
+free-running (-94.5 dBc/Hz for its thermal part). A transient of the ring
+with seeded noise sources sized from the same `.noise` runs (`make
+ring-jitter`, eight seeds of 300 cycles, thermal noise only) gives -95.1
+dBc/Hz at 1 MHz, 0.6 dB from the estimate's thermal part (design note on the
+ring phase noise from a seeded noise transient). The phase noise by source
+is plotted in `doc/plots/phase_noise_tt.png`.
+
 The whole transistor loop (`make loop`: every block as transistors, started
 parked from the model's codes with the pump and its bias from zero, closed by
 PWL sources in the logic's timing) was run once at each corner outside CI,
@@ -191,8 +235,8 @@ whole_loop_runs).
 Every row, block and check that is not met or not built stands in
 `signoff/pending` with its reason, and CI prints that list. The plot
 `doc/plots/lock_tt.png` is written by the `loop` bench at tt (settling run
-against the linear model), and `doc/plots/tuning_tt.png` by the `osc` bench
-at tt.
+against the linear model), `doc/plots/tuning_tt.png` by the `osc` bench at
+tt, and `doc/plots/phase_noise_tt.png` by the `model` bench at tt.
 
 ## 3. Running it
 
@@ -216,7 +260,14 @@ run at one corner with `make BENCH` (`osc`, `detector`, `rctrim`,
 `CORNER=ss_cold` or `CORNER=ff_hot` for the others. `make logic` runs the
 logic bench, `make plant` rewrites the model's plant tables and `make
 rctrim-crossings` runs the RC trim with the passives against the
-transistors.
+transistors. `make jitter` runs the phase-noise estimate alone at the
+committed table's N = 24 point (about 5 CPU minutes), and `make ring-jitter`
+the seeded noise transient of the ring (about 23 CPU minutes).
+
+The planted band-search slip (`tests/faults/band_search_order.patch`) is
+aimed at the logic bench's cold-start cases at tt (`tb/run.py cases`), which
+pass on the clean tree, because the logic bench row misses there while the
+slow-side threshold leg is not drawn (pending logic_bench).
 
 ## 4. Repository
 
