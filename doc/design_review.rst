@@ -680,10 +680,12 @@ been repaired.
      - ``detector`` bench (``theta_band_pct``, ``theta_monitor_pct``);
        ``tests/test_detector.py``, ``tests/test_model_bench.py``,
        ``tests/test_plant.py``
-     - fixed in the benches and the plant: 8.51 and 1.38 % of period at tt
-       (``detector`` bench); the model bench has not been run with them,
-       and the logic bench misses 20 of 90 cases on the drawn legs
-       (pending threshold_sign, model_inputs, logic_bench)
+     - fixed in the benches and the plant: 8.51, 8.57 and 8.43 % (band)
+       and 1.38, 1.40 and 1.43 % (monitor) of period at tt, ss_cold and
+       ff_hot (``model`` bench of ``make plant``). With them the model
+       fails one calibration at ss_cold (N = 24, +3 sigma) and the logic
+       bench misses 10 of 90 cases, each needing a threshold towards slow
+       (pending threshold_sign, calibration, logic_bench)
    * - R5-7
      - Nine plant keys were first-cut while the README called every model
        input measured, and ``model_inputs`` named seven.
