@@ -583,7 +583,7 @@ def test_entry_takes_the_residual_from_the_seed_run(tmp_path, monkeypatch, capsy
     for name in ("offset_sigma_mv", "trim_failures", "trim_step_pct", "seeds", "gain_mv_per_pct"):
         assert figures[name] == pytest.approx(SEEDS[name])
     assert "not measured: residual_3sigma" not in out and "not measured: trim_step_v" not in out
-    assert "not measured: comparator_sigma_v" not in out and "not measured: pfd_reset_s" in out
+    assert "not measured: comparator_sigma_v" not in out and "not measured: band_tau_s" in out
 
 
 def test_entry_takes_kvco_from_the_settled_runs(tmp_path, monkeypatch, capsys):
