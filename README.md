@@ -182,17 +182,18 @@ and the output buffer come from `.noise` of their own stages
 (`benches/noise_sources.py`; the edge figures are a first-order upper
 estimate from each stage held at mid-rail). Every source goes through its
 own closed-loop transfer of the model at tt (`model/noise.py`). The table
-below lists the sources (schematic inputs, model combination).
+below lists the sources from the model bench at tt in the clean-clone CI run
+of e1f941c (schematic inputs, model combination).
 
 | Source at 7.5 GHz, tt, 10 kHz to 100 MHz | Jitter (ps rms) | Share (%) |
 |---|---|---|
-| Regulator (reference block and regulator at vreg) | JREG | SREG |
-| Loop filter | JFIL | SFIL |
-| Ring devices | JRING | SRING |
-| Pump | JPUMP | SPUMP |
-| Edges at the PFD | JEDGE | SEDGE |
-| Level restore and output buffer | JBUF | SBUF |
-| Total | JTOT | 100 |
+| Regulator (reference block and regulator at vreg) | 27.14 | 99.88 |
+| Loop filter | 0.82 | 0.09 |
+| Ring devices | 0.42 | 0.02 |
+| Pump | 0.21 | 0.006 |
+| Edges at the PFD | 0.16 | 0.003 |
+| Level restore and output buffer | 0.046 | 0.0003 |
+| Total | 27.16 | 100 |
 
 The row misses by a factor of about seven, and the regulator sets it. The
 noise at vreg is about 50 nV/sqrt(Hz) at 1 MHz, led by the reference block's
