@@ -61,9 +61,10 @@ The table below lists the rows with their figures at the three corners.
 | Bandwidth, least (MHz) | at least 4 | 6.39 | 2.72 (missed) | 5.95 | model, `model` bench |
 | Bandwidth, greatest (MHz) | at most 9 | 6.86 | 6.67 | 6.12 | model, `model` bench |
 | Phase margin, least (deg) | at least 55 | 59.3 | 47.4 (missed) | 59.1 | model, `model` bench |
-| Settling, worst N (ns) | at most 1000 | 976.0 | 2041.6 (missed) | 969.6 | model and the logic's own sequence, `model` bench |
-| Calibration failures | 0 | 0 | 0 | 0 | model, `model` bench |
-| Logic bench failures | 0 | 0 | | | RTL and the model's plant, `logic` bench |
+| Settling, worst N (ns) | at most 1000 | 976.0 | 2240.0 (missed, run length) | 969.6 | model and the logic's own sequence, `model` bench |
+| Calibration failures | 0 | 0 | 1 (missed) | 0 | model, `model` bench |
+| Jitter, 10 kHz to 100 MHz at 7.5 GHz (ps rms) | at most 4 (stretch 3) | 27.16 (missed) | | | model from schematic sensitivities and `.noise`, `model` bench (row at tt) |
+| Logic bench failures | 0 | 10 (missed) | | | RTL and the model's plant at the three corners, `logic` bench |
 | Logic outputs unknown after reset | 0 | 0 | | | RTL, Icarus, `logic` bench |
 | Divider margin over the fastest state (%) | at least 10 (project) | 133.4 | 133.4 | 81.7 | schematic, `divider` bench |
 | Pump up/down mismatch 10 ns after unpark (%) | at most 2 (project) | 0.09 | 0.05 | 0.94 | schematic, `pump` bench |
@@ -72,9 +73,16 @@ The table below lists the rows with their figures at the three corners.
 | Offset residual at three sigma (% of period) | at most 0.3 (project) | 4.24 (missed) | 6.23 (missed) | 2.95 (missed) | schematic, seed run of the `model` bench, 20 seeds |
 | Largest fine-preset step settled (ns) | at most 25.6 (project) | 7.0 | 11.2 | 4.7 | schematic, `preset` bench |
 
-Every figure of the table is from the clean-clone CI run of 08e66ca
+Every figure of the table is from the clean-clone CI run of e1f941c
 (`signoff run signoff/stravik.toml`), which runs each bench named at each
-corner and ended SIGNOFF OPEN with 20 of 33 spec items met. Every missed row
+corner and ended SIGNOFF OPEN with 18 of 33 spec items met. Against the run
+of 08e66ca the plant tables now hold the measured band and monitor
+thresholds, so two met rows now miss: one calibration at ss_cold (N = 24,
+residual at +3 sigma, where the search ends in band 0 and the end check
+with the drawn 8.57 % threshold reads it still slow, so the settling row
+prints its run length) and ten logic bench cases, each of which needs a
+threshold towards slow that the drawn legs cannot make (pending
+threshold_sign). Every other figure is unchanged. Every missed row
 stands in `signoff/pending` with its cause.
 
 The model rows take most of their inputs from block runs that the same bench
@@ -152,16 +160,20 @@ Other figures of the same CI run are listed in the table below.
 | Settling run: phase error at closing (ps) | 126 | 215 | 145 | settling run, `loop` bench |
 | Settling run: first divided period's offset (ppm) | +5269 | +6846 | -2259 | settling run, `loop` bench |
 | Ten cycles: phase error first and last (ps) | 111, 109 | 70, 126 | 61, 68 | ten transistor cycles, `loop` bench |
-| Settling run, CPU (min) | 22.0 | 21.3 | 21.3 | `loop` bench |
-| Ten-cycle run, CPU (min) | 11.7 | 12.8 | 11.2 | `loop` bench |
-| Model bench, CPU (min): whole, seed run, Kvco runs | 62.7, 35.3, 7.5 | 66.0, 38.9, 7.4 | 62.5, 36.4, 7.1 | `model` bench |
+| Settling run, CPU (min) | 19.7 | 19.8 | 19.7 | `loop` bench |
+| Ten-cycle run, CPU (min) | 9.8 | 10.3 | 8.9 | `loop` bench |
+| Model bench, CPU (min): whole, seed run, Kvco runs | 73.6, 39.8, 8.4 | 70.6, 43.5, 8.1 | 70.0, 41.3, 7.4 | `model` bench |
+| Jitter estimate, CPU (min) | 5.7 | | | `model` bench at tt |
 
 The CPU rows are each ngspice process's own CPU time in that CI run, with
 every bench side by side on 8 cores, so they read higher than on a quiet
-machine. The run (`.ci/run` on a clean clone of 08e66ca, 8 cores, no other
-jobs) took 3589 s of wall time, over the 45 minutes aimed at (pending
-ci_wall_time): the sign-off took 3423 s, the planted logic fault 156 s, and
-the model bench with its seed run ended last. 702 tests passed.
+machine. The run (`.ci/run` on a clean clone of e1f941c, 8 cores, no other
+jobs) took 3595 s of wall time, over the 45 minutes aimed at (pending
+ci_wall_time): the sign-off took 3568 s, the planted logic fault 19 s, and
+the model bench with its seed run and, at tt, the jitter estimate ended
+last. In that run 815 tests passed and one failed, a model bench test that
+expected the PFD reset width to be first-cut in the committed plant table;
+it was mended in 5640717.
 
 The jitter row is an estimate from simulated sensitivities and device noise,
 never a measured jitter: ngspice has no periodic noise analysis and its
