@@ -173,7 +173,9 @@ ci_wall_time): the sign-off took 3568 s, the planted logic fault 19 s, and
 the model bench with its seed run and, at tt, the jitter estimate ended
 last. In that run 815 tests passed and one failed, a model bench test that
 expected the PFD reset width to be first-cut in the committed plant table;
-it was mended in 5640717.
+it was mended in 5640717. A second clean-clone run, of 02bf8d1 (the test
+mended and the jitter docs), ended with the same verdict and figures in
+3523 s, with 816 tests passed.
 
 The jitter row is an estimate from simulated sensitivities and device noise,
 never a measured jitter: ngspice has no periodic noise analysis and its
