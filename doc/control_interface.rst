@@ -67,7 +67,9 @@ The table below lists the outputs of the logic.
        With ``thr_neg = 0`` (``+theta``) a comparison reads fast only when
        the divided period is short by more than the threshold. With
        ``thr_neg = 1`` (``-theta``) it reads slow only when the period is
-       long by more than the threshold.
+       long by more than the threshold. The analog core has no ``thr_neg``
+       input yet and its legs only raise ``vr``, so every comparison is
+       made at ``+theta`` (pending threshold_sign).
    * - ``int_rst``
      - 1
      - Both integrators held at their reset level.

@@ -652,8 +652,7 @@ were reviewed by reading their benches, model, RTL, configuration and
 pending list. The rows below carry the same columns and name the bench of
 each figure, all from the schematic unless marked as the model.
 
-The table below lists the findings on the honest-figures landing that have
-been repaired.
+The table below lists the findings on the honest-figures landing.
 
 .. list-table::
    :header-rows: 1
@@ -708,3 +707,10 @@ been repaired.
      - ``tests/test_detector.py`` (flat 0 V, 0.10 and 0.60 V fail, the
        three nominal levels pass); detector and offset benches
      - fixed (design note on the pump-bias check's level)
+   * - R5-10
+     - The core drives no ``coincide`` and has no ``-theta`` leg, so the
+       monitor never starts, and would flag a locked loop.
+     - blocks the monitor
+     - A coincidence output and a ``-theta`` leg.
+     - logic bench monitor_quiet cases
+     - open (pending monitor, threshold_sign)

@@ -74,7 +74,9 @@ The inputs are listed in the table below.
      - 1
      - New pin. High while the main PFD's last up or dn pulse was under 100 ps.
        It must be settled within half a period after the reference edge that
-       it describes, and it is sampled on the next rising edge.
+       it describes, and it is sampled on the next rising edge. No block of
+       the analog core drives it yet, so the monitor does not start (pending
+       monitor).
    * - ``reg_wr``, ``reg_addr``, ``reg_wdata``
      - 1, 3, 16
      - Register write strobe, address and data

@@ -8,9 +8,13 @@ The bands are calibrated by relative-period frequency comparison: a dual-edge
 detector steers a measure pump against a replica pump for one divided period,
 and a dynamic comparator reads the sign. The control logic trims the
 comparator's offset and the loop's R*C1 at power-up, searches the band,
-presets vctrl and closes the loop. After lock the same comparator is meant to
-run as the frequency monitor. This is a pre-layout design on the kit's
-predictive models, with ideal resistors and capacitors.
+presets vctrl and closes the loop. After lock the same comparator is to run
+as the frequency monitor, but the monitor does not work yet. The analog core
+has no coincidence output, so no monitor comparison starts. It has no
+-theta threshold either, so the logic's -theta comparisons are made at
++theta and would flag a locked loop as slow. The monitor's bench is not
+built. This is a pre-layout design on the kit's predictive
+models, with ideal resistors and capacitors.
 
 ## 1. Block diagram
 
@@ -34,8 +38,7 @@ holds the loop, the output buffer and the idle frequency-compare path, and
 `circuits/freq_compare.sp` holds the detector, both measure pumps and the
 comparator. The control logic is in `rtl/` and is described in
 `doc/logic.rst`, and its pins to the analog core in
-`doc/control_interface.rst`. The phase-domain model is in `model/`. The
-frequency monitor's transistor bench is not built yet.
+`doc/control_interface.rst`. The phase-domain model is in `model/`.
 
 ## 2. Results
 
