@@ -178,7 +178,9 @@ last. In that run 815 tests passed and one failed, a model bench test that
 expected the PFD reset width to be first-cut in the committed plant table;
 it was mended in 5640717. A second clean-clone run, of 02bf8d1 (the test
 mended and the jitter docs), ended with the same verdict and figures in
-3523 s, with 816 tests passed.
+3523 s, with 816 tests passed. A third, of 737e38d (documents only), ended
+with the same verdict and figures in 4145 s (sign-off 4088 s, planted fault
+32 s), with 816 tests passed.
 
 The jitter row is an estimate from simulated sensitivities and device noise,
 never a measured jitter: ngspice has no periodic noise analysis and its
