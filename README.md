@@ -171,7 +171,7 @@ Other figures of the same CI run are listed in the table below.
 The CPU rows are each ngspice process's own CPU time in that CI run, with
 every bench side by side on 8 cores, so they read higher than on a quiet
 machine. The run (`.ci/run` on a clean clone of e1f941c, 8 cores, no other
-jobs) took 3595 s of wall time, over the 45 minutes aimed at (pending
+jobs) took 3595 s of wall time, over the specification's aim of 30 minutes (pending
 ci_wall_time): the sign-off took 3568 s, the planted logic fault 19 s, and
 the model bench with its seed run and, at tt, the jitter estimate ended
 last. In that run 815 tests passed and one failed, a model bench test that
